@@ -1,0 +1,11 @@
+//! RF layout primitives for IHP SG13G2.
+
+pub mod bench;
+pub mod description;
+pub mod guard_ring;
+pub mod layout;
+pub mod lef;
+pub mod line;
+pub mod spice;
+pub mod tech;
+pub mod tfmsl;

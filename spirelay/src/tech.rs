@@ -1,0 +1,60 @@
+//! IHP SG13G2 layers, stack and the design rules that the primitives draw to.
+
+pub type Layer = (i16, i16);
+
+// LAYERS
+pub const ACTIV: Layer = (1, 0);
+pub const PSD: Layer = (14, 0);
+pub const CONT: Layer = (6, 0);
+pub const METAL1: Layer = (8, 0);
+pub const METAL1_PIN: Layer = (8, 2);
+pub const METAL1_TEXT: Layer = (8, 25);
+pub const METAL1_SLIT: Layer = (8, 24);
+pub const TOPMETAL2: Layer = (134, 0);
+pub const TOPMETAL2_PIN: Layer = (134, 2);
+pub const TOPMETAL2_TEXT: Layer = (134, 25);
+pub const IND: Layer = (27, 0);
+pub const IND_PIN: Layer = (27, 2);
+pub const IND_TEXT: Layer = (27, 25);
+pub const TEXT: Layer = (63, 0);
+pub const NO_RCX: Layer = (148, 0);
+
+/// Fill blockage on Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2.
+pub const NO_FILL: [Layer; 9] = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)];
+
+pub const LEF_METAL1: &str = "Metal1";
+pub const LEF_TOPMETAL2: &str = "TopMetal2";
+
+// STACK
+// Typical values of the kit's interconnect technology file.
+pub const TOPMETAL2_THICKNESS_UM: f64 = 3.0;
+pub const TOPMETAL2_SHEET_OHM: f64 = 0.011;
+pub const METAL1_THICKNESS_UM: f64 = 0.42;
+pub const METAL1_SHEET_OHM: f64 = 0.110;
+pub const OXIDE_PERMITTIVITY: f64 = 4.1;
+
+/// Metal1 top to TopMetal2 bottom: ox1 to oxTopMetal1 (10.15 um) less the Metal1 thickness.
+pub const PLANE_HEIGHT_UM: f64 = 9.73;
+
+// RULES
+pub const DBU_PER_UM: f64 = 1000.0;
+pub const TOPMETAL2_MIN_WIDTH_UM: f64 = 2.0; // TM2.a
+pub const TOPMETAL2_MIN_SPACE_UM: f64 = 2.0; // TM2.b
+pub const TOPMETAL2_WIDE_SPACE_UM: f64 = 5.0; // TM2.bR
+pub const TOPMETAL2_WIDE_WIDTH_UM: f64 = 5.0;
+pub const TOPMETAL2_WIDE_RUN_UM: f64 = 50.0;
+pub const SLIT_FREE_WIDTH_UM: f64 = 30.0; // Slt.c
+pub const SLIT_WIDTH_UM: f64 = 2.8; // Slt.a
+pub const SLIT_LENGTH_UM: f64 = 10.0; // under Slt.b
+pub const SLIT_PITCH_UM: f64 = 14.0;
+pub const SLIT_ENCLOSURE_UM: f64 = 1.0; // Slt.f
+pub const CONT_SIZE_UM: f64 = 0.16; // Cnt.a
+pub const CONT_PITCH_UM: f64 = 0.36; // Cnt.a + Cnt.b
+pub const ACTIV_CONT_ENCLOSURE_UM: f64 = 0.07; // Cnt.c
+pub const PSD_ACTIV_ENCLOSURE_UM: f64 = 0.1; // over pSD.c1
+pub const RING_MIN_WIDTH_UM: f64 = 0.3;
+
+/// Rounds a length in um to the database grid.
+pub fn dbu(um: f64) -> i64 {
+    (um * DBU_PER_UM).round() as i64
+}

@@ -1,0 +1,436 @@
+//! Thin-film microstrip line: TopMetal2 over a slotted Metal1 plane, drawn as a
+//! square one-turn loop or a straight strip inside the kit's IND marker.
+
+use crate::guard_ring::GuardRing;
+use crate::layout::{Drawing, Pin, Rect};
+use crate::line::{self, LineValues, Stack};
+use crate::spice::{si, Instance};
+use crate::tech;
+use serde::Deserialize;
+
+pub const RING_WIDTH_UM: f64 = 1.0;
+pub const PORTS: [&str; 3] = ["A", "B", "GND"];
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum Shape {
+    Loop,
+    Straight,
+}
+
+/// One line as described in a TOML file.
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Tfmsl {
+    pub name: String,
+    pub shape: Shape,
+    pub width_um: f64,
+    pub outer_width_um: Option<f64>, // loop, pin side
+    pub outer_depth_um: Option<f64>, // loop
+    pub gap_um: Option<f64>,         // loop
+    pub length_um: Option<f64>,      // straight
+    pub lead_um: f64,
+    pub plane_margin_um: f64,
+    pub design_frequency_ghz: f64,
+}
+
+/// Loop side, gap or straight length, after validation.
+#[derive(Debug, Clone, Copy, PartialEq)]
+enum Outline {
+    Loop { side: f64, gap: f64 },
+    Straight { length: f64 },
+}
+
+fn positive(name: &str, field: &str, value: f64) -> Result<f64, String> {
+    if value.is_finite() && value > 0.0 {
+        Ok(value)
+    } else {
+        Err(format!("{name}: {field} must be a positive number of um, not {value}"))
+    }
+}
+
+fn given(name: &str, field: &str, value: Option<f64>, shape: &str) -> Result<f64, String> {
+    positive(name, field, value.ok_or_else(|| format!("{name}: a {shape} needs {field}"))?)
+}
+
+fn refuse(name: &str, field: &str, value: Option<f64>, shape: &str) -> Result<(), String> {
+    match value {
+        Some(_) => Err(format!("{name}: {field} has no meaning for a {shape}")),
+        None => Ok(()),
+    }
+}
+
+impl Tfmsl {
+    pub fn validate(&self) -> Result<(), String> {
+        self.outline().map(|_| ())
+    }
+
+    fn outline(&self) -> Result<Outline, String> {
+        let name = self.name.as_str();
+        if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') || name.starts_with(|c: char| c.is_ascii_digit()) {
+            return Err(format!("cell name '{name}' must be letters, digits and underscores, starting with a letter"));
+        }
+        let width = positive(name, "width_um", self.width_um)?;
+        let lead = positive(name, "lead_um", self.lead_um)?;
+        positive(name, "plane_margin_um", self.plane_margin_um)?;
+        let frequency = positive(name, "design_frequency_ghz", self.design_frequency_ghz)?;
+        if width < tech::TOPMETAL2_MIN_WIDTH_UM {
+            return Err(format!("{name}: width {width} um is under the TopMetal2 minimum of {} um (TM2.a)", tech::TOPMETAL2_MIN_WIDTH_UM));
+        }
+        if width >= tech::SLIT_FREE_WIDTH_UM {
+            return Err(format!("{name}: width {width} um needs TopMetal2 slits (Slt.c), which the line model does not hold"));
+        }
+        if !(1.0..=200.0).contains(&frequency) {
+            return Err(format!("{name}: design frequency {frequency} GHz is outside 1 to 200 GHz"));
+        }
+        if self.plane_margin_um < 2.0 * tech::PLANE_HEIGHT_UM {
+            return Err(format!(
+                "{name}: plane margin {} um is under twice the oxide height ({} um); the plane must reach past the fringing field",
+                self.plane_margin_um,
+                2.0 * tech::PLANE_HEIGHT_UM
+            ));
+        }
+        match self.shape {
+            Shape::Loop => {
+                refuse(name, "length_um", self.length_um, "loop")?;
+                let side = given(name, "outer_width_um", self.outer_width_um, "loop")?;
+                let depth = given(name, "outer_depth_um", self.outer_depth_um, "loop")?;
+                let gap = given(name, "gap_um", self.gap_um, "loop")?;
+                if (side - depth).abs() > 1e-9 {
+                    return Err(format!(
+                        "{name}: loop {side} x {depth} um is not square; the kit's LVS deck reads d from the pin side only, \
+                         so its length would not match the model"
+                    ));
+                }
+                if gap < tech::TOPMETAL2_MIN_SPACE_UM {
+                    return Err(format!("{name}: gap {gap} um is under the TopMetal2 minimum space of {} um (TM2.b)", tech::TOPMETAL2_MIN_SPACE_UM));
+                }
+                let opening = side - 2.0 * width;
+                if opening < 2.0 * gap {
+                    return Err(format!("{name}: inner opening {opening} um is under twice the gap, so the deck would read the opening as the space"));
+                }
+                if gap > side - 4.0 * width {
+                    return Err(format!("{name}: gap {gap} um leaves no room for the leads on a {side} um side"));
+                }
+                if width > tech::TOPMETAL2_WIDE_WIDTH_UM && lead > tech::TOPMETAL2_WIDE_RUN_UM && gap < tech::TOPMETAL2_WIDE_SPACE_UM {
+                    return Err(format!("{name}: leads of {lead} um at width {width} um need a gap of {} um (TM2.bR)", tech::TOPMETAL2_WIDE_SPACE_UM));
+                }
+                Ok(Outline::Loop { side, gap })
+            }
+            Shape::Straight => {
+                refuse(name, "outer_width_um", self.outer_width_um, "straight line")?;
+                refuse(name, "outer_depth_um", self.outer_depth_um, "straight line")?;
+                refuse(name, "gap_um", self.gap_um, "straight line")?;
+                let length = given(name, "length_um", self.length_um, "straight line")?;
+                if length < 4.0 * width {
+                    return Err(format!("{name}: length {length} um is under four strip widths, too short for a line"));
+                }
+                Ok(Outline::Straight { length })
+            }
+        }
+    }
+
+    fn checked(&self) -> Outline {
+        self.outline().unwrap_or_else(|error| panic!("{error}"))
+    }
+
+    /// Centre-line length inside the marker, um: edge to edge for a loop, whole strip for a straight line.
+    pub fn marked_length_um(&self) -> f64 {
+        let width = self.width_um;
+        match self.checked() {
+            Outline::Loop { side, gap } => 4.0 * side - 4.0 * width - gap,
+            Outline::Straight { length } => length,
+        }
+    }
+
+    /// Lead length outside the marker, both leads, um.
+    pub fn lead_length_um(&self) -> f64 {
+        2.0 * self.lead_um
+    }
+
+    pub fn values(&self) -> LineValues {
+        line::line_values(self.width_um * 1e-6, self.design_frequency_ghz * 1e9, &Stack::sg13g2())
+    }
+
+    /// The inductor2 instance as the kit's LVS deck reads it, and the model's extra length for a straight line.
+    pub fn instance(&self) -> Instance {
+        let width = self.width_um * 1e-6;
+        let mut parameters = vec![("w".to_string(), width)];
+        match self.checked() {
+            Outline::Loop { side, gap } => {
+                parameters.push(("s".to_string(), gap * 1e-6));
+                parameters.push(("d".to_string(), (side - 2.0 * self.width_um) * 1e-6));
+            }
+            // The deck stops on a straight strip, so s and d only hold the width and length.
+            Outline::Straight { length } => {
+                parameters.push(("s".to_string(), width));
+                parameters.push(("d".to_string(), length * 1e-6));
+            }
+        }
+        parameters.push(("nr_r".to_string(), 1.0));
+        if let Outline::Straight { length } = self.checked() {
+            parameters.push(("len".to_string(), length * 1e-6));
+        }
+        Instance { name: "X1".to_string(), nodes: PORTS.iter().map(|port| port.to_string()).collect(), model: "inductor2".to_string(), parameters }
+    }
+
+    pub fn schematic(&self, source: &str) -> String {
+        self.netlist(self.instance(), &format!("* {} schematic, written by spirelay from {source}", self.name))
+    }
+
+    /// The netlist that signoff simulates: the model holds the line inside the marker and, through lead=, the leads.
+    pub fn extracted(&self, source: &str) -> String {
+        let mut instance = self.instance();
+        instance.parameters.push(("lead".to_string(), self.lead_length_um() * 1e-6));
+        self.netlist(instance, &format!("* {} extracted from the drawn geometry by spirelay, from {source}", self.name))
+    }
+
+    fn netlist(&self, instance: Instance, title: &str) -> String {
+        format!("{title}\n.subckt {} {}\n{}\n.ends {}\n", self.name, PORTS.join(" "), instance.line(), self.name)
+    }
+
+    pub fn draw(&self) -> Drawing {
+        let mut drawing = Drawing::new(&self.name);
+        let width = self.width_um;
+        let lead = self.lead_um;
+        let margin = self.plane_margin_um;
+        let (marker, strips, pins, ports, plane) = match self.checked() {
+            Outline::Loop { side, gap } => {
+                let left_end = side / 2.0 - gap / 2.0;
+                let right_end = side / 2.0 + gap / 2.0;
+                let strips = vec![
+                    (Rect::um(0.0, 0.0, left_end, width), true),
+                    (Rect::um(right_end, 0.0, side, width), true),
+                    (Rect::um(0.0, side - width, side, side), true),
+                    (Rect::um(0.0, 0.0, width, side), false),
+                    (Rect::um(side - width, 0.0, side, side), false),
+                    (Rect::um(left_end - width, -lead, left_end, 0.0), false),
+                    (Rect::um(right_end, -lead, right_end + width, 0.0), false),
+                ];
+                let pins = [Rect::um(left_end - width, 0.0, left_end, width), Rect::um(right_end, 0.0, right_end + width, width)];
+                let ports = [Rect::um(left_end - width, -lead, left_end, -lead + width), Rect::um(right_end, -lead, right_end + width, -lead + width)];
+                (Rect::um(0.0, 0.0, side, side), strips, pins, ports, Rect::um(-margin, -lead, side + margin, side + margin))
+            }
+            Outline::Straight { length } => {
+                let strips = vec![(Rect::um(-lead, 0.0, length + lead, width), true)];
+                let pins = [Rect::um(0.0, 0.0, width, width), Rect::um(length - width, 0.0, length, width)];
+                let ports = [Rect::um(-lead, 0.0, -lead + width, width), Rect::um(length + lead - width, 0.0, length + lead, width)];
+                (Rect::um(0.0, 0.0, length, width), strips, pins, ports, Rect::um(-lead, -margin, length + lead, width + margin))
+            }
+        };
+
+        // LINE
+        for (strip, _) in &strips {
+            drawing.rect(tech::TOPMETAL2, *strip);
+        }
+        drawing.rect(tech::IND, marker);
+        drawing.rect(tech::NO_RCX, marker);
+        for (pin, text) in pins.iter().zip(["LA", "LB"]) {
+            drawing.rect(tech::IND_PIN, *pin);
+            drawing.label(tech::IND_TEXT, text, pin.centre());
+        }
+        drawing.label(tech::TEXT, "inductor2", marker.centre());
+
+        // PORTS
+        for (port, net) in ports.iter().zip(["A", "B"]) {
+            drawing.rect(tech::TOPMETAL2_PIN, *port);
+            drawing.label(tech::TOPMETAL2_TEXT, net, port.centre());
+            let lead_metal = strips.iter().map(|(strip, _)| *strip).find(|strip| contains(strip, port)).expect("port on a lead");
+            drawing.pins.push(Pin { net: net.to_string(), metal: tech::LEF_TOPMETAL2, rect: lead_metal });
+        }
+
+        // PLANE AND RING
+        let ring = GuardRing { inner: plane, width_um: RING_WIDTH_UM };
+        drawing.rect(tech::METAL1, plane);
+        ring.draw(&mut drawing);
+        draw_slits(&mut drawing, &plane, &strips);
+        let outer = ring.outer();
+        let ground = ring.sides()[0];
+        drawing.rect(tech::METAL1_PIN, ground);
+        drawing.label(tech::METAL1_TEXT, "GND", ground.centre());
+        drawing.pins.push(Pin { net: "GND".to_string(), metal: tech::LEF_METAL1, rect: outer });
+        for layer in tech::NO_FILL {
+            drawing.rect(layer, outer);
+        }
+        let loop_metal = strips.iter().map(|(strip, _)| *strip).filter(|strip| !drawing.pins.iter().any(|pin| pin.rect == *strip)).reduce(|a, b| a.union(&b));
+        if let Some(metal) = loop_metal {
+            drawing.obstructions.push((tech::LEF_TOPMETAL2, metal));
+        }
+        drawing.to_origin();
+        drawing
+    }
+}
+
+fn contains(outer: &Rect, inner: &Rect) -> bool {
+    outer.x0 <= inner.x0 && outer.y0 <= inner.y0 && outer.x1 >= inner.x1 && outer.y1 >= inner.y1
+}
+
+fn distance(rect: &Rect, x: i64, y: i64) -> i64 {
+    let dx = (rect.x0 - x).max(x - rect.x1).max(0);
+    let dy = (rect.y0 - y).max(y - rect.y1).max(0);
+    dx.max(dy)
+}
+
+/// Short slits on a square grid, each turned along the strip nearest to it, so the return current runs along them.
+/// Any 30 um square of the plane then holds a whole grid cell and its slit (Slt.c).
+fn draw_slits(drawing: &mut Drawing, plane: &Rect, strips: &[(Rect, bool)]) {
+    let pitch = tech::dbu(tech::SLIT_PITCH_UM);
+    let clearance = tech::dbu(tech::SLIT_ENCLOSURE_UM);
+    let usable_x = plane.width() - 2 * clearance;
+    let usable_y = plane.height() - 2 * clearance;
+    let columns = usable_x / pitch;
+    let rows = usable_y / pitch;
+    let start_x = plane.x0 + (plane.width() - columns * pitch) / 2;
+    let start_y = plane.y0 + (plane.height() - rows * pitch) / 2;
+    let long = tech::dbu(tech::SLIT_LENGTH_UM) / 2;
+    let short = tech::dbu(tech::SLIT_WIDTH_UM) / 2;
+    for column in 0..columns {
+        for row in 0..rows {
+            let x = snap(start_x + column * pitch + pitch / 2);
+            let y = snap(start_y + row * pitch + pitch / 2);
+            let along_x = strips.iter().min_by_key(|(strip, _)| distance(strip, x, y)).map(|(_, along_x)| *along_x).unwrap_or(true);
+            let (half_x, half_y) = if along_x { (long, short) } else { (short, long) };
+            drawing.rect(tech::METAL1_SLIT, Rect { x0: x - half_x, y0: y - half_y, x1: x + half_x, y1: y + half_y });
+        }
+    }
+}
+
+fn snap(value: i64) -> i64 {
+    value.div_euclid(5) * 5
+}
+
+/// Values of one instance, as `name = value` lines for the size table.
+pub fn describe(line: &Tfmsl) -> Vec<(String, String)> {
+    let values = line.values();
+    let length = line.marked_length_um() + line.lead_length_um();
+    vec![
+        ("cell".to_string(), line.name.clone()),
+        ("w_um".to_string(), format!("{}", line.width_um)),
+        ("length_um".to_string(), format!("{length:.1}")),
+        ("z0_ohm".to_string(), format!("{:.1}", values.impedance)),
+        ("eps_eff".to_string(), format!("{:.3}", values.permittivity)),
+        ("l_nh".to_string(), format!("{:.4}", values.inductance * length * 1e-6 * 1e9)),
+        ("c_ff".to_string(), format!("{:.2}", values.capacitance * length * 1e-6 * 1e15)),
+        ("r_ohm".to_string(), format!("{:.3}", values.resistance * length * 1e-6)),
+        ("q".to_string(), format!("{:.1}", 2.0 * std::f64::consts::PI * line.design_frequency_ghz * 1e9 * values.inductance / values.resistance)),
+        ("instance".to_string(), line.instance().parameters.iter().map(|(key, value)| format!("{key}={}", si(*value))).collect::<Vec<_>>().join(" ")),
+    ]
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    pub fn square(name: &str, side: f64, width: f64) -> Tfmsl {
+        Tfmsl {
+            name: name.to_string(),
+            shape: Shape::Loop,
+            width_um: width,
+            outer_width_um: Some(side),
+            outer_depth_um: Some(side),
+            gap_um: Some(5.0),
+            length_um: None,
+            lead_um: 20.0,
+            plane_margin_um: 20.0,
+            design_frequency_ghz: 38.0,
+        }
+    }
+
+    fn straight() -> Tfmsl {
+        Tfmsl { shape: Shape::Straight, outer_width_um: None, outer_depth_um: None, gap_um: None, length_um: Some(100.0), ..square("line", 60.0, 5.0) }
+    }
+
+    #[test]
+    fn loop_reads_as_the_deck_measured_it() {
+        let line = square("loop", 160.0, 5.0);
+        let instance = line.instance();
+        let value = |key: &str| instance.parameters.iter().find(|(name, _)| name == key).unwrap().1;
+        assert!((value("w") - 5e-6).abs() < 1e-12);
+        assert!((value("s") - 5e-6).abs() < 1e-12);
+        assert!((value("d") - 150e-6).abs() < 1e-12);
+        assert_eq!(line.marked_length_um(), 4.0 * 160.0 - 20.0 - 5.0);
+    }
+
+    #[test]
+    fn drawn_area_inside_the_marker_over_width_is_the_model_length() {
+        for (side, width) in [(60.0, 10.0), (160.0, 5.0)] {
+            let line = square("loop", side, width);
+            let drawing = line.draw();
+            let marker = *drawing.on(tech::IND).next().unwrap();
+            let ring = side * side - (side - 2.0 * width).powi(2);
+            let drawn = ring - 5.0 * width;
+            assert!((drawn / width - line.marked_length_um()).abs() < 1e-9);
+            assert!((marker.area_um2() - side * side).abs() < 1e-6);
+        }
+    }
+
+    #[test]
+    fn rectangle_is_refused() {
+        let line = Tfmsl { outer_depth_um: Some(100.0), ..square("rect", 60.0, 10.0) };
+        assert!(line.validate().unwrap_err().contains("not square"));
+    }
+
+    #[test]
+    fn bad_sizes_are_refused() {
+        for width in [0.0, -5.0, f64::NAN, f64::INFINITY] {
+            assert!(Tfmsl { width_um: width, ..square("bad", 60.0, 5.0) }.validate().is_err(), "{width}");
+        }
+        assert!(Tfmsl { width_um: 1.99, ..square("narrow", 60.0, 5.0) }.validate().unwrap_err().contains("TM2.a"));
+        assert!(Tfmsl { width_um: 2.0, plane_margin_um: 20.0, ..square("narrow", 60.0, 5.0) }.validate().is_ok());
+        assert!(Tfmsl { gap_um: Some(1.99), ..square("gap", 60.0, 5.0) }.validate().unwrap_err().contains("TM2.b"));
+        assert!(Tfmsl { gap_um: Some(2.0), ..square("gap", 60.0, 5.0) }.validate().is_ok());
+        assert!(Tfmsl { lead_um: 0.0, ..square("lead", 60.0, 5.0) }.validate().is_err());
+    }
+
+    #[test]
+    fn shape_fields_must_fit_the_shape() {
+        assert!(Tfmsl { gap_um: None, ..square("loop", 60.0, 5.0) }.validate().unwrap_err().contains("needs gap_um"));
+        assert!(Tfmsl { length_um: Some(50.0), ..square("loop", 60.0, 5.0) }.validate().unwrap_err().contains("no meaning"));
+        assert!(Tfmsl { length_um: None, ..straight() }.validate().unwrap_err().contains("needs length_um"));
+        assert!(Tfmsl { gap_um: Some(5.0), ..straight() }.validate().unwrap_err().contains("no meaning"));
+        assert!(straight().validate().is_ok());
+    }
+
+    #[test]
+    fn bad_names_are_refused() {
+        for name in ["", "1loop", "loop-a", "loop a"] {
+            assert!(square(name, 60.0, 5.0).validate().is_err(), "{name}");
+        }
+    }
+
+    #[test]
+    fn extracted_netlist_carries_both_leads() {
+        let text = square("loop", 60.0, 5.0).extracted("test");
+        assert!(text.contains("lead=40u"), "{text}");
+        assert!(text.contains(".subckt loop A B GND"));
+    }
+
+    #[test]
+    fn straight_line_names_its_length() {
+        let text = straight().schematic("test");
+        assert!(text.contains("len=100u"), "{text}");
+    }
+
+    #[test]
+    fn drawing_starts_at_the_origin_with_pins_on_their_leads() {
+        let drawing = square("loop", 60.0, 5.0).draw();
+        let bounds = drawing.bounding_box().unwrap();
+        assert_eq!((bounds.x0, bounds.y0), (0, 0));
+        assert_eq!(drawing.pins.len(), 3);
+        for label in drawing.labels.iter().filter(|label| label.layer == tech::TOPMETAL2_TEXT) {
+            assert!(drawing.on(tech::TOPMETAL2).any(|strip| strip.x0 <= label.x && label.x <= strip.x1 && strip.y0 <= label.y && label.y <= strip.y1));
+        }
+    }
+
+    #[test]
+    fn slits_stay_inside_the_plane() {
+        let drawing = square("loop", 160.0, 5.0).draw();
+        let plane = drawing.on(tech::METAL1).max_by_key(|rect| rect.width() * rect.height()).copied().unwrap();
+        let slits: Vec<Rect> = drawing.on(tech::METAL1_SLIT).copied().collect();
+        assert!(!slits.is_empty());
+        let clearance = tech::dbu(tech::SLIT_ENCLOSURE_UM);
+        for slit in slits {
+            assert!(slit.x0 - plane.x0 >= clearance && plane.x1 - slit.x1 >= clearance && slit.y0 - plane.y0 >= clearance && plane.y1 - slit.y1 >= clearance);
+        }
+    }
+}
