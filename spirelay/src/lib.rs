@@ -3,6 +3,8 @@
 pub mod bench;
 pub mod description;
 pub mod guard_ring;
+pub mod judge;
+pub mod ladder;
 pub mod layout;
 pub mod lef;
 pub mod line;

@@ -1,7 +1,7 @@
 use clap::{Parser, Subcommand};
 use spirelay::bench;
 use spirelay::description::Primitives;
-use spirelay::{lef, spice, tfmsl};
+use spirelay::{judge, ladder, lef, spice, tfmsl};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
@@ -48,6 +48,96 @@ enum Action {
         #[arg(long = "expect")]
         expected: Vec<String>,
     },
+    /// Hold a bench's figures to the limits file and to own expectations
+    Judge {
+        figures: PathBuf,
+        #[arg(long)]
+        limits: PathBuf,
+        #[arg(long)]
+        bench: String,
+        #[arg(long = "expect")]
+        expected: Vec<String>,
+        /// Expectations that are known misses, one a line
+        #[arg(long)]
+        listed: Option<PathBuf>,
+    },
+    /// Ladder errors of one described cell by chain matrices, and their agreement with a bench run
+    Ladder {
+        description: PathBuf,
+        cell: String,
+        /// figures.txt of the ngspice run to compare with
+        #[arg(long)]
+        figures: Option<PathBuf>,
+    },
+}
+
+const AGREEMENT_POINTS: f64 = 0.1;
+
+fn read_figures(path: &Path) -> Result<Vec<(String, f64)>, String> {
+    let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?;
+    let found = bench::figures(&text, &[])?;
+    if found.is_empty() {
+        return Err(format!("{}: no figure", path.display()));
+    }
+    Ok(found)
+}
+
+fn judge_figures(figures: &Path, limits: &Path, bench_name: &str, expected: &[String], listed: Option<&Path>) -> Result<(), String> {
+    let found = read_figures(figures)?;
+    let text = std::fs::read_to_string(limits).map_err(|error| format!("{}: {error}", limits.display()))?;
+    let rows = judge::limits(&text, &limits.display().to_string())?;
+    let known = match listed {
+        Some(path) => judge::listed(&std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?),
+        None => Vec::new(),
+    };
+    let mut verdicts = judge::judge(&rows, bench_name, &found)?;
+    for expression in expected {
+        verdicts.push(judge::expect(expression, &found, &known)?);
+    }
+    for verdict in &verdicts {
+        println!("{verdict}");
+    }
+    let failed = verdicts.iter().filter(|verdict| !verdict.passed && verdict.gates).count();
+    let passed = verdicts.iter().filter(|verdict| verdict.passed).count();
+    let missed = verdicts.len() - failed - passed;
+    println!("{passed} passed, {failed} failed, {missed} listed misses");
+    if failed > 0 {
+        Err(format!("{failed} of {} figures of bench {bench_name} fail", verdicts.len()))
+    } else {
+        Ok(())
+    }
+}
+
+fn ladder_errors(description: &Path, cell: &str, figures: Option<&Path>) -> Result<(), String> {
+    let primitives = Primitives::read(description)?;
+    let line = primitives.find(cell)?;
+    let values = line.values();
+    let length = (line.marked_length_um() + line.lead_length_um()) * 1e-6;
+    let stop = 2.0 * line.design_frequency_ghz * 1e9;
+    let points = (stop / 1e9 * bench::POINTS_PER_GHZ as f64).round() as usize;
+    let error = |sections, matched| ladder::ladder_error_pct(&values, length, sections, stop, points, matched);
+    let ten = error(bench::LADDER_SECTIONS, Some(stop));
+    let five = error(bench::SHORT_LADDER_SECTIONS, Some(stop));
+    println!("{cell}: {:.1} um, chain matrices over {points} points to {} GHz", length * 1e6, stop / 1e9);
+    println!("sections  plain_pct  matched_pct");
+    println!("{:<8}  {:<9.3}  {:.3}", bench::LADDER_SECTIONS, error(bench::LADDER_SECTIONS, None), ten);
+    println!("{:<8}  {:<9.3}  {:.3}", bench::SHORT_LADDER_SECTIONS, error(bench::SHORT_LADDER_SECTIONS, None), five);
+    let Some(path) = figures else { return Ok(()) };
+    let found = read_figures(path)?;
+    let mut apart = Vec::new();
+    for (name, want) in [("ladder_error_pct", ten), ("ladder5_error_pct", five)] {
+        let got = found.iter().find(|(have, _)| have == name).map(|(_, value)| *value).ok_or_else(|| format!("{}: no {name}", path.display()))?;
+        let agrees = (got - want).abs() <= AGREEMENT_POINTS;
+        println!("{}  {name}: ngspice {got:.3} %, chain matrices {want:.3} %", if agrees { "PASS " } else { "FAIL " });
+        if !agrees {
+            apart.push(name);
+        }
+    }
+    if apart.is_empty() {
+        Ok(())
+    } else {
+        Err(format!("ngspice and the chain matrices differ by more than {AGREEMENT_POINTS} points on {}", apart.join(", ")))
+    }
 }
 
 fn write(path: &Path, text: &str) -> Result<(), String> {
@@ -129,6 +219,8 @@ fn main() -> ExitCode {
                 write(&folder.join("figures.txt"), &text)
             })
         }
+        Action::Judge { figures, limits, bench, expected, listed } => judge_figures(&figures, &limits, &bench, &expected, listed.as_deref()),
+        Action::Ladder { description, cell, figures } => ladder_errors(&description, &cell, figures.as_deref()),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

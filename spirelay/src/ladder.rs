@@ -1,0 +1,171 @@
+//! Second calculation of the ladder check by chain matrices, apart from ngspice.
+
+use crate::line::{LineValues, LIGHT_SPEED};
+use std::f64::consts::PI;
+use std::ops::{Add, Div, Mul, Sub};
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Complex {
+    pub re: f64,
+    pub im: f64,
+}
+
+impl Complex {
+    pub fn new(re: f64, im: f64) -> Complex {
+        Complex { re, im }
+    }
+
+    pub fn abs(self) -> f64 {
+        self.re.hypot(self.im)
+    }
+
+    pub fn sqrt(self) -> Complex {
+        let magnitude = self.abs().sqrt();
+        let angle = self.im.atan2(self.re) / 2.0;
+        Complex::new(magnitude * angle.cos(), magnitude * angle.sin())
+    }
+
+    pub fn exp(self) -> Complex {
+        let scale = self.re.exp();
+        Complex::new(scale * self.im.cos(), scale * self.im.sin())
+    }
+}
+
+impl Add for Complex {
+    type Output = Complex;
+    fn add(self, other: Complex) -> Complex {
+        Complex::new(self.re + other.re, self.im + other.im)
+    }
+}
+
+impl Sub for Complex {
+    type Output = Complex;
+    fn sub(self, other: Complex) -> Complex {
+        Complex::new(self.re - other.re, self.im - other.im)
+    }
+}
+
+impl Mul for Complex {
+    type Output = Complex;
+    fn mul(self, other: Complex) -> Complex {
+        Complex::new(self.re * other.re - self.im * other.im, self.re * other.im + self.im * other.re)
+    }
+}
+
+impl Div for Complex {
+    type Output = Complex;
+    fn div(self, other: Complex) -> Complex {
+        let norm = other.re * other.re + other.im * other.im;
+        Complex::new((self.re * other.re + self.im * other.im) / norm, (self.im * other.re - self.re * other.im) / norm)
+    }
+}
+
+fn real(value: f64) -> Complex {
+    Complex::new(value, 0.0)
+}
+
+/// Chain matrix [[a, b], [c, d]].
+#[derive(Debug, Clone, Copy)]
+struct Chain([Complex; 4]);
+
+impl Chain {
+    fn times(&self, other: &Chain) -> Chain {
+        let [a, b, c, d] = self.0;
+        let [e, f, g, h] = other.0;
+        Chain([a * e + b * g, a * f + b * h, c * e + d * g, c * f + d * h])
+    }
+
+    /// Input impedance with the far end shorted (load None) or loaded.
+    fn input(&self, load: Option<f64>) -> Complex {
+        let [a, b, c, d] = self.0;
+        match load {
+            None => b / d,
+            Some(ohms) => (a * real(ohms) + b) / (c * real(ohms) + d),
+        }
+    }
+}
+
+fn line_chain(values: &LineValues, length: f64, frequency: f64) -> Chain {
+    let omega = 2.0 * PI * frequency;
+    let series = Complex::new(values.resistance, omega * values.inductance);
+    let shunt = Complex::new(0.0, omega * values.capacitance);
+    let gamma = (series * shunt).sqrt() * real(length);
+    let impedance = (series / shunt).sqrt();
+    let grow = gamma.exp();
+    let shrink = real(1.0) / grow;
+    let cosh = (grow + shrink) / real(2.0);
+    let sinh = (grow - shrink) / real(2.0);
+    Chain([cosh, impedance * sinh, sinh / impedance, cosh])
+}
+
+/// Pi ladder; with `match_frequency` each section holds the line's phase at that frequency, as the model does.
+fn ladder_chain(values: &LineValues, length: f64, sections: usize, frequency: f64, match_frequency: Option<f64>) -> Chain {
+    let omega = 2.0 * PI * frequency;
+    let piece = length / sections as f64;
+    let (inductance_scale, capacitance_scale) = match match_frequency {
+        Some(matched) => {
+            let theta = 2.0 * PI * matched * values.permittivity.sqrt() / LIGHT_SPEED * piece;
+            (theta.sin() / theta, (theta / 2.0).tan() / (theta / 2.0))
+        }
+        None => (1.0, 1.0),
+    };
+    let series = Complex::new(values.resistance * piece, omega * values.inductance * piece * inductance_scale);
+    let half_shunt = Complex::new(0.0, omega * values.capacitance * piece / 2.0 * capacitance_scale);
+    let shunt = Chain([real(1.0), real(0.0), half_shunt, real(1.0)]);
+    let arm = Chain([real(1.0), series, real(0.0), real(1.0)]);
+    let section = shunt.times(&arm).times(&shunt);
+    (1..sections).fold(section, |chain, _| chain.times(&section))
+}
+
+/// Largest abs(Z_ladder / Z_line - 1) in percent, far end shorted and loaded with 50 ohm, on the bench's grid.
+pub fn ladder_error_pct(values: &LineValues, length: f64, sections: usize, stop: f64, points: usize, match_frequency: Option<f64>) -> f64 {
+    let mut worst: f64 = 0.0;
+    for point in 1..=points {
+        let frequency = stop * point as f64 / points as f64;
+        let line = line_chain(values, length, frequency);
+        let ladder = ladder_chain(values, length, sections, frequency, match_frequency);
+        for load in [None, Some(50.0)] {
+            worst = worst.max((ladder.input(load) / line.input(load) - real(1.0)).abs() * 100.0);
+        }
+    }
+    worst
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::line::{line_values, Stack};
+
+    #[test]
+    fn short_line_input_is_its_inductance() {
+        let values = line_values(5e-6, 38e9, &Stack::sg13g2());
+        let length = 50e-6;
+        let impedance = line_chain(&values, length, 1e9).input(None);
+        let want = 2.0 * PI * 1e9 * values.inductance * length;
+        assert!((impedance.im / want - 1.0).abs() < 1e-3, "{impedance:?} against {want}");
+    }
+
+    #[test]
+    fn ladder_converges_to_the_line() {
+        let values = line_values(5e-6, 38e9, &Stack::sg13g2());
+        let coarse = ladder_error_pct(&values, 655e-6, 5, 76e9, 152, None);
+        let fine = ladder_error_pct(&values, 655e-6, 40, 76e9, 152, None);
+        assert!(fine < coarse / 10.0, "{fine} against {coarse}");
+    }
+
+    #[test]
+    fn matched_sections_keep_the_pole_of_the_shorted_line() {
+        let values = line_values(5e-6, 38e9, &Stack::sg13g2());
+        let plain = ladder_error_pct(&values, 655e-6, 10, 76e9, 760, None);
+        let matched = ladder_error_pct(&values, 655e-6, 10, 76e9, 760, Some(76e9));
+        assert!(plain > 3.0 && matched < 1.5, "plain {plain}, matched {matched}");
+    }
+
+    #[test]
+    fn complex_division_undoes_multiplication() {
+        let a = Complex::new(1.5, -2.0);
+        let b = Complex::new(-0.25, 3.0);
+        let back = a * b / b;
+        assert!((back.re - a.re).abs() < 1e-12 && (back.im - a.im).abs() < 1e-12);
+    }
+}
