@@ -1,0 +1,73 @@
+# spirelay
+
+spirelay is a Rust library of RF layout primitives for IHP SG13G2 and the millimetre-wave VCO built from them. One typed description of each primitive gives its SPICE subcircuit, its GDS and its LEF. The first primitive is the thin-film microstrip line (TFMSL): a TopMetal2 strip over a slotted Metal1 plane, drawn as a square one-turn loop or a straight strip inside the kit's IND marker, with a ptap ring and the no-fill layers.
+
+## Set-up
+
+On a fresh machine, from a clone:
+
+```
+make        # builds every layout and netlist from source and prints a table of them
+make test   # passes the tests: Rust, own layout checks, the ladder bench and signoff
+```
+
+`make` writes everything under `build/`. `make views` copies the generated views that are committed (`models/inductor2.spice`, `benches/tfmsl.sp`, `lef/`) after a change to the generator.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| cargo and rustc | the library and the `spirelay` command |
+| ngspice | the ladder bench |
+| KLayout with its Python module (`$PYTHON_EXE`, default `python3`) | the own layout check and its tests |
+| `signoff`, with Magic, Netgen and KLayout | the project's sign-off |
+| the IHP SG13G2 kit under `$PDK_ROOT` | layers, DRC and LVS decks, device models |
+
+`signoff` is the tool that the project needs for sign-off, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
+
+The crates come from the Rust package registry: gds21 0.2, lef21 3.0.0-pre.2 (with rust_decimal for its numbers), serde with toml, and clap. Each is the crate that the architecture names.
+
+## Layout of the repository
+
+| path | holds |
+|---|---|
+| `spirelay/src/` | technology, line formulas, primitives, GDS, LEF and SPICE writers, bench writer and judge |
+| `primitives/tfmsl.toml` | the TFMSL sweep, one `[[tfmsl]]` a cell |
+| `models/inductor2.spice` | the line model that the kit's `inductor2` device maps to (generated) |
+| `benches/tfmsl.sp` | the ladder bench (generated) |
+| `checks/tfmsl.py` | own layout check: plane under the line, loop length against the model, leads, straight line |
+| `lef/` | LEF abstracts (generated) |
+| `signoff/` | configuration, the locked limits and the pending list |
+| `tests/` | Python tests of the own check, test inputs in `tests/cases/`, listed misses in `tests/misses` |
+| `doc/` | design notes, design review, CI time table |
+
+## The spirelay command
+
+| command | does |
+|---|---|
+| `spirelay build primitives/tfmsl.toml --out build` | GDS, schematic, extracted netlist and LEF of each cell |
+| `spirelay size primitives/tfmsl.toml` | closed-form line values of each cell |
+| `spirelay model --out FILE` | the `inductor2` ladder model |
+| `spirelay bench primitives/tfmsl.toml CELL --out FILE` | the ladder bench for one cell |
+| `spirelay run DECK --include FILE ... --folder DIR --expect NAME ...` | runs a plain ngspice deck with the given models and cells, one thread, and reads its figures |
+| `spirelay judge FIGURES --limits FILE --bench NAME` | holds the figures to the limits file and to own expectations |
+| `spirelay ladder primitives/tfmsl.toml CELL --figures FILE` | the ladder error by chain matrices, compared with a bench run |
+
+A description that fails validation writes nothing and names every fault it found.
+
+## A line description
+
+```toml
+[[tfmsl]]
+name = "tfmsl_w5_a160"
+shape = "loop"              # or "straight" with length_um
+width_um = 5.0
+outer_width_um = 160.0      # pin side
+outer_depth_um = 160.0      # must equal the pin side
+gap_um = 5.0
+lead_um = 20.0              # each lead, outside the marker
+plane_margin_um = 20.0
+design_frequency_ghz = 38.0
+```
+
+Every field is required, unknown keys are refused, and a loop must be square, because the kit's LVS deck reads the loop diameter from the pin side only.
