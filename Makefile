@@ -16,11 +16,13 @@ build: $(SPIRELAY)
 	$(SPIRELAY) build primitives/tfmsl.toml --out build
 	$(SPIRELAY) model --out build/models/inductor2.spice
 	$(SPIRELAY) bench primitives/tfmsl.toml $(BENCH_CELL) --out build/benches/tfmsl.sp
+	$(SPIRELAY) ladder primitives/tfmsl.toml $(BENCH_CELL) --svg build/doc/tfmsl_ladder_error.svg
 
 views: build
 	cp build/models/inductor2.spice models/inductor2.spice
 	cp build/benches/tfmsl.sp benches/tfmsl.sp
 	cp build/lef/*.lef lef/
+	cp build/doc/tfmsl_ladder_error.svg doc/
 
 size: $(SPIRELAY)
 	$(SPIRELAY) size primitives/tfmsl.toml

@@ -117,18 +117,63 @@ fn ladder_chain(values: &LineValues, length: f64, sections: usize, frequency: f6
     (1..sections).fold(section, |chain, _| chain.times(&section))
 }
 
-/// Largest abs(Z_ladder / Z_line - 1) in percent, far end shorted and loaded with 50 ohm, on the bench's grid.
+/// abs(Z_ladder / Z_line - 1) in percent at each point of the bench's grid, with the far end shorted (load None) or loaded.
+pub fn ladder_error_curve(values: &LineValues, length: f64, sections: usize, stop: f64, points: usize, match_frequency: Option<f64>, load: Option<f64>) -> Vec<(f64, f64)> {
+    (1..=points)
+        .map(|point| {
+            let frequency = stop * point as f64 / points as f64;
+            let line = line_chain(values, length, frequency);
+            let ladder = ladder_chain(values, length, sections, frequency, match_frequency);
+            (frequency, (ladder.input(load) / line.input(load) - real(1.0)).abs() * 100.0)
+        })
+        .collect()
+}
+
+/// Largest error in percent, far end shorted and loaded with 50 ohm.
 pub fn ladder_error_pct(values: &LineValues, length: f64, sections: usize, stop: f64, points: usize, match_frequency: Option<f64>) -> f64 {
-    let mut worst: f64 = 0.0;
-    for point in 1..=points {
-        let frequency = stop * point as f64 / points as f64;
-        let line = line_chain(values, length, frequency);
-        let ladder = ladder_chain(values, length, sections, frequency, match_frequency);
-        for load in [None, Some(50.0)] {
-            worst = worst.max((ladder.input(load) / line.input(load) - real(1.0)).abs() * 100.0);
-        }
+    [None, Some(50.0)]
+        .into_iter()
+        .flat_map(|load| ladder_error_curve(values, length, sections, stop, points, match_frequency, load))
+        .map(|(_, error)| error)
+        .fold(0.0, f64::max)
+}
+
+/// Error curves on a log scale against frequency, with the limit as a dashed line.
+pub fn svg_plot(title: &str, curves: &[(String, Vec<(f64, f64)>)], limit: f64, stop: f64) -> String {
+    let (width, height, left, right, top, bottom) = (720.0, 440.0, 70.0, 200.0, 40.0, 50.0);
+    let (low, high) = (1e-3_f64, 100.0_f64);
+    let x = |frequency: f64| left + (width - left - right) * frequency / stop;
+    let y = |error: f64| top + (height - top - bottom) * (high.log10() - error.clamp(low, high).log10()) / (high.log10() - low.log10());
+    let colours = ["#1f77b4", "#d62728", "#2ca02c", "#9467bd", "#8c564b"];
+    let mut text = format!("<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"{width}\" height=\"{height}\" font-family=\"sans-serif\" font-size=\"12\">\n");
+    text += &format!("<rect width=\"{width}\" height=\"{height}\" fill=\"white\"/>\n<text x=\"{left}\" y=\"24\" font-size=\"14\">{title}</text>\n");
+    for decade in -3..=2 {
+        let level = 10f64.powi(decade);
+        text += &format!("<line x1=\"{left}\" x2=\"{:.1}\" y1=\"{1:.1}\" y2=\"{1:.1}\" stroke=\"#dddddd\"/>\n", x(stop), y(level));
+        text += &format!("<text x=\"{:.1}\" y=\"{:.1}\" text-anchor=\"end\">{level}</text>\n", left - 6.0, y(level) + 4.0);
     }
-    worst
+    let step = if stop > 50e9 { 10e9 } else { 5e9 };
+    let mut tick = 0.0;
+    while tick <= stop * 1.000_001 {
+        text += &format!("<line x1=\"{0:.1}\" x2=\"{0:.1}\" y1=\"{top}\" y2=\"{1:.1}\" stroke=\"#dddddd\"/>\n", x(tick), height - bottom);
+        text += &format!("<text x=\"{:.1}\" y=\"{:.1}\" text-anchor=\"middle\">{}</text>\n", x(tick), height - bottom + 16.0, tick / 1e9);
+        tick += step;
+    }
+    text += &format!("<text x=\"{:.1}\" y=\"{:.1}\" text-anchor=\"middle\">frequency (GHz)</text>\n", x(stop / 2.0), height - 10.0);
+    text += &format!("<text x=\"16\" y=\"{:.1}\" transform=\"rotate(-90 16 {0:.1})\" text-anchor=\"middle\">abs(Z_ladder / Z_line - 1) (%)</text>\n", (top + height - bottom) / 2.0);
+    text += &format!("<line x1=\"{left}\" x2=\"{:.1}\" y1=\"{1:.1}\" y2=\"{1:.1}\" stroke=\"black\" stroke-dasharray=\"6 4\"/>\n", x(stop), y(limit));
+    for (index, (name, curve)) in curves.iter().enumerate() {
+        let colour = colours[index % colours.len()];
+        let points: Vec<String> = curve.iter().map(|(frequency, error)| format!("{:.1},{:.1}", x(*frequency), y(*error))).collect();
+        text += &format!("<polyline fill=\"none\" stroke=\"{colour}\" stroke-width=\"1.5\" points=\"{}\"/>\n", points.join(" "));
+        let key = top + 20.0 * index as f64 + 10.0;
+        text += &format!("<line x1=\"{0:.1}\" x2=\"{1:.1}\" y1=\"{key:.1}\" y2=\"{key:.1}\" stroke=\"{colour}\" stroke-width=\"2\"/>\n", width - right + 10.0, width - right + 30.0);
+        text += &format!("<text x=\"{:.1}\" y=\"{:.1}\">{name}</text>\n", width - right + 36.0, key + 4.0);
+    }
+    let key = top + 20.0 * curves.len() as f64 + 10.0;
+    text += &format!("<line x1=\"{0:.1}\" x2=\"{1:.1}\" y1=\"{key:.1}\" y2=\"{key:.1}\" stroke=\"black\" stroke-dasharray=\"6 4\"/>\n", width - right + 10.0, width - right + 30.0);
+    text += &format!("<text x=\"{:.1}\" y=\"{:.1}\">limit {limit} %</text>\n</svg>\n", width - right + 36.0, key + 4.0);
+    text
 }
 
 #[cfg(test)]
@@ -159,6 +204,15 @@ mod tests {
         let plain = ladder_error_pct(&values, 655e-6, 10, 76e9, 760, None);
         let matched = ladder_error_pct(&values, 655e-6, 10, 76e9, 760, Some(76e9));
         assert!(plain > 3.0 && matched < 1.5, "plain {plain}, matched {matched}");
+    }
+
+    #[test]
+    fn plot_holds_every_curve_and_the_limit() {
+        let curves = vec![("a".to_string(), vec![(1e9, 0.5), (2e9, 5.0)]), ("b".to_string(), vec![(1e9, 0.0), (2e9, 1e3)])];
+        let text = svg_plot("test", &curves, 3.0, 2e9);
+        assert_eq!(text.matches("<polyline").count(), 2);
+        assert!(text.contains("limit 3 %"));
+        assert!(!text.contains("NaN") && !text.contains("inf"));
     }
 
     #[test]

@@ -68,6 +68,9 @@ enum Action {
         /// figures.txt of the ngspice run to compare with
         #[arg(long)]
         figures: Option<PathBuf>,
+        /// Write the error curves as an SVG plot
+        #[arg(long)]
+        svg: Option<PathBuf>,
     },
 }
 
@@ -108,7 +111,7 @@ fn judge_figures(figures: &Path, limits: &Path, bench_name: &str, expected: &[St
     }
 }
 
-fn ladder_errors(description: &Path, cell: &str, figures: Option<&Path>) -> Result<(), String> {
+fn ladder_errors(description: &Path, cell: &str, figures: Option<&Path>, svg: Option<&Path>) -> Result<(), String> {
     let primitives = Primitives::read(description)?;
     let line = primitives.find(cell)?;
     let values = line.values();
@@ -122,6 +125,17 @@ fn ladder_errors(description: &Path, cell: &str, figures: Option<&Path>) -> Resu
     println!("sections  plain_pct  matched_pct");
     println!("{:<8}  {:<9.3}  {:.3}", bench::LADDER_SECTIONS, error(bench::LADDER_SECTIONS, None), ten);
     println!("{:<8}  {:<9.3}  {:.3}", bench::SHORT_LADDER_SECTIONS, error(bench::SHORT_LADDER_SECTIONS, None), five);
+    if let Some(path) = svg {
+        let curve = |sections, matched, load| ladder::ladder_error_curve(&values, length, sections, stop, points, matched, load);
+        let curves = vec![
+            (format!("{} matched, shorted", bench::LADDER_SECTIONS), curve(bench::LADDER_SECTIONS, Some(stop), None)),
+            (format!("{} matched, 50 ohm", bench::LADDER_SECTIONS), curve(bench::LADDER_SECTIONS, Some(stop), Some(50.0))),
+            (format!("{} plain, shorted", bench::LADDER_SECTIONS), curve(bench::LADDER_SECTIONS, None, None)),
+            (format!("{} matched, shorted", bench::SHORT_LADDER_SECTIONS), curve(bench::SHORT_LADDER_SECTIONS, Some(stop), None)),
+        ];
+        let title = format!("{cell}: ladder against the lossy line, {:.0} um of {} um strip", length * 1e6, line.width_um);
+        write(path, &ladder::svg_plot(&title, &curves, 3.0, stop))?;
+    }
     let Some(path) = figures else { return Ok(()) };
     let found = read_figures(path)?;
     let mut apart = Vec::new();
@@ -220,7 +234,7 @@ fn main() -> ExitCode {
             })
         }
         Action::Judge { figures, limits, bench, expected, listed } => judge_figures(&figures, &limits, &bench, &expected, listed.as_deref()),
-        Action::Ladder { description, cell, figures } => ladder_errors(&description, &cell, figures.as_deref()),
+        Action::Ladder { description, cell, figures, svg } => ladder_errors(&description, &cell, figures.as_deref(), svg.as_deref()),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,
