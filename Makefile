@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CELLS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' primitives/tfmsl.toml)
 BENCH_CELL := tfmsl_w5_a160
 
-.PHONY: all build views size bench check-layout test-rust test-checks test signoff pending clean
+.PHONY: all build views size bench check-layout check-capacitance test-rust test-checks test signoff pending clean
 
 all: build size
 
@@ -29,16 +29,35 @@ size: $(SPIRELAY)
 
 # BENCH
 # signoff can't simulate the inductor cells (see signoff/pending), so the same deck runs here on the same netlists.
+# The committed deck measures the L_B-like line; every other cell of the sweep gets a deck of its own.
 bench: build
 	$(SPIRELAY) run benches/tfmsl.sp --include models/inductor2.spice --include build/pex/$(BENCH_CELL).spice \
-		--folder build/bench/tfmsl --expect ladder_error_pct --expect ladder5_error_pct
-	$(SPIRELAY) judge build/bench/tfmsl/figures.txt --limits signoff/primitives.limits.toml --bench tfmsl \
+		--folder build/bench/$(BENCH_CELL) --expect ladder_error_pct --expect ladder5_error_pct
+	$(SPIRELAY) judge build/bench/$(BENCH_CELL)/figures.txt --limits signoff/primitives.limits.toml --bench tfmsl \
 		--expect "ladder5_error_pct > 3" --listed tests/misses
-	$(SPIRELAY) ladder primitives/tfmsl.toml $(BENCH_CELL) --figures build/bench/tfmsl/figures.txt
+	$(SPIRELAY) ladder primitives/tfmsl.toml $(BENCH_CELL) --figures build/bench/$(BENCH_CELL)/figures.txt
+	@for cell in $(filter-out $(BENCH_CELL),$(CELLS)); do \
+		echo "bench tfmsl on $$cell"; \
+		$(SPIRELAY) bench primitives/tfmsl.toml $$cell --out build/benches/tfmsl_$$cell.sp && \
+		$(SPIRELAY) run build/benches/tfmsl_$$cell.sp --include models/inductor2.spice --include build/pex/$$cell.spice \
+			--folder build/bench/$$cell --expect ladder_error_pct --expect ladder5_error_pct > /dev/null && \
+		$(SPIRELAY) judge build/bench/$$cell/figures.txt --limits signoff/primitives.limits.toml --bench tfmsl && \
+		$(SPIRELAY) ladder primitives/tfmsl.toml $$cell --figures build/bench/$$cell/figures.txt | tail -n 2 || exit 1; \
+	done
 
 # OWN CHECKS
 check-layout: build
 	$(PYTHON_EXE) checks/tfmsl.py --gds build/gds --schematic build/spice --extracted build/pex $(CELLS)
+
+# Magic's capacitance stands in for signoff's pex item, which can't judge the inductor cells.
+check-capacitance: build
+	@for cell in $(CELLS); do \
+		mkdir -p build/magic/$$cell; \
+		(cd build/magic/$$cell && SPIRELAY_CELL=$$cell SPIRELAY_GDS=../../gds/$$cell.gds \
+			magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+			../../../extract/magic_cap.tcl > magic.log 2>&1) || { echo "magic failed on $$cell"; exit 1; }; \
+	done
+	$(SPIRELAY) capacitance primitives/tfmsl.toml --magic build/magic
 
 test-rust:
 	cargo test --release --locked
@@ -54,7 +73,7 @@ pending:
 signoff: build
 	signoff run signoff/primitives.toml
 
-test: pending test-rust build check-layout test-checks bench signoff
+test: pending test-rust build check-layout check-capacitance test-checks bench signoff
 
 clean:
 	rm -rf build

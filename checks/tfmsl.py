@@ -121,10 +121,9 @@ def compare(drawn, model):
 # ITEMS
 
 def check_plane(layout, cell, report, name):
-    metal = shapes(layout, cell, TOP_METAL2)
     marker = shapes(layout, cell, IND_MARKER)
-    line = metal & marker
-    if line.is_empty():
+    line = shapes(layout, cell, TOP_METAL2).interacting(marker)
+    if (line & marker).is_empty():
         report.item(False, name, "plane", "no TopMetal2 inside an IND marker")
         return
     grown = line.sized(round(PLANE_MARGIN / layout.dbu))
@@ -132,9 +131,9 @@ def check_plane(layout, cell, report, name):
     area = uncovered.area() * layout.dbu ** 2
     if area > 0:
         report.item(False, name, "plane",
-                    f"{area:.2f} um2 of the line grown by {PLANE_MARGIN:g} um is not over Metal1")
+                    f"{area:.2f} um2 of the line and its leads grown by {PLANE_MARGIN:g} um is not over Metal1")
     else:
-        report.item(True, name, "plane", f"line grown by {PLANE_MARGIN:g} um lies over Metal1")
+        report.item(True, name, "plane", f"line and leads grown by {PLANE_MARGIN:g} um lie over Metal1")
 
 
 def check_length(layout, cell, report, name, params):

@@ -5,13 +5,13 @@ END UNITS
 MACRO tfmsl_w10_a60 ; 
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 102.200 BY 102.200 ;
+    SIZE 142.200 BY 142.200 ;
     PIN A 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 38.600 1.100 48.600 21.100 ; 
+                RECT 58.600 21.100 68.600 41.100 ; 
         END 
     END A 
     PIN B 
@@ -19,7 +19,7 @@ MACRO tfmsl_w10_a60 ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 53.600 1.100 63.600 21.100 ; 
+                RECT 73.600 21.100 83.600 41.100 ; 
         END 
     END B 
     PIN GND 
@@ -27,12 +27,12 @@ MACRO tfmsl_w10_a60 ;
         USE GROUND ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.100 0.100 102.100 102.100 ; 
+                RECT 0.100 0.100 142.100 142.100 ; 
         END 
     END GND 
     OBS 
         LAYER TopMetal2 ;
-            RECT 21.100 21.100 81.100 81.100 ; 
+            RECT 41.100 41.100 101.100 101.100 ; 
     END 
 END tfmsl_w10_a60 
 END LIBRARY 

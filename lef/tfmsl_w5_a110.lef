@@ -5,13 +5,13 @@ END UNITS
 MACRO tfmsl_w5_a110 ; 
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 152.200 BY 152.200 ;
+    SIZE 192.200 BY 192.200 ;
     PIN A 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 68.600 1.100 73.600 21.100 ; 
+                RECT 88.600 21.100 93.600 41.100 ; 
         END 
     END A 
     PIN B 
@@ -19,7 +19,7 @@ MACRO tfmsl_w5_a110 ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 78.600 1.100 83.600 21.100 ; 
+                RECT 98.600 21.100 103.600 41.100 ; 
         END 
     END B 
     PIN GND 
@@ -27,12 +27,12 @@ MACRO tfmsl_w5_a110 ;
         USE GROUND ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.100 0.100 152.100 152.100 ; 
+                RECT 0.100 0.100 192.100 192.100 ; 
         END 
     END GND 
     OBS 
         LAYER TopMetal2 ;
-            RECT 21.100 21.100 131.100 131.100 ; 
+            RECT 41.100 41.100 151.100 151.100 ; 
     END 
 END tfmsl_w5_a110 
 END LIBRARY 

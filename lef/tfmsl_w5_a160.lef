@@ -5,13 +5,13 @@ END UNITS
 MACRO tfmsl_w5_a160 ; 
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 202.200 BY 202.200 ;
+    SIZE 242.200 BY 242.200 ;
     PIN A 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 93.600 1.100 98.600 21.100 ; 
+                RECT 113.600 21.100 118.600 41.100 ; 
         END 
     END A 
     PIN B 
@@ -19,7 +19,7 @@ MACRO tfmsl_w5_a160 ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 103.600 1.100 108.600 21.100 ; 
+                RECT 123.600 21.100 128.600 41.100 ; 
         END 
     END B 
     PIN GND 
@@ -27,12 +27,12 @@ MACRO tfmsl_w5_a160 ;
         USE GROUND ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.100 0.100 202.100 202.100 ; 
+                RECT 0.100 0.100 242.100 242.100 ; 
         END 
     END GND 
     OBS 
         LAYER TopMetal2 ;
-            RECT 21.100 21.100 181.100 181.100 ; 
+            RECT 41.100 41.100 201.100 201.100 ; 
     END 
 END tfmsl_w5_a160 
 END LIBRARY 

@@ -5,13 +5,13 @@ END UNITS
 MACRO tfmsl_w5_l100 ; 
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 142.200 BY 47.200 ;
+    SIZE 182.200 BY 87.200 ;
     PIN A 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 1.100 21.100 141.100 26.100 ; 
+                RECT 21.100 41.100 161.100 46.100 ; 
         END 
     END A 
     PIN B 
@@ -19,7 +19,7 @@ MACRO tfmsl_w5_l100 ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 1.100 21.100 141.100 26.100 ; 
+                RECT 21.100 41.100 161.100 46.100 ; 
         END 
     END B 
     PIN GND 
@@ -27,7 +27,7 @@ MACRO tfmsl_w5_l100 ;
         USE GROUND ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.100 0.100 142.100 47.100 ; 
+                RECT 0.100 0.100 182.100 87.100 ; 
         END 
     END GND 
 END tfmsl_w5_l100 

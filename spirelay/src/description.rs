@@ -58,7 +58,7 @@ outer_width_um = 60.0
 outer_depth_um = 60.0
 gap_um = 5.0
 lead_um = 20.0
-plane_margin_um = 20.0
+plane_margin_um = 40.0
 design_frequency_ghz = 38.0
 "#;
 

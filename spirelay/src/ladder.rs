@@ -1,6 +1,6 @@
 //! Second calculation of the ladder check by chain matrices, apart from ngspice.
 
-use crate::line::{LineValues, LIGHT_SPEED};
+use crate::line::LineValues;
 use std::f64::consts::PI;
 use std::ops::{Add, Div, Mul, Sub};
 
@@ -104,7 +104,7 @@ fn ladder_chain(values: &LineValues, length: f64, sections: usize, frequency: f6
     let piece = length / sections as f64;
     let (inductance_scale, capacitance_scale) = match match_frequency {
         Some(matched) => {
-            let theta = 2.0 * PI * matched * values.permittivity.sqrt() / LIGHT_SPEED * piece;
+            let theta = 2.0 * PI * matched * (values.inductance * values.capacitance).sqrt() * piece;
             (theta.sin() / theta, (theta / 2.0).tan() / (theta / 2.0))
         }
         None => (1.0, 1.0),

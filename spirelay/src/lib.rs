@@ -7,6 +7,7 @@ pub mod judge;
 pub mod ladder;
 pub mod layout;
 pub mod lef;
+pub mod magic;
 pub mod line;
 pub mod spice;
 pub mod tech;

@@ -1,11 +1,11 @@
 //! Closed-form thin-film microstrip: TopMetal2 over the Metal1 plane.
 //!
 //! Z0 and the effective permittivity follow Hammerstad and Jensen, with
-//! Wheeler's effective width for the strip thickness. R is the skin-effect
-//! value at one frequency, strip plus plane.
+//! Wheeler's correction for the strip thickness in their form. R is the
+//! skin-effect value at one frequency, strip plus plane.
 
 use crate::tech;
-use std::f64::consts::PI;
+use std::f64::consts::{E, PI};
 
 pub const LIGHT_SPEED: f64 = 299_792_458.0;
 pub const FREE_SPACE_IMPEDANCE: f64 = 376.730_313;
@@ -39,7 +39,7 @@ impl Stack {
 /// Per-unit-length values of one strip width at one frequency.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct LineValues {
-    pub effective_width: f64, // m
+    pub effective_width: f64, // m, air-filled
     pub impedance: f64,       // ohm
     pub permittivity: f64,    // effective
     pub inductance: f64,      // H/m
@@ -47,15 +47,14 @@ pub struct LineValues {
     pub resistance: f64,      // ohm/m
 }
 
-/// Wheeler's width correction for a strip of thickness t.
-pub fn effective_width(width: f64, stack: &Stack) -> f64 {
-    let t = stack.thickness;
-    let correction = if width / stack.height > 1.0 / (2.0 * PI) {
-        t / PI * (1.0 + (2.0 * stack.height / t).ln())
-    } else {
-        t / PI * (1.0 + (4.0 * PI * width / t).ln())
-    };
-    width + correction
+/// Widening of a strip of thickness t, air-filled and in the dielectric, in m.
+pub fn thickness_widths(width: f64, stack: &Stack) -> (f64, f64) {
+    let u = width / stack.height;
+    let thickness = stack.thickness / stack.height;
+    let coth = 1.0 / (6.517 * u).sqrt().tanh();
+    let air = thickness / PI * (1.0 + 4.0 * E / (thickness * coth * coth)).ln();
+    let dielectric = 0.5 * (1.0 + 1.0 / (stack.permittivity - 1.0).sqrt().cosh()) * air;
+    (air * stack.height, dielectric * stack.height)
 }
 
 /// Air-filled impedance of a zero-thickness strip, u = w / h.
@@ -87,20 +86,30 @@ pub fn plane_current_width(width: f64, stack: &Stack) -> f64 {
 }
 
 pub fn line_values(width: f64, frequency: f64, stack: &Stack) -> LineValues {
-    let effective_width = effective_width(width, stack);
-    let u = effective_width / stack.height;
-    let permittivity = effective_permittivity(u, stack.permittivity);
-    let impedance = air_impedance(u) / permittivity.sqrt();
+    let (air_widening, widening) = thickness_widths(width, stack);
+    let air_u = (width + air_widening) / stack.height;
+    let u = (width + widening) / stack.height;
+    let dielectric = effective_permittivity(u, stack.permittivity);
+    let impedance = air_impedance(u) / dielectric.sqrt();
+    let permittivity = dielectric * (air_impedance(air_u) / air_impedance(u)).powi(2);
+    let effective_width = width + air_widening;
     let strip = skin_sheet_resistance(frequency, stack.strip_conductivity, stack.thickness) / effective_width;
     let plane = skin_sheet_resistance(frequency, stack.plane_conductivity, stack.plane_thickness) / plane_current_width(width, stack);
     LineValues {
         effective_width,
         impedance,
         permittivity,
-        inductance: impedance * permittivity.sqrt() / LIGHT_SPEED,
+        inductance: air_impedance(air_u) / LIGHT_SPEED,
         capacitance: permittivity.sqrt() / (impedance * LIGHT_SPEED),
         resistance: strip + plane,
     }
+}
+
+/// Mutual inductance per length of two parallel strips at centre distance D over the plane, by images:
+/// mu0 / (4 pi) ln(1 + (2 hc / D)^2), with hc the height of the strip centre over the plane.
+pub fn mutual_inductance(distance: f64, stack: &Stack) -> f64 {
+    let centre = stack.height + stack.thickness / 2.0;
+    PERMEABILITY / (4.0 * PI) * (1.0 + (2.0 * centre / distance).powi(2)).ln()
 }
 
 #[cfg(test)]
@@ -108,41 +117,43 @@ mod tests {
     use super::*;
 
     // Hand calculation at w = 10 um, h = 9.73 um, t = 3 um, er = 4.1, 38 GHz:
-    //   w/h = 1.028 > 1/(2 pi), so dw = (3/pi)(1 + ln(2 * 9.73 / 3)) = 0.95493 * 2.86975 = 2.740 um
-    //   u = 12.740 / 9.73 = 1.3094
-    //   f(u) = 6 + 0.28319 exp(-(30.666/1.3094)^0.7528) = 6 + 0.28319 exp(-10.741) = 6.0000061
-    //   Z01 = 59.958 ln(6.0000/1.3094 + sqrt(1 + 4/1.7145)) = 59.958 ln(4.5823 + 1.8257) = 59.958 * 1.85754 = 111.38 ohm
-    //   a = 1 + ln((2.93956 + 0.000634)/(2.93956 + 0.432))/49 + ln(1 + 0.000379)/18.7 = 1 - 0.002794 + 0.0000202 = 0.99723
-    //   b = 0.564 (3.2/7.1)^0.053 = 0.564 * 0.95864 = 0.54067
-    //   ee = 2.55 + 1.55 (1 + 7.6371)^(-0.53917) = 2.55 + 1.55 * 0.31270 = 3.0347
-    //   Z0 = 111.38 / 1.74204 = 63.93 ohm
-    //   L' = 63.93 * 1.74204 / c = 0.3715 uH/m, C' = 1.74204 / (63.93 c) = 90.89 pF/m
+    //   u = 1.02775, t/h = 0.30832, sqrt(6.517 u) = 2.58802, coth = 1.01136, coth^2 = 1.02286
+    //   du1 = (0.30832/pi) ln(1 + 4e/(0.30832 * 1.02286)) = 0.098143 * ln(35.477) = 0.35026, 3.408 um
+    //   dur = 0.5 (1 + 1/cosh(sqrt(3.1))) du1 = 0.66699 * 0.35026 = 0.23362, 2.273 um
+    //   u1 = 1.37801, ur = 1.26137
+    //   Z01(u) = 59.958 ln(f(u)/u + sqrt(1 + 4/u^2)), with f = 6.0000 at these u:
+    //     Z01(u1) = 59.958 ln(4.35411 + 1.76252) = 59.958 * 1.81101 = 108.586 ohm
+    //     Z01(ur) = 59.958 ln(4.75674 + 1.87458) = 59.958 * 1.89180 = 113.430 ohm
+    //   ee(ur): a = 0.99681, b = 0.54067, 1 + 10/ur = 8.92789, ee = 2.55 + 1.55 * 8.92789^(-0.53895) = 2.55 + 1.55 * 0.30732 = 3.02635
+    //   Z0 = 113.430 / sqrt(3.02635) = 113.430 / 1.73964 = 65.20 ohm
+    //   eps_eff = 3.02635 (108.586 / 113.430)^2 = 2.7734
+    //   L' = Z01(u1)/c = 0.36220 uH/m, C' = sqrt(2.7734) / (65.20 c) = 85.20 pF/m
     //   TopMetal2: sigma = 1/(0.011 * 3e-6) = 3.0303e7 S/m, delta = 1/sqrt(pi 38e9 mu0 sigma) = 0.4690 um,
-    //     Rs = 1/(sigma delta (1 - exp(-6.396))) = 0.07048 ohm, strip R' = 0.07048 / 12.740e-6 = 5532 ohm/m
+    //     Rs = 1/(sigma delta (1 - exp(-6.396))) = 0.07048 ohm, strip R' = 0.07048 / 13.408e-6 = 5256 ohm/m
     //   Metal1: sigma = 1/(0.110 * 0.42e-6) = 2.1645e7 S/m, delta = 0.5549 um,
     //     Rs = 1/(sigma delta (1 - exp(-0.7568))) = 0.15683 ohm, plane R' = 0.15683 / (61.135 + 5) um = 2371 ohm/m
-    //   R' = 7903 ohm/m
+    //   R' = 7628 ohm/m
     #[test]
     fn line_values_match_hand_calculation() {
         let stack = Stack::sg13g2();
         let values = line_values(10e-6, 38e9, &stack);
         let close = |got: f64, want: f64, name: &str| {
-            assert!((got / want - 1.0).abs() < 0.01, "{name}: {got:e} against the hand value {want:e}");
+            assert!((got / want - 1.0).abs() < 0.002, "{name}: {got:e} against the hand value {want:e}");
         };
-        close(values.effective_width, 12.740e-6, "effective width");
-        close(values.permittivity, 3.0347, "effective permittivity");
-        close(values.impedance, 63.93, "Z0");
-        close(values.inductance, 0.3715e-6, "L'");
-        close(values.capacitance, 90.89e-12, "C'");
-        close(values.resistance, 7903.0, "R'");
+        close(values.effective_width, 13.408e-6, "effective width");
+        close(values.permittivity, 2.7734, "effective permittivity");
+        close(values.impedance, 65.20, "Z0");
+        close(values.inductance, 0.36220e-6, "L'");
+        close(values.capacitance, 85.20e-12, "C'");
+        close(values.resistance, 7628.0, "R'");
     }
 
+    // Image pair at hc = 11.23 um: D = 10 um gives 1e-7 ln(1 + 5.0445) = 0.17992 uH/m, D = 155 um gives 0.0020780 uH/m.
     #[test]
-    fn narrow_strip_uses_the_narrow_width_correction() {
+    fn mutual_inductance_matches_image_pair() {
         let stack = Stack::sg13g2();
-        let width = 1.5e-6;
-        let want = width + 3e-6 / PI * (1.0 + (4.0 * PI * width / 3e-6).ln());
-        assert!((effective_width(width, &stack) - want).abs() < 1e-12);
+        assert!((mutual_inductance(10e-6, &stack) / 0.17992e-6 - 1.0).abs() < 0.002);
+        assert!((mutual_inductance(155e-6, &stack) / 0.0020780e-6 - 1.0).abs() < 0.002);
     }
 
     #[test]

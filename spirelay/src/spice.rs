@@ -33,61 +33,73 @@ pub fn si(value: f64) -> String {
     format!("{trimmed}{suffix}")
 }
 
-/// The `inductor2` subcircuit: a pi ladder of `stages` sections.
+/// The `inductor2` subcircuit: a pi ladder of `sections` sections.
 ///
-/// The per-unit-length values are ngspice parameter expressions of w, so one model serves every width.
-/// Line length is the centre line between the marker edges, 4 d + 4 w - s for a square one-turn loop,
-/// or len for a straight strip, plus the leads outside the marker (lead).
-pub fn ladder_model(name: &str, stages: usize, frequency: f64, stack: &Stack) -> String {
+/// The per-unit-length values are ngspice parameter expressions of w and freq, so one model serves every
+/// width and design frequency. The line runs along the centre line between the marker edges, 4 d + 4 w - s
+/// for a square one-turn loop or len for a straight strip, plus the lead pair outside the marker (lead).
+/// A loop's inductance is lowered by the mutual inductance of its opposite arms and of its two leads.
+pub fn ladder_model(name: &str, sections: usize, stack: &Stack) -> String {
     let mut text = String::new();
-    let push = |text: &mut String, line: String| {
+    let mut push = |line: String| {
         text.push_str(&line);
         text.push('\n');
     };
-    let strip_sheet = line::skin_sheet_resistance(frequency, stack.strip_conductivity, stack.thickness);
-    let plane_sheet = line::skin_sheet_resistance(frequency, stack.plane_conductivity, stack.plane_thickness);
-    push(&mut text, format!(".subckt {name} LA LB SUB w=5u s=5u d=100u nr_r=1 lead=0 len=0"));
-    push(&mut text, format!(".param hox={:e} tstrip={:e} epsr={} rstrip={:.6e} rplane={:.6e}", stack.height, stack.thickness, stack.permittivity, strip_sheet, plane_sheet));
-    push(&mut text, ".param weff={w + (w/hox > 0.15915494 ? tstrip/3.14159265*(1 + ln(2*hox/tstrip)) : tstrip/3.14159265*(1 + ln(4*3.14159265*w/tstrip)))}".to_string());
-    push(&mut text, ".param uw={weff/hox}".to_string());
-    push(&mut text, ".param fu={6 + (2*3.14159265 - 6)*exp(-pwr(30.666/uw, 0.7528))}".to_string());
-    push(&mut text, format!(".param zair={{{:.8}*ln(fu/uw + sqrt(1 + 4/(uw*uw)))}}", line::FREE_SPACE_IMPEDANCE / (2.0 * std::f64::consts::PI)));
-    push(&mut text, ".param aexp={1 + ln((pwr(uw, 4) + pwr(uw/52, 2))/(pwr(uw, 4) + 0.432))/49 + ln(1 + pwr(uw/18.1, 3))/18.7}".to_string());
-    push(&mut text, ".param bexp={0.564*pwr((epsr - 0.9)/(epsr + 3), 0.053)}".to_string());
-    push(&mut text, ".param epseff={(epsr + 1)/2 + (epsr - 1)/2*pwr(1 + 10/uw, -aexp*bexp)}".to_string());
-    push(&mut text, ".param zline={zair/sqrt(epseff)}".to_string());
-    push(&mut text, format!(".param lunit={{zline*sqrt(epseff)/{:.9e}}}", line::LIGHT_SPEED));
-    push(&mut text, format!(".param cunit={{sqrt(epseff)/(zline*{:.9e})}}", line::LIGHT_SPEED));
-    push(&mut text, ".param runit={rstrip/weff + rplane/(2*3.14159265*hox + w/2)}".to_string());
-    push(&mut text, ".param linelen={len > 0 ? len + lead : 4*d + 4*w - s + lead}".to_string());
+    let c = format!("{:.9e}", line::LIGHT_SPEED);
+    push(format!(".subckt {name} LA LB SUB w=5u s=5u d=100u nr_r=1 lead=0 len=0 freq=38g"));
+    push(format!(
+        ".param hox={:e} tstrip={:e} tplane={:e} epsr={} sstrip={:.6e} splane={:.6e}",
+        stack.height, stack.thickness, stack.plane_thickness, stack.permittivity, stack.strip_conductivity, stack.plane_conductivity
+    ));
+    push(".param uw={w/hox} tn={tstrip/hox} cth={1/tanh(sqrt(6.517*uw))}".to_string());
+    push(".param du1={tn/3.14159265*ln(1 + 4*2.71828183/(tn*cth*cth))} dur={0.5*(1 + 1/cosh(sqrt(epsr - 1)))*du1}".to_string());
+    push(".param u1={uw + du1} ur={uw + dur}".to_string());
+    for (suffix, u) in [("air", "u1"), ("die", "ur")] {
+        push(format!(".param f{suffix}={{6 + (2*3.14159265 - 6)*exp(-pwr(30.666/{u}, 0.7528))}}"));
+        push(format!(".param z{suffix}={{{:.8}*ln(f{suffix}/{u} + sqrt(1 + 4/({u}*{u})))}}", line::FREE_SPACE_IMPEDANCE / (2.0 * std::f64::consts::PI)));
+    }
+    push(".param aexp={1 + ln((pwr(ur, 4) + pwr(ur/52, 2))/(pwr(ur, 4) + 0.432))/49 + ln(1 + pwr(ur/18.1, 3))/18.7}".to_string());
+    push(".param bexp={0.564*pwr((epsr - 0.9)/(epsr + 3), 0.053)}".to_string());
+    push(".param edie={(epsr + 1)/2 + (epsr - 1)/2*pwr(1 + 10/ur, -aexp*bexp)}".to_string());
+    push(".param zline={zdie/sqrt(edie)} epseff={edie*pwr(zair/zdie, 2)}".to_string());
+    push(format!(".param lunit={{zair/{c}}} cunit={{sqrt(epseff)/(zline*{c})}}"));
+    push(".param dstrip={1/sqrt(3.14159265*freq*4e-7*3.14159265*sstrip)} dplane={1/sqrt(3.14159265*freq*4e-7*3.14159265*splane)}".to_string());
+    push(".param rstrip={1/(sstrip*dstrip*(1 - exp(-tstrip/dstrip)))} rplane={1/(splane*dplane*(1 - exp(-tplane/dplane)))}".to_string());
+    push(".param runit={rstrip/(w + du1*hox) + rplane/(2*3.14159265*hox + w/2)}".to_string());
+    push(".param looped={len > 0 ? 0 : 1} side={d + w} hcentre={hox + tstrip/2}".to_string());
+    push(".param linelen={len > 0 ? len + lead : 4*d + 4*w - s + lead}".to_string());
+    push(".param marms={1e-7*ln(1 + pwr(2*hcentre/side, 2))} mleads={1e-7*ln(1 + pwr(2*hcentre/(s + w), 2))}".to_string());
+    push(".param ltotal={lunit*linelen - looped*(2*marms*(2*side - s - w) + mleads*lead)}".to_string());
     // Sections match the line's phase at twice the design frequency, which keeps the quarter-wave pole of a
-    // shorted line in place; plain L'l/N and C'l/N put a 10-section ladder 3.5 % off at that pole.
-    push(&mut text, format!(".param theta={{2*3.14159265*{:.6e}*sqrt(epseff)/{:.9e}*linelen/{stages}}}", 2.0 * frequency, line::LIGHT_SPEED));
-    push(&mut text, format!(".param lsection={{lunit*linelen/{stages}*sin(theta)/theta}} rsection={{runit*linelen/{stages}}} csection={{cunit*linelen/{stages}*tan(theta/2)/(theta/2)}}"));
+    // shorted line in place; plain sections put a 10-section ladder 3.5 % off at that pole.
+    push(format!(".param theta={{2*3.14159265*2*freq*sqrt(ltotal/linelen*cunit)*linelen/{sections}}}"));
+    push(format!(
+        ".param lsection={{ltotal/{sections}*sin(theta)/theta}} rsection={{runit*linelen/{sections}}} csection={{cunit*linelen/{sections}*tan(theta/2)/(theta/2)}}"
+    ));
     let node = |index: usize| match index {
         0 => "LA".to_string(),
-        index if index == stages => "LB".to_string(),
+        index if index == sections => "LB".to_string(),
         index => format!("n{index}"),
     };
-    push(&mut text, format!("C0 LA SUB {{csection/2}}"));
-    for section in 1..=stages {
-        push(&mut text, format!("L{section} {} m{section} {{lsection}}", node(section - 1)));
-        push(&mut text, format!("R{section} m{section} {} {{rsection}}", node(section)));
-        let shunt = if section == stages { "{csection/2}" } else { "{csection}" };
-        push(&mut text, format!("C{section} {} SUB {shunt}", node(section)));
+    push("C0 LA SUB {csection/2}".to_string());
+    for section in 1..=sections {
+        push(format!("L{section} {} m{section} {{lsection}}", node(section - 1)));
+        push(format!("R{section} m{section} {} {{rsection}}", node(section)));
+        let shunt = if section == sections { "{csection/2}" } else { "{csection}" };
+        push(format!("C{section} {} SUB {shunt}", node(section)));
     }
-    push(&mut text, format!(".ends {name}"));
+    push(format!(".ends {name}"));
     text
 }
 
-pub fn model_file(stages: usize, frequency: f64) -> String {
+pub fn model_file(sections: usize) -> String {
     let mut text = String::new();
     text.push_str("* inductor2: TopMetal2 line over the Metal1 plane as a pi ladder, for the kit's inductor2 device\n");
     text.push_str("* Generated by `spirelay model`; change spirelay/src/spice.rs and regenerate, never this file.\n");
-    text.push_str(&format!("* {stages} sections; Z0 and eps_eff after Hammerstad and Jensen with Wheeler's width for the strip thickness;\n"));
-    text.push_str(&format!("* R is the skin-effect value of strip and plane at {} GHz. Each section matches the line's phase at {} GHz.\n", frequency / 1e9, 2.0 * frequency / 1e9));
+    text.push_str(&format!("* {sections} sections; Z0 and eps_eff after Hammerstad and Jensen with Wheeler's thickness correction;\n"));
+    text.push_str("* R is the skin-effect value of strip and plane at freq, and each section matches the line's phase at 2 freq.\n");
     text.push_str("* nr_r must be 1.\n");
-    text.push_str(&ladder_model("inductor2", stages, frequency, &Stack::sg13g2()));
+    text.push_str(&ladder_model("inductor2", sections, &Stack::sg13g2()));
     text
 }
 
@@ -109,7 +121,7 @@ mod tests {
 
     #[test]
     fn ladder_has_every_section_and_half_shunts_at_the_ends() {
-        let text = ladder_model("inductor2", 10, 38e9, &Stack::sg13g2());
+        let text = ladder_model("inductor2", 10, &Stack::sg13g2());
         assert_eq!(text.lines().filter(|line| line.starts_with('L')).count(), 10);
         assert_eq!(text.lines().filter(|line| line.starts_with('C')).count(), 11);
         assert!(text.contains("C0 LA SUB {csection/2}"));

@@ -43,7 +43,6 @@ pub const TOPMETAL2_MIN_SPACE_UM: f64 = 2.0; // TM2.b
 pub const TOPMETAL2_WIDE_SPACE_UM: f64 = 5.0; // TM2.bR
 pub const TOPMETAL2_WIDE_WIDTH_UM: f64 = 5.0;
 pub const TOPMETAL2_WIDE_RUN_UM: f64 = 50.0;
-pub const SLIT_FREE_WIDTH_UM: f64 = 30.0; // Slt.c
 pub const SLIT_WIDTH_UM: f64 = 2.8; // Slt.a
 pub const SLIT_LENGTH_UM: f64 = 10.0; // under Slt.b
 pub const SLIT_PITCH_UM: f64 = 14.0;

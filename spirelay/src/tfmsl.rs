@@ -2,6 +2,7 @@
 //! square one-turn loop or a straight strip inside the kit's IND marker.
 
 use crate::guard_ring::GuardRing;
+use crate::ladder;
 use crate::layout::{Drawing, Pin, Rect};
 use crate::line::{self, LineValues, Stack};
 use crate::spice::{si, Instance};
@@ -10,6 +11,32 @@ use serde::Deserialize;
 
 pub const RING_WIDTH_UM: f64 = 1.0;
 pub const PORTS: [&str; 3] = ["A", "B", "GND"];
+pub const LADDER_SECTIONS: usize = 10;
+pub const SHORT_LADDER_SECTIONS: usize = 5;
+pub const POINTS_PER_GHZ: usize = 10;
+
+/// The locked tfmsl_ladder row, which every described line must meet by the chain-matrix calculation.
+pub const LADDER_LIMIT_PCT: f64 = 3.0;
+
+/// Slits keep this far from every strip edge, so the return current under the strip meets none.
+pub const SLIT_KEEPOUT_UM: f64 = 2.0;
+
+pub const MAX_WIDTH_UM: f64 = 20.0;
+
+/// What the model holds for one cell: per-length values with the loop's mutual inductance spread over
+/// the line, and the line's length from marker edge to marker edge plus the leads.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct ModelLine {
+    pub values: LineValues,
+    pub length: f64, // m
+}
+
+impl ModelLine {
+    pub fn frequency_grid(&self, design_frequency: f64) -> (f64, usize) {
+        let stop = 2.0 * design_frequency;
+        (stop, (stop / 1e9 * POINTS_PER_GHZ as f64).round() as usize)
+    }
+}
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
 #[serde(rename_all = "lowercase")]
@@ -77,17 +104,17 @@ impl Tfmsl {
         if width < tech::TOPMETAL2_MIN_WIDTH_UM {
             return Err(format!("{name}: width {width} um is under the TopMetal2 minimum of {} um (TM2.a)", tech::TOPMETAL2_MIN_WIDTH_UM));
         }
-        if width >= tech::SLIT_FREE_WIDTH_UM {
-            return Err(format!("{name}: width {width} um needs TopMetal2 slits (Slt.c), which the line model does not hold"));
+        if width > MAX_WIDTH_UM {
+            return Err(format!("{name}: width {width} um is over {MAX_WIDTH_UM} um; the slit-free plane band under a wider strip nears the 30 um of Slt.c"));
         }
         if !(1.0..=200.0).contains(&frequency) {
             return Err(format!("{name}: design frequency {frequency} GHz is outside 1 to 200 GHz"));
         }
-        if self.plane_margin_um < 2.0 * tech::PLANE_HEIGHT_UM {
+        if self.plane_margin_um < 4.0 * tech::PLANE_HEIGHT_UM {
             return Err(format!(
-                "{name}: plane margin {} um is under twice the oxide height ({} um); the plane must reach past the fringing field",
+                "{name}: plane margin {} um is under four oxide heights ({:.2} um); a narrower plane raises L' and sends field into the substrate",
                 self.plane_margin_um,
-                2.0 * tech::PLANE_HEIGHT_UM
+                4.0 * tech::PLANE_HEIGHT_UM
             ));
         }
         match self.shape {
@@ -115,7 +142,9 @@ impl Tfmsl {
                 if width > tech::TOPMETAL2_WIDE_WIDTH_UM && lead > tech::TOPMETAL2_WIDE_RUN_UM && gap < tech::TOPMETAL2_WIDE_SPACE_UM {
                     return Err(format!("{name}: leads of {lead} um at width {width} um need a gap of {} um (TM2.bR)", tech::TOPMETAL2_WIDE_SPACE_UM));
                 }
-                Ok(Outline::Loop { side, gap })
+                let outline = Outline::Loop { side, gap };
+                self.ladder_holds(outline)?;
+                Ok(outline)
             }
             Shape::Straight => {
                 refuse(name, "outer_width_um", self.outer_width_um, "straight line")?;
@@ -125,9 +154,48 @@ impl Tfmsl {
                 if length < 4.0 * width {
                     return Err(format!("{name}: length {length} um is under four strip widths, too short for a line"));
                 }
-                Ok(Outline::Straight { length })
+                let outline = Outline::Straight { length };
+                self.ladder_holds(outline)?;
+                Ok(outline)
             }
         }
+    }
+
+    /// The 10-section model must hold the ladder row on this line, by chain matrices.
+    fn ladder_holds(&self, outline: Outline) -> Result<(), String> {
+        let line = self.model_line_of(outline);
+        let frequency = self.design_frequency_ghz * 1e9;
+        let (stop, points) = line.frequency_grid(frequency);
+        let error = ladder::ladder_error_pct(&line.values, line.length, LADDER_SECTIONS, stop, points, Some(stop));
+        if error > LADDER_LIMIT_PCT {
+            return Err(format!(
+                "{}: {:.0} um of line is too long for one {LADDER_SECTIONS}-section model ({error:.2} % against {LADDER_LIMIT_PCT} % up to {} GHz); \
+                 draw it as loops in series",
+                self.name,
+                line.length * 1e6,
+                stop / 1e9
+            ));
+        }
+        Ok(())
+    }
+
+    fn model_line_of(&self, outline: Outline) -> ModelLine {
+        let stack = Stack::sg13g2();
+        let width = self.width_um * 1e-6;
+        let mut values = line::line_values(width, self.design_frequency_ghz * 1e9, &stack);
+        let lead = 2.0 * self.lead_um * 1e-6;
+        let (length, mutual) = match outline {
+            Outline::Loop { side, gap } => {
+                let centre_side = (side - self.width_um) * 1e-6;
+                let gap = gap * 1e-6;
+                let arms = 2.0 * line::mutual_inductance(centre_side, &stack) * (2.0 * centre_side - gap - width);
+                let leads = line::mutual_inductance(gap + width, &stack) * lead;
+                ((4.0 * side - 4.0 * self.width_um) * 1e-6 - gap + lead, arms + leads)
+            }
+            Outline::Straight { length } => (length * 1e-6 + lead, 0.0),
+        };
+        values.inductance -= mutual / length;
+        ModelLine { values, length }
     }
 
     fn checked(&self) -> Outline {
@@ -152,6 +220,10 @@ impl Tfmsl {
         line::line_values(self.width_um * 1e-6, self.design_frequency_ghz * 1e9, &Stack::sg13g2())
     }
 
+    pub fn model_line(&self) -> ModelLine {
+        self.model_line_of(self.checked())
+    }
+
     /// The inductor2 instance as the kit's LVS deck reads it, and the model's extra length for a straight line.
     pub fn instance(&self) -> Instance {
         let width = self.width_um * 1e-6;
@@ -171,6 +243,8 @@ impl Tfmsl {
         if let Outline::Straight { length } = self.checked() {
             parameters.push(("len".to_string(), length * 1e-6));
         }
+        parameters.push(("lead".to_string(), self.lead_length_um() * 1e-6));
+        parameters.push(("freq".to_string(), self.design_frequency_ghz * 1e9));
         Instance { name: "X1".to_string(), nodes: PORTS.iter().map(|port| port.to_string()).collect(), model: "inductor2".to_string(), parameters }
     }
 
@@ -178,11 +252,17 @@ impl Tfmsl {
         self.netlist(self.instance(), &format!("* {} schematic, written by spirelay from {source}", self.name))
     }
 
-    /// The netlist that signoff simulates: the model holds the line inside the marker and, through lead=, the leads.
-    pub fn extracted(&self, source: &str) -> String {
+    /// The netlist that signoff simulates, with lead= measured on the drawn TopMetal2 outside the marker.
+    pub fn extracted(&self, drawing: &Drawing) -> Result<String, String> {
+        let marker = drawing.on(tech::IND).next().copied().ok_or_else(|| format!("{}: no IND marker is drawn", self.name))?;
+        let outside: f64 = drawing.on(tech::TOPMETAL2).map(|strip| strip.area_um2() - overlap(strip, &marker).map_or(0.0, |both| both.area_um2())).sum();
         let mut instance = self.instance();
-        instance.parameters.push(("lead".to_string(), self.lead_length_um() * 1e-6));
-        self.netlist(instance, &format!("* {} extracted from the drawn geometry by spirelay, from {source}", self.name))
+        for (key, value) in instance.parameters.iter_mut() {
+            if key == "lead" {
+                *value = (outside / self.width_um * 1e3).round() * 1e-9;
+            }
+        }
+        Ok(self.netlist(instance, &format!("* {} extracted by spirelay from its drawn geometry", self.name)))
     }
 
     fn netlist(&self, instance: Instance, title: &str) -> String {
@@ -209,13 +289,14 @@ impl Tfmsl {
                 ];
                 let pins = [Rect::um(left_end - width, 0.0, left_end, width), Rect::um(right_end, 0.0, right_end + width, width)];
                 let ports = [Rect::um(left_end - width, -lead, left_end, -lead + width), Rect::um(right_end, -lead, right_end + width, -lead + width)];
-                (Rect::um(0.0, 0.0, side, side), strips, pins, ports, Rect::um(-margin, -lead, side + margin, side + margin))
+                let below = margin.max(lead);
+                (Rect::um(0.0, 0.0, side, side), strips, pins, ports, Rect::um(-margin, -below, side + margin, side + margin))
             }
             Outline::Straight { length } => {
                 let strips = vec![(Rect::um(-lead, 0.0, length + lead, width), true)];
                 let pins = [Rect::um(0.0, 0.0, width, width), Rect::um(length - width, 0.0, length, width)];
                 let ports = [Rect::um(-lead, 0.0, -lead + width, width), Rect::um(length + lead - width, 0.0, length + lead, width)];
-                (Rect::um(0.0, 0.0, length, width), strips, pins, ports, Rect::um(-lead, -margin, length + lead, width + margin))
+                (Rect::um(0.0, 0.0, length, width), strips, pins, ports, Rect::um(-margin.max(lead), -margin, length + margin.max(lead), width + margin))
             }
         };
 
@@ -261,6 +342,11 @@ impl Tfmsl {
     }
 }
 
+fn overlap(a: &Rect, b: &Rect) -> Option<Rect> {
+    let both = Rect { x0: a.x0.max(b.x0), y0: a.y0.max(b.y0), x1: a.x1.min(b.x1), y1: a.y1.min(b.y1) };
+    (both.width() > 0 && both.height() > 0).then_some(both)
+}
+
 fn contains(outer: &Rect, inner: &Rect) -> bool {
     outer.x0 <= inner.x0 && outer.y0 <= inner.y0 && outer.x1 >= inner.x1 && outer.y1 >= inner.y1
 }
@@ -271,25 +357,34 @@ fn distance(rect: &Rect, x: i64, y: i64) -> i64 {
     dx.max(dy)
 }
 
-/// Short slits on a square grid, each turned along the strip nearest to it, so the return current runs along them.
-/// Any 30 um square of the plane then holds a whole grid cell and its slit (Slt.c).
+/// Short slits on a square grid, one in every grid cell, so any 30 um square of the plane holds one (Slt.c).
+/// A slit under a strip runs along it, and one under two strips that meet at a corner shrinks to a square,
+/// so no slit crosses the return current. Elsewhere a slit runs along the nearest strip.
 fn draw_slits(drawing: &mut Drawing, plane: &Rect, strips: &[(Rect, bool)]) {
     let pitch = tech::dbu(tech::SLIT_PITCH_UM);
     let clearance = tech::dbu(tech::SLIT_ENCLOSURE_UM);
-    let usable_x = plane.width() - 2 * clearance;
-    let usable_y = plane.height() - 2 * clearance;
-    let columns = usable_x / pitch;
-    let rows = usable_y / pitch;
+    let columns = (plane.width() - 2 * clearance) / pitch;
+    let rows = (plane.height() - 2 * clearance) / pitch;
     let start_x = plane.x0 + (plane.width() - columns * pitch) / 2;
     let start_y = plane.y0 + (plane.height() - rows * pitch) / 2;
     let long = tech::dbu(tech::SLIT_LENGTH_UM) / 2;
     let short = tech::dbu(tech::SLIT_WIDTH_UM) / 2;
+    let keepout = tech::dbu(SLIT_KEEPOUT_UM);
     for column in 0..columns {
         for row in 0..rows {
             let x = snap(start_x + column * pitch + pitch / 2);
             let y = snap(start_y + row * pitch + pitch / 2);
-            let along_x = strips.iter().min_by_key(|(strip, _)| distance(strip, x, y)).map(|(_, along_x)| *along_x).unwrap_or(true);
-            let (half_x, half_y) = if along_x { (long, short) } else { (short, long) };
+            let reach = Rect { x0: x - long, y0: y - long, x1: x + long, y1: y + long };
+            let under: Vec<bool> = strips.iter().filter(|(strip, _)| overlap(&strip.grown(keepout), &reach).is_some()).map(|(_, along_x)| *along_x).collect();
+            let (half_x, half_y) = match (under.iter().all(|along_x| *along_x), under.iter().any(|along_x| *along_x)) {
+                _ if under.is_empty() => {
+                    let along_x = strips.iter().min_by_key(|(strip, _)| distance(strip, x, y)).map(|(_, along_x)| *along_x).unwrap_or(true);
+                    if along_x { (long, short) } else { (short, long) }
+                }
+                (true, _) => (long, short),
+                (false, false) => (short, long),
+                (false, true) => (short, short),
+            };
             drawing.rect(tech::METAL1_SLIT, Rect { x0: x - half_x, y0: y - half_y, x1: x + half_x, y1: y + half_y });
         }
     }
@@ -299,21 +394,28 @@ fn snap(value: i64) -> i64 {
     value.div_euclid(5) * 5
 }
 
-/// Values of one instance, as `name = value` lines for the size table.
+/// One row of the size table.
 pub fn describe(line: &Tfmsl) -> Vec<(String, String)> {
-    let values = line.values();
-    let length = line.marked_length_um() + line.lead_length_um();
+    let model = line.model_line();
+    let plain = line.values();
+    let values = model.values;
+    let length = model.length;
+    let frequency = line.design_frequency_ghz * 1e9;
+    let (stop, points) = model.frequency_grid(frequency);
+    let error = ladder::ladder_error_pct(&values, length, LADDER_SECTIONS, stop, points, Some(stop));
     vec![
         ("cell".to_string(), line.name.clone()),
         ("w_um".to_string(), format!("{}", line.width_um)),
-        ("length_um".to_string(), format!("{length:.1}")),
-        ("z0_ohm".to_string(), format!("{:.1}", values.impedance)),
-        ("eps_eff".to_string(), format!("{:.3}", values.permittivity)),
-        ("l_nh".to_string(), format!("{:.4}", values.inductance * length * 1e-6 * 1e9)),
-        ("c_ff".to_string(), format!("{:.2}", values.capacitance * length * 1e-6 * 1e15)),
-        ("r_ohm".to_string(), format!("{:.3}", values.resistance * length * 1e-6)),
-        ("q".to_string(), format!("{:.1}", 2.0 * std::f64::consts::PI * line.design_frequency_ghz * 1e9 * values.inductance / values.resistance)),
-        ("instance".to_string(), line.instance().parameters.iter().map(|(key, value)| format!("{key}={}", si(*value))).collect::<Vec<_>>().join(" ")),
+        ("length_um".to_string(), format!("{:.1}", length * 1e6)),
+        ("z0_ohm".to_string(), format!("{:.1}", plain.impedance)),
+        ("eps_eff".to_string(), format!("{:.3}", plain.permittivity)),
+        ("l_nh".to_string(), format!("{:.4}", values.inductance * length * 1e9)),
+        ("mutual_pct".to_string(), format!("{:.2}", (plain.inductance - values.inductance) / plain.inductance * 100.0)),
+        ("c_ff".to_string(), format!("{:.2}", values.capacitance * length * 1e15)),
+        ("r_ohm".to_string(), format!("{:.3}", values.resistance * length)),
+        ("q".to_string(), format!("{:.1}", 2.0 * std::f64::consts::PI * frequency * values.inductance / values.resistance)),
+        ("ladder_pct".to_string(), format!("{error:.2}")),
+        ("lvs".to_string(), line.instance().parameters.iter().filter(|(key, _)| ["w", "s", "d", "nr_r"].contains(&key.as_str())).map(|(key, value)| format!("{key}={}", si(*value))).collect::<Vec<_>>().join(" ")),
     ]
 }
 
@@ -331,7 +433,7 @@ mod tests {
             gap_um: Some(5.0),
             length_um: None,
             lead_um: 20.0,
-            plane_margin_um: 20.0,
+            plane_margin_um: 40.0,
             design_frequency_ghz: 38.0,
         }
     }
@@ -376,7 +478,7 @@ mod tests {
             assert!(Tfmsl { width_um: width, ..square("bad", 60.0, 5.0) }.validate().is_err(), "{width}");
         }
         assert!(Tfmsl { width_um: 1.99, ..square("narrow", 60.0, 5.0) }.validate().unwrap_err().contains("TM2.a"));
-        assert!(Tfmsl { width_um: 2.0, plane_margin_um: 20.0, ..square("narrow", 60.0, 5.0) }.validate().is_ok());
+        assert!(Tfmsl { width_um: 2.0, ..square("narrow", 60.0, 5.0) }.validate().is_ok());
         assert!(Tfmsl { gap_um: Some(1.99), ..square("gap", 60.0, 5.0) }.validate().unwrap_err().contains("TM2.b"));
         assert!(Tfmsl { gap_um: Some(2.0), ..square("gap", 60.0, 5.0) }.validate().is_ok());
         assert!(Tfmsl { lead_um: 0.0, ..square("lead", 60.0, 5.0) }.validate().is_err());
@@ -399,10 +501,59 @@ mod tests {
     }
 
     #[test]
-    fn extracted_netlist_carries_both_leads() {
-        let text = square("loop", 60.0, 5.0).extracted("test");
+    fn extracted_netlist_measures_both_leads_on_the_drawing() {
+        let line = square("loop", 60.0, 5.0);
+        let mut drawing = line.draw();
+        let text = line.extracted(&drawing).unwrap();
         assert!(text.contains("lead=40u"), "{text}");
         assert!(text.contains(".subckt loop A B GND"));
+        let marker = *drawing.on(tech::IND).next().unwrap();
+        let lead = drawing.shapes.iter().position(|(layer, strip)| *layer == tech::TOPMETAL2 && strip.y1 <= marker.y0).unwrap();
+        drawing.shapes.remove(lead);
+        assert!(line.extracted(&drawing).unwrap().contains("lead=20u"));
+    }
+
+    #[test]
+    fn ladder_limit_is_the_locked_one() {
+        let path = concat!(env!("CARGO_MANIFEST_DIR"), "/../signoff/primitives.limits.toml");
+        let rows = crate::judge::limits(&std::fs::read_to_string(path).unwrap(), path).unwrap();
+        let row = rows.iter().find(|row| row.name == "tfmsl_ladder").unwrap();
+        assert_eq!(row.max, Some(LADDER_LIMIT_PCT));
+    }
+
+    #[test]
+    fn line_too_long_for_one_model_is_refused() {
+        let error = square("long", 260.0, 5.0).validate().unwrap_err();
+        assert!(error.contains("loops in series"), "{error}");
+        assert!(square("long", 160.0, 5.0).validate().is_ok());
+    }
+
+    #[test]
+    fn plane_margin_under_four_heights_is_refused() {
+        assert!(Tfmsl { plane_margin_um: 38.9, ..square("margin", 60.0, 5.0) }.validate().unwrap_err().contains("four oxide heights"));
+        assert!(Tfmsl { plane_margin_um: 39.0, ..square("margin", 60.0, 5.0) }.validate().is_ok());
+    }
+
+    #[test]
+    fn mutual_inductance_lowers_small_loops_more() {
+        let small = square("small", 60.0, 5.0);
+        let large = square("large", 160.0, 5.0);
+        let drop = |line: &Tfmsl| 1.0 - line.model_line().values.inductance / line.values().inductance;
+        assert!(drop(&small) > drop(&large) && drop(&large) > 0.0, "{} {}", drop(&small), drop(&large));
+    }
+
+    #[test]
+    fn no_slit_crosses_a_strip() {
+        let drawing = square("loop", 110.0, 5.0).draw();
+        for slit in drawing.on(tech::METAL1_SLIT) {
+            for strip in drawing.on(tech::TOPMETAL2) {
+                if overlap(strip, slit).is_some() {
+                    let strip_along_x = strip.width() > strip.height();
+                    let slit_along_x = slit.width() > slit.height();
+                    assert!(slit.width() == slit.height() || strip_along_x == slit_along_x, "{slit:?} crosses {strip:?}");
+                }
+            }
+        }
     }
 
     #[test]

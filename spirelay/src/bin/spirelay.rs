@@ -1,7 +1,7 @@
 use clap::{Parser, Subcommand};
 use spirelay::bench;
 use spirelay::description::Primitives;
-use spirelay::{judge, ladder, lef, spice, tfmsl};
+use spirelay::{judge, ladder, lef, magic, spice, tfmsl};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
@@ -28,8 +28,6 @@ enum Action {
         out: PathBuf,
         #[arg(long, default_value_t = bench::LADDER_SECTIONS)]
         sections: usize,
-        #[arg(long, default_value_t = 38.0)]
-        frequency_ghz: f64,
     },
     /// Write the ladder bench for one described cell
     Bench {
@@ -61,6 +59,13 @@ enum Action {
         #[arg(long)]
         listed: Option<PathBuf>,
     },
+    /// Hold the line model's capacitance to at least what Magic extracted from each described cell
+    Capacitance {
+        description: PathBuf,
+        /// Folder with CELL/CELL.magic.spice for every cell
+        #[arg(long)]
+        magic: PathBuf,
+    },
     /// Ladder errors of one described cell by chain matrices, and their agreement with a bench run
     Ladder {
         description: PathBuf,
@@ -75,6 +80,36 @@ enum Action {
 }
 
 const AGREEMENT_POINTS: f64 = 0.1;
+
+fn compare_capacitance(description: &Path, folder: &Path) -> Result<(), String> {
+    let primitives = Primitives::read(description)?;
+    let mut failed = 0;
+    for line in &primitives.tfmsl {
+        let path = folder.join(&line.name).join(format!("{}.magic.spice", line.name));
+        let model = line.model_line();
+        let held = model.values.capacitance * model.length;
+        let verdict = std::fs::read_to_string(&path)
+            .map_err(|error| format!("{}: {error}", path.display()))
+            .and_then(|text| magic::capacitance(&text, &path.display().to_string()));
+        match verdict {
+            Ok(found) => {
+                let passed = magic::holds(held, found);
+                println!("{}  {}/capacitance  model {:.2} fF, Magic {:.2} fF", if passed { "PASS" } else { "FAIL" }, line.name, held * 1e15, found * 1e15);
+                failed += usize::from(!passed);
+            }
+            Err(error) => {
+                println!("FAIL  {}/capacitance  {error}", line.name);
+                failed += 1;
+            }
+        }
+    }
+    println!("{} passed, {failed} failed", primitives.tfmsl.len() - failed);
+    if failed > 0 {
+        Err(format!("{failed} cells hold less capacitance than Magic finds, or could not be read"))
+    } else {
+        Ok(())
+    }
+}
 
 fn read_figures(path: &Path) -> Result<Vec<(String, f64)>, String> {
     let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?;
@@ -114,10 +149,9 @@ fn judge_figures(figures: &Path, limits: &Path, bench_name: &str, expected: &[St
 fn ladder_errors(description: &Path, cell: &str, figures: Option<&Path>, svg: Option<&Path>) -> Result<(), String> {
     let primitives = Primitives::read(description)?;
     let line = primitives.find(cell)?;
-    let values = line.values();
-    let length = (line.marked_length_um() + line.lead_length_um()) * 1e-6;
-    let stop = 2.0 * line.design_frequency_ghz * 1e9;
-    let points = (stop / 1e9 * bench::POINTS_PER_GHZ as f64).round() as usize;
+    let model = line.model_line();
+    let (values, length) = (model.values, model.length);
+    let (stop, points) = model.frequency_grid(line.design_frequency_ghz * 1e9);
     let error = |sections, matched| ladder::ladder_error_pct(&values, length, sections, stop, points, matched);
     let ten = error(bench::LADDER_SECTIONS, Some(stop));
     let five = error(bench::SHORT_LADDER_SECTIONS, Some(stop));
@@ -189,7 +223,7 @@ fn build(description: &Path, out: &Path) -> Result<(), String> {
         std::fs::create_dir_all(gds.parent().unwrap()).map_err(|error| format!("{}: {error}", out.display()))?;
         drawing.write_gds(&gds)?;
         write(&out.join("spice").join(format!("{name}.spice")), &line.schematic(&source))?;
-        write(&out.join("pex").join(format!("{name}.spice")), &line.extracted(&source))?;
+        write(&out.join("pex").join(format!("{name}.spice")), &line.extracted(&drawing)?)?;
         write(&out.join("lef").join(format!("{name}.lef")), &lef::write(&drawing)?)?;
         let bounds = drawing.bounding_box().expect("a drawn cell");
         eprintln!("[{}/{count}] {name}", index + 1);
@@ -214,11 +248,11 @@ fn main() -> ExitCode {
         Action::Size { description } => Primitives::read(&description).map(|primitives| {
             print!("{}", table(&primitives.tfmsl.iter().map(tfmsl::describe).collect::<Vec<_>>()));
         }),
-        Action::Model { out, sections, frequency_ghz } => {
-            if sections == 0 || !(frequency_ghz > 0.0 && frequency_ghz.is_finite()) {
-                Err("the model needs at least one section and a positive frequency".to_string())
+        Action::Model { out, sections } => {
+            if sections == 0 {
+                Err("the model needs at least one section".to_string())
             } else {
-                write(&out, &spice::model_file(sections, frequency_ghz * 1e9))
+                write(&out, &spice::model_file(sections))
             }
         }
         Action::Bench { description, cell, out } => {
@@ -234,6 +268,7 @@ fn main() -> ExitCode {
             })
         }
         Action::Judge { figures, limits, bench, expected, listed } => judge_figures(&figures, &limits, &bench, &expected, listed.as_deref()),
+        Action::Capacitance { description, magic } => compare_capacitance(&description, &magic),
         Action::Ladder { description, cell, figures, svg } => ladder_errors(&description, &cell, figures.as_deref(), svg.as_deref()),
     };
     match result {
