@@ -13,6 +13,7 @@ $(SPIRELAY): Cargo.toml Cargo.lock spirelay/Cargo.toml $(wildcard spirelay/src/*
 # VIEWS
 # Everything is written under build/; `make views` copies the generated views that are committed.
 build: $(SPIRELAY)
+	rm -rf build/gds build/spice build/pex build/lef
 	$(SPIRELAY) build primitives/tfmsl.toml --out build
 	$(SPIRELAY) model --out build/models/inductor2.spice
 	$(SPIRELAY) bench primitives/tfmsl.toml $(BENCH_CELL) --out build/benches/tfmsl.sp
@@ -21,6 +22,7 @@ build: $(SPIRELAY)
 views: build
 	cp build/models/inductor2.spice models/inductor2.spice
 	cp build/benches/tfmsl.sp benches/tfmsl.sp
+	rm -f lef/*.lef
 	cp build/lef/*.lef lef/
 	cp build/doc/tfmsl_ladder_error.svg doc/
 

@@ -68,7 +68,7 @@ First review
    * - R10
      - high
      - L_B is about 1 rad at f_osc with its quarter-wave pole below 2 f_osc, the hardest case for the ladder.
-     - Complex error metric; L_B itself is the self-resonance case; the zin zero finder takes the rising crossing, never the pole. Simulation showed the review's hand figure low: plain sections give 3.47 % on 655 um (3.79 % on 600 um, against 2.2 % in the review). Each section now holds the line's phase at 2 f_osc, which gives 1.28 %, with 5.03 % for five sections.
+     - Complex error metric; L_B itself is the self-resonance case; the zin zero finder takes the rising crossing, never the pole. Simulation showed the review's hand figure low: plain sections give 3.74 % on 655 um of 5 um strip, against 2.2 % for 0.6 mm in the review. Each section now holds the line's phase at 2 f_osc, which gives 0.80 %, with 3.16 % for five sections, and validation refuses any line on which the model misses 3 %.
      - ``make bench`` (ladder_error_pct against the locked 3 %, ladder5_error_pct above 3 %) and ``spirelay ladder`` (chain matrices agree with ngspice within 0.1 points). The zin zero finder is not built yet (``vco:*``).
    * - R11
      - high
@@ -115,8 +115,8 @@ Second review
      - covered by
    * - S1
      - high
-     - The TopMetal2 leads outside the IND markers get only R and C from extraction, so their inductance is lost and the VCO runs low. On tfmsl_w5_a160, shorted, the 40 um of leads raise X at 38 GHz from 89.9 to 100.2 ohm (ngspice on the line model, lead=0 against lead=40u).
-     - The extracted netlist folds the drawn lead length into the line model (``lead=``), so leads carry L, R and C as part of the ladder. The VCO's own routing leads are not built yet.
+     - The TopMetal2 leads outside the IND markers get only R and C from extraction, so their inductance is lost and the VCO runs low. On tfmsl_w5_a160, shorted, the 40 um of leads raise X at 38 GHz from 83.5 to 89.4 ohm (ngspice on the line model, lead=0 against lead=40u), a shift of about 3.5 % in the oscillation frequency.
+     - The extracted netlist folds the drawn lead length into the line model (``lead=``), so leads carry L, R and C as part of the ladder, and the schematic carries the same value (F2). The VCO's own routing leads are not built yet.
      - Own check ``leads`` item (drawn against ``lead=`` within 1 %) and its tests; ``vco:pex:rf_leads`` in ``signoff/pending`` for the VCO.
    * - S2
      - high
@@ -143,3 +143,65 @@ Second review
      - Phase noise at the tune ends misses the Kvco peak near Vtune = 0.6 V, where the gate-bias resistors alone give about -86 dBc/Hz at 1 MHz.
      - Report the worst phase noise over the tune range, including the greatest Kvco point at each corner.
      - Not built yet: ``vco:spec:phase_noise_tune``.
+
+Review of the line primitive
+----------------------------
+
+These rows come from one review of the changes made while building the line, given only the requirements
+and the plan. It worked by reading, hand calculation and a small two-dimensional field calculation of its
+own; each row says which.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - F1
+     - high
+     - Folding a lead into the line model is right only for a lead of the same width, unbranched, over the same plane. A 100 um base lead 20 um wide moves the X1 + X2 zero by 4 %, and without a plane L' rises by about 66 %. An extractor that also gives the leads their capacitance counts it twice (calculation).
+     - The cells draw only same-width leads over the plane, and the plane item of the own check now covers the leads. For the VCO, leads of other widths, branches and via stacks become line elements of their own, and the extractor leaves out the metal that the model holds.
+     - Own check ``plane`` and ``leads`` items; ``vco:pex:rf_leads`` in ``signoff/pending``.
+   * - F2
+     - high
+     - The schematic had no ``lead=``, so the 40 um of leads put the extracted zero 4 % below the schematic's, which a comparison within one netlist can't see (calculation).
+     - The schematic carries ``lead=`` and ``freq=`` as the extracted netlist does; the deck and signoff compare only w, s, d and nr_r, and LVS still matches the nine loops. The zin bench's lone L_B instance must carry the same ``lead=`` (not built yet).
+     - Rust test ``extracted_netlist_measures_both_leads_on_the_drawing`` and ``schematic_carries_the_leads``; LVS in ``signoff run signoff/primitives.toml``.
+   * - F3
+     - medium
+     - L' was about 3 % high: Wheeler's widening in its simple form gave 0.465 pH/um on a 5 um strip, where Hammerstad and Jensen's full thickness form and the review's field calculation give 0.451 (inferred, then confirmed by calculation).
+     - Hammerstad and Jensen's thickness form, with separate widenings for the air-filled and the dielectric line; L' = 0.4512 pH/um at 5 um.
+     - Rust test ``line_values_match_hand_calculation``, within 0.2 % of the hand values.
+   * - F4
+     - medium
+     - The 3 % row was shown on one length only. At 814 um of 5 um strip and on 10 um strips near X = 170 ohm the model misses it, and lower loss makes it worse (calculation).
+     - Validation refuses any line on which the 10-section model misses 3 % by chain matrices and asks for loops in series; the sweep reaches A = 200 um and widths of 2 to 20 um; the bench runs on every cell.
+     - ``make bench`` on all ten cells (largest 2.87 %); Rust test ``line_too_long_for_one_model_is_refused``.
+   * - F5
+     - low
+     - Matching each section at 2 f_osc lowers the inductance by 0.5 % in the band the VCO uses and moves the X1 + X2 zero by +0.17 %; a fixed 76 GHz match is wrong for another centre frequency (calculation).
+     - The match follows each instance's ``freq``. The 0.5 % stays and is shown in the error plot; the hand sizing must take the model's values (not built yet).
+     - ``doc/tfmsl_ladder_error.svg``; the sizing against zin comparison of the VCO (not built yet).
+   * - F6
+     - medium
+     - A 20 um plane margin raises L' by 1.3 % on one side and 4.6 % on both, and sends 8 to 16 % of the flux into the substrate (calculation).
+     - The plane reaches at least four oxide heights past every strip, 40 um in the sweep, also past the lead ends and on the pin side.
+     - Rust test ``plane_margin_under_four_heights_is_refused``; DRC of the sweep.
+   * - F7
+     - low
+     - In a 60 um loop the opposite arms couple and lower the net inductance by up to 2.8 % (calculation).
+     - The model subtracts the mutual inductance of the opposite arms and of the lead pair, by images; the arms alone give 2.7 % on tfmsl_w5_a60, and the lead pair brings the total to 8.9 %. No field solver is installed to compare with.
+     - Rust tests ``mutual_inductance_matches_image_pair`` and ``mutual_inductance_lowers_small_loops_more``; ``make bench`` compares the cell with an LTRA of the same corrected L'.
+   * - F8
+     - low
+     - A slit under a strip changes L' and C' by about 0.2 %; slits turned toward the nearest strip ran across the current at the lead roots and corners (calculation, and reasoning for the orientation).
+     - A slit under a strip runs along it; a slit under two strips at a corner shrinks to a 2.8 um square.
+     - Rust test ``no_slit_crosses_a_strip``; DRC of the sweep.
+   * - F9
+     - medium
+     - The 'tool:' rows could hide what a designer needs: the ladder row's one figure covered one length, the VCO will meet the same pex rule on tank-bus and via capacitance, and Magic's reference still holds loop fringe (reasoning).
+     - Every cell's ladder figure is printed in CI; the own capacitance check holds the model's capacitance to at least Magic's on every cell; the VCO's extraction must keep tank-bus and via capacitance as separate capacitors and the lines' inside the model (``vco:pex:rf_leads``).
+     - ``make bench``; ``make check-capacitance``; ``signoff/pending``.

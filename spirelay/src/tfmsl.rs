@@ -557,6 +557,12 @@ mod tests {
     }
 
     #[test]
+    fn schematic_carries_the_leads() {
+        let text = square("loop", 60.0, 5.0).schematic("test");
+        assert!(text.contains("lead=40u") && text.contains("freq=38g"), "{text}");
+    }
+
+    #[test]
     fn straight_line_names_its_length() {
         let text = straight().schematic("test");
         assert!(text.contains("len=100u"), "{text}");

@@ -11,7 +11,7 @@ make        # builds every layout and netlist from source and prints a table of 
 make test   # passes the tests: Rust, own layout checks, the ladder bench and signoff
 ```
 
-`make` writes everything under `build/`. `make views` copies the generated views that are committed (`models/inductor2.spice`, `benches/tfmsl.sp`, `lef/`) after a change to the generator.
+`make test` runs, in order: the Rust tests, the build, the own layout check (`make check-layout`), the Magic capacitance check (`make check-capacitance`), the tests of the own check, the ladder bench on every cell (`make bench`) and `signoff run signoff/primitives.toml`. It prints `signoff/pending` first. `make` writes everything under `build/`. `make views` copies the generated views that are committed (`models/inductor2.spice`, `benches/tfmsl.sp`, `lef/`) after a change to the generator.
 
 ## Tools
 
@@ -36,9 +36,10 @@ The crates come from the Rust package registry: gds21 0.2, lef21 3.0.0-pre.2 (wi
 | `models/inductor2.spice` | the line model that the kit's `inductor2` device maps to (generated) |
 | `benches/tfmsl.sp` | the ladder bench (generated) |
 | `checks/tfmsl.py` | own layout check: plane under the line, loop length against the model, leads, straight line |
+| `extract/magic_cap.tcl` | Magic extraction of a cell's capacitance, for the own capacitance check |
 | `lef/` | LEF abstracts (generated) |
 | `signoff/` | configuration, the locked limits and the pending list |
-| `tests/` | Python tests of the own check, test inputs in `tests/cases/`, listed misses in `tests/misses` |
+| `tests/` | Python tests of the own check, test inputs in `tests/cases/`, listed misses in `tests/misses`, deliberate test bugs in `tests/faults/` |
 | `doc/` | design notes, design review, CI time table |
 
 ## The spirelay command
@@ -51,7 +52,8 @@ The crates come from the Rust package registry: gds21 0.2, lef21 3.0.0-pre.2 (wi
 | `spirelay bench primitives/tfmsl.toml CELL --out FILE` | the ladder bench for one cell |
 | `spirelay run DECK --include FILE ... --folder DIR --expect NAME ...` | runs a plain ngspice deck with the given models and cells, one thread, and reads its figures |
 | `spirelay judge FIGURES --limits FILE --bench NAME` | holds the figures to the limits file and to own expectations |
-| `spirelay ladder primitives/tfmsl.toml CELL --figures FILE` | the ladder error by chain matrices, compared with a bench run |
+| `spirelay ladder primitives/tfmsl.toml CELL --figures FILE` | the ladder error by chain matrices, compared with a bench run (`--svg` plots it) |
+| `spirelay capacitance primitives/tfmsl.toml --magic DIR` | holds each cell's model capacitance to at least what Magic extracted |
 
 A description that fails validation writes nothing and names every fault it found.
 
@@ -66,8 +68,8 @@ outer_width_um = 160.0      # pin side
 outer_depth_um = 160.0      # must equal the pin side
 gap_um = 5.0
 lead_um = 20.0              # each lead, outside the marker
-plane_margin_um = 20.0
+plane_margin_um = 40.0      # at least four oxide heights
 design_frequency_ghz = 38.0
 ```
 
-Every field is required, unknown keys are refused, and a loop must be square, because the kit's LVS deck reads the loop diameter from the pin side only.
+Every field is required, unknown keys are refused, and a loop must be square, because the kit's LVS deck reads the loop diameter from the pin side only. A line on which the 10-section model would miss the ladder row is refused too; draw it as loops in series. The design notes are in `doc/tfmsl.rst`, the review table in `doc/design_review.rst`, and the CI time table in `doc/ci_time.rst`.
