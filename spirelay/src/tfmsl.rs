@@ -18,7 +18,7 @@ pub const POINTS_PER_GHZ: usize = 10;
 /// The locked tfmsl_ladder row, which every described line must meet by the chain-matrix calculation.
 pub const LADDER_LIMIT_PCT: f64 = 3.0;
 
-/// Slits keep this far from every strip edge, so the return current under the strip meets none.
+/// A slit that comes this close to a strip counts as under it, and runs along it.
 pub const SLIT_KEEPOUT_UM: f64 = 2.0;
 
 pub const MAX_WIDTH_UM: f64 = 20.0;
