@@ -9,7 +9,7 @@ step                           time (s)    holds
 =============================  ==========  ===================================================
 cargo fetch                    2.0         crates into the clone's own cargo home
 build of spirelay (release)    81.8        the library and the command, from nothing
-``make test-rust``             6.4         60 Rust tests
+``make test-rust``             6.4         60 Rust unit tests (before the two bench tests were added)
 ``make build``                 0.1         GDS, netlists and LEF of the ten sweep cells
 ``make check-layout``          0.5         own layout check, 30 items
 ``make check-capacitance``     6.4         ten Magic extractions, one after another

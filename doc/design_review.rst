@@ -115,7 +115,7 @@ Second review
      - covered by
    * - S1
      - high
-     - The TopMetal2 leads outside the IND markers get only R and C from extraction, so their inductance is lost and the VCO runs low. On tfmsl_w5_a160, shorted, the 40 um of leads raise X at 38 GHz from 83.5 to 89.4 ohm (ngspice on the line model, lead=0 against lead=40u), a shift of about 3.5 % in the oscillation frequency.
+     - The TopMetal2 leads outside the IND markers get only R and C from extraction, so their inductance is lost and the VCO runs low. On tfmsl_w5_a160, shorted, the 40 um of leads raise X at 38 GHz from 83.5 to 89.4 ohm (``ngspice -b tests/cases/lead_inductance.sp``, lead=0 against lead=40u on the line model), a shift of about 3.5 % in the oscillation frequency.
      - The extracted netlist folds the drawn lead length into the line model (``lead=``), so leads carry L, R and C as part of the ladder, and the schematic carries the same value (F2). The VCO's own routing leads are not built yet.
      - Own check ``leads`` item (drawn against ``lead=`` within 1 %) and its tests; ``vco:pex:rf_leads`` in ``signoff/pending`` for the VCO.
    * - S2
@@ -169,7 +169,7 @@ own; each row says which.
      - high
      - The schematic had no ``lead=``, so the 40 um of leads put the extracted zero 4 % below the schematic's, which a comparison within one netlist can't see (calculation).
      - The schematic carries ``lead=`` and ``freq=`` as the extracted netlist does; the deck and signoff compare only w, s, d and nr_r, and LVS still matches the nine loops. The zin bench's lone L_B instance must carry the same ``lead=`` (not built yet).
-     - Rust test ``extracted_netlist_measures_both_leads_on_the_drawing`` and ``schematic_carries_the_leads``; LVS in ``signoff run signoff/primitives.toml``.
+     - Rust tests ``extracted_netlist_measures_both_leads_on_the_drawing`` and ``schematic_carries_the_leads``; LVS in ``signoff run signoff/primitives.toml``.
    * - F3
      - medium
      - L' was about 3 % high: Wheeler's widening in its simple form gave 0.465 pH/um on a 5 um strip, where Hammerstad and Jensen's full thickness form and the review's field calculation give 0.451 (inferred, then confirmed by calculation).

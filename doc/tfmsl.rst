@@ -131,7 +131,9 @@ large error. A five-section ladder of the same line runs beside it.
 locked 3 % and expects ``ladder5_error_pct`` above 3 % (R10 of the design review). It then writes a deck for
 every other cell of the sweep and holds each to 3 %. ``spirelay ladder`` repeats every figure by chain
 matrices and fails where it differs from ngspice by more than 0.1 points. On the sweep the largest figure is
-2.87 % (tfmsl_w20_a200).
+2.87 % (tfmsl_w20_a200). The integration test ``bench_worst`` runs the deck once on the cell, where the
+shorted error is the larger, and once on ``tests/cases/bench/loaded_worse.spice``, where 20 fF at the far end
+makes the loaded error the larger, and requires the worst of the two each time.
 
 Extracted netlist
 -----------------

@@ -48,7 +48,7 @@ pub fn ladder_model(name: &str, sections: usize, stack: &Stack) -> String {
     let c = format!("{:.9e}", line::LIGHT_SPEED);
     push(format!(".subckt {name} LA LB SUB w=5u s=5u d=100u nr_r=1 lead=0 len=0 freq=38g"));
     push(format!(
-        ".param hox={:e} tstrip={:e} tplane={:e} epsr={} sstrip={:.6e} splane={:.6e}",
+        ".param hox={:.6e} tstrip={:.6e} tplane={:.6e} epsr={} sstrip={:.6e} splane={:.6e}",
         stack.height, stack.thickness, stack.plane_thickness, stack.permittivity, stack.strip_conductivity, stack.plane_conductivity
     ));
     push(".param uw={w/hox} tn={tstrip/hox} cth={1/tanh(sqrt(6.517*uw))}".to_string());

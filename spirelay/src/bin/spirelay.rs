@@ -138,7 +138,10 @@ fn judge_figures(figures: &Path, limits: &Path, bench_name: &str, expected: &[St
     let failed = verdicts.iter().filter(|verdict| !verdict.passed && verdict.gates).count();
     let passed = verdicts.iter().filter(|verdict| verdict.passed).count();
     let missed = verdicts.len() - failed - passed;
-    println!("{passed} passed, {failed} failed, {missed} listed misses");
+    println!("{passed} passed, {failed} failed");
+    if missed > 0 {
+        println!("{missed} listed misses, which do not fail the run");
+    }
     if failed > 0 {
         Err(format!("{failed} of {} figures of bench {bench_name} fail", verdicts.len()))
     } else {
