@@ -224,7 +224,7 @@ impl Tfmsl {
         self.model_line_of(self.checked())
     }
 
-    /// The inductor2 instance as the kit's LVS deck reads it, and the model's extra length for a straight line.
+    /// The inductor2 instance: w, s, d and nr_r as the kit's LVS deck reads them, then the model's len, lead and freq.
     pub fn instance(&self) -> Instance {
         let width = self.width_um * 1e-6;
         let mut parameters = vec![("w".to_string(), width)];
