@@ -44,7 +44,7 @@ bench: build
 		$(SPIRELAY) run build/benches/tfmsl_$$cell.sp --include models/inductor2.spice --include build/pex/$$cell.spice \
 			--folder build/bench/$$cell --expect ladder_error_pct --expect ladder5_error_pct > /dev/null && \
 		$(SPIRELAY) judge build/bench/$$cell/figures.txt --limits signoff/primitives.limits.toml --bench tfmsl && \
-		$(SPIRELAY) ladder primitives/tfmsl.toml $$cell --figures build/bench/$$cell/figures.txt | tail -n 2 || exit 1; \
+		$(SPIRELAY) ladder primitives/tfmsl.toml $$cell --figures build/bench/$$cell/figures.txt || exit 1; \
 	done
 
 # OWN CHECKS

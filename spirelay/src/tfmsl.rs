@@ -21,7 +21,7 @@ pub const LADDER_LIMIT_PCT: f64 = 3.0;
 /// A slit that comes this close to a strip counts as under it, and runs along it.
 pub const SLIT_KEEPOUT_UM: f64 = 2.0;
 
-pub const MAX_WIDTH_UM: f64 = 20.0;
+pub const MAX_WIDTH_UM: f64 = 20.0; // widest strip of the sweep
 
 /// What the model holds for one cell: per-length values with the loop's mutual inductance spread over
 /// the line, and the line's length from marker edge to marker edge plus the leads.
@@ -105,7 +105,7 @@ impl Tfmsl {
             return Err(format!("{name}: width {width} um is under the TopMetal2 minimum of {} um (TM2.a)", tech::TOPMETAL2_MIN_WIDTH_UM));
         }
         if width > MAX_WIDTH_UM {
-            return Err(format!("{name}: width {width} um is over {MAX_WIDTH_UM} um; the slit-free plane band under a wider strip nears the 30 um of Slt.c"));
+            return Err(format!("{name}: width {width} um is over {MAX_WIDTH_UM} um, the widest strip that the sweep signs off"));
         }
         if !(1.0..=200.0).contains(&frequency) {
             return Err(format!("{name}: design frequency {frequency} GHz is outside 1 to 200 GHz"));
