@@ -378,7 +378,10 @@ impl Vco {
                     text.push_str("let out1p = v(out1p)\nlet out1n = v(out1n)\nlet out2p = v(out2p)\nlet out2n = v(out2n)\n");
                     text.push_str("let idd = -i(vcc)\nlet vox1 = v(xdut.g1p) - v(vtune)\nlet vox2 = v(xdut.g1n) - v(vtune)\n");
                     text.push_str("let vbc1 = v(xdut.b1p) - v(xdut.c1p)\nlet vbc2 = v(xdut.b1n) - v(xdut.c1n)\n");
-                    text.push_str(&format!("wrdata tran_{end}.dat out1p out1n out2p out2n idd vox1 vox2 vbc1 vbc2\n"));
+                    text.push_str("let vbc3 = v(xdut.vb2) - v(xdut.c3p)\nlet vbc4 = v(xdut.vb2) - v(xdut.c3n)\n");
+                    text.push_str("let vce1 = v(xdut.c1p) - v(xdut.e1p)\nlet vce2 = v(xdut.c1n) - v(xdut.e1n)\n");
+                    text.push_str("let vce3 = v(xdut.c3p) - v(xdut.e3p)\nlet vce4 = v(xdut.c3n) - v(xdut.e3n)\n");
+                    text.push_str(&format!("wrdata tran_{end}.dat out1p out1n out2p out2n idd vox1 vox2 vbc1 vbc2 vbc3 vbc4 vce1 vce2 vce3 vce4\n"));
                 }
                 text.push_str(".endc\n.end\n");
             }
@@ -462,6 +465,20 @@ mod tests {
         let tran = vco.deck("tran", "test").unwrap();
         assert!(tran.contains("wrdata tran_vt0.dat") && tran.contains("wrdata tran_vt2.dat") && !tran.contains("{vtune}"));
         assert_eq!(tran.matches("Ikick").count(), 1);
+        for end in ["vt0", "vt2"] {
+            let columns = "out1p out1n out2p out2n idd vox1 vox2 vbc1 vbc2 vbc3 vbc4 vce1 vce2 vce3 vce4";
+            assert!(tran.contains(&format!("wrdata tran_{end}.dat {columns}\n")), "{tran}");
+        }
+        for definition in [
+            "let vbc3 = v(xdut.vb2) - v(xdut.c3p)",
+            "let vbc4 = v(xdut.vb2) - v(xdut.c3n)",
+            "let vce1 = v(xdut.c1p) - v(xdut.e1p)",
+            "let vce2 = v(xdut.c1n) - v(xdut.e1n)",
+            "let vce3 = v(xdut.c3p) - v(xdut.e3p)",
+            "let vce4 = v(xdut.c3n) - v(xdut.e3n)",
+        ] {
+            assert_eq!(tran.matches(definition).count(), 2, "{definition}");
+        }
         let op = vco.deck("op", "test").unwrap();
         assert!(op.contains("vce_max_v") && op.contains("vox_off_v") && op.contains("alter Vcc dc = 0"));
         assert!(vco.deck("noise", "test").unwrap_err().contains("zin, op, tran"));
