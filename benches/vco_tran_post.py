@@ -12,7 +12,12 @@ from wrdata import InputError
 
 TUNE_ENDS = {"vt0": "tran_vt0.dat", "vt2": "tran_vt2.dat"}
 PORTS = ("out1p", "out1n", "out2p", "out2n")
-COLUMNS = ("time",) + PORTS + ("idd", "vox1", "vox2", "vbc1", "vbc2")
+CORE_VBC = ("vbc1", "vbc2")
+BUFFER_VBC = ("vbc3", "vbc4")
+CORE_VCE = ("vce1", "vce2")
+BUFFER_VCE = ("vce3", "vce4")
+STRESS = CORE_VBC + BUFFER_VBC + CORE_VCE + BUFFER_VCE
+COLUMNS = ("time",) + PORTS + ("idd", "vox1", "vox2") + STRESS
 
 # The deck's step limit gives thousands of rows; under a hundred is a broken run, not a dead oscillator.
 LEAST_ROWS = 100
@@ -49,6 +54,11 @@ def time_mean(time, values):
 def second_half(time, *columns):
     keep = time >= 0.5 * (time[0] + time[-1])
     return (time[keep],) + tuple(column[keep] for column in columns)
+
+
+def peak_between(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    return float(np.max(values[inside]))
 
 
 def rising_crossings(time, signal, hysteresis=0.0):
@@ -208,14 +218,15 @@ class TuneEnd:
     phase_deg: float = 0.0
     idd: float = 0.0
     vox_max: float = 0.0
-    vbc_max: float = 0.0
+    steady_peak: dict = field(default_factory=dict)  # over the frequency window
+    record_peak: dict = field(default_factory=dict)  # over the whole record
 
 
 def measure_tune_end(name, table):
     time = table["time"]
     result = TuneEnd(name)
     result.vox_max = float(max(np.max(np.abs(table["vox1"])), np.max(np.abs(table["vox2"]))))
-    result.vbc_max = float(max(np.max(table["vbc1"]), np.max(table["vbc2"])))
+    result.record_peak = {column: float(np.max(table[column])) for column in STRESS}
 
     # Liveness
     late_time, late_difference, late_idd = second_half(time, table["out1p"] - table["out1n"], table["idd"])
@@ -224,10 +235,18 @@ def measure_tune_end(name, table):
     if amplitude < DEAD_AMPLITUDE_V:
         result.dead = f"differential amplitude {amplitude * 1e3:.3g} mV, below {DEAD_AMPLITUDE_V * 1e3:g} mV"
     else:
+        # A swing this large with too few periods is a deck too short for its frequency, not a dead end.
         try:
             window = measure_frequency(late_time, late_difference)
         except ShortWindow as error:
-            result.dead = f"second half of the record: {error}"
+            raise ShortWindow(f"tune end {name} swings {amplitude * 1e3:.3g} mV, but the second half of its record "
+                              f"is too short for the window: {error}") from None
+
+    # Saturation
+    start, stop = (window.start, window.stop) if window else (late_time[0], late_time[-1])
+    result.steady_peak = {column: peak_between(time, table[column], start, stop) for column in CORE_VBC + BUFFER_VBC}
+
+    # Dead end
     if window is None:
         result.power_dbm = {port: DEAD_POWER_DBM for port in PORTS}
         result.h2_dbc = {port: 0.0 for port in PORTS}
@@ -283,8 +302,20 @@ def figures(ends):
     rows.append(("phase_vt2_deg", high.phase_deg))
     rows.append(("idd_ma", greatest_of({end.name: end.idd for end in ends.values()})[1] * 1e3))
     rows.append(("vox_max_v", greatest_of({end.name: end.vox_max for end in ends.values()})[1]))
-    rows.append(("vbc_max_v", greatest_of({end.name: end.vbc_max for end in ends.values()})[1]))
+    rows.append(("vbc_max_v", steady_peak(ends, CORE_VBC)[1]))
+    rows.append(("vbc_startup_v", record_peak(ends, CORE_VBC)[1]))
+    rows.append(("buffer_vbc_max_v", steady_peak(ends, BUFFER_VBC)[1]))
+    rows.append(("vce_peak_v", record_peak(ends, CORE_VCE)[1]))
+    rows.append(("buffer_vce_peak_v", record_peak(ends, BUFFER_VCE)[1]))
     return rows
+
+
+def steady_peak(ends, columns):
+    return greatest_of({(column, end.name): end.steady_peak[column] for end in ends.values() for column in columns})
+
+
+def record_peak(ends, columns):
+    return greatest_of({(column, end.name): end.record_peak[column] for end in ends.values() for column in columns})
 
 
 def format_number(value):

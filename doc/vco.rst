@@ -58,14 +58,16 @@ the models, the corner, {vdd} and, for zin and op, {vtune}. Two Python scripts m
 =====  ===================================================================  =============================
 bench  what it does                                                         figures
 =====  ===================================================================  =============================
-zin    AC drive of both bases, differential then common mode, with a lone  startup_ratio, f_zero_ghz,
+zin    AC drive of both bases, differential then common mode, with a lone   startup_ratio, f_zero_ghz,
        L_B whose far end is grounded; Z1 = 1/(Y_node - Y2)                  cm_ratio, r1_ohm, r2_ohm
 op     operating point; then VCC off with the tune port at 2.0 V            vce_max_v, junction_rise_k,
                                                                             vox_off_v
 tran   2 ns at a fixed 0.5 ps step from the circuit's own operating         f_lo_ghz, f_hi_ghz,
        point, one 1 mA pulse into one tank, at Vtune 0 and 2.0 V            tuning_pct, pout_dbm, h2_dbc,
                                                                             h3_dbc, idd_ma, vox_max_v,
-                                                                            vbc_max_v, phase_deg,
+                                                                            vbc_max_v, vbc_startup_v,
+                                                                            buffer_vbc_max_v, vce_peak_v,
+                                                                            buffer_vce_peak_v, phase_deg,
                                                                             drift_pct
 =====  ===================================================================  =============================
 
@@ -77,9 +79,17 @@ can't start.
 
 ``benches/vco_tran_post.py`` takes the frequency from interpolated rising zero crossings of OUT1P - OUT1N
 over the last 20 to 40 periods, never from an FFT bin, and the power and harmonics from a Hann-windowed FFT
-over a whole number of periods, summing each main lobe. A tune end with fewer than 20 periods in the second
-half of its record, or less than 1 mV of swing, is dead: it prints a power of -200 dBm and a tuning range of
-0 % instead of stopping the run.
+over a whole number of periods, summing each main lobe. Saturation is a steady-state property, so the peak
+forward Vbc of the core HBTs (vbc_max_v) and of the buffer HBTs (buffer_vbc_max_v) is taken over that same
+window. The core's peak over the whole record, start-up included, is printed beside it as vbc_startup_v. The
+oxide peak (vox_max_v) and the greatest instantaneous Vce of the core and of the buffer (vce_peak_v,
+buffer_vce_peak_v) are taken over the whole record, because every peak stresses the device. Each of these is
+the greatest over both halves and both tune ends. Only vbc_max_v and vox_max_v are held by rows.
+
+A tune end with less than 1 mV of differential swing in the second half of its record is dead. It prints a
+power of -200 dBm and a tuning range of 0 % instead of stopping the run, and its Vbc peaks are taken over the
+second half. A tune end that swings but holds fewer than 20 whole periods in the second half has a record too
+short for the window, and the script fails.
 
 Both scripts are product code with tests (``make test-benches``): a tone on an FFT bin and one half a bin
 off within 0.1 % and 0.1 dB, a window shorter than a period, harmonics of known level, unequal port powers

@@ -57,6 +57,12 @@ def oscillation(frequency, span, amplitudes=None, h2_dbc=None, h3_dbc=None, phas
     table["vox2"] = 1.0 - 0.6 * envelope * np.cos(angle)
     table["vbc1"] = -0.5 + 0.3 * envelope * np.cos(angle)
     table["vbc2"] = -0.5 - 0.3 * envelope * np.cos(angle)
+    table["vbc3"] = -1.0 + 0.2 * envelope * np.cos(angle)
+    table["vbc4"] = -1.0 - 0.2 * envelope * np.cos(angle)
+    table["vce1"] = 1.0 - 0.5 * envelope * np.cos(angle)
+    table["vce2"] = 1.0 + 0.5 * envelope * np.cos(angle)
+    table["vce3"] = 2.0 - 0.8 * envelope * np.cos(angle)
+    table["vce4"] = 2.0 + 0.8 * envelope * np.cos(angle)
     return table
 
 
@@ -71,6 +77,12 @@ def quiet(span, rows=5000, seed=2):
     table["vox2"] = np.full(rows, -1.2)
     table["vbc1"] = np.full(rows, -0.8)
     table["vbc2"] = np.full(rows, -0.7)
+    table["vbc3"] = np.full(rows, -1.1)
+    table["vbc4"] = np.full(rows, -1.0)
+    table["vce1"] = np.full(rows, 0.9)
+    table["vce2"] = np.full(rows, 1.0)
+    table["vce3"] = np.full(rows, 2.1)
+    table["vce4"] = np.full(rows, 2.0)
     return table
 
 
@@ -84,6 +96,17 @@ def write_table(path, table, order=None):
 
 def difference(table):
     return table["out1p"] - table["out1n"]
+
+
+def steady_window(table):
+    return post.measure_frequency(*post.second_half(table["time"], difference(table)))
+
+
+def planted(table, column, index, value):
+    copy = dict(table)
+    copy[column] = table[column].copy()
+    copy[column][index] = value
+    return copy
 
 
 def run_script(folder=None, environment_folder=None):
@@ -149,11 +172,17 @@ class Frequency(unittest.TestCase):
         with self.assertRaisesRegex(ValueError, "14 whole periods"):
             post.measure_frequency(table["time"], difference(table))
 
-    def test_few_periods_in_the_second_half_is_dead(self):
-        end = post.measure_tune_end("vt0", oscillation(38e9, 38 / 38e9))
-        self.assertIn("18 whole periods", end.dead)
-        self.assertEqual(end.frequency, 0.0)
-        self.assertEqual(set(end.power_dbm.values()), {-200.0})
+    # A started oscillator with too few periods is a deck too short for its frequency, never a dead end.
+    def test_few_periods_in_the_second_half_fails(self):
+        for periods, message in ((41.5, "19 whole periods"), (38, "18 whole periods"), (1.5, "shorter than one")):
+            with self.subTest(periods=periods):
+                with self.assertRaisesRegex(ValueError, f"tune end vt0 swings .*{message}"):
+                    post.measure_tune_end("vt0", oscillation(38e9, periods / 38e9))
+
+    def test_twenty_periods_in_the_second_half_suffice(self):
+        end = post.measure_tune_end("vt0", oscillation(38e9, 42 / 38e9))
+        self.assertEqual(end.dead, "")
+        self.assertAlmostEqual(end.frequency / 38e9, 1.0, delta=1e-3)
 
     def test_quiet_record_is_dead(self):
         end = post.measure_tune_end("vt2", quiet(80 / 38e9))
@@ -228,6 +257,91 @@ class Phase(unittest.TestCase):
                 self.assertAlmostEqual(end.phase_deg, phase, delta=0.5)
 
 
+# SATURATION AND STRESS
+
+class Stress(unittest.TestCase):
+    def setUp(self):
+        self.tables = {"vt0": oscillation(F_LOW, 60 / F_LOW), "vt2": oscillation(F_HIGH, 60 / F_HIGH, seed=3)}
+
+    def measure(self, tables):
+        ends = {name: post.measure_tune_end(name, table) for name, table in tables.items()}
+        return ends, dict(post.figures(ends))
+
+    def test_plain_peaks(self):
+        ends, figures = self.measure(self.tables)
+        self.assertAlmostEqual(figures["vbc_max_v"], -0.2, delta=0.01)
+        self.assertAlmostEqual(figures["vbc_startup_v"], -0.2, delta=0.01)
+        self.assertAlmostEqual(figures["buffer_vbc_max_v"], -0.8, delta=0.01)
+        self.assertAlmostEqual(figures["vce_peak_v"], 1.5, delta=0.01)
+        self.assertAlmostEqual(figures["buffer_vce_peak_v"], 2.8, delta=0.01)
+
+    def test_start_up_overshoot_is_not_the_steady_peak(self):
+        table = dict(self.tables["vt0"])
+        span = table["time"][-1]
+        table["vbc1"] = table["vbc1"] + 0.5 * np.exp(-((table["time"] - span / 8) / (span / 40)) ** 2)
+        ends, figures = self.measure(dict(self.tables, vt0=table))
+        self.assertGreater(figures["vbc_startup_v"], 0.2)
+        self.assertEqual(figures["vbc_startup_v"], np.max(table["vbc1"]))
+        self.assertAlmostEqual(figures["vbc_max_v"], -0.2, delta=0.01)
+
+    # Each column wins at each end in turn, so every selection is seen in both orders.
+    def test_steady_window_edges_in_every_order(self):
+        for column in post.CORE_VBC + post.BUFFER_VBC:
+            core = column in post.CORE_VBC
+            figure, other, baseline = ("vbc_max_v", "buffer_vbc_max_v", -0.8) if core else \
+                ("buffer_vbc_max_v", "vbc_max_v", -0.2)
+            for name in ("vt0", "vt2"):
+                with self.subTest(column=column, end=name):
+                    time = self.tables[name]["time"]
+                    window = steady_window(self.tables[name])
+                    first = int(np.searchsorted(time, window.start))
+                    last = int(np.searchsorted(time, window.stop, side="right")) - 1
+                    self.assertLess(time[first - 1], window.start)
+                    self.assertGreater(time[last + 1], window.stop)
+                    table = self.tables[name]
+                    for index, value in ((first - 1, 0.7), (last + 1, 0.6), (first, 0.4)):
+                        table = planted(table, column, index, value)
+                    ends, figures = self.measure(dict(self.tables, **{name: table}))
+
+                    self.assertEqual(post.steady_peak(ends, post.CORE_VBC + post.BUFFER_VBC), ((column, name), 0.4))
+                    self.assertEqual(figures[figure], 0.4)
+                    self.assertAlmostEqual(figures[other], baseline, delta=0.01)
+                    if core:
+                        self.assertEqual(figures["vbc_startup_v"], 0.7)
+
+    def test_last_sample_inside_the_window_counts(self):
+        table = self.tables["vt2"]
+        window = steady_window(table)
+        last = int(np.searchsorted(table["time"], window.stop, side="right")) - 1
+        ends, figures = self.measure(dict(self.tables, vt2=planted(table, "vbc4", last, 0.25)))
+        self.assertEqual(figures["buffer_vbc_max_v"], 0.25)
+
+    def test_vce_peaks_in_every_order(self):
+        for column in post.CORE_VCE + post.BUFFER_VCE:
+            figure, other, baseline = ("vce_peak_v", "buffer_vce_peak_v", 2.8) if column in post.CORE_VCE else \
+                ("buffer_vce_peak_v", "vce_peak_v", 1.5)
+            for name in ("vt0", "vt2"):
+                with self.subTest(column=column, end=name):
+                    # Early in the start-up, well before the steady window
+                    table = planted(self.tables[name], column, 40, 3.5)
+                    ends, figures = self.measure(dict(self.tables, **{name: table}))
+                    columns = post.CORE_VCE + post.BUFFER_VCE
+                    self.assertEqual(post.record_peak(ends, columns), ((column, name), 3.5))
+                    self.assertEqual(figures[figure], 3.5)
+                    self.assertAlmostEqual(figures[other], baseline, delta=0.01)
+
+    def test_dead_end_uses_the_second_half(self):
+        table = quiet(80 / F_HIGH)
+        half = int(np.searchsorted(table["time"], 0.5 * table["time"][-1]))
+        for index, expected in ((half - 1, -0.7), (half, 0.3)):
+            with self.subTest(index=index):
+                end = post.measure_tune_end("vt2", planted(table, "vbc1", index, 0.3))
+                self.assertIn("below 1 mV", end.dead)
+                self.assertEqual(max(end.steady_peak[column] for column in post.CORE_VBC), expected)
+                self.assertEqual(end.record_peak["vbc1"], 0.3)
+                self.assertEqual(max(end.steady_peak[column] for column in post.BUFFER_VBC), -1.0)
+
+
 # SCRIPT
 
 class Script(unittest.TestCase):
@@ -235,7 +349,8 @@ class Script(unittest.TestCase):
         self.folder = Path(self.enterContext(tempfile.TemporaryDirectory()))
 
     def write_both(self, vt2_table=None):
-        order = ["out2n", "vbc2", "time", "out1p", "idd", "vox2", "out1n", "vbc1", "out2p", "vox1"]
+        order = ["out2n", "vbc2", "vce3", "time", "out1p", "vbc4", "idd", "vox2", "vce1", "out1n", "vbc1", "vce4",
+                 "out2p", "vbc3", "vox1", "vce2"]
         write_table(self.folder / "tran_vt0.dat", oscillation(F_LOW, 80 / F_LOW, points=64, h2_dbc=-35.0,
                                                               h3_dbc=-32.0), order)
         write_table(self.folder / "tran_vt2.dat", vt2_table or oscillation(F_HIGH, 80 / F_HIGH, points=64, seed=3))
@@ -254,7 +369,8 @@ class Script(unittest.TestCase):
 
         ports = {f"p_{port}_{name}_dbm" for port in post.PORTS for name in ("vt0", "vt2")}
         expected = {"f_lo_ghz", "f_hi_ghz", "tuning_pct", "fcenter_ghz", "drift_pct", "pout_dbm", "h2_dbc",
-                    "h3_dbc", "phase_deg", "phase_vt2_deg", "idd_ma", "vox_max_v", "vbc_max_v"} | ports
+                    "h3_dbc", "phase_deg", "phase_vt2_deg", "idd_ma", "vox_max_v", "vbc_max_v", "vbc_startup_v",
+                    "buffer_vbc_max_v", "vce_peak_v", "buffer_vce_peak_v"} | ports
         self.assertEqual(set(figures), expected)
 
         self.assertAlmostEqual(figures["f_lo_ghz"], 36.0, delta=0.036)
@@ -270,6 +386,10 @@ class Script(unittest.TestCase):
         self.assertAlmostEqual(figures["idd_ma"], 18.0, delta=0.01)
         self.assertAlmostEqual(figures["vox_max_v"], 1.6, delta=0.01)
         self.assertAlmostEqual(figures["vbc_max_v"], -0.2, delta=0.01)
+        self.assertAlmostEqual(figures["vbc_startup_v"], -0.2, delta=0.01)
+        self.assertAlmostEqual(figures["buffer_vbc_max_v"], -0.8, delta=0.01)
+        self.assertAlmostEqual(figures["vce_peak_v"], 1.5, delta=0.01)
+        self.assertAlmostEqual(figures["buffer_vce_peak_v"], 2.8, delta=0.01)
 
     def test_folder_option(self):
         self.write_both()
@@ -295,6 +415,27 @@ class Script(unittest.TestCase):
         shutil.copy(CASES / "no_out2n.dat", self.folder / "tran_vt0.dat")
         self.assertFails(run_script(folder=self.folder), "header lacks column out2n")
 
+    def test_header_without_vbc3_fails(self):
+        self.write_both()
+        shutil.copy(CASES / "no_vbc3.dat", self.folder / "tran_vt2.dat")
+        self.assertFails(run_script(folder=self.folder), "header lacks column vbc3 (")
+
+    def test_garbled_vce4_fails(self):
+        self.write_both()
+        shutil.copy(CASES / "garbled_vce4.dat", self.folder / "tran_vt0.dat")
+        self.assertFails(run_script(folder=self.folder),
+                         "tran_vt0.dat:4: cannot read '2.375840000000000e+' in column vce4")
+
+    def test_value_that_is_not_finite_fails(self):
+        self.write_both()
+        table = planted(oscillation(F_HIGH, 80 / F_HIGH, points=64, seed=3), "vbc3", 300, math.nan)
+        write_table(self.folder / "tran_vt2.dat", table)
+        self.assertFails(run_script(folder=self.folder), "tran_vt2.dat:302: a value that is not finite")
+
+    def test_alive_but_short_record_fails(self):
+        self.write_both(vt2_table=oscillation(F_HIGH, 38 / F_HIGH, points=64, seed=3))
+        self.assertFails(run_script(folder=self.folder), "tune end vt2 swings")
+
     def test_decreasing_time_fails(self):
         self.write_both()
         shutil.copy(CASES / "decreasing.dat", self.folder / "tran_vt0.dat")
@@ -312,7 +453,7 @@ class Script(unittest.TestCase):
         lines = path.read_text().splitlines()
         lines[7] = lines[7].rsplit(maxsplit=1)[0]
         path.write_text("\n".join(lines) + "\n")
-        self.assertFails(run_script(folder=self.folder), "tran_vt2.dat:8: 9 values under 10 column names")
+        self.assertFails(run_script(folder=self.folder), "tran_vt2.dat:8: 15 values under 16 column names")
 
     def test_dead_oscillator(self):
         self.write_both(vt2_table=quiet(80 / F_HIGH))
@@ -331,6 +472,7 @@ class Script(unittest.TestCase):
         self.assertAlmostEqual(figures["idd_ma"], 18.0, delta=0.01)
         self.assertAlmostEqual(figures["vox_max_v"], 1.6, delta=0.01)
         self.assertAlmostEqual(figures["vbc_max_v"], -0.2, delta=0.01)
+        self.assertAlmostEqual(figures["buffer_vbc_max_v"], -0.8, delta=0.01)
 
 
 if __name__ == "__main__":
