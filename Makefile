@@ -6,6 +6,8 @@ PRIMITIVES := $(filter-out primitives/tfmsl.toml,$(wildcard primitives/*.toml))
 RING_CELLS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' primitives/guard_ring.toml)
 RPPD_CELLS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' primitives/rppd_bias.toml)
 BENCH_CELL := tfmsl_w5_a160
+# The longest loop of the sweep, where the 5-section ladder resonates lowest
+LONGEST_LOOP := tfmsl_w5_a200
 DESIGN := designs/vco38.toml
 VCO_BENCHES := zin op tran
 
@@ -35,6 +37,7 @@ build: $(SPIRELAY)
 	$(SPIRELAY) model --out build/models/inductor2.spice
 	$(SPIRELAY) bench primitives/tfmsl.toml $(BENCH_CELL) --out build/benches/tfmsl.sp
 	$(SPIRELAY) ladder primitives/tfmsl.toml $(BENCH_CELL) --svg build/doc/tfmsl_ladder_error.svg
+	$(SPIRELAY) ladder primitives/tfmsl.toml $(LONGEST_LOOP) --resonance build/doc/tfmsl_ladder_resonance.svg
 	$(SPIRELAY) build $(DESIGN) --out build
 	@for bench in $(VCO_BENCHES); do $(SPIRELAY) bench $(DESIGN) $$bench --out build/benches/vco_$$bench.sp || exit 1; done
 
@@ -43,7 +46,7 @@ views: build
 	cp build/benches/tfmsl.sp benches/tfmsl.sp
 	rm -f lef/*.lef
 	cp build/lef/*.lef lef/
-	cp build/doc/tfmsl_ladder_error.svg doc/
+	cp build/doc/tfmsl_ladder_error.svg build/doc/tfmsl_ladder_resonance.svg doc/
 	cp build/benches/vco_*.sp benches/
 
 # `make devices` first when the decks in benches/devices change

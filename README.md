@@ -65,7 +65,7 @@ The crates come from the Rust package registry: gds21 0.2, lef21 3.0.0-pre.2 (wi
 | `spirelay bench designs/vco38.toml BENCH --out FILE` | one VCO bench: zin, op or tran |
 | `spirelay run DECK --include FILE ... --folder DIR --expect NAME ...` | runs a plain ngspice deck with the given models and cells, one thread, and reads its figures |
 | `spirelay judge FIGURES --limits FILE --bench NAME` | holds the figures to the limits file and to own expectations |
-| `spirelay ladder primitives/tfmsl.toml CELL --figures FILE` | the ladder error by chain matrices, compared with a bench run (`--svg` plots it) |
+| `spirelay ladder primitives/tfmsl.toml CELL --figures FILE` | the ladder error by chain matrices, compared with a bench run, and the first spurious resonance of ten and five sections (`--svg` plots the error, `--resonance` the shorted input impedance) |
 | `spirelay capacitance primitives/tfmsl.toml --magic DIR --plate CELL` | holds each cell's model capacitance to at least what Magic extracted, and Magic's count on CELL to the strip's plate capacitance within 2 % |
 
 A description that fails validation writes nothing and names every fault it found.
