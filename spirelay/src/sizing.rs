@@ -231,39 +231,54 @@ pub fn operating(vco: &Vco, devices: &CornerDevices) -> Result<Operating, String
     let hbt = &devices.hbt;
     let bias = vco.bias;
     let transistors = vco.transistors;
-    let width = bias.mirror_width_um;
     let vbe = |current_ma: f64, emitters: usize| logarithmic(current_ma / emitters as f64, &hbt.current_ma, &hbt.vbe_v);
-    let vgs = |current_ma: f64| logarithmic(current_ma * 1e3 / width, &devices.nmos.current_ua_per_um, &devices.nmos.vgs_v);
-    let reference = resistance(bias.reference, devices.rppd);
+    let thermal = BOLTZMANN_OVER_Q * (devices.temp + 273.15);
 
-    // reference branch by bisection
-    let excess = |current_ma: f64| devices.vcc - reference * current_ma * 1e-3 - vbe(current_ma, transistors.reference_emitters) - vgs(current_ma);
-    let (mut low, mut high) = (1e-3, 20.0);
-    if excess(low) < 0.0 || excess(high) > 0.0 {
-        return Err("the reference branch has no operating point between 1 uA and 20 mA".to_string());
+    // PTAT core: I R_P = VT ln(N (I + I_startup) / I), by fixed point
+    let ptat = resistance(bias.ptat, devices.rppd);
+    let startup_ma = (devices.vcc - vbe(0.2, 1)) / resistance(bias.startup, devices.rppd) * 1e3;
+    let ratio = transistors.ptat_emitters as f64;
+    let mut reference_ma = thermal * ratio.ln() / ptat * 1e3;
+    for _ in 0..50 {
+        reference_ma = thermal * (ratio * (reference_ma + startup_ma) / reference_ma).ln() / ptat * 1e3;
     }
-    for _ in 0..100 {
-        let middle = 0.5 * (low + high);
-        if excess(middle) > 0.0 {
-            low = middle;
-        } else {
-            high = middle;
-        }
+    if !(reference_ma.is_finite() && reference_ma > 0.0) {
+        return Err("the PTAT reference has no operating point".to_string());
     }
-    let reference_ma = 0.5 * (low + high);
 
-    // stack
+    // Vb1 and the tail
     let side_ma = bias.tail_copies as f64 * reference_ma / 2.0;
-    let vb1 = vbe(reference_ma, transistors.reference_emitters) + vgs(reference_ma);
+    let vb1 = vbe(reference_ma, transistors.reference_emitters) + reference_ma * 1e-3 * resistance(bias.tank_reference, devices.rppd);
     let tank = vb1 - vbe(side_ma, transistors.core_emitters);
+
+    // Vb2: VCC, a diode to m, the divider and the PTAT sources into vb2, by fixed point
     let top = resistance(bias.buffer_top, devices.rppd);
+    let middle = resistance(bias.buffer_middle, devices.rppd);
     let bottom = resistance(bias.buffer_bottom, devices.rppd);
-    let vb2 = devices.vcc * bottom / (top + bottom);
+    let sources_ma = bias.buffer_sources as f64 * reference_ma;
+    let mut diode_ma: f64 = 0.5;
+    let (mut vb2, mut m) = (devices.vcc, devices.vcc);
+    for _ in 0..200 {
+        m = devices.vcc - vbe(diode_ma.max(1e-3), 1);
+        vb2 = (devices.vcc / top + m / middle + sources_ma * 1e-3) / (1.0 / top + 1.0 / middle);
+        diode_ma = 0.5 * diode_ma + 0.5 * (m / bottom - (vb2 - m) / middle) * 1e3;
+    }
+    if !(vb2 < devices.vcc && diode_ma > 0.0) {
+        return Err("the Vb2 network has no operating point under VCC".to_string());
+    }
     let collector = vb2 - vbe(side_ma, transistors.buffer_emitters);
+
+    // supply: PTAT core, its four copies and the sources, the divider, the diode and the varactor gate network
     let varactor_top = resistance(bias.varactor_top, devices.rppd);
-    let idd_ma = 2.0 * side_ma + reference_ma + devices.vcc / (top + bottom) * 1e3 + (devices.vcc - vvar(vco, devices, 0.0)) / varactor_top * 1e3;
+    let idd_ma = 2.0 * side_ma
+        + (4.0 + bias.buffer_sources as f64) * reference_ma
+        + startup_ma
+        + (devices.vcc - vb2) / top * 1e3
+        + diode_ma
+        + (devices.vcc - vvar(vco, devices, 0.0)) / varactor_top * 1e3;
     let rise = |current_ma: f64, emitters: usize| inside(current_ma / emitters as f64, &hbt.current_ma, &hbt.rise_k, "HBT current per emitter (mA)");
     let rise_k = rise(side_ma, transistors.core_emitters)?.max(rise(side_ma, transistors.buffer_emitters)?);
+    let _ = m;
     Ok(Operating {
         reference_ma,
         side_ma,
@@ -278,6 +293,8 @@ pub fn operating(vco: &Vco, devices: &CornerDevices) -> Result<Operating, String
         rise_k,
     })
 }
+
+const BOLTZMANN_OVER_Q: f64 = 8.617333e-5; // V/K
 
 // SMALL SIGNAL
 

@@ -29,7 +29,6 @@ pub struct LineSize {
 pub struct Lines {
     pub base: LineSize,      // L_B
     pub emitter: LineSize,   // L_E
-    pub matching: LineSize,  // L_M
     pub collector: LineSize, // L_C1
     pub output1: LineSize,   // L_C2
     pub output2: LineSize,   // L_C3
@@ -40,7 +39,9 @@ pub struct Lines {
 pub struct Transistors {
     pub core_emitters: usize,
     pub buffer_emitters: usize,
+    pub limiter_emitters: usize,
     pub reference_emitters: usize,
+    pub ptat_emitters: usize,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Deserialize)]
@@ -59,6 +60,7 @@ pub struct Varactor {
 pub struct Capacitors {
     pub base_emitter_um: f64,
     pub coupling_um: f64,
+    pub collector_shunt_um: f64,
     pub bypass_um: f64,
     pub bypass_units: usize,
 }
@@ -74,14 +76,21 @@ pub struct Resistor {
 #[derive(Debug, Clone, Copy, PartialEq, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Bias {
-    pub reference: Resistor,
+    pub ptat: Resistor,
+    pub startup: Resistor,
+    pub source_width_um: f64,
+    pub source_length_um: f64,
+    pub source_fingers: usize,
     pub mirror_width_um: f64,
     pub mirror_length_um: f64,
     pub mirror_fingers: usize,
     pub tail_copies: usize,
-    pub common_mode_loss: Resistor,
+    pub tank_reference: Resistor,
     pub buffer_top: Resistor,
+    pub buffer_middle: Resistor,
     pub buffer_bottom: Resistor,
+    pub buffer_sources: usize,
+    pub common_mode_loss: Resistor,
     pub varactor_top: Resistor,
     pub varactor_bottom: Resistor,
     pub varactor_tune: Resistor,
@@ -137,11 +146,16 @@ impl Vco {
         for (field, emitters) in [
             ("core_emitters", transistors.core_emitters),
             ("buffer_emitters", transistors.buffer_emitters),
+            ("limiter_emitters", transistors.limiter_emitters),
             ("reference_emitters", transistors.reference_emitters),
+            ("ptat_emitters", transistors.ptat_emitters),
         ] {
             if !(1..=10).contains(&emitters) {
                 errors.push(format!("transistors.{field} = {emitters}: npn13G2 takes 1 to 10 emitters"));
             }
+        }
+        if transistors.ptat_emitters < 2 {
+            errors.push(format!("transistors.ptat_emitters = {}: the PTAT pair needs a ratio of at least 2", transistors.ptat_emitters));
         }
         let varactor = self.varactor;
         if !(1..=MAX_FINGERS).contains(&varactor.fingers) {
@@ -153,6 +167,7 @@ impl Vco {
             ("varactor.series_cap_um", varactor.series_cap_um),
             ("capacitors.base_emitter_um", self.capacitors.base_emitter_um),
             ("capacitors.coupling_um", self.capacitors.coupling_um),
+            ("capacitors.collector_shunt_um", self.capacitors.collector_shunt_um),
             ("capacitors.bypass_um", self.capacitors.bypass_um),
         ] {
             check_size(&mut errors, field, side, MIM_SIDE_UM.0, MIM_SIDE_UM.1);
@@ -163,11 +178,17 @@ impl Vco {
         let bias = self.bias;
         check_size(&mut errors, "bias.mirror_width_um", bias.mirror_width_um, 0.15, 200.0);
         check_size(&mut errors, "bias.mirror_length_um", bias.mirror_length_um, 0.13, 10.0);
-        if !(1..=64).contains(&bias.mirror_fingers) {
-            errors.push(format!("bias.mirror_fingers = {}: must be 1 to 64", bias.mirror_fingers));
-        }
-        if !(1..=64).contains(&bias.tail_copies) {
-            errors.push(format!("bias.tail_copies = {}: must be 1 to 64", bias.tail_copies));
+        check_size(&mut errors, "bias.source_width_um", bias.source_width_um, 0.15, 200.0);
+        check_size(&mut errors, "bias.source_length_um", bias.source_length_um, 0.13, 10.0);
+        for (field, count, most) in [
+            ("bias.mirror_fingers", bias.mirror_fingers, 64),
+            ("bias.source_fingers", bias.source_fingers, 64),
+            ("bias.tail_copies", bias.tail_copies, 128),
+            ("bias.buffer_sources", bias.buffer_sources, 16),
+        ] {
+            if !(1..=most).contains(&count) {
+                errors.push(format!("{field} = {count}: must be 1 to {most}"));
+            }
         }
         for (field, resistor) in self.resistors() {
             check_size(&mut errors, &format!("{field}.width_um"), resistor.width_um, RPPD_MIN_UM, 20.0);
@@ -182,12 +203,15 @@ impl Vco {
         }
     }
 
-    fn resistors(&self) -> [(&'static str, Resistor); 7] {
+    fn resistors(&self) -> [(&'static str, Resistor); 10] {
         let bias = self.bias;
         [
-            ("bias.reference", bias.reference),
+            ("bias.ptat", bias.ptat),
+            ("bias.startup", bias.startup),
+            ("bias.tank_reference", bias.tank_reference),
             ("bias.common_mode_loss", bias.common_mode_loss),
             ("bias.buffer_top", bias.buffer_top),
+            ("bias.buffer_middle", bias.buffer_middle),
             ("bias.buffer_bottom", bias.buffer_bottom),
             ("bias.varactor_top", bias.varactor_top),
             ("bias.varactor_bottom", bias.varactor_bottom),
@@ -195,10 +219,10 @@ impl Vco {
         ]
     }
 
-    /// The six lines as TFMSL loops, named after the cell, with their schematic instance prefix.
+    /// The five lines as TFMSL loops, named after the cell, with their schematic instance prefix.
     pub fn lines(&self) -> Vec<(Tfmsl, &'static str)> {
         let lines = self.lines;
-        [(lines.base, "LB"), (lines.emitter, "LE"), (lines.matching, "LM"), (lines.collector, "LC1"), (lines.output1, "LC2"), (lines.output2, "LC3")]
+        [(lines.base, "LB"), (lines.emitter, "LE"), (lines.collector, "LC1"), (lines.output1, "LC2"), (lines.output2, "LC3")]
             .into_iter()
             .map(|(size, prefix)| {
                 let line = Tfmsl {
@@ -246,6 +270,9 @@ impl Vco {
         let nmos = |name: &str, drain: &str, gate: &str| {
             format!("X{name} {drain} {gate} GND GND sg13_lv_nmos w={} l={} ng={}", um(bias.mirror_width_um), um(bias.mirror_length_um), bias.mirror_fingers)
         };
+        let pmos = |name: &str, drain: &str, gate: &str| {
+            format!("X{name} {drain} {gate} VCC VCC sg13_lv_pmos w={} l={} ng={}", um(bias.source_width_um), um(bias.source_length_um), bias.source_fingers)
+        };
         for side in SIDES {
             let out = side.to_uppercase();
             text.push_str(&format!("* HALF {out}\n"));
@@ -262,28 +289,56 @@ impl Vco {
             ));
             text.push_str(&(rppd(&format!("RG{out}"), &format!("g1{side}"), "vvar", Resistor { width_um: varactor.bias_width_um, length_um: varactor.bias_length_um }) + "\n"));
             text.push_str(&(line("LE", side, &format!("e1{side}"), "tail") + "\n"));
-            text.push_str(&(line("LM", side, &format!("c1{side}"), &format!("e3{side}")) + "\n"));
-            text.push_str(&format!("XQ3{out} c3{side} vb2 e3{side} GND npn13G2 Nx={}\n", transistors.buffer_emitters));
+            // The core collector is wired straight to the buffer emitter; a line there swings the collector against the base.
+            text.push_str(&format!("XQ3{out} c3{side} vb2 c1{side} GND npn13G2 Nx={}\n", transistors.buffer_emitters));
             text.push_str(&(line("LC1", side, &format!("c3{side}"), "VCC") + "\n"));
+            text.push_str(&(mim(&format!("CC{out}"), &format!("c3{side}"), "GND", capacitors.collector_shunt_um) + "\n"));
             text.push_str(&(line("LC2", side, &format!("c3{side}"), &format!("o1{side}")) + "\n"));
             text.push_str(&(line("LC3", side, &format!("c3{side}"), &format!("o2{side}")) + "\n"));
             text.push_str(&(mim(&format!("CD1{out}"), &format!("o1{side}"), &format!("OUT1{out}"), capacitors.coupling_um) + "\n"));
             text.push_str(&(mim(&format!("CD2{out}"), &format!("o2{side}"), &format!("OUT2{out}"), capacitors.coupling_um) + "\n"));
         }
 
-        // Vb1 is Vbe plus the mirror's Vgs, so the tank sits at the reference Vgs and the tail's Vds matches it.
-        text.push_str("* BIAS\n");
-        text.push_str(&(rppd("RREF", "VCC", "bref", bias.reference) + "\n"));
-        text.push_str(&format!("XQREF bref bref eref GND npn13G2 Nx={}\n", transistors.reference_emitters));
+        // The limiter conducts at about one Vbe between the bases, so the swing stops short of the core's collector.
+        text.push_str("* LIMITER\n");
+        text.push_str(&format!("XDLP b1p b1p b1n GND npn13G2 Nx={}\n", transistors.limiter_emitters));
+        text.push_str(&format!("XDLN b1n b1n b1p GND npn13G2 Nx={}\n", transistors.limiter_emitters));
+
+        // PTAT current from the Vbe difference of one and N emitters; the tail, Vb1 and Vb2 all take copies of it.
+        text.push_str("* PTAT REFERENCE\n");
+        text.push_str("XQP1 pb pb GND GND npn13G2 Nx=1\n");
+        text.push_str(&format!("XQP2 pd pb pe GND npn13G2 Nx={}\n", transistors.ptat_emitters));
+        // A diode drop keeps the wide device's Vce under the hbt_vce limit.
+        text.push_str("XQPD pg pg pd GND npn13G2 Nx=1\n");
+        text.push_str(&(rppd("RP", "pe", "GND", bias.ptat) + "\n"));
+        text.push_str(&(pmos("MP1", "pb", "pg") + "\n"));
+        text.push_str(&(pmos("MP2", "pg", "pg") + "\n"));
+        // Without this leak the loop can rest at zero current.
+        text.push_str(&(rppd("RSU", "VCC", "pb", bias.startup) + "\n"));
+        text.push_str("* TAIL\n");
+        text.push_str(&(pmos("MP3", "eref", "pg") + "\n"));
         text.push_str(&(nmos("MREF", "eref", "eref") + "\n"));
         for copy in 0..bias.tail_copies {
             text.push_str(&(nmos(&format!("MT{copy}"), "tail", "eref") + "\n"));
         }
+        // Vb1 is a Vbe over a PTAT drop, so the tank sits near that drop and follows temperature with the swing.
+        text.push_str("* VB1\n");
+        text.push_str(&(pmos("MP4", "bref", "pg") + "\n"));
+        text.push_str(&format!("XQREF bref bref nt GND npn13G2 Nx={}\n", transistors.reference_emitters));
+        text.push_str(&(rppd("RT", "nt", "GND", bias.tank_reference) + "\n"));
+        // Vb2 sits a fraction of a Vbe under VCC, lifted by PTAT sources, so it drops further at the cold corner.
+        text.push_str("* VB2\n");
+        text.push_str("XQX VCC VCC m GND npn13G2 Nx=1\n");
+        text.push_str(&(rppd("RB2T", "VCC", "vb2", bias.buffer_top) + "\n"));
+        text.push_str(&(rppd("RB2M", "vb2", "m", bias.buffer_middle) + "\n"));
+        text.push_str(&(rppd("RB2B", "m", "GND", bias.buffer_bottom) + "\n"));
+        for source in 0..bias.buffer_sources {
+            text.push_str(&(pmos(&format!("MP5{source}"), "vb2", "pg") + "\n"));
+        }
         text.push_str("* COMMON-MODE LOSS\n");
         text.push_str(&(rppd("RCMB", "bref", "vb1f", bias.common_mode_loss) + "\n"));
         text.push_str(&(rppd("RCMT", "tail", "tailc", bias.common_mode_loss) + "\n"));
-        text.push_str(&(rppd("RB2T", "VCC", "vb2", bias.buffer_top) + "\n"));
-        text.push_str(&(rppd("RB2B", "vb2", "GND", bias.buffer_bottom) + "\n"));
+        text.push_str("* VARACTOR GATE\n");
         text.push_str(&(rppd("RVVT", "VCC", "vvar", bias.varactor_top) + "\n"));
         text.push_str(&(rppd("RVVB", "vvar", "GND", bias.varactor_bottom) + "\n"));
         // Vvar also follows VTUNE, so with VCC off the gate sits part way up to the tune voltage.
@@ -349,12 +404,10 @@ impl Vco {
                 text.push_str(&control);
             }
             "op" => {
-                let devices = ["xq1p", "xq1n", "xq3p", "xq3n", "xqref"];
-                let collectors = ["c1p", "c1n", "c3p", "c3n", "bref"];
-                let emitters = ["e1p", "e1n", "e3p", "e3n", "eref"];
                 text.push_str("\n.control\nset num_threads=1\nop\n");
-                for ((device, collector), emitter) in devices.iter().zip(collectors).zip(emitters) {
-                    text.push_str(&format!("let vce_{device} = v(xdut.{collector}) - v(xdut.{emitter})\n"));
+                let devices: Vec<&str> = NPN.iter().map(|(device, _, _)| *device).collect();
+                for (device, collector, emitter) in NPN {
+                    text.push_str(&format!("let vce_{device} = {} - {}\n", probe(collector), probe(emitter)));
                     // The kit model's thermal node holds the self-heating rise in kelvin.
                     text.push_str(&format!("let rise_{device} = v(xdut.{device}.t)\n"));
                 }
@@ -380,13 +433,36 @@ impl Vco {
                     text.push_str("let vbc1 = v(xdut.b1p) - v(xdut.c1p)\nlet vbc2 = v(xdut.b1n) - v(xdut.c1n)\n");
                     text.push_str("let vbc3 = v(xdut.vb2) - v(xdut.c3p)\nlet vbc4 = v(xdut.vb2) - v(xdut.c3n)\n");
                     text.push_str("let vce1 = v(xdut.c1p) - v(xdut.e1p)\nlet vce2 = v(xdut.c1n) - v(xdut.e1n)\n");
-                    text.push_str("let vce3 = v(xdut.c3p) - v(xdut.e3p)\nlet vce4 = v(xdut.c3n) - v(xdut.e3n)\n");
+                    text.push_str("let vce3 = v(xdut.c3p) - v(xdut.c1p)\nlet vce4 = v(xdut.c3n) - v(xdut.c1n)\n");
                     text.push_str(&format!("wrdata tran_{end}.dat out1p out1n out2p out2n idd vox1 vox2 vbc1 vbc2 vbc3 vbc4 vce1 vce2 vce3 vce4\n"));
                 }
                 text.push_str(".endc\n.end\n");
             }
         }
         Ok(text)
+    }
+}
+
+// Every npn13G2 of the schematic with its collector and emitter, for the hbt_vce row
+const NPN: [(&str, &str, &str); 11] = [
+    ("xq1p", "c1p", "e1p"),
+    ("xq1n", "c1n", "e1n"),
+    ("xq3p", "c3p", "c1p"),
+    ("xq3n", "c3n", "c1n"),
+    ("xdlp", "b1p", "b1n"),
+    ("xdln", "b1n", "b1p"),
+    ("xqp1", "pb", "GND"),
+    ("xqp2", "pd", "pe"),
+    ("xqpd", "pg", "pd"),
+    ("xqref", "bref", "nt"),
+    ("xqx", "VCC", "m"),
+];
+
+fn probe(node: &str) -> String {
+    match node {
+        "GND" => "0".to_string(),
+        "VCC" => "v(vcc)".to_string(),
+        inner => format!("v(xdut.{inner})"),
     }
 }
 
@@ -413,7 +489,7 @@ mod tests {
     #[test]
     fn design_reads() {
         let vco = good();
-        assert_eq!(vco.lines().len(), 6);
+        assert_eq!(vco.lines().len(), 5);
         assert!(vco.varactor.fingers > 0);
     }
 
@@ -423,11 +499,11 @@ mod tests {
         for line in text.lines().filter(|line| !line.starts_with('*') && !line.starts_with('.')) {
             let words: Vec<&str> = line.split_whitespace().collect();
             assert!(words[0].starts_with('X'), "{line}");
-            let model = words.iter().find(|word| ["npn13G2", "sg13_lv_nmos", "cap_cmim", "rppd", "inductor2"].contains(word));
+            let model = words.iter().find(|word| ["npn13G2", "sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd", "inductor2"].contains(word));
             assert!(model.is_some(), "not a kit device or line: {line}");
             assert!(!line.contains(" m=") || line.contains("sg13_lv_nmos"), "m= on an own subcircuit: {line}");
         }
-        assert_eq!(text.matches("inductor2").count(), 12);
+        assert_eq!(text.matches("inductor2").count(), 10);
         assert!(text.contains(".subckt vco VCC GND VTUNE OUT1P OUT1N OUT2P OUT2N"));
     }
 
@@ -436,9 +512,13 @@ mod tests {
         let text = good().schematic("test");
         let half = |side: &str| -> Vec<String> {
             let upper = side.to_uppercase();
-            let nodes = ["c1", "b1", "e1", "g1", "e3", "c3", "o1", "o2"];
-            text.lines()
-                .filter(|line| line.split_whitespace().next().is_some_and(|name| name.len() > 2 && name.ends_with(&upper)))
+            let nodes = ["c1", "b1", "e1", "g1", "c3", "o1", "o2"];
+            let start = text.find(&format!("* HALF {upper}\n")).expect("half section");
+            let section = &text[start..];
+            let end = section[1..].find("\n* ").map_or(section.len(), |at| at + 1);
+            section[..end]
+                .lines()
+                .skip(1)
                 .map(|line| {
                     line.split_whitespace()
                         .map(|word| match word.strip_suffix(side).or_else(|| word.strip_suffix(&upper)) {
@@ -474,8 +554,8 @@ mod tests {
             "let vbc4 = v(xdut.vb2) - v(xdut.c3n)",
             "let vce1 = v(xdut.c1p) - v(xdut.e1p)",
             "let vce2 = v(xdut.c1n) - v(xdut.e1n)",
-            "let vce3 = v(xdut.c3p) - v(xdut.e3p)",
-            "let vce4 = v(xdut.c3n) - v(xdut.e3n)",
+            "let vce3 = v(xdut.c3p) - v(xdut.c1p)",
+            "let vce4 = v(xdut.c3n) - v(xdut.c1n)",
         ] {
             assert_eq!(tran.matches(definition).count(), 2, "{definition}");
         }
@@ -486,7 +566,7 @@ mod tests {
 
     #[test]
     fn every_fault_is_reported() {
-        let text = DESIGN.replace("fingers = 128", "fingers = 0").replace("core_emitters = 8", "core_emitters = 11");
+        let text = DESIGN.replace("fingers = 256", "fingers = 0").replace("core_emitters = 10", "core_emitters = 11");
         let error = Vco::parse(&text, "bad").unwrap_err();
         assert!(error.contains("varactor.fingers = 0") && error.contains("core_emitters = 11"), "{error}");
     }
@@ -512,8 +592,8 @@ mod tests {
         edge.capacitors.base_emitter_um = 5.0;
         assert!(edge.validate().is_ok());
         let mut resistor = vco.clone();
-        resistor.bias.reference.width_um = 0.49;
-        assert!(resistor.validate().unwrap_err().contains("bias.reference.width_um"));
+        resistor.bias.tank_reference.width_um = 0.49;
+        assert!(resistor.validate().unwrap_err().contains("bias.tank_reference.width_um"));
         let mut nan = vco;
         nan.varactor.series_cap_um = f64::NAN;
         assert!(nan.validate().is_err());
