@@ -242,3 +242,25 @@ four faults on tfmsl_w5_a160 (seed 20261221), and the pex finding with Magic on 
      - The pex 'tool:' row said that Magic counts capacitance outside the IND and NoRCX marker. Magic ignores both markers and counts the whole line's plate capacitance (12.17 fF on tfmsl_w5_a160 with and without the markers, against 12.2 fF for 3275 um2 at 3.73 aF/um2). The notes also said that NoRCX covers the cell, where it covers the marker.
      - Row, notes and table corrected to what was measured. For the VCO, the separate routing capacitance must reach the lines' plate capacitance or pex refuses the netlist (risk in the plan).
      - ``make check-capacitance --plate`` (Magic within 2 % of the plate calculation on tfmsl_w5_a160, -0.40 %); Rust tests ``plate_matches_hand_calculation`` and ``plate_limit_holds_both_ways``; the VCO floorplan measurement is not built yet (``vco:*``).
+
+Review of the saturation repair
+-------------------------------
+
+These rows come from one reader with the requirements, the plan, the schematic-level notes and the next four
+work items, by reading and hand calculation. Rows U1 to U3 belong to the layout and extraction work and are
+entered with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - U4
+     - medium
+     - With the core collector near 1.60 V at fast_cold, Vb2 sat within 0.1 V of VCC, and -0.68 dBm a port into about 100 ohm swung the buffer collector about 0.6 V, so the buffer's Vbc peaked near 0.5 V forward while core_vbc covered Q1 and Q2 only.
+     - Own row buffer_vbc at 0.3 V over the steady window. The repair moved Vb2 to a divider a fraction of a Vbe under VCC with PTAT sources, and an 8 um MIM from each buffer collector to ground shorts the harmonics that added to its peak.
+     - spec:buffer_vbc in ``signoff run signoff/vco.toml`` (0.261, 0.187 and 0.287 V at tt, slow_hot and fast_cold on the schematic, figures in the VCO notes); figure buffer_vbc_max_v of ``benches/vco_tran_post.py`` with tests ``test_steady_window_edges_in_every_order``, ``test_start_up_overshoot_is_not_the_steady_peak`` and ``test_last_sample_inside_the_window_counts``; ``spirelay size`` prints the hand figure.

@@ -196,7 +196,7 @@ ladders therefore carry only the line's first pole, which the match holds in pla
 sections on tfmsl_w5_a160 is the phase drift of coarse sections, not a resonance. No loop of the sweep can
 show the self-resonance case below 2 f_osc with five sections. The frequency scales inversely with the line's
 length, so a line would need to be about 3.5 times as long, and validation refuses such a line well before
-that. The miss is listed as ``tfmsl:self_resonance`` in ``signoff/pending``.
+that. The miss is listed as ``primitives:spec:tfmsl_self_resonance`` in ``signoff/pending``.
 
 .. figure:: tfmsl_ladder_resonance.svg
 

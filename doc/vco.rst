@@ -10,11 +10,17 @@ figure below is a schematic figure.
 Circuit
 -------
 
-Each half holds a core npn13G2 (Q1, Q2) whose base line L_B returns to the bypassed Vb1 node, a MIM C_BE
-from base to emitter, and the emitter as the tank node. The tank drives the varactor bank through the series
-MIM C_S and returns through the short emitter line L_E to the tail node that both halves share. The core
-collector feeds the common-base buffer (Q3, Q4) through L_M. The buffer collector takes its current from VCC
-through L_C1 and drives the two 50 ohm ports of its side through L_C2 and L_C3 and a coupling MIM.
+Each half holds a core npn13G2 (Q1, Q2, 10 emitters) whose base line L_B returns to the bypassed Vb1 node,
+a MIM C_BE from base to emitter, and the emitter as the tank node. The tank drives the varactor bank through
+the series MIM C_S and returns through the short emitter line L_E to the tail node that both halves share.
+The core collector is wired straight to the emitter of the common-base buffer (Q3, Q4). The buffer collector
+takes its current from VCC through L_C1, is shunted to ground by a small MIM, and drives the two 50 ohm
+ports of its side through L_C2 and L_C3 and a coupling MIM.
+
+Two diode-connected npn13G2 of four emitters each sit anti-parallel between the core bases. They carry no
+current at start-up and hold the base swing at about one Vbe differential in steady oscillation, so the swing
+stops before the core's base-collector junction would clamp it. The tail stays current-limited, so the
+collector current, and with it the output power, is set by the tail and not by the swing.
 
 The varactor is a bank of single-finger sg13_lv_nmos devices (1 um by 0.13 um, the kit's RF card) with
 source and drain on VTUNE, bulk on ground, and the gate AC-coupled to the tank through C_S. One instance a finger keeps the RF
@@ -35,10 +41,20 @@ OUT2P/N     second output branch, AC-coupled                            50 ohm t
 Bias
 ~~~~
 
-The reference branch stacks an rppd from VCC, a diode-connected npn13G2 and a diode-connected NMOS. Its
-top (Vb1) sits one Vbe above the NMOS's Vgs, so the tank, one Vbe below Vb1, sits at the reference Vgs, and
-the tail mirror's output runs at the same Vds as its reference. The tail mirror repeats the reference NMOS
-20 times. Vb2 comes from an rppd divider close to VCC, which sets the core collector one buffer Vbe below it.
+A PTAT reference sets every bias current. An npn13G2 pair of one and eight emitters, with an rppd in the
+wide device's emitter, is held at equal currents by a PMOS mirror, so I = VT ln 8 / R_P, about 0.23 mA at tt.
+A diode in series keeps the wide device's Vce under the hbt_vce limit, and an rppd leak from VCC into the
+pair's bases keeps the loop from resting at zero current. PMOS copies of I feed three branches:
+
+- the tail: a diode-connected NMOS unit whose gate drives 80 tail units (20 um by 0.13 um, four fingers
+  each), about 8 mA a side at the operating point;
+- Vb1: a diode-connected npn13G2 over an rppd, so Vb1 is a Vbe over a PTAT drop and the tank, one core Vbe
+  below Vb1, sits at about 0.2 V (op bench: 0.226, 0.194 and 0.201 V at tt, slow_hot and fast_cold);
+- Vb2: an rppd divider from VCC to a diode below VCC and on to ground, lifted by two PTAT sources, so Vb2
+  sits a fraction of a Vbe under VCC and drops further at the cold corner, where the stack is shortest.
+
+A PTAT tail raises the current where the HBTs are slowest (slow_hot) and lowers it where the stack is shortest
+(fast_cold). The low tank gives the core about 0.4 V of reverse base-collector bias at the operating point.
 
 Vvar comes from three rppd: to VCC, to ground and to VTUNE, so Vvar = 0.36 VCC + 0.25 VTUNE. That puts
 the gate at 0.9 V at Vtune = 0 and at 1.4 V at Vtune = 2.0 V (op bench at tt: 0.90 and 1.40 V). With VCC off and the tune port at 2.0 V the
@@ -106,58 +122,90 @@ bench at tt, slow_hot and fast_cold, zin and op at both tune ends) gave:
 =====================================  ==============  ==============  ==============  ===============
 row (figure)                           tt              slow_hot        fast_cold       limit
 =====================================  ==============  ==============  ==============  ===============
-startup_margin (Vtune 0 / 2.0 V)       6.07 / 6.09     3.44 / 2.99     9.41 / 9.92     at least 1.2
+startup_margin (Vtune 0 / 2.0 V)       4.45 / 4.97     3.51 / 3.76     5.36 / 6.12     at least 1.2
 common_mode_margin (both ends)         0               0               0               at most 1
-tuning_range                           19.24 %         18.42 %         19.94 %         at least 12 %
-f_lo / f_hi (GHz)                      34.56 / 41.92   34.56 / 41.57   34.39 / 42.01
-centre_frequency                       38.24 GHz                                       34 to 42 GHz
-output_power (least of 8)              -2.18 dBm       -4.34 dBm       -0.68 dBm       at least -6 dBm
-supply_current                         18.9 mA         15.4 mA         24.3 mA         at most 30 mA
-hbt_vce                                0.91 V          0.90 V          0.96 V          at most 1.4 V
-varactor_oxide                         1.36 V          1.24 V          1.47 V          at most 1.65 V
+tuning_range                           15.73 %         16.27 %         14.63 %         at least 12 %
+f_lo / f_hi (GHz)                      35.44 / 41.49   34.25 / 40.32   36.85 / 42.67
+centre_frequency                       38.47 GHz                                       34 to 42 GHz
+output_power (least of 8)              -3.47 dBm       -4.36 dBm       -3.26 dBm       at least -6 dBm
+supply_current                         19.1 mA         19.2 mA         18.7 mA         at most 30 mA
+hbt_vce                                1.18 V          1.18 V          1.23 V          at most 1.4 V
+varactor_oxide                         1.25 V          1.14 V          1.34 V          at most 1.65 V
 varactor_oxide_off (own)               1.49 V          1.50 V          1.49 V          at most 1.65 V
-core_vbc (own)                         0.81 V          0.69 V          0.87 V          at most 0.3 V
-harmonic_2 (stretch)                   -10.1 dBc       -10.5 dBc       -9.1 dBc        at most -30 dBc
-harmonic_3 (stretch)                   -7.8 dBc        -14.0 dBc       -5.4 dBc        at most -30 dBc
+core_vbc (own, steady window)          0.276 V         0.155 V         0.288 V         at most 0.3 V
+buffer_vbc (own, steady window)        0.261 V         0.187 V         0.287 V         at most 0.3 V
+harmonic_2 (stretch)                   -6.4 dBc        -8.8 dBc        -4.9 dBc        at most -30 dBc
+harmonic_3 (stretch)                   -17.7 dBc       -24.8 dBc       -13.7 dBc       at most -30 dBc
 =====================================  ==============  ==============  ==============  ===============
 
-Every binding row of the specification holds on the schematic at three corners, with at least 18.4 % of
-tuning where the plan asks for 14 % before layout. The common mode finds no rising X1 + X2 zero with
-negative R1 at any corner, so it can't start. The own core_vbc row misses at every corner, and both
-harmonic rows miss. The phase between OUT1P and OUT1N is 180.0 degrees within 0.1 at every corner and the
-drift between the halves of the window under 0.05 %. The self-heating rise at the operating point is 13.3 K
-at tt, 10.7 K at slow_hot and 17.3 K at fast_cold (op bench, junction_rise_k), which puts slow_hot junctions
-near 136 C, past the 125 C to which the HBT model is stated.
+Every binding row and every own row holds on the schematic at three corners, with at least 14.6 % of tuning
+where the plan asks for 14 % before layout. Both saturation rows hold with thin margins at fast_cold (12 and
+13 mV), where the stack is shortest. The common mode finds no rising X1 + X2 zero with negative R1 at any
+corner, so it can't start. Both harmonic rows miss.
 
-The small-signal zero of the zin bench lies 0.9 % and 1.5 % above the transient frequency at tt (34.88 and
-42.54 GHz against 34.56 and 41.92 GHz), inside the 5 % that the plan allows. ``make signoff-vco`` holds both ends
-to 5 % after the run (``checks/vco_zero.py``, with tests just past the limit at each end and on missing,
-garbled or dead figures).
+The tran bench prints figures that no row holds. The start-up peak of the core Vbc (vbc_startup_v) is 0.41,
+0.28 and 0.44 V, reached while the limiter is still catching the growing swing, and the drift between the
+halves of the window is 0.14, 0.05 and 0.26 %. The self-heating rise at the operating point is 11.4, 12.9 and
+10.3 K (op bench, junction_rise_k), which puts slow_hot junctions near 138 C, past the 125 C to which the HBT
+model is stated.
 
-The sizing was found by simulation: the tank at about half the impedance of a first cut (L_B of 20 um strip,
-128 varactor fingers, C_BE and C_S larger, core Nx 8), the tail at 20 mirror copies, buffer Nx 10 to keep the
-current peaks out of high injection, 7 um coupling MIMs, whose branches tune out L_C1 at f0, and Vvar at
-0.9 V at Vtune = 0, where the two tune ends carry about the same oxide voltage. A trial with a MIM from each
-buffer collector to ground, resonating L_C1 at f0, improved H2 and H3 at tt to -16.5 and -21.2 dBc at
--2.9 dBm on a netlist edited for the trial; it is not in the description yet.
+Peak Vce
+~~~~~~~~
 
-The core's peak forward Vbc is set by the base-collector junction clamping the tank swing, not by the tail
-current. The attempts below were ``signoff sim signoff/vco.toml tran`` runs on trial descriptions in a
-scratch clone during the sizing; the descriptions were not kept.
+The core's instantaneous Vce peaks at 1.56, 1.59 and 1.56 V (vce_peak_v) and the buffer's at 1.38, 1.23 and
+1.54 V (buffer_vce_peak_v), against a BVceo of 1.4 V minimum and 1.6 V typical and a BVcbo of 3.8 V minimum
+in the SG13G2 process specification (section "Bipolar Parameters", npn13g2). BVceo holds with the base open,
+where the avalanche current multiplied in the collector junction returns through the emitter as base current
+and is amplified. Here neither base is open. The core base sees L_B to the bypassed Vb1 node, the limiter and
+C_BE, a few ohms at the frequencies where the peak occurs, and the buffer base sits on the bypassed Vb2 node.
+The avalanche current then leaves through the base, and the limit moves from BVceo towards BVcbo. The peak
+also falls in the part of the cycle where the device carries little current. We hold no row on it, and
+the plan's DC row (hbt_vce, 1.4 V) stays the stress limit.
 
-===========================================  =========  ============  =============  ============
-attempt                                      corner     Vbc (V)       Pout (dBm)     tuning
-===========================================  =========  ============  =============  ============
-first cut (core Nx 4, 12 tail copies)        fast_cold  0.84          -7.4           20.1 %
-4, 6 and 8 tail copies (3 to 5 mA a side)    tt         0.65 to 0.79  -14.2 to -8.9  about 19.4 %
-C_BE 18 um on the first cut, 20 tail copies  tt         0.69          -7.9           20.9 %
-Vb2 at the rail, C_BE 22 um, C_S 32 um       fast_cold  0.86          -0.3           21.9 %
-Vb2 at the rail, 10 tail copies              fast_cold  0.85          -4.7           21.0 %
-===========================================  =========  ============  =============  ============
+Saturation
+~~~~~~~~~~
 
-None comes near 0.3 V, and the ones that lower Vbc give up output power. By the clamp analysis above, the
-row needs a topology that raises the core collector against Vb1 or a tank that limits on current. The base swings about 0.7 V around its 1.45 V bias and peaks above the 1.67 V collector bias. Meeting
-0.3 V needs a topology that raises the core collector against Vb1 or a tank that limits on current.
+The first sized schematic peaked at 0.69 to 0.87 V forward Vbc. Its excess loop gain (start-up ratio 3 to 9)
+let the swing grow until the base-collector junction clamped it, and the core collector swung about 0.64 V in
+antiphase to the base through L_M and the buffer's emitter. The base swing at the current limit is the
+emitter current times the loop's transimpedance, X_LB X_CE' / R2, and does not depend on gm, so lowering the
+loop gain alone does not shrink it until the VCO stops at the weakest corner. The repair therefore limits the
+swing where it does no harm and gives the core DC room.
+
+The attempts below were run on trial netlists edited from the generated schematic in a scratch folder (the
+netlists were not kept), first with ideal Vb1, Vb2 and tail sources and then with the PTAT bias. Their Vbc is
+the peak over the last 0.6 ns of a 2 ns run at both tune ends (a scratch measurement, not the bench's
+window), at the corner that binds.
+
+==========================================================  =========  ==========  ===========  ==========
+attempt                                                     corner     core Vbc    buffer Vbc   least Pout
+==========================================================  =========  ==========  ===========  ==========
+L_M as a plain wire                                         fast_cold  0.95 V      0.62 V       -4.7 dBm
+emitter degeneration of 3, 6 and 10 ohm                     fast_cold  0.86, 0.86  0.54, 0.52   slow_hot
+                                                                       and 0.83 V  and 0.49 V   dead at
+                                                                                                10 ohm
+base limiter of 1 and 4 emitters, L_M kept                  fast_cold  0.82 and    0.53 and     -6.3 and
+                                                                       0.77 V      0.54 V       -9.4 dBm
+limiter of 2, L_M as a wire                                 fast_cold  0.56 V      0.46 V       -10.0 dBm
+limiter of 1, ideal bias for a 0.2 to 0.4 V tank            fast_cold  0.32 V      0.52 V       -7.4 dBm
+lower-impedance tank, buffer collector shunt, 15 mA         fast_cold  0.26 V      0.28 V       -5.9 dBm
+(ideal bias, best of a 108-point output network grid)
+same with the PTAT bias and 80 tail units                   fast_cold  0.288 V     0.287 V      -4.4 dBm
+(this design, signoff run above)
+==========================================================  =========  ==========  ===========  ==========
+
+The least port power is over the three corners and both tune ends, and in every row but the first it falls
+at slow_hot and Vtune 2.0 V.
+
+The L_M wire cut the core collector swing from 0.78 to 0.24 V at tt, but the base then swung further. The
+degeneration left the clamped swing nearly unchanged and stopped slow_hot at 10 ohm. The limiter caught the
+swing at about one Vbe differential, but with L_M kept the collector still swung against the base. With the
+limiter, the wire and a low tank the core came within reach, and the buffer took over as the binding device,
+because its collector sits at VCC and its base close to it. The buffer collector's peak carried as much
+harmonic as fundamental (0.50 V peak against 0.37 V fundamental at fast_cold), and an 8 um MIM to ground cut
+it. The lower-impedance tank raised the collector current that the limited swing carries, and the PTAT tail
+put the current where the output power is weakest. Vb2 was then set by the divider and the PTAT sources so
+that the two saturation rows share the stack at fast_cold.
 
 Hand sizing
 -----------
@@ -223,11 +271,10 @@ L_B moves the centre to 50.5 GHz. No [[fault]] entry exists yet to confirm these
 Open items
 ----------
 
-- The core saturates at the base peak. The peak forward Vbc of 0.69 to 0.87 V is far past the 0.3 V of
-  second review case 3.
-- H2 and H3 (stretch rows) are -5 to -14 dBc against -30 dBc; harmonic filtering is not designed yet.
-- The hand sizing reads about 6 % high in frequency, and its emitter fundamental is an assumed 1.5 times the
-  DC current.
-- The noise and mc benches, the faults, the layout and the extraction follow the order of work in the plan.
+- H2 and H3 (stretch rows) are -4.9 to -24.8 dBc against -30 dBc; no harmonic filter is designed beyond the
+  buffer collector shunt.
+- Both saturation rows hold at fast_cold with 12 and 13 mV to spare on the schematic, before mismatch, layout
+  and the corner crossings.
+- The noise and mc benches, the layout and the extraction follow the order of work in the plan.
 
 Each stands in ``signoff/pending``.

@@ -271,7 +271,7 @@ impl Vco {
             format!("X{name} {drain} {gate} GND GND sg13_lv_nmos w={} l={} ng={}", um(bias.mirror_width_um), um(bias.mirror_length_um), bias.mirror_fingers)
         };
         let pmos = |name: &str, drain: &str, gate: &str| {
-            format!("X{name} {drain} {gate} VCC VCC sg13_lv_pmos w={} l={} ng={}", um(bias.source_width_um), um(bias.source_length_um), bias.source_fingers)
+            format!("X{name} {drain} {gate} VCC VCC sg13_hv_pmos w={} l={} ng={}", um(bias.source_width_um), um(bias.source_length_um), bias.source_fingers)
         };
         for side in SIDES {
             let out = side.to_uppercase();
@@ -499,7 +499,7 @@ mod tests {
         for line in text.lines().filter(|line| !line.starts_with('*') && !line.starts_with('.')) {
             let words: Vec<&str> = line.split_whitespace().collect();
             assert!(words[0].starts_with('X'), "{line}");
-            let model = words.iter().find(|word| ["npn13G2", "sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd", "inductor2"].contains(word));
+            let model = words.iter().find(|word| ["npn13G2", "sg13_lv_nmos", "sg13_hv_pmos", "cap_cmim", "rppd", "inductor2"].contains(word));
             assert!(model.is_some(), "not a kit device or line: {line}");
             assert!(!line.contains(" m=") || line.contains("sg13_lv_nmos"), "m= on an own subcircuit: {line}");
         }
