@@ -216,57 +216,64 @@ npn13G2 per emitter against current (Vbe, the VBIC device's own gm and cbe, re a
 rise), the varactor finger's C and Q against gate voltage with S/D at each tune end, the MIM's area and
 perimeter capacitance, the rppd's sheet and contact resistance and the NMOS's Vgs against current density.
 
-- DC: the reference branch by bisection (rppd, diode npn13G2 and diode NMOS), the tail as its copies,
-  Vb1, the tank, Vb2, the core collector, every Vce and the supply current.
+- DC: the PTAT current from I_P R_P = VT ln(N (I_P + I_startup) / I_P), the tail as tail_copies of it, Vb1 as
+  Vbe(I_P) + I_P R_T, the tank, Vb2 by bisection on the current balance at node m, the core collector, every
+  Vce and the supply current. The table holds no PMOS, so the PMOS mirror is taken as exact.
 - Small signal: a nodal solution of the half circuit at each frequency, with the core as its VBIC device
-  inside rb and re, C_BE across the terminals, Cmu to the collector at AC ground, the varactor branch and L_E
-  at the emitter, and L_B at the base, the lines as lossy lines with the model's R', L' and C'. It takes Z1
-  as the zin bench does and the lowest rising X1 + X2 zero with negative R1. The common mode loads the far
-  ends of L_B and L_E with twice the loss rppd and bypass.
+  inside rb and re, C_BE across the terminals, Cmu to the collector, which sees the buffer's 1/gm + re
+  directly, the varactor branch and L_E at the emitter, and L_B at the base, the lines as lossy lines with
+  the model's R', L' and C'. It takes Z1 as the zin bench does and the lowest rising X1 + X2 zero with
+  negative R1. The common mode loads the far ends of L_B and L_E with twice the loss rppd and bypass.
 - Large signal: the emitter fundamental, taken as 1.5 times the side's DC current, drives the passive half
-  circuit, so the loop current through C_BE and L_B is counted. Where that would lift the base more than one
-  core Vbe over the collector, the base-collector junction clamps it there and every swing scales down.
-- Output: the same fundamental into L_M and the buffer's emitter, and through the common-base buffer into
-  L_C1 and the two port branches, which gives the core and buffer collector swings, the buffer's headroom
-  and the port power of the weaker branch. The effective Cpi is the core's cbe at its DC current, since
-  the diffusion part is linear in current and averages to its value at the mean.
-- The planted faults of the plan: varactor fingers halved, tail at one quarter, and L_B 40 % shorter, the
-  last as a line-length factor, because a 20 um strip loop that short is no longer drawable.
-
-It also prints the varactor bank with C_S at each corner and tune end, which the sizing reads from the
-device table (128 fingers at tt: 356.7 fF at Q 8.8 at Vtune = 0, 169.1 fF at Q 18.0 at 2.0 V, and 282.4 and
-150.4 fF in series with the 30 um C_S).
+  circuit, so the loop current through C_BE and L_B is counted. Where that would lift the base past the
+  limiter, the base stops at half the Vbe of one limiter diode (limiter_emitters) carrying that fundamental,
+  and every swing scales down. The row says whether the limiter or the current set the swing.
+- Vbc peaks: the core's is the base amplitude plus the collector swing less the collector's DC height over
+  Vb1, and the buffer's is its collector swing less VCC - Vb2.
+- Output: the same fundamental into the buffer's emitter, and through the common-base buffer into L_C1, the
+  collector shunt MIM and the two port branches, which gives the core and buffer collector swings, the
+  buffer's headroom and the port power of the weaker branch.
+- The planted faults of the plan: varactor fingers halved (128), tail at one quarter (tail_copies 20), and
+  L_B with the outer size at which its line (marker and leads) is 60 % of today's 355 um, which is 64.5 um.
 
 It gave, for the current description:
 
-==========  ==========  =========  ========  ==========  ===========  ===========  ========  =========
-corner      Vtune (V)   zero GHz   start-up  tank (V)    base (V)     vox (V)      Vbc (V)   tuning
-==========  ==========  =========  ========  ==========  ===========  ===========  ========  =========
-tt          0 / 2.0     37.04 /    5.17 /    0.70 /      0.91 /       1.46 /       0.88      19.99 %
-                        45.26      5.38      0.79        0.91         1.30
-slow_hot    0 / 2.0     36.48 /    3.36 /    0.68 /      0.87 /       1.41 /       0.81      20.13 %
-                        44.64      3.45      0.76        0.87         1.33
-fast_cold   0 / 2.0     38.06 /    7.48 /    0.75 /      0.98 /       1.52 /       0.93      19.60 %
-                        46.33      7.84      0.85        0.98         1.29
-==========  ==========  =========  ========  ==========  ===========  ===========  ========  =========
+==========  ==========  =========  ========  ==========  ===========  ===========  ============  =========
+corner      Vtune (V)   zero GHz   start-up  base (V)    vox (V)      core Vbc     buffer Vbc    tuning
+==========  ==========  =========  ========  ==========  ===========  ===========  ============  =========
+tt          0 / 2.0     39.41 /    6.52 /    0.47 /      1.08 /       0.20 /       0.04 /        15.54 %
+                        46.05      8.67      0.48        0.88         0.21         0.02
+slow_hot    0 / 2.0     38.19 /    5.62 /    0.47 /      1.05 /       0.18 /       0.21 /        15.93 %
+                        44.80      7.38      0.47        0.93         0.18         0.19
+fast_cold   0 / 2.0     40.94 /    7.61 /    0.36 /      1.08 /       0.06 /       -0.09 /       15.07 %
+                        47.61      10.17     0.48        0.82         0.18         -0.11
+==========  ==========  =========  ========  ==========  ===========  ===========  ============  =========
 
-At tt the hand DC point puts the tank at 0.647 V and the supply at 20.5 mA, against 0.631 V and 19.6 mA
-from ngspice's operating point, and the hand zero sits at 37.04 GHz with a start-up ratio of 5.17, against
-34.88 GHz and 6.07 from the zin bench. Its oxide peak of 1.46 V and least port power of -0.5 dBm compare
-with 1.36 V and -2.2 dBm from the transient. ``make signoff-vco`` holds these six after each run: the tank
-to 10 %, the supply to 15 %, the zero to 10 %, the start-up ratio to a factor of 2, the oxide to 15 % and
-the power to a factor of 2 (3 dB), each tight enough to catch a factor of 2 in a voltage or a swapped sign.
-The hand power reads about 2 dB high at every corner (-2.0 to 1.1 dBm against -4.3 to -0.7 dBm, the least
-of each corner). The hand zero runs about 6 % high at both tune ends, so the hand model misses
-about 12 % of the tank capacitance that ngspice sees. The clamped swings put the oxide at 1.29 to 1.52 V and
-the core Vbc at 0.81 to 0.93 V, against 1.24 to 1.47 V and 0.69 to 0.87 V in the transient. L_B is 0.62 rad
-and L_E 0.58 rad long at 38 GHz, so L_E sits just under the 0.6 to 0.9 rad that the plan gives.
+The limiter sets the base at every end but tt and fast_cold at Vtune = 0, where the current-limited swing
+stays just under its 0.48 V. The run that we compare with is ``signoff sim signoff/vco.toml zin|op|tran
+--schematic`` at the three corners. The hand DC point puts the tank at 0.203 / 0.267 / 0.160 V and the supply
+at 17.6 / 20.6 / 15.6 mA, against 0.226 / 0.194 / 0.201 V and 15.9 / 17.6 / 14.3 mA from the op bench. The
+PTAT current reads low, because the ideal VT ln N misses the diode's ohmic drop, and the tail reads high,
+because its copies sit at the tank voltage of about 0.2 V and are not saturated. The two cancel at tt but not
+at slow_hot. The hand zero at Vtune = 0 runs 9 to 11 % high (39.41 / 38.19 / 40.94 GHz against 35.84 / 34.39
+/ 37.60 GHz) and the start-up ratio 1.4 to 1.6 times the bench's least. The oxide peak of 1.05 to 1.08 V compares with 1.14 to
+1.34 V and the least port power of -2.5 / -0.9 / -3.8 dBm with -3.47 / -4.36 / -3.26 dBm from the transient.
+The core Vbc of 0.21 / 0.18 / 0.18 V (the greater tune end) compares with 0.276 / 0.155 / 0.288 V. The buffer
+Vbc of 0.04 / 0.21 / -0.09 V is far under the 0.261 / 0.187 / 0.287 V of the transient, whose buffer
+collector peak carries the harmonics that the fundamental alone leaves out.
 
-The faults, at tt: halving the varactor moves the centre to 49.9 GHz with 20.2 % of tuning, so the
-centre_frequency entry catches it and the tuning_range entry does not (design review R6). A tail at one
-quarter leaves the start-up ratio at 1.85 at tt and 3.54 at fast_cold but takes it to 0.63 at slow_hot, so
-in this design the start-up entry is predicted to catch it at slow_hot (R7 expected a miss). A 40 % shorter
-L_B moves the centre to 50.5 GHz. No [[fault]] entry exists yet to confirm these.
+``make signoff-vco`` holds six figures at tt, Vtune = 0 after each run: the tank to 10 %, the supply to 15 %,
+the zero to 10 %, the start-up ratio to a factor of 2, the oxide to 15 % and the power to a factor of 2
+(3 dB), each tight enough to catch a factor of 2 in a voltage or a swapped sign. On the run above it passes
+all six, with the tank at -9.9 %, the zero at +10.0 % and the oxide at -13 %, so these three sit at their
+bounds. It prints the core and buffer Vbc beside the transient's and holds neither, because the buffer's
+reads low by a factor of 7 and a bound that wide would catch nothing.
+
+The faults, at tt: halving the varactor moves the centre to 51.0 GHz with 19.7 % of tuning. A tail at one
+quarter leaves the least start-up ratio at 2.48 (1.94 at slow_hot, 3.05 at fast_cold). L_B at 64.5 um
+moves the centre to 54.0 GHz with 13.0 % of tuning. The description refuses that outer size, because a
+20 um strip with a 5 um gap needs 85 um for its leads, so the sizing takes the model line of the loop without
+the drawing rules.
 
 Open items
 ----------

@@ -2,7 +2,7 @@
 //! X1 + X2 zero and start-up ratio, a large-signal estimate, and the figures of the planted faults.
 
 use crate::ladder::{line_into, Complex};
-use crate::tfmsl::ModelLine;
+use crate::tfmsl::{ModelLine, Tfmsl};
 use crate::vco::{Resistor, Vco};
 use serde::Deserialize;
 use std::collections::BTreeMap;
@@ -194,10 +194,28 @@ pub fn logarithmic(x: f64, xs: &[f64], ys: &[f64]) -> f64 {
     ys[index] + t * (ys[index + 1] - ys[index])
 }
 
+/// The current of one emitter at a given Vbe: the inverse of `logarithmic`, by bisection in ln(I).
+pub fn junction_current_ma(vbe: f64, currents_ma: &[f64], vbe_v: &[f64]) -> f64 {
+    if vbe <= 0.0 {
+        return 0.0;
+    }
+    let (mut low, mut high) = (1e-12f64.ln(), 1e3f64.ln());
+    for _ in 0..200 {
+        let middle = 0.5 * (low + high);
+        if logarithmic(middle.exp(), currents_ma, vbe_v) < vbe {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    (0.5 * (low + high)).exp()
+}
+
 // DC
 
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Operating {
+    pub vcc: f64,
     pub reference_ma: f64,
     pub side_ma: f64,
     pub vb1: f64,
@@ -236,10 +254,12 @@ pub fn operating(vco: &Vco, devices: &CornerDevices) -> Result<Operating, String
 
     // PTAT core: I R_P = VT ln(N (I + I_startup) / I), by fixed point
     let ptat = resistance(bias.ptat, devices.rppd);
-    let startup_ma = (devices.vcc - vbe(0.2, 1)) / resistance(bias.startup, devices.rppd) * 1e3;
+    let startup = resistance(bias.startup, devices.rppd);
     let ratio = transistors.ptat_emitters as f64;
     let mut reference_ma = thermal * ratio.ln() / ptat * 1e3;
+    let mut startup_ma = 0.0;
     for _ in 0..50 {
+        startup_ma = (devices.vcc - vbe(reference_ma + startup_ma, 1)) / startup * 1e3;
         reference_ma = thermal * (ratio * (reference_ma + startup_ma) / reference_ma).ln() / ptat * 1e3;
     }
     if !(reference_ma.is_finite() && reference_ma > 0.0) {
@@ -251,19 +271,31 @@ pub fn operating(vco: &Vco, devices: &CornerDevices) -> Result<Operating, String
     let vb1 = vbe(reference_ma, transistors.reference_emitters) + reference_ma * 1e-3 * resistance(bias.tank_reference, devices.rppd);
     let tank = vb1 - vbe(side_ma, transistors.core_emitters);
 
-    // Vb2: VCC, a diode to m, the divider and the PTAT sources into vb2, by fixed point
+    // Vb2: VCC, a diode to m, the divider and the PTAT sources into vb2
+    // The diode nearly turns off at the cold corner, so m is found by bisection on the current balance at m,
+    // which falls as m rises, rather than by iterating on the diode current.
     let top = resistance(bias.buffer_top, devices.rppd);
     let middle = resistance(bias.buffer_middle, devices.rppd);
     let bottom = resistance(bias.buffer_bottom, devices.rppd);
     let sources_ma = bias.buffer_sources as f64 * reference_ma;
-    let mut diode_ma: f64 = 0.5;
-    let (mut vb2, mut m) = (devices.vcc, devices.vcc);
-    for _ in 0..200 {
-        m = devices.vcc - vbe(diode_ma.max(1e-3), 1);
-        vb2 = (devices.vcc / top + m / middle + sources_ma * 1e-3) / (1.0 / top + 1.0 / middle);
-        diode_ma = 0.5 * diode_ma + 0.5 * (m / bottom - (vb2 - m) / middle) * 1e3;
+    let vb2_at = |m: f64| (devices.vcc / top + m / middle + sources_ma * 1e-3) / (1.0 / top + 1.0 / middle);
+    let diode_at = |m: f64| junction_current_ma(devices.vcc - m, &hbt.current_ma, &hbt.vbe_v);
+    let balance = |m: f64| diode_at(m) + (vb2_at(m) - m) / middle * 1e3 - m / bottom * 1e3;
+    let (mut low, mut high) = (0.0, devices.vcc);
+    if !(balance(low) > 0.0 && balance(high) < 0.0) {
+        return Err("the Vb2 network has no operating point under VCC".to_string());
     }
-    if !(vb2 < devices.vcc && diode_ma > 0.0) {
+    for _ in 0..100 {
+        let m = 0.5 * (low + high);
+        if balance(m) > 0.0 {
+            low = m;
+        } else {
+            high = m;
+        }
+    }
+    let m = 0.5 * (low + high);
+    let (vb2, diode_ma) = (vb2_at(m), diode_at(m));
+    if !(vb2 < devices.vcc) {
         return Err("the Vb2 network has no operating point under VCC".to_string());
     }
     let collector = vb2 - vbe(side_ma, transistors.buffer_emitters);
@@ -278,8 +310,8 @@ pub fn operating(vco: &Vco, devices: &CornerDevices) -> Result<Operating, String
         + (devices.vcc - vvar(vco, devices, 0.0)) / varactor_top * 1e3;
     let rise = |current_ma: f64, emitters: usize| inside(current_ma / emitters as f64, &hbt.current_ma, &hbt.rise_k, "HBT current per emitter (mA)");
     let rise_k = rise(side_ma, transistors.core_emitters)?.max(rise(side_ma, transistors.buffer_emitters)?);
-    let _ = m;
     Ok(Operating {
+        vcc: devices.vcc,
         reference_ma,
         side_ma,
         vb1,
@@ -310,7 +342,7 @@ pub struct Half {
 }
 
 /// The core HBT as its VBIC device inside rb and re, with C_BE across the terminals and Cmu to the collector,
-/// which the buffer's emitter holds near AC ground.
+/// which is wired to the buffer's emitter and so sits at the buffer's 1/gm + re above AC ground.
 #[derive(Debug, Clone)]
 pub struct Circuit {
     pub gm: f64,
@@ -319,12 +351,23 @@ pub struct Circuit {
     pub cbe_f: f64,
     pub base_emitter_f: f64,
     pub cmu_f: f64,
+    pub collector_ohm: f64,
     pub series_f: f64,
     pub varactor_f: f64,
     pub varactor_q: f64,
     pub base: ModelLine,
     pub emitter: ModelLine,
     pub common_mode: Option<(f64, f64, f64)>, // loss resistance, Vb1 bypass, tail bypass
+}
+
+/// What the core collector sees: the buffer's emitter, 1/gm + re of its VBIC device at the side current.
+pub fn buffer_emitter_ohm(vco: &Vco, devices: &CornerDevices, operating: &Operating) -> Result<f64, String> {
+    let hbt = &devices.hbt;
+    let emitters = vco.transistors.buffer_emitters as f64;
+    let per_emitter = operating.side_ma / emitters;
+    let gm = inside(per_emitter, &hbt.current_ma, &hbt.gm_intrinsic_ms, "buffer current per emitter (mA)")? * 1e-3 * emitters;
+    let re = inside(per_emitter, &hbt.current_ma, &hbt.re_ohm, "buffer current per emitter (mA)")? / emitters;
+    Ok(1.0 / gm + re)
 }
 
 pub fn mim_capacitance(side_um: f64, mim: Mim) -> f64 {
@@ -392,10 +435,12 @@ impl Circuit {
             cbe_f: at(&hbt.cbe_intrinsic_ff)? * 1e-15 * emitters,
             base_emitter_f: mim_capacitance(vco.capacitors.base_emitter_um, devices.mim),
             cmu_f: at(&hbt.cmu_ff)? * 1e-15 * emitters,
+            collector_ohm: buffer_emitter_ohm(vco, devices, operating)?,
             series_f: mim_capacitance(vco.varactor.series_cap_um, devices.mim),
             varactor_f: varactor_ff * 1e-15 * fingers,
             varactor_q,
-            base: lines[0].0.model_line(),
+            // A fault's L_B may be a loop that the drawing rules refuse; its model holds all the same.
+            base: lines[0].0.model_line_at_side(vco.lines.base.outer_um)?,
             emitter: lines[1].0.model_line(),
             common_mode: None,
         })
@@ -439,7 +484,7 @@ impl Circuit {
         element(INNER_BASE, Some(INNER_EMITTER), complex(0.0, omega * self.cbe_f));
         element(INNER_EMITTER, Some(TANK), complex(1.0 / self.re, 0.0));
         element(BASE, Some(TANK), complex(0.0, omega * self.base_emitter_f));
-        element(BASE, None, complex(0.0, omega * self.cmu_f));
+        element(BASE, None, inverse(capacitor(self.cmu_f) + complex(self.collector_ohm, 0.0)));
         element(BASE, None, inverse(base));
         element(TANK, None, emitter);
         let passive = matrix.clone();
@@ -498,17 +543,36 @@ pub struct Swing {
     pub gate_v: f64,
     pub oxide_peak_v: f64,
     pub base_peak_v: f64,
-    pub clamped: bool,
+    pub clamp_v: f64,
+    pub limited: bool, // by the limiter, not by the current
+}
+
+/// Single-ended base amplitude at which the anti-parallel limiter pair holds the bases: half the Vbe of one
+/// of its diodes at the current it carries. Once the pair clamps it takes the drive that would have lifted
+/// the base further, so that current is taken as the emitter fundamental. A factor of 2 in it moves the
+/// clamp by only half of 18 mV.
+pub fn limiter_clamp(current_ma: f64, emitters: usize, currents_ma: &[f64], vbe_v: &[f64]) -> Result<f64, String> {
+    if currents_ma.len() < 2 || currents_ma.len() != vbe_v.len() {
+        return Err(format!("the limiter needs Vbe against current at two points at least, not {} against {}", vbe_v.len(), currents_ma.len()));
+    }
+    let rising = |values: &[f64]| values.iter().all(|value| value.is_finite() && *value > 0.0) && values.windows(2).all(|pair| pair[1] > pair[0]);
+    if !rising(currents_ma) || !rising(vbe_v) {
+        return Err("the limiter's Vbe must rise with current at every point of the table".to_string());
+    }
+    if !(current_ma.is_finite() && current_ma > 0.0 && emitters > 0) {
+        return Err(format!("the limiter carries {current_ma} mA on {emitters} emitters"));
+    }
+    Ok(0.5 * logarithmic(current_ma / emitters as f64, currents_ma, vbe_v))
 }
 
 /// Peaks from the voltages that the emitter's fundamental current drives into the passive half circuit, the
-/// loop back through C_BE and the base line included. Where that would lift the base more than one Vbe over
-/// the core collector, the base-collector junction clamps it there and every swing scales down with it.
+/// loop back through C_BE and the base line included. Where that would lift the base past the limiter's
+/// clamp, the base stops there and every swing scales down with it.
 pub fn swing(half: &Half, operating: &Operating, clamp: f64, gate_dc: f64, vtune: f64) -> Swing {
     let current = EMITTER_FUNDAMENTAL * operating.side_ma * 1e-3;
     let free = current * half.base_per_amp;
-    let limit = (operating.collector + clamp - operating.vb1).max(0.0);
-    let scale = if free > limit { limit / free } else { 1.0 };
+    let limited = free > clamp;
+    let scale = if limited { clamp / free } else { 1.0 };
     let tank_v = current * half.tank_per_amp * scale;
     let base_v = free * scale;
     let gate_v = current * half.gate_per_amp * scale;
@@ -519,12 +583,14 @@ pub fn swing(half: &Half, operating: &Operating, clamp: f64, gate_dc: f64, vtune
         gate_v,
         oxide_peak_v: (gate_dc - vtune).abs() + gate_v,
         base_peak_v: operating.vb1 + base_v,
-        clamped: scale < 1.0,
+        clamp_v: clamp,
+        limited,
     }
 }
 
-/// The output side at the oscillation frequency: the core current's fundamental into L_M and the buffer's
-/// emitter, and the same current, passed on by the common-base buffer, into L_C1 and the two port branches.
+/// The output side at the oscillation frequency: the core current's fundamental into the buffer's emitter,
+/// and the same current, passed on by the common-base buffer, into L_C1, the collector shunt and the two
+/// port branches.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Output {
     pub core_collector_v: f64,
@@ -535,25 +601,19 @@ pub struct Output {
 
 pub fn output(vco: &Vco, devices: &CornerDevices, operating: &Operating, frequency: f64) -> Result<Output, String> {
     let current = EMITTER_FUNDAMENTAL * operating.side_ma * 1e-3;
-    let hbt = &devices.hbt;
-    let emitters = vco.transistors.buffer_emitters as f64;
-    let per_emitter = operating.side_ma / emitters;
-    let gm = inside(per_emitter, &hbt.current_ma, &hbt.gm_intrinsic_ms, "buffer current per emitter (mA)")? * 1e-3 * emitters;
-    let re = inside(per_emitter, &hbt.current_ma, &hbt.re_ohm, "buffer current per emitter (mA)")? / emitters;
     let lines = vco.lines();
-    let line = |index: usize| lines[index].0.model_line();
+    let line = |prefix: &str| lines.iter().find(|(_, name)| *name == prefix).map(|(line, _)| line.model_line()).ok_or_else(|| format!("the description has no {prefix}"));
     let omega = 2.0 * PI * frequency;
     let coupling = complex(0.0, -1.0 / (omega * mim_capacitance(vco.capacitors.coupling_um, devices.mim)));
+    let shunt = complex(0.0, omega * mim_capacitance(vco.capacitors.collector_shunt_um, devices.mim));
     let port = complex(50.0, 0.0);
 
-    let matching = line(2);
-    let (core, _) = line_into(&matching.values, matching.length, frequency, Some(complex(1.0 / gm + re, 0.0)));
-    let collector = line(3);
+    let collector = line("LC1")?;
     let (feed, _) = line_into(&collector.values, collector.length, frequency, None);
-    let mut load = inverse(feed);
+    let mut load = inverse(feed) + shunt;
     let mut transfers = Vec::new();
-    for index in [4, 5] {
-        let branch = line(index);
+    for prefix in ["LC2", "LC3"] {
+        let branch = line(prefix)?;
         let (input, transfer) = line_into(&branch.values, branch.length, frequency, Some(coupling + port));
         load = load + inverse(input);
         transfers.push(transfer * port / (coupling + port));
@@ -562,7 +622,7 @@ pub fn output(vco: &Vco, devices: &CornerDevices, operating: &Operating, frequen
     let weakest = transfers.iter().map(|transfer| transfer.abs()).fold(f64::INFINITY, f64::min);
     let port_v = buffer_v * weakest;
     Ok(Output {
-        core_collector_v: current * core.abs(),
+        core_collector_v: current * buffer_emitter_ohm(vco, devices, operating)?,
         buffer_collector_v: buffer_v,
         buffer_headroom_v: operating.vce_buffer - buffer_v,
         port_dbm: 10.0 * (port_v * port_v / (2.0 * 50.0) / 1e-3).log10(),
@@ -581,6 +641,8 @@ pub struct TuneEnd {
     pub common_ratio: f64,
     pub swing: Option<Swing>,
     pub output: Option<Output>,
+    pub core_vbc_peak_v: Option<f64>,
+    pub buffer_vbc_peak_v: Option<f64>,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -609,39 +671,64 @@ impl CornerSizing {
     }
 }
 
-pub fn size_corner(vco: &Vco, devices: &CornerDevices, corner: &str) -> Result<CornerSizing, String> {
-    size_variant(vco, devices, corner, 1.0)
+/// The core's peak forward Vbc: base peak less the collector's DC level, with the collector swinging down
+/// while the base swings up.
+pub fn core_vbc_peak(operating: &Operating, swing: &Swing, output: &Output) -> f64 {
+    swing.base_v + output.core_collector_v - (operating.collector - operating.vb1)
 }
 
-pub fn size_variant(vco: &Vco, devices: &CornerDevices, corner: &str, base_scale: f64) -> Result<CornerSizing, String> {
+/// The buffer's peak forward Vbc: its base sits at Vb2 and its collector swings about VCC.
+pub fn buffer_vbc_peak(operating: &Operating, output: &Output) -> f64 {
+    output.buffer_collector_v - (operating.vcc - operating.vb2)
+}
+
+pub fn size_corner(vco: &Vco, devices: &CornerDevices, corner: &str) -> Result<CornerSizing, String> {
     let operating = operating(vco, devices)?;
     let start = vco.design_frequency_ghz * 0.25e9;
     let stop = vco.design_frequency_ghz * 2e9;
     let per_emitter = operating.side_ma / vco.transistors.core_emitters as f64;
-    let clamp = logarithmic(per_emitter, &devices.hbt.current_ma, &devices.hbt.vbe_v);
+    let hbt = &devices.hbt;
+    let limiter_ma = EMITTER_FUNDAMENTAL * operating.side_ma;
+    let clamp = limiter_clamp(limiter_ma, vco.transistors.limiter_emitters, &hbt.current_ma, &hbt.vbe_v).map_err(|error| format!("{corner}: {error}"))?;
     let mut ends = Vec::new();
     for vtune in TUNE_ENDS {
-        let mut circuit = Circuit::new(vco, devices, &operating, vtune).map_err(|error| format!("{corner}, Vtune {vtune} V: {error}"))?;
-        circuit.base.length *= base_scale;
+        let circuit = Circuit::new(vco, devices, &operating, vtune).map_err(|error| format!("{corner}, Vtune {vtune} V: {error}"))?;
         let differential = circuit.zero(start, stop);
         let common = circuit.clone().common(vco, devices).zero(start, stop);
         let common_ratio = common.map_or(0.0, |(_, half)| -half.z1.re / half.z2.re);
         let gate_dc = vvar(vco, devices, vtune);
         ends.push(match differential {
-            Some((frequency, half)) => TuneEnd {
+            Some((frequency, half)) => {
+                let swing = swing(&half, &operating, clamp, gate_dc, vtune);
+                let output = output(vco, devices, &operating, frequency)?;
+                TuneEnd {
+                    vtune,
+                    zero_ghz: Some(frequency / 1e9),
+                    startup_ratio: -half.z1.re / half.z2.re,
+                    r1_ohm: half.z1.re,
+                    r2_ohm: half.z2.re,
+                    common_ratio,
+                    swing: Some(swing),
+                    output: Some(output),
+                    core_vbc_peak_v: Some(core_vbc_peak(&operating, &swing, &output)),
+                    buffer_vbc_peak_v: Some(buffer_vbc_peak(&operating, &output)),
+                }
+            }
+            None => TuneEnd {
                 vtune,
-                zero_ghz: Some(frequency / 1e9),
-                startup_ratio: -half.z1.re / half.z2.re,
-                r1_ohm: half.z1.re,
-                r2_ohm: half.z2.re,
+                zero_ghz: None,
+                startup_ratio: 0.0,
+                r1_ohm: 0.0,
+                r2_ohm: 0.0,
                 common_ratio,
-                swing: Some(swing(&half, &operating, clamp, gate_dc, vtune)),
-                output: Some(output(vco, devices, &operating, frequency)?),
+                swing: None,
+                output: None,
+                core_vbc_peak_v: None,
+                buffer_vbc_peak_v: None,
             },
-            None => TuneEnd { vtune, zero_ghz: None, startup_ratio: 0.0, r1_ohm: 0.0, r2_ohm: 0.0, common_ratio, swing: None, output: None },
         });
     }
-    let cpi_effective_ff = inside(per_emitter, &devices.hbt.current_ma, &devices.hbt.cbe_intrinsic_ff, "core current per emitter (mA)")? * vco.transistors.core_emitters as f64;
+    let cpi_effective_ff = inside(per_emitter, &hbt.current_ma, &hbt.cbe_intrinsic_ff, "core current per emitter (mA)")? * vco.transistors.core_emitters as f64;
     Ok(CornerSizing { corner: corner.to_string(), operating, ends, cpi_effective_ff })
 }
 
@@ -649,24 +736,57 @@ pub fn size(vco: &Vco, table: &DeviceTable) -> Result<Vec<CornerSizing>, String>
     CORNERS.iter().map(|corner| size_corner(vco, &table.corner[*corner], corner)).collect()
 }
 
-/// One planted fault of the plan: a changed description, and a factor on L_B's length where the shorter
-/// line is no longer a drawable square loop.
+/// One planted fault of the plan: the description as the fault's TOML edit leaves it.
 pub struct Fault {
     pub name: &'static str,
     pub vco: Vco,
-    pub base_scale: f64,
+    pub note: String,
 }
 
-pub fn faults(vco: &Vco) -> Vec<Fault> {
+/// Line length of L_B, marker and leads, um, as the layout counts it.
+pub fn line_length_um(line: &Tfmsl) -> f64 {
+    line.marked_length_um() + line.lead_length_um()
+}
+
+/// The outer side at which a square loop of the same strip, gap and leads is `fraction` of the line's length.
+pub fn outer_for_fraction(line: &Tfmsl, fraction: f64) -> Result<f64, String> {
+    let width = line.width_um;
+    let gap = line.gap_um.ok_or_else(|| format!("{}: not a loop", line.name))?;
+    let target = fraction * line_length_um(line) - line.lead_length_um();
+    let side = (target + 4.0 * width + gap) / 4.0;
+    if !((crate::tfmsl::loop_length_um(side, width, gap) - target).abs() < 1e-9 && side > 2.0 * width + gap) {
+        return Err(format!("{}: no loop of {} um strip is {fraction} of its length", line.name, width));
+    }
+    Ok(side)
+}
+
+/// The TOML edit of the shorter-L_B fault: lines.base.outer_um at 60 % of today's line length, to 0.1 um.
+pub fn shorter_base(vco: &Vco) -> Result<(Vco, String), String> {
+    let base = vco.base_line();
+    let outer = (outer_for_fraction(&base, 0.6)? * 10.0).round() / 10.0;
+    let mut shorter = vco.clone();
+    shorter.lines.base.outer_um = outer;
+    let line = base.model_line_at_side(outer)?;
+    let refused = shorter.validate().err().map_or(String::new(), |error| format!(", which the description refuses ({})", error.trim()));
+    let note = format!(
+        "outer {outer} um for {:.1} of {:.1} um of line{refused}",
+        line.length * 1e6,
+        line_length_um(&base)
+    );
+    Ok((shorter, note))
+}
+
+pub fn faults(vco: &Vco) -> Result<Vec<Fault>, String> {
     let mut halved = vco.clone();
     halved.varactor.fingers = (vco.varactor.fingers / 2).max(1);
     let mut quarter = vco.clone();
     quarter.bias.tail_copies = (vco.bias.tail_copies / 4).max(1);
-    vec![
-        Fault { name: "varactor fingers halved", vco: halved, base_scale: 1.0 },
-        Fault { name: "tail current at one quarter", vco: quarter, base_scale: 1.0 },
-        Fault { name: "L_B shortened by 40 %", vco: vco.clone(), base_scale: 0.6 },
-    ]
+    let (shorter, note) = shorter_base(vco)?;
+    Ok(vec![
+        Fault { name: "varactor fingers halved", note: format!("fingers {}", halved.varactor.fingers), vco: halved },
+        Fault { name: "tail current at one quarter", note: format!("tail_copies {}", quarter.bias.tail_copies), vco: quarter },
+        Fault { name: "L_B shortened by 40 %", vco: shorter, note },
+    ])
 }
 
 pub fn electrical_length_rad(line: &ModelLine, frequency: f64) -> f64 {
@@ -738,8 +858,10 @@ mod tests {
         assert!((logarithmic(100.0, &currents, &volts) - 0.92).abs() < 1e-9);
     }
 
-    // Hand calculation on the small table at tt (VCC 2.5 V, sheet 250 ohm, contacts 70 ohm um):
-    //   reference rppd w 1 l 4: 250 * 4 + 70 = 1070 ohm; the bisection balances 2.5 - 1.07 I = Vbe + Vgs.
+    // Hand calculation on the small table at tt (VCC 2.5 V, 27 C, sheet 250 ohm, contacts 70 ohm um):
+    //   R_P w 2 l 2: 250 + 35 = 285 ohm; start-up w 0.5 l 200: 100000 + 140 = 100140 ohm; RT l 4.94: 1305 ohm
+    //   VT = 25.865 mV; I R_P = VT ln(8 (I + I_su) / I) with I_su = (2.5 - Vbe(I + I_su)) / 100140
+    //     gives I = 0.1962 mA, I_su = 16.96 uA, a side of 40 I = 7.850 mA and Vb1 = 0.7977 + 0.2561 = 1.0555 V
     //   Vvar: top 250 * 6.67 + 70 = 1737.5, bottom 250 * 6.15 + 70 = 1607.5, tune 250 * 9.6 + 70 = 2470 ohm
     //     Vvar(0) = 2.5/1737.5 / (1/1737.5 + 1/1607.5 + 1/2470) = 0.0014388 / 0.0016025 = 0.8979 V
     #[test]
@@ -749,11 +871,44 @@ mod tests {
         let vco = design();
         assert!((vvar(&vco, tt, 0.0) - 0.8979).abs() < 1e-3, "{}", vvar(&vco, tt, 0.0));
         let point = operating(&vco, tt).unwrap();
-        let vbe = logarithmic(point.reference_ma, &tt.hbt.current_ma, &tt.hbt.vbe_v);
-        let vgs = logarithmic(point.reference_ma * 1e3 / vco.bias.mirror_width_um, &tt.nmos.current_ua_per_um, &tt.nmos.vgs_v);
-        assert!((2.5 - 1.07 * point.reference_ma - vbe - vgs).abs() < 1e-6);
-        assert!((point.side_ma - 10.0 * point.reference_ma).abs() < 1e-9);
+        assert!((point.reference_ma - 0.1962).abs() < 1e-4, "{}", point.reference_ma);
+        assert!((point.side_ma - 40.0 * point.reference_ma).abs() < 1e-9);
+        assert!((point.vb1 - 1.0555).abs() < 1e-4, "{}", point.vb1);
+        let core_vbe = logarithmic(point.side_ma / 10.0, &tt.hbt.current_ma, &tt.hbt.vbe_v);
+        assert!((point.tank - (point.vb1 - core_vbe)).abs() < 1e-12);
         assert!((point.vce_core - (point.collector - point.tank)).abs() < 1e-12 && point.vce_core > 0.0);
+        assert!(point.vb2 < 2.5 && point.vb2 > point.collector);
+    }
+
+    // The Vb2 node: what RB2T and the two sources bring in leaves through RB2M, and the diode and RB2M feed RB2B.
+    #[test]
+    fn vb2_balances_its_nodes() {
+        let table = DeviceTable::parse(SMALL, "small").unwrap();
+        let vco = design();
+        for corner in CORNERS {
+            let devices = &table.corner[corner];
+            let point = operating(&vco, devices).unwrap();
+            let ohms = |resistor| resistance(resistor, devices.rppd);
+            let (top, middle, bottom) = (ohms(vco.bias.buffer_top), ohms(vco.bias.buffer_middle), ohms(vco.bias.buffer_bottom));
+            let into = (devices.vcc - point.vb2) / top + 2.0 * point.reference_ma * 1e-3;
+            let m = point.vb2 - into * middle;
+            let diode = junction_current_ma(devices.vcc - m, &devices.hbt.current_ma, &devices.hbt.vbe_v) * 1e-3;
+            assert!((diode + into - m / bottom).abs() < 1e-8, "{corner}: {diode} {into} {}", m / bottom);
+        }
+    }
+
+    #[test]
+    fn junction_current_inverts_the_table() {
+        let currents = [0.2, 1.0, 2.0, 3.0];
+        let volts = [0.80, 0.85, 0.90, 0.95];
+        assert!((junction_current_ma(0.875, &currents, &volts) - 2f64.sqrt()).abs() < 1e-9);
+        assert!((junction_current_ma(0.74, &currents, &volts) - logarithmic_inverse_check(0.74)).abs() < 1e-9);
+        assert_eq!(junction_current_ma(-0.1, &currents, &volts), 0.0);
+    }
+
+    // Below the table the line through its first two points carries on: 50 mV over ln 5.
+    fn logarithmic_inverse_check(vbe: f64) -> f64 {
+        0.2 * ((vbe - 0.80) / 0.05 * 5f64.ln()).exp()
     }
 
     #[test]
@@ -783,35 +938,93 @@ mod tests {
     fn shorter_base_line_raises_the_frequency() {
         let table = DeviceTable::parse(SMALL, "small").unwrap();
         let vco = design();
-        let fault = faults(&vco).into_iter().find(|fault| fault.name.starts_with("L_B")).unwrap();
-        let centre = |scale: f64| size_variant(&fault.vco, &table.corner["tt"], "tt", scale).unwrap().centre_ghz();
-        assert!(centre(fault.base_scale) > 1.1 * centre(1.0), "{} {}", centre(fault.base_scale), centre(1.0));
+        let fault = faults(&vco).unwrap().into_iter().find(|fault| fault.name.starts_with("L_B")).unwrap();
+        let centre = |design: &Vco| size_corner(design, &table.corner["tt"], "tt").unwrap().centre_ghz();
+        assert!(centre(&fault.vco) > 1.1 * centre(&vco), "{} {}", centre(&fault.vco), centre(&vco));
     }
 
-    // 1.5 x 8 mA = 12 mA of emitter current; 100 ohm a amp to the base gives 1.2 V, but the base may rise only
-    // 1.6 + 0.9 - 1.5 = 1.0 V, so every swing scales by 1.0/1.2: tank 50 ohm -> 0.5 V, gate 40 ohm -> 0.4 V.
-    #[test]
-    fn base_collector_clamp_scales_every_swing() {
-        let half = Half { z1: complex(-10.0, 0.0), z2: complex(3.0, 50.0), tank_per_amp: 50.0, base_per_amp: 100.0, gate_per_amp: 40.0 };
-        let operating = Operating {
-            reference_ma: 0.8,
+    fn point() -> Operating {
+        Operating {
+            vcc: 2.5,
+            reference_ma: 0.2,
             side_ma: 8.0,
-            vb1: 1.5,
-            tank: 0.6,
+            vb1: 1.2,
+            tank: 0.3,
             vb2: 2.4,
             collector: 1.6,
-            vce_core: 1.0,
+            vce_core: 1.3,
             vce_buffer: 0.9,
-            vce_reference: 0.9,
+            vce_reference: 0.8,
             idd_ma: 18.0,
             rise_k: 10.0,
-        };
-        let clamped = swing(&half, &operating, 0.9, 0.9, 0.0);
-        assert!(clamped.clamped);
-        assert!((clamped.base_v - 1.0).abs() < 1e-9 && (clamped.tank_v - 0.5).abs() < 1e-9 && (clamped.gate_v - 0.4).abs() < 1e-9);
-        assert!((clamped.oxide_peak_v - 1.3).abs() < 1e-9);
-        let free = swing(&half, &operating, 1.3, 0.9, 0.0);
-        assert!(!free.clamped && (free.base_v - 1.2).abs() < 1e-9);
+        }
+    }
+
+    // 1.5 x 8 mA = 12 mA of emitter current; 100 ohm a amp to the base gives 1.2 V against a clamp of 0.45 V,
+    // so every swing scales by 0.45/1.2: tank 50 ohm -> 0.225 V, gate 40 ohm -> 0.18 V.
+    #[test]
+    fn limiter_clamp_scales_every_swing() {
+        let half = Half { z1: complex(-10.0, 0.0), z2: complex(3.0, 50.0), tank_per_amp: 50.0, base_per_amp: 100.0, gate_per_amp: 40.0 };
+        let clamped = swing(&half, &point(), 0.45, 0.9, 0.0);
+        assert!(clamped.limited);
+        assert!((clamped.base_v - 0.45).abs() < 1e-9 && (clamped.tank_v - 0.225).abs() < 1e-9 && (clamped.gate_v - 0.18).abs() < 1e-9);
+        assert!((clamped.oxide_peak_v - 1.08).abs() < 1e-9 && (clamped.base_peak_v - 1.65).abs() < 1e-9);
+        let free = swing(&half, &point(), 1.3, 0.9, 0.0);
+        assert!(!free.limited && (free.base_v - 1.2).abs() < 1e-9);
+    }
+
+    // On the small table at tt, 12 mA on 4 emitters is 3 mA each: Vbe 0.95 V, so the clamp is 0.475 V.
+    #[test]
+    fn limiter_clamps_just_over_and_not_just_under() {
+        let table = DeviceTable::parse(SMALL, "small").unwrap();
+        let hbt = &table.corner["tt"].hbt;
+        let clamp = limiter_clamp(12.0, 4, &hbt.current_ma, &hbt.vbe_v).unwrap();
+        assert!((clamp - 0.475).abs() < 1e-9, "{clamp}");
+        let half = |base_per_amp: f64| Half { z1: complex(-10.0, 0.0), z2: complex(3.0, 50.0), tank_per_amp: 50.0, base_per_amp, gate_per_amp: 40.0 };
+        // 12 mA into 39.5 ohm is 0.474 V; into 39.7 ohm, 0.4764 V
+        let under = swing(&half(39.5), &point(), clamp, 0.9, 0.0);
+        assert!(!under.limited && (under.base_v - 0.474).abs() < 1e-9);
+        let over = swing(&half(39.7), &point(), clamp, 0.9, 0.0);
+        assert!(over.limited && (over.base_v - clamp).abs() < 1e-9);
+        // 6 mA is 1.5 mA an emitter, between 0.85 V at 1 mA and 0.90 V at 2 mA in ln(I)
+        let lower = limiter_clamp(6.0, 4, &hbt.current_ma, &hbt.vbe_v).unwrap();
+        assert!((lower - 0.5 * (0.85 + 0.05 * 1.5f64.ln() / 2f64.ln())).abs() < 1e-9, "{lower}");
+    }
+
+    #[test]
+    fn limiter_refuses_a_missing_or_falling_table() {
+        let currents = [0.2, 1.0, 2.0, 3.0];
+        assert!(limiter_clamp(12.0, 4, &currents, &[]).unwrap_err().contains("two points"));
+        assert!(limiter_clamp(12.0, 4, &[], &[]).is_err());
+        assert!(limiter_clamp(12.0, 4, &currents, &[0.80, 0.85, 0.90]).is_err());
+        assert!(limiter_clamp(12.0, 4, &currents, &[0.80, 0.90, 0.85, 0.95]).unwrap_err().contains("rise"));
+        assert!(limiter_clamp(12.0, 4, &currents, &[0.80, 0.85, 0.85, 0.95]).is_err());
+        assert!(limiter_clamp(12.0, 4, &[0.2, 2.0, 1.0, 3.0], &[0.80, 0.85, 0.90, 0.95]).is_err());
+        assert!(limiter_clamp(12.0, 4, &currents, &[0.80, f64::NAN, 0.90, 0.95]).is_err());
+        assert!(limiter_clamp(0.0, 4, &currents, &[0.80, 0.85, 0.90, 0.95]).is_err());
+    }
+
+    // L_B today: 4 * 100 - 4 * 20 - 5 = 315 um in the marker and 40 um of leads, 355 um; 60 % is 213 um, so
+    // 4 s - 85 = 173 and s = 64.5 um, under the 85 um that 20 um leads and a 5 um gap need.
+    #[test]
+    fn shorter_base_is_an_outer_size() {
+        let vco = design();
+        let (shorter, note) = shorter_base(&vco).unwrap();
+        assert_eq!(shorter.lines.base.outer_um, 64.5);
+        assert!(note.contains("213.0 of 355.0") && note.contains("refuses"), "{note}");
+        let mut wide = vco.clone();
+        wide.lines.base.outer_um = 200.0;
+        assert!(!shorter_base(&wide).unwrap().1.contains("refuses"));
+    }
+
+    // Core: base 0.45 + collector 0.08 - (1.6 - 1.2) = 0.13 V. Buffer: 0.3 - (2.5 - 2.4) = 0.2 V.
+    #[test]
+    fn vbc_peaks_from_the_swings() {
+        let half = Half { z1: complex(-10.0, 0.0), z2: complex(3.0, 50.0), tank_per_amp: 50.0, base_per_amp: 100.0, gate_per_amp: 40.0 };
+        let swung = swing(&half, &point(), 0.45, 0.9, 0.0);
+        let out = Output { core_collector_v: 0.08, buffer_collector_v: 0.3, buffer_headroom_v: 0.6, port_dbm: 0.0 };
+        assert!((core_vbc_peak(&point(), &swung, &out) - 0.13).abs() < 1e-9);
+        assert!((buffer_vbc_peak(&point(), &out) - 0.2).abs() < 1e-9);
     }
 
     #[test]
@@ -820,10 +1033,11 @@ mod tests {
         let vco = design();
         let tt = &table.corner["tt"];
         let full = operating(&vco, tt).unwrap();
-        let quarter = Operating { side_ma: full.side_ma / 4.0, ..full };
+        // a third keeps the buffer inside the small table
+        let third = Operating { side_ma: full.side_ma / 3.0, ..full };
         let high = output(&vco, tt, &full, 38e9).unwrap();
-        let low = output(&vco, tt, &quarter, 38e9).unwrap();
-        assert!(((high.port_dbm - low.port_dbm) - 20.0 * 4f64.log10()).abs() < 0.5, "{high:?} {low:?}");
+        let low = output(&vco, tt, &third, 38e9).unwrap();
+        assert!(((high.port_dbm - low.port_dbm) - 20.0 * 3f64.log10()).abs() < 0.5, "{high:?} {low:?}");
         assert!(high.port_dbm.is_finite() && high.buffer_headroom_v < full.vce_buffer);
     }
 

@@ -72,6 +72,11 @@ pub struct Tfmsl {
     pub design_frequency_ghz: f64,
 }
 
+/// Centre-line length of a square one-turn loop between the marker edges, um.
+pub fn loop_length_um(side: f64, width: f64, gap: f64) -> f64 {
+    4.0 * side - 4.0 * width - gap
+}
+
 /// Loop side, gap or straight length, after validation.
 #[derive(Debug, Clone, Copy, PartialEq)]
 enum Outline {
@@ -197,11 +202,12 @@ impl Tfmsl {
         let lead = 2.0 * self.lead_um * 1e-6;
         let (length, mutual) = match outline {
             Outline::Loop { side, gap } => {
+                let length = loop_length_um(side, self.width_um, gap) * 1e-6 + lead;
                 let centre_side = (side - self.width_um) * 1e-6;
                 let gap = gap * 1e-6;
                 let arms = 2.0 * line::mutual_inductance(centre_side, &stack) * (2.0 * centre_side - gap - width);
                 let leads = line::mutual_inductance(gap + width, &stack) * lead;
-                ((4.0 * side - 4.0 * self.width_um) * 1e-6 - gap + lead, arms + leads)
+                (length, arms + leads)
             }
             Outline::Straight { length } => (length * 1e-6 + lead, 0.0),
         };
@@ -217,9 +223,19 @@ impl Tfmsl {
     pub fn marked_length_um(&self) -> f64 {
         let width = self.width_um;
         match self.checked() {
-            Outline::Loop { side, gap } => 4.0 * side - 4.0 * width - gap,
+            Outline::Loop { side, gap } => loop_length_um(side, width, gap),
             Outline::Straight { length } => length,
         }
+    }
+
+    /// The model line of this loop redrawn at another outer side, with none of the drawing rules applied, for
+    /// a hand estimate of a loop that the rules may refuse.
+    pub fn model_line_at_side(&self, side_um: f64) -> Result<ModelLine, String> {
+        let gap = given(&self.name, "gap_um", self.gap_um, "loop")?;
+        if self.shape != Shape::Loop || !(side_um.is_finite() && side_um > 2.0 * self.width_um + gap) {
+            return Err(format!("{}: no loop of {side_um} um outer side at width {} um", self.name, self.width_um));
+        }
+        Ok(self.model_line_of(Outline::Loop { side: side_um, gap }))
     }
 
     /// Drawn TopMetal2 area of the line and both leads, um2.

@@ -374,7 +374,7 @@ fn size_vco(description: &Path, devices: &Path, against: Option<&Path>) -> Resul
         vco.design_frequency_ghz
     );
 
-    println!("DC");
+    println!("DC (the PMOS mirror of the PTAT current is taken as exact; the device table holds no PMOS)");
     let dc: Vec<_> = corners
         .iter()
         .map(|corner| {
@@ -398,8 +398,8 @@ fn size_vco(description: &Path, devices: &Path, against: Option<&Path>) -> Resul
     print!("{}", table(&dc));
 
     println!(
-        "\nSMALL AND LARGE SIGNAL (emitter fundamental {} times the side current; the base-collector junction clamps the base one core Vbe over the collector)",
-        sizing::EMITTER_FUNDAMENTAL
+        "\nSMALL AND LARGE SIGNAL (emitter fundamental {} times the side current; the limiter clamps the base at half its Vbe at that current on {} emitters)",
+        sizing::EMITTER_FUNDAMENTAL, vco.transistors.limiter_emitters
     );
     let mut signal = Vec::new();
     for corner in &corners {
@@ -417,15 +417,17 @@ fn size_vco(description: &Path, devices: &Path, against: Option<&Path>) -> Resul
                 ("tank_v", number(swing.map(|swing| swing.tank_v), 2)),
                 ("base_v", number(swing.map(|swing| swing.base_v), 2)),
                 ("gate_v", number(swing.map(|swing| swing.gate_v), 2)),
+                ("clamp_v", number(swing.map(|swing| swing.clamp_v), 2)),
                 ("vox_peak_v", number(swing.map(|swing| swing.oxide_peak_v), 2)),
-                ("vbc_peak_v", number(swing.map(|swing| swing.base_peak_v - corner.operating.collector), 2)),
-                ("limited_by", swing.map_or("-", |swing| if swing.clamped { "b-c clamp" } else { "current" }).to_string()),
+                ("core_vbc_v", number(end.core_vbc_peak_v, 3)),
+                ("buffer_vbc_v", number(end.buffer_vbc_peak_v, 3)),
+                ("limited_by", swing.map_or("-", |swing| if swing.limited { "limiter" } else { "current" }).to_string()),
             ]));
         }
     }
     print!("{}", table(&signal));
 
-    println!("\nOUTPUT (the same fundamental through the buffer; port power of the weaker branch)");
+    println!("\nOUTPUT (the same fundamental through the buffer into L_C1, the collector shunt and both port branches; port power of the weaker branch)");
     let mut outputs = Vec::new();
     for corner in &corners {
         for end in &corner.ends {
@@ -474,10 +476,14 @@ fn size_vco(description: &Path, devices: &Path, against: Option<&Path>) -> Resul
 
     println!("\nPLANTED FAULTS");
     let mut faulted = Vec::new();
-    for fault in sizing::faults(&vco) {
+    let faults = sizing::faults(&vco)?;
+    for fault in &faults {
+        println!("{}: {}", fault.name, fault.note);
+    }
+    for fault in &faults {
         for corner in sizing::CORNERS {
             // A fault may take a device outside the measured table; that row says so instead of guessing.
-            let cells = match sizing::size_variant(&fault.vco, &table_of_devices.corner[corner], corner, fault.base_scale) {
+            let cells = match sizing::size_corner(&fault.vco, &table_of_devices.corner[corner], corner) {
                 Ok(sized) => [
                     format!("{:.2}", sized.centre_ghz()),
                     format!("{:.2}", sized.tuning_pct()),
@@ -558,6 +564,13 @@ fn compare_with_ngspice(tt: &sizing::CornerSizing, folder: &Path) -> Result<(), 
         failed += usize::from(!ok);
         let bound = limit.map_or_else(|| format!("within a factor of {}", factor.unwrap_or(0.0)), |limit| format!("within {limit} %"));
         println!("{}  {name}  hand {hand:.4}, ngspice {simulated:.4} ({bound})", if ok { "PASS" } else { "FAIL" });
+    }
+    // Printed beside the run and not held: the tran takes these over the steady window, the hand figure at the
+    // assumed emitter fundamental, and the difference of two near-equal voltages magnifies either error.
+    let hand_core_vbc = greatest(&|end| end.core_vbc_peak_v, f64::max, f64::NEG_INFINITY).ok_or("the hand sizing has no core Vbc at tt")?;
+    let hand_buffer_vbc = greatest(&|end| end.buffer_vbc_peak_v, f64::max, f64::NEG_INFINITY).ok_or("the hand sizing has no buffer Vbc at tt")?;
+    for (name, hand) in [("vbc_max_v", hand_core_vbc), ("buffer_vbc_max_v", hand_buffer_vbc)] {
+        println!("INFO  {name}  hand {hand:.4}, ngspice {:.4} (not held)", find(&tran, name, "tran")?);
     }
     println!("{} passed, {failed} failed", checks_count - failed);
     if failed > 0 {
