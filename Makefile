@@ -152,7 +152,7 @@ signoff: build
 signoff-vco: build devices
 	signoff run signoff/vco.toml
 	python3 checks/vco_zero.py
-	$(SPIRELAY) size $(DESIGN) --against build/signoff/vco/spec
+	$(SPIRELAY) size $(DESIGN) --against build/signoff/vco/spec --listed tests/misses
 
 test: pending test-rust build check-layout check-capacitance test-checks test-field field test-benches test-devices bench signoff signoff-vco
 

@@ -264,3 +264,70 @@ entered with it.
      - With the core collector near 1.60 V at fast_cold, Vb2 sat within 0.1 V of VCC, and -0.68 dBm a port into about 100 ohm swung the buffer collector about 0.6 V, so the buffer's Vbc peaked near 0.5 V forward while core_vbc covered Q1 and Q2 only.
      - Own row buffer_vbc at 0.3 V over the steady window. The repair moved Vb2 to a divider a fraction of a Vbe under VCC with PTAT sources, and an 8 um MIM from each buffer collector to ground shorts the harmonics that added to its peak.
      - spec:buffer_vbc in ``signoff run signoff/vco.toml`` (0.261, 0.187 and 0.287 V at tt, slow_hot and fast_cold on the schematic, figures in the VCO notes); figure buffer_vbc_max_v of ``benches/vco_tran_post.py`` with tests ``test_steady_window_edges_in_every_order``, ``test_start_up_overshoot_is_not_the_steady_peak`` and ``test_last_sample_inside_the_window_counts``; ``spirelay size`` prints the hand figure.
+
+Review of the topology change
+-----------------------------
+
+These rows come from one fresh reader given only the requirements, the plan and a note of the topology
+change (limiter, L_M as a wire, low tank, PTAT bias, lower-impedance tank, buffer collector shunt), by reading
+and hand calculation. Where a row names a run, it was done here afterwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - V1
+     - high
+     - The sum of the core and buffer forward Vbc rises one for one as VCC falls, because the tail, the limiter and every Vbe are independent of VCC. The three corners pair cold with 2.625 V and low supply with heat, so a cold or typical corner at 2.375 V is not held.
+     - None yet. A scratch transient at the crossings gave 0.50 V core Vbc slow and cold at 2.375 V and 0.36 V at tt models and 2.375 V. An amplitude loop on the tail, or Vb2 at about half of VCC, is the next step.
+     - Listed in ``signoff/pending`` (``crossings:vco``) with the figures; not in CI.
+   * - V2
+     - medium
+     - The PTAT tail reads flat over the three corners only because the resistor corner cancels its temperature slope; at the crossings the two add, and slow and cold loses power.
+     - None yet; same run as V1: -7.1 and -6.9 dBm slow and cold at 2.375 and 2.625 V.
+     - ``crossings:vco`` in ``signoff/pending``.
+   * - V3
+     - medium
+     - The Vbc margins of 12 to 13 mV at fast_cold would be used up by leads, cap corners and mismatch.
+     - The PMOS change and the Vb2 divider moved the margins to 50 mV (core) and 31 mV (buffer) at fast_cold. The lead budget and the mc bench follow with the layout and the extraction.
+     - ``signoff run signoff/vco.toml`` (figures in the VCO notes); the rest is ``vco:*``.
+   * - V4
+     - medium
+     - Thin-oxide PMOS mirror drains sat up to 2.1 V under VCC; the PTAT pair's Vce could break hbt_vce; the new devices have no primitive or DRC run.
+     - The mirror is sg13_hv_pmos; a diode in the wide device's collector keeps its Vce under 1 V; the op bench scans every npn13G2 of the schematic (11 devices, at most 1.23 V). A PMOS primitive and its DRC and LVS follow with the layout.
+     - op bench figure vce_max_v; Rust test ``schematic_holds_kit_devices_and_lines_only``; layout is ``vco:*``.
+   * - V5
+     - medium
+     - X_LB is now about 20 to 25 ohm, so each 10 pH of lead moves the frequency about 5 %.
+     - The lead budget is the layout's; the zin zero is held to the transient within 5 % by ``checks/vco_zero.py``.
+     - ``make signoff-vco``; layout leads are ``vco:*``.
+   * - V6
+     - medium
+     - The limiter conducts every cycle, a loss and a noise source that a Leeson bench at the operating point does not see.
+     - None yet; the noise bench must take the limiter's loss from the transient.
+     - Phase noise is ``vco:*``.
+   * - V7
+     - medium
+     - H2 and H3 miss by 5 to 25 dB; 2 f lies in the radar band.
+     - None yet; a 2 f trap at the buffer collector is the candidate.
+     - Stretch misses in ``vco:*``.
+   * - V8
+     - low
+     - The PTAT cell has a zero-current state; no bench ramps VCC.
+     - The start-up leak removes the zero state from the operating point; a supply ramp is not run.
+     - Not run; named in the closing note of this work.
+   * - V9
+     - low
+     - The tail units sit at about 0.2 V against the reference's 0.5 V and carry about 0.72 of its current.
+     - The device table now measures that ratio (``copy_ratio``) and the sizing uses it; longer tail units would cut the error.
+     - ``make devices``; Rust test ``bias_matches_hand_calculation``.
+   * - V10
+     - low
+     - The 20 um L_B doubles its plate capacitance in Magic's count; L_E is about 0.35 rad, under the plan's 0.6 to 0.9; tuning at fast_cold is 0.4 points over 14 %.
+     - Capacitance sums on the first floorplan; the L_E rule is printed by the sizing (0.35 rad) and left as found.
+     - Layout is ``vco:*``; ``spirelay size``.

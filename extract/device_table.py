@@ -192,10 +192,10 @@ def rppd(folder):
 
 def nmos(folder):
     path = folder / "nmos.dat"
-    table = read_table(path, ("density", "vgs"))
-    positive(path, table, "density", "vgs")
+    table = read_table(path, ("density", "vgs", "ratio"))
+    positive(path, table, "density", "vgs", "ratio")
     increasing(path, table["density"], "density")
-    return {"current_ua_per_um": table["density"], "vgs_v": table["vgs"]}
+    return {"current_ua_per_um": table["density"], "vgs_v": table["vgs"], "copy_ratio": table["ratio"]}
 
 
 READERS = {"hbt": hbt, "varactor": varactor, "mim": mim, "rppd": rppd, "nmos": nmos}
@@ -231,9 +231,10 @@ HEADINGS = {
                 "S/D at each tune end, gate at S/D + vgs",
     "mim": "cap_cmim",
     "rppd": "b = 0, R = sheet * l / w + contacts / w",
-    "nmos": "sg13_lv_nmos diode-connected (gate = drain), l = 0.13 um, ng = 4, w = 20 um",
+    "nmos": "sg13_lv_nmos diode-connected (gate = drain), l = 0.13 um, ng = 4, w = 20 um, and a copy at Vds = 0.2 V",
 }
 NOTES = {
+    "copy_ratio": "drain current of the copy at Vds = 0.2 V over the diode's",
     "current_ma": "collector current per emitter",
     "gm_ms": "terminal Re(Y21) at 1 GHz, emitter and substrate grounded",
     "cpi_ff": "terminal Im(Y11 + Y12) / w at 1 GHz",

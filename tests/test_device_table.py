@@ -22,7 +22,7 @@ SECTIONS = {
     "varactor": ("vgs_v", "c_tune0_ff", "q_tune0", "c_tune2_ff", "q_tune2"),
     "mim": ("area_ff_um2", "perimeter_ff_um"),
     "rppd": ("sheet_ohm", "contacts_ohm_um"),
-    "nmos": ("current_ua_per_um", "vgs_v"),
+    "nmos": ("current_ua_per_um", "vgs_v", "copy_ratio"),
 }
 AXES = {
     "hbt": [0.15, 0.2, 0.3, 0.5, 0.75, 1.0, 1.3, 1.5, 2.0, 2.5, 3.0],

@@ -1,4 +1,4 @@
-nmos: diode-connected sg13_lv_nmos, gate-source voltage against drain current density
+nmos: diode-connected sg13_lv_nmos, gate-source voltage and a copy's current at 0.2 V against drain current density
 .include corner.inc
 .param width=20u
 .csparam width={width}
@@ -10,6 +10,11 @@ Btemperature temperature 0 v=temper
 * DIODE
 Idrain 0 drain dc 1m
 Xnmos drain drain 0 0 sg13_lv_nmos w={width} l=0.13u ng=4 m=1
+
+* COPY
+* The VCO's tail units run at about the tank voltage, far under the diode's Vds.
+Vcopy copy 0 0.2
+Xcopy copy drain 0 0 sg13_lv_nmos w={width} l=0.13u ng=4 m=1
 
 .control
 set num_threads=1
@@ -27,6 +32,7 @@ wrdata corner.dat vcc
 setplot const
 compose density values 5 10 20 30 40 60 80 120
 let vgs = 0*density
+let ratio = 0*density
 
 * CURRENT SWEEP
 * density is drain current over total width in uA/um, which is A/m.
@@ -36,12 +42,13 @@ while index < length(density)
   alter idrain dc = $&setting
   op
   let vgs[index] = v(drain)
+  let ratio[index] = -i(vcopy)/setting
   let index = index + 1
 end
 
 * OUTPUT
 setplot const
 setscale density
-wrdata nmos.dat vgs
+wrdata nmos.dat vgs ratio
 .endc
 .end

@@ -77,6 +77,7 @@ pub struct Rppd {
 pub struct Nmos {
     pub current_ua_per_um: Vec<f64>,
     pub vgs_v: Vec<f64>,
+    pub copy_ratio: Vec<f64>, // a copy's current at Vds = 0.2 V over the diode's
 }
 
 #[derive(Debug, Clone, PartialEq, Deserialize)]
@@ -147,6 +148,7 @@ impl DeviceTable {
             }
             axis(&mut errors, &name("nmos.current_ua_per_um"), &devices.nmos.current_ua_per_um);
             column(&mut errors, &name("nmos.vgs_v"), &devices.nmos.vgs_v, devices.nmos.current_ua_per_um.len(), true);
+            column(&mut errors, &name("nmos.copy_ratio"), &devices.nmos.copy_ratio, devices.nmos.current_ua_per_um.len(), true);
             for (part, value) in [
                 ("mim.area_ff_um2", devices.mim.area_ff_um2),
                 ("rppd.sheet_ohm", devices.rppd.sheet_ohm),
@@ -267,7 +269,10 @@ pub fn operating(vco: &Vco, devices: &CornerDevices) -> Result<Operating, String
     }
 
     // Vb1 and the tail
-    let side_ma = bias.tail_copies as f64 * reference_ma / 2.0;
+    // The tail units sit at the tank voltage, far under the reference diode's Vds, and carry less.
+    let density = reference_ma * 1e3 / bias.mirror_width_um;
+    let copy_ratio = inside(density, &devices.nmos.current_ua_per_um, &devices.nmos.copy_ratio, "tail reference density (uA/um)")?;
+    let side_ma = bias.tail_copies as f64 * reference_ma * copy_ratio / 2.0;
     let vb1 = vbe(reference_ma, transistors.reference_emitters) + reference_ma * 1e-3 * resistance(bias.tank_reference, devices.rppd);
     let tank = vb1 - vbe(side_ma, transistors.core_emitters);
 
@@ -351,6 +356,7 @@ pub struct Circuit {
     pub cbe_f: f64,
     pub base_emitter_f: f64,
     pub cmu_f: f64,
+    pub limiter_f: f64, // base to AC ground, the limiter pair at zero bias in the differential mode
     pub collector_ohm: f64,
     pub series_f: f64,
     pub varactor_f: f64,
@@ -361,6 +367,15 @@ pub struct Circuit {
 }
 
 /// What the core collector sees: the buffer's emitter, 1/gm + re of its VBIC device at the side current.
+/// The limiter seen from one base in the differential mode: both diodes' base-emitter depletion between the
+/// bases counts twice against the virtual ground, and the anode's collector-substrate capacitance once.
+/// Both come from the device table's lowest current, where the depletion part dominates.
+pub fn limiter_capacitance(vco: &Vco, devices: &CornerDevices) -> f64 {
+    let emitters = vco.transistors.limiter_emitters as f64;
+    let hbt = &devices.hbt;
+    (4.0 * hbt.cpi_ff[0] + hbt.cout_ff[0]) * emitters * 1e-15
+}
+
 pub fn buffer_emitter_ohm(vco: &Vco, devices: &CornerDevices, operating: &Operating) -> Result<f64, String> {
     let hbt = &devices.hbt;
     let emitters = vco.transistors.buffer_emitters as f64;
@@ -435,6 +450,7 @@ impl Circuit {
             cbe_f: at(&hbt.cbe_intrinsic_ff)? * 1e-15 * emitters,
             base_emitter_f: mim_capacitance(vco.capacitors.base_emitter_um, devices.mim),
             cmu_f: at(&hbt.cmu_ff)? * 1e-15 * emitters,
+            limiter_f: limiter_capacitance(vco, devices),
             collector_ohm: buffer_emitter_ohm(vco, devices, operating)?,
             series_f: mim_capacitance(vco.varactor.series_cap_um, devices.mim),
             varactor_f: varactor_ff * 1e-15 * fingers,
@@ -485,6 +501,7 @@ impl Circuit {
         element(INNER_EMITTER, Some(TANK), complex(1.0 / self.re, 0.0));
         element(BASE, Some(TANK), complex(0.0, omega * self.base_emitter_f));
         element(BASE, None, inverse(capacitor(self.cmu_f) + complex(self.collector_ohm, 0.0)));
+        element(BASE, None, complex(0.0, omega * self.limiter_f));
         element(BASE, None, inverse(base));
         element(TANK, None, emitter);
         let passive = matrix.clone();
@@ -861,7 +878,9 @@ mod tests {
     // Hand calculation on the small table at tt (VCC 2.5 V, 27 C, sheet 250 ohm, contacts 70 ohm um):
     //   R_P w 2 l 2: 250 + 35 = 285 ohm; start-up w 0.5 l 200: 100000 + 140 = 100140 ohm; RT l 4.94: 1305 ohm
     //   VT = 25.865 mV; I R_P = VT ln(8 (I + I_su) / I) with I_su = (2.5 - Vbe(I + I_su)) / 100140
-    //     gives I = 0.1962 mA, I_su = 16.96 uA, a side of 40 I = 7.850 mA and Vb1 = 0.7977 + 0.2561 = 1.0555 V
+    //     gives I = 0.1962 mA, I_su = 16.96 uA and Vb1 = 0.7977 + 0.2561 = 1.0555 V
+    //   the tail density I / 20 um = 9.81 uA/um gives a copy ratio of 0.69 + 0.05 * 4.81 / 15 = 0.7060,
+    //     so a side of 40 I 0.7060 = 5.541 mA
     //   Vvar: top 250 * 6.67 + 70 = 1737.5, bottom 250 * 6.15 + 70 = 1607.5, tune 250 * 9.6 + 70 = 2470 ohm
     //     Vvar(0) = 2.5/1737.5 / (1/1737.5 + 1/1607.5 + 1/2470) = 0.0014388 / 0.0016025 = 0.8979 V
     #[test]
@@ -872,7 +891,9 @@ mod tests {
         assert!((vvar(&vco, tt, 0.0) - 0.8979).abs() < 1e-3, "{}", vvar(&vco, tt, 0.0));
         let point = operating(&vco, tt).unwrap();
         assert!((point.reference_ma - 0.1962).abs() < 1e-4, "{}", point.reference_ma);
-        assert!((point.side_ma - 40.0 * point.reference_ma).abs() < 1e-9);
+        let ratio = 0.69 + 0.05 * (point.reference_ma * 1e3 / 20.0 - 5.0) / 15.0;
+        assert!((point.side_ma - 40.0 * point.reference_ma * ratio).abs() < 1e-9, "{}", point.side_ma);
+        assert!((point.side_ma - 5.541).abs() < 2e-3, "{}", point.side_ma);
         assert!((point.vb1 - 1.0555).abs() < 1e-4, "{}", point.vb1);
         let core_vbe = logarithmic(point.side_ma / 10.0, &tt.hbt.current_ma, &tt.hbt.vbe_v);
         assert!((point.tank - (point.vb1 - core_vbe)).abs() < 1e-12);
@@ -1033,11 +1054,11 @@ mod tests {
         let vco = design();
         let tt = &table.corner["tt"];
         let full = operating(&vco, tt).unwrap();
-        // a third keeps the buffer inside the small table
-        let third = Operating { side_ma: full.side_ma / 3.0, ..full };
+        // a half keeps the buffer inside the small table
+        let half = Operating { side_ma: full.side_ma / 2.0, ..full };
         let high = output(&vco, tt, &full, 38e9).unwrap();
-        let low = output(&vco, tt, &third, 38e9).unwrap();
-        assert!(((high.port_dbm - low.port_dbm) - 20.0 * 3f64.log10()).abs() < 0.5, "{high:?} {low:?}");
+        let low = output(&vco, tt, &half, 38e9).unwrap();
+        assert!(((high.port_dbm - low.port_dbm) - 20.0 * 2f64.log10()).abs() < 0.5, "{high:?} {low:?}");
         assert!(high.port_dbm.is_finite() && high.buffer_headroom_v < full.vce_buffer);
     }
 

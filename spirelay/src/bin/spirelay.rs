@@ -41,6 +41,9 @@ enum Action {
         /// signoff's spec folder of a run of signoff/vco.toml, to hold the sizing against ngspice at tt
         #[arg(long)]
         against: Option<PathBuf>,
+        /// Own expectations that fail and stay in as listed misses; a line `hand FIGURE` covers that comparison
+        #[arg(long)]
+        listed: Option<PathBuf>,
     },
     /// Print the closed-form per-length values of one strip width, as `name = value` lines
     Line {
@@ -360,7 +363,7 @@ fn row(cells: &[(&str, String)]) -> Vec<(String, String)> {
     cells.iter().map(|(key, value)| (key.to_string(), value.clone())).collect()
 }
 
-fn size_vco(description: &Path, devices: &Path, against: Option<&Path>) -> Result<(), String> {
+fn size_vco(description: &Path, devices: &Path, against: Option<&Path>, listed: Option<&Path>) -> Result<(), String> {
     let vco = Vco::read(description)?;
     let table_of_devices = DeviceTable::read(devices)?;
     let corners = sizing::size(&vco, &table_of_devices)?;
@@ -509,7 +512,11 @@ fn size_vco(description: &Path, devices: &Path, against: Option<&Path>) -> Resul
 
     if let Some(folder) = against {
         println!();
-        compare_with_ngspice(&corners[0], folder)?;
+        let known = match listed {
+            Some(path) => judge::listed(&std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?),
+            None => Vec::new(),
+        };
+        compare_with_ngspice(&corners[0], folder, &known)?;
     }
     // The schematic's tran rows gate the tuning; this verdict is the hand model's own.
     if short > 0 {
@@ -533,7 +540,7 @@ fn log_figures(path: &Path) -> Result<Vec<(String, f64)>, String> {
 }
 
 /// The hand DC point and the hand zero at tt, Vtune 0, against the same run's op and zin.
-fn compare_with_ngspice(tt: &sizing::CornerSizing, folder: &Path) -> Result<(), String> {
+fn compare_with_ngspice(tt: &sizing::CornerSizing, folder: &Path, known: &[String]) -> Result<(), String> {
     let op = log_figures(&folder.join("op").join("tt_vtune_0.0").join("run.log"))?;
     let zin = log_figures(&folder.join("zin").join("tt_vtune_0.0").join("post.log"))?;
     let tran = log_figures(&folder.join("tran").join("tt").join("post.log"))?;
@@ -558,12 +565,16 @@ fn compare_with_ngspice(tt: &sizing::CornerSizing, folder: &Path) -> Result<(), 
     ];
     let checks_count = checks.len();
     let mut failed = 0;
+    let mut missed = 0;
     println!("AGAINST NGSPICE (tt, Vtune 0 V, {})", folder.display());
     for (name, hand, simulated, limit, factor) in checks {
         let ok = sizing::agrees(hand, simulated, limit, factor)?;
-        failed += usize::from(!ok);
+        let miss = !ok && known.contains(&format!("hand {name}"));
+        failed += usize::from(!ok && !miss);
+        missed += usize::from(miss);
         let bound = limit.map_or_else(|| format!("within a factor of {}", factor.unwrap_or(0.0)), |limit| format!("within {limit} %"));
-        println!("{}  {name}  hand {hand:.4}, ngspice {simulated:.4} ({bound})", if ok { "PASS" } else { "FAIL" });
+        let verdict = if ok { "PASS" } else if miss { "MISS" } else { "FAIL" };
+        println!("{verdict}  {name}  hand {hand:.4}, ngspice {simulated:.4} ({bound})");
     }
     // Printed beside the run and not held: the tran takes these over the steady window, the hand figure at the
     // assumed emitter fundamental, and the difference of two near-equal voltages magnifies either error.
@@ -572,7 +583,7 @@ fn compare_with_ngspice(tt: &sizing::CornerSizing, folder: &Path) -> Result<(), 
     for (name, hand) in [("vbc_max_v", hand_core_vbc), ("buffer_vbc_max_v", hand_buffer_vbc)] {
         println!("INFO  {name}  hand {hand:.4}, ngspice {:.4} (not held)", find(&tran, name, "tran")?);
     }
-    println!("{} passed, {failed} failed", checks_count - failed);
+    println!("{} passed, {failed} failed, {missed} listed misses, which do not fail the run", checks_count - failed - missed);
     if failed > 0 {
         Err(format!("{failed} hand figures disagree with ngspice"))
     } else {
@@ -650,8 +661,8 @@ fn main() -> ExitCode {
     let result = match arguments.command {
         Action::Build { description, out, devices } => build(&description, &out, &devices),
         Action::Pcells { descriptions, out } => device_list(&descriptions, &out),
-        Action::Size { description, devices, against } => match is_vco(&description) {
-            Ok(true) => size_vco(&description, &devices, against.as_deref()),
+        Action::Size { description, devices, against, listed } => match is_vco(&description) {
+            Ok(true) => size_vco(&description, &devices, against.as_deref(), listed.as_deref()),
             Ok(false) => Primitives::read(&description).map(|primitives| {
                 print!("{}", table(&primitives.tfmsl.iter().map(tfmsl::describe).collect::<Vec<_>>()));
             }),

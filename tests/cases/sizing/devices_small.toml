@@ -34,6 +34,7 @@ contacts_ohm_um = 70.0
 [corner.tt.nmos]
 current_ua_per_um = [5.0, 20.0, 60.0, 120.0]
 vgs_v = [0.45, 0.55, 0.70, 0.85]
+copy_ratio = [0.69, 0.74, 0.74, 0.71]
 
 [corner.slow_hot]
 temp = 125.0
@@ -70,6 +71,7 @@ contacts_ohm_um = 70.0
 [corner.slow_hot.nmos]
 current_ua_per_um = [5.0, 20.0, 60.0, 120.0]
 vgs_v = [0.45, 0.55, 0.70, 0.85]
+copy_ratio = [0.69, 0.74, 0.74, 0.71]
 
 [corner.fast_cold]
 temp = -40.0
@@ -106,3 +108,4 @@ contacts_ohm_um = 70.0
 [corner.fast_cold.nmos]
 current_ua_per_um = [5.0, 20.0, 60.0, 120.0]
 vgs_v = [0.45, 0.55, 0.70, 0.85]
+copy_ratio = [0.69, 0.74, 0.74, 0.71]
