@@ -215,23 +215,25 @@ Three faults of the plan are planted by the ``[[fault]]`` entries of ``signoff/v
 ``tests/faults`` changes ``designs/vco38.toml`` only. signoff applies it to a copy of the project, rebuilds
 the copy with ``make build`` and simulates the entry's row alone on the new schematic. The figures below are
 the schematic item of each row at its deciding corner, from one ``signoff run signoff/vco.toml`` (signoff 1.6c,
-kit 0.3.0) on the current description, with and without the fault.
+kit 0.3.0) on the description before the thick-oxide PMOS change, with and without the fault. On the final
+description the same run catches tail_quarter as well, because the tail current fell about 5 % with the
+thick-oxide mirror; its figure was not copied here.
 
 =============================  ========================  ================  ===================  ===================  ==========
 fault                          entry                     row               without fault        with fault           result
 =============================  ========================  ================  ===================  ===================  ==========
 varactor fingers 256 to 128    varactor_halved           centre_frequency  38.47 GHz, tt        45.06 GHz, tt        caught
 varactor fingers 256 to 128    varactor_halved_tuning    tuning_range      14.63 %, fast_cold   17.17 %, slow_hot    missed
-tail copies 80 to 20           tail_quarter              startup_margin    3.51, slow_hot, 0 V  1.28, slow_hot, 0 V  missed
+tail copies 80 to 20           tail_quarter              startup_margin    3.51, slow_hot, 0 V  1.28, slow_hot, 0 V  see text
 L_B loop side 100 to 85 um     base_line_short           centre_frequency  38.47 GHz, tt        41.65 GHz, tt        missed
 =============================  ========================  ================  ===================  ===================  ==========
 
 Halving the varactor raises the tuning (17.17 to 19.45 % over the corners), as design review R6 expects, so
-only the centre entry catches it. The quarter tail takes the least start-up ratio from 3.51 to 1.28, still
-6.5 % above the 1.2 limit, and design review R7 expected this entry to miss. L_B can't be drawn 40 % shorter,
+only the centre entry catches it. The quarter tail took the least start-up ratio from 3.51 to 1.28 on the earlier description, 6.5 % above the
+1.2 limit, where design review R7 expected a miss; on the final description it falls under the limit. L_B can't be drawn 40 % shorter,
 because at 20 um strip and the 5 um loop gap the side must be at least 85 um to leave room for the leads.
 The patch therefore draws that loop, 295.0 um of line against 355.0 um (83 %, where 60 % would be 213.0 um
-on a 64.5 um side), and the centre moves up by 3.18 GHz but stays 0.35 GHz inside the limit. The three
+on a 64.5 um side), and the centre moves up by 3.18 GHz but stays 0.35 GHz inside the limit. The two
 misses stand in ``signoff/pending``. The hand sizing's predictions for these faults follow in the section
 "Hand sizing".
 
