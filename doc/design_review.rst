@@ -49,12 +49,12 @@ First review
      - high
      - Halving the varactor fingers raises the tuning to 16 to 18 %, so the fault entry on spec:tuning_range is not caught.
      - Keep the entry and list its miss; add an entry on spec:centre_frequency. The design is not weakened.
-     - ``spirelay size`` predicts 49.9 GHz and 20.2 % of tuning at tt for halved fingers, so the centre entry would catch and the tuning entry would miss. The [[fault]] entries are not built yet (``vco:*``).
+     - [[fault]] ``varactor_halved`` catches the fault on spec:centre_frequency and ``varactor_halved_tuning`` misses on spec:tuning_range (tuning rises to 17 to 19 %), listed as ``vco:faults:varactor_halved_tuning`` (``signoff run signoff/vco.toml``). ``spirelay size`` predicts 43.2 GHz and 14.5 % at tt.
    * - R7
      - high
      - A tail at one quarter leaves the start-up ratio at 10 to 50, so its entry on spec:startup_margin is not caught.
      - Keep the entry and list its miss; add entries on spec:output_power and spec:centre_frequency.
-     - ``spirelay size`` predicts a start-up ratio of 1.85 at tt, 3.54 at fast_cold and 0.63 at slow_hot for a quarter tail in this design, so the start-up entry would catch at slow_hot. The [[fault]] entries are not built yet (``vco:*``).
+     - [[fault]] ``tail_quarter`` (start-up 1.18 at slow_hot) and ``tail_quarter_power`` (-25.2 dBm) catch the fault, and ``tail_quarter_centre`` misses (37.50 GHz), listed as ``vco:faults:tail_quarter_centre`` (``signoff run signoff/vco.toml``). ``spirelay size`` predicts a start-up ratio of 0.85 at slow_hot.
    * - R8
      - high
      - The kit deck reads d as the pin-side width less 2w and ignores the depth: 60 x 100 and 60 x 200 um loops both read d = 40 um, so LVS and the model see equal lines whose lengths differ by about 40 %.
@@ -264,6 +264,11 @@ entered with it.
      - With the core collector near 1.60 V at fast_cold, Vb2 sat within 0.1 V of VCC, and -0.68 dBm a port into about 100 ohm swung the buffer collector about 0.6 V, so the buffer's Vbc peaked near 0.5 V forward while core_vbc covered Q1 and Q2 only.
      - Own row buffer_vbc at 0.3 V over the steady window. The repair moved Vb2 to a divider a fraction of a Vbe under VCC with PTAT sources, and an 8 um MIM from each buffer collector to ground shorts the harmonics that added to its peak.
      - spec:buffer_vbc in ``signoff run signoff/vco.toml`` (0.261, 0.187 and 0.287 V at tt, slow_hot and fast_cold on the schematic, figures in the VCO notes); figure buffer_vbc_max_v of ``benches/vco_tran_post.py`` with tests ``test_steady_window_edges_in_every_order``, ``test_start_up_overshoot_is_not_the_steady_peak`` and ``test_last_sample_inside_the_window_counts``; ``spirelay size`` prints the hand figure.
+   * - U5
+     - medium
+     - The L_B 40 % shorter fault was a model length factor in the hand sizing, called undrawable; a factor that the drawing lacks is lost in the extracted netlist or trips the loop-length check instead of spec:centre_frequency.
+     - The fault patches the loop in the description, so the schematic's inductor2 instance and its model follow it, and the hand sizing takes the same loop. The description refuses a 20 um loop under 85 um (the leads need the room), so the drawn fault is 83 % of the line, not 60 %; at 85 um the centre moves from 38.4 to about 41.7 GHz and stays inside 42 GHz, so the entry misses.
+     - [[fault]] ``base_line_short`` (``tests/faults/vco_base_line_short.patch``) in ``signoff run signoff/vco.toml``, listed as ``vco:faults:base_line_short`` in ``signoff/pending``; Rust tests ``shorter_base_is_the_shortest_drawable_loop`` and ``shorter_base_line_raises_the_frequency``.
 
 Review of the topology change
 -----------------------------

@@ -211,31 +211,30 @@ whose drains sit up to 2.1 V under VCC, and the divider was rebalanced on that r
 Faults
 ~~~~~~
 
-Three faults of the plan are planted by the ``[[fault]]`` entries of ``signoff/vco.toml``. Each patch in
-``tests/faults`` changes ``designs/vco38.toml`` only. signoff applies it to a copy of the project, rebuilds
-the copy with ``make build`` and simulates the entry's row alone on the new schematic. The figures below are
-the schematic item of each row at its deciding corner, from one ``signoff run signoff/vco.toml`` (signoff 1.6c,
-kit 0.3.0) on the description before the thick-oxide PMOS change, with and without the fault. On the final
-description the same run catches tail_quarter as well, because the tail current fell about 5 % with the
-thick-oxide mirror; its figure was not copied here.
+Each patch in ``tests/faults`` changes ``designs/vco38.toml`` only. signoff applies it to a copy of the
+project, rebuilds the copy with ``make build`` and simulates the entry's row alone on the new schematic. The
+figures below are the schematic item of each row at its deciding corner, from one ``signoff run
+signoff/vco.toml`` (signoff 1.6c, kit 0.3.0) on the current description.
 
-=============================  ========================  ================  ===================  ===================  ==========
-fault                          entry                     row               without fault        with fault           result
-=============================  ========================  ================  ===================  ===================  ==========
-varactor fingers 256 to 128    varactor_halved           centre_frequency  38.47 GHz, tt        45.06 GHz, tt        caught
-varactor fingers 256 to 128    varactor_halved_tuning    tuning_range      14.63 %, fast_cold   17.17 %, slow_hot    missed
-tail copies 80 to 20           tail_quarter              startup_margin    3.51, slow_hot, 0 V  1.28, slow_hot, 0 V  see text
-L_B loop side 100 to 85 um     base_line_short           centre_frequency  38.47 GHz, tt        41.65 GHz, tt        missed
-=============================  ========================  ================  ===================  ===================  ==========
+==========================  ========================  ================  ====================  ==========
+fault                       entry                     row               with fault            result
+==========================  ========================  ================  ====================  ==========
+varactor 256 to 128         varactor_halved           centre_frequency  44.89 GHz, tt         caught
+varactor 256 to 128         varactor_halved_tuning    tuning_range      17.23 %, slow_hot     missed
+tail copies 80 to 20        tail_quarter              startup_margin    1.18, slow_hot, 0 V   caught
+tail copies 80 to 20        tail_quarter_power        output_power      -25.2 dBm, slow_hot   caught
+tail copies 80 to 20        tail_quarter_centre       centre_frequency  37.50 GHz, tt         missed
+L_B loop 100 to 85 um       base_line_short           centre_frequency  41.56 GHz, tt         missed
+==========================  ========================  ================  ====================  ==========
 
-Halving the varactor raises the tuning (17.17 to 19.45 % over the corners), as design review R6 expects, so
-only the centre entry catches it. The quarter tail took the least start-up ratio from 3.51 to 1.28 on the earlier description, 6.5 % above the
-1.2 limit, where design review R7 expected a miss; on the final description it falls under the limit. L_B can't be drawn 40 % shorter,
-because at 20 um strip and the 5 um loop gap the side must be at least 85 um to leave room for the leads.
-The patch therefore draws that loop, 295.0 um of line against 355.0 um (83 %, where 60 % would be 213.0 um
-on a 64.5 um side), and the centre moves up by 3.18 GHz but stays 0.35 GHz inside the limit. The two
-misses stand in ``signoff/pending``. The hand sizing's predictions for these faults follow in the section
-"Hand sizing".
+Without a fault the rows read 38.36 GHz, 14.39 % at fast_cold, a start-up ratio of 3.41 at slow_hot and
+-4.67 dBm. Halving the varactor raises the tuning, as design review R6 expects, so only the centre entry
+catches it. The quarter tail leaves the tank and with it the frequency in place, and the start-up and power
+entries catch it. L_B can't be drawn 40 % shorter, because at 20 um strip and the 5 um loop gap the side must
+be at least 85 um to leave room for the leads. The patch therefore draws that loop, 295.0 um of line against
+355.0 um (83 %, where 60 % would be 213.0 um on a 64.5 um side), and the centre moves up by 3.2 GHz but stays
+inside the limit. The three misses stand in ``signoff/pending``, and the hand sizing's predictions follow in
+the section "Hand sizing".
 
 Hand sizing
 -----------
@@ -267,7 +266,9 @@ perimeter capacitance, the rppd's sheet and contact resistance and the NMOS's Vg
   collector shunt MIM and the two port branches, which gives the core and buffer collector swings, the
   buffer's headroom and the port power of the weaker branch.
 - The planted faults of the plan: varactor fingers halved (128), tail at one quarter (tail_copies 20), and
-  L_B with the outer size at which its line (marker and leads) is 60 % of today's 355 um, which is 64.5 um.
+  L_B at the shortest loop that the description accepts at or above 60 % of today's 355 um of line. 60 %
+  would be a 64.5 um loop, which 20 um leads and the 5 um gap refuse, so the sizing takes the 85 um loop
+  (295 um, 83 %) that the fault patch draws.
 
 It gave, for the current description (``spirelay size designs/vco38.toml``):
 
@@ -302,9 +303,7 @@ not fail the run. The core and buffer Vbc are printed beside the transient's and
 
 The faults, at tt: halving the varactor moves the centre to 43.2 GHz with 14.5 % of tuning. A tail at one
 quarter leaves the least start-up ratio at 0.85 at slow_hot; at tt and fast_cold its core current per emitter
-falls under the device table, and the sizing says so instead of guessing. L_B at 64.5 um moves the centre to
-47.5 GHz with 11.8 % of tuning. The description refuses that outer size, because a 20 um strip with a 5 um gap
-needs 85 um for its leads, so the sizing takes the model line of the loop without the drawing rules.
+falls under the device table, and the sizing says so instead of guessing. L_B at 85 um moves the centre to 40.95 GHz with 13.2 % of tuning, inside the 42 GHz limit, as the signoff entry found.
 
 Open items
 ----------

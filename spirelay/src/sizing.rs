@@ -455,8 +455,7 @@ impl Circuit {
             series_f: mim_capacitance(vco.varactor.series_cap_um, devices.mim),
             varactor_f: varactor_ff * 1e-15 * fingers,
             varactor_q,
-            // A fault's L_B may be a loop that the drawing rules refuse; its model holds all the same.
-            base: lines[0].0.model_line_at_side(vco.lines.base.outer_um)?,
+            base: lines[0].0.model_line(),
             emitter: lines[1].0.model_line(),
             common_mode: None,
         })
@@ -777,18 +776,25 @@ pub fn outer_for_fraction(line: &Tfmsl, fraction: f64) -> Result<f64, String> {
     Ok(side)
 }
 
-/// The TOML edit of the shorter-L_B fault: lines.base.outer_um at 60 % of today's line length, to 0.1 um.
+/// The TOML edit of the shorter-L_B fault: lines.base.outer_um at 60 % of today's line length, or the shortest
+/// loop above it that the description accepts, in 0.5 um steps, as the fault patch draws it.
 pub fn shorter_base(vco: &Vco) -> Result<(Vco, String), String> {
     let base = vco.base_line();
-    let outer = (outer_for_fraction(&base, 0.6)? * 10.0).round() / 10.0;
+    let wanted = outer_for_fraction(&base, 0.6)?;
     let mut shorter = vco.clone();
-    shorter.lines.base.outer_um = outer;
-    let line = base.model_line_at_side(outer)?;
-    let refused = shorter.validate().err().map_or(String::new(), |error| format!(", which the description refuses ({})", error.trim()));
+    shorter.lines.base.outer_um = (wanted * 2.0).ceil() / 2.0;
+    while shorter.validate().is_err() {
+        shorter.lines.base.outer_um += 0.5;
+        if shorter.lines.base.outer_um >= vco.lines.base.outer_um {
+            return Err(format!("{}: no drawable loop shorter than the design's", base.name));
+        }
+    }
+    let drawn = line_length_um(&shorter.base_line());
     let note = format!(
-        "outer {outer} um for {:.1} of {:.1} um of line{refused}",
-        line.length * 1e6,
-        line_length_um(&base)
+        "outer {} um for {drawn:.1} of {:.1} um of line ({:.0} %); 60 % would be {wanted:.1} um outside, which the description refuses",
+        shorter.lines.base.outer_um,
+        line_length_um(&base),
+        100.0 * drawn / line_length_um(&base)
     );
     Ok((shorter, note))
 }
@@ -802,7 +808,7 @@ pub fn faults(vco: &Vco) -> Result<Vec<Fault>, String> {
     Ok(vec![
         Fault { name: "varactor fingers halved", note: format!("fingers {}", halved.varactor.fingers), vco: halved },
         Fault { name: "tail current at one quarter", note: format!("tail_copies {}", quarter.bias.tail_copies), vco: quarter },
-        Fault { name: "L_B shortened by 40 %", vco: shorter, note },
+        Fault { name: "L_B at its shortest drawable loop", vco: shorter, note },
     ])
 }
 
@@ -961,7 +967,8 @@ mod tests {
         let vco = design();
         let fault = faults(&vco).unwrap().into_iter().find(|fault| fault.name.starts_with("L_B")).unwrap();
         let centre = |design: &Vco| size_corner(design, &table.corner["tt"], "tt").unwrap().centre_ghz();
-        assert!(centre(&fault.vco) > 1.1 * centre(&vco), "{} {}", centre(&fault.vco), centre(&vco));
+        // the drawable fault loop is 83 % of the line, about 8 % up in ngspice
+        assert!(centre(&fault.vco) > 1.05 * centre(&vco), "{} {}", centre(&fault.vco), centre(&vco));
     }
 
     fn point() -> Operating {
@@ -1026,16 +1033,25 @@ mod tests {
     }
 
     // L_B today: 4 * 100 - 4 * 20 - 5 = 315 um in the marker and 40 um of leads, 355 um; 60 % is 213 um, so
-    // 4 s - 85 = 173 and s = 64.5 um, under the 85 um that 20 um leads and a 5 um gap need.
+    // 4 s - 85 = 173 and s = 64.5 um, under the 85 um that 20 um leads and a 5 um gap need; 85 um gives
+    // 255 + 40 = 295 um, 83 %, the loop of tests/faults/vco_base_line_short.patch.
     #[test]
-    fn shorter_base_is_an_outer_size() {
+    fn shorter_base_is_the_shortest_drawable_loop() {
         let vco = design();
         let (shorter, note) = shorter_base(&vco).unwrap();
-        assert_eq!(shorter.lines.base.outer_um, 64.5);
-        assert!(note.contains("213.0 of 355.0") && note.contains("refuses"), "{note}");
+        assert_eq!(shorter.lines.base.outer_um, 85.0);
+        assert!(shorter.validate().is_ok());
+        assert!(note.contains("295.0 of 355.0") && note.contains("64.5"), "{note}");
+        let mut just_under = shorter.clone();
+        just_under.lines.base.outer_um = 84.5;
+        assert!(just_under.validate().is_err());
         let mut wide = vco.clone();
         wide.lines.base.outer_um = 200.0;
-        assert!(!shorter_base(&wide).unwrap().1.contains("refuses"));
+        let (long, _) = shorter_base(&wide).unwrap();
+        assert!((line_length_um(&long.base_line()) / line_length_um(&wide.base_line()) - 0.6).abs() < 0.01);
+        let mut tight = vco.clone();
+        tight.lines.base.outer_um = 85.0;
+        assert!(shorter_base(&tight).is_err());
     }
 
     // Core: base 0.45 + collector 0.08 - (1.6 - 1.2) = 0.13 V. Buffer: 0.3 - (2.5 - 2.4) = 0.2 V.

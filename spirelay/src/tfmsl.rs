@@ -228,16 +228,6 @@ impl Tfmsl {
         }
     }
 
-    /// The model line of this loop redrawn at another outer side, with none of the drawing rules applied, for
-    /// a hand estimate of a loop that the rules may refuse.
-    pub fn model_line_at_side(&self, side_um: f64) -> Result<ModelLine, String> {
-        let gap = given(&self.name, "gap_um", self.gap_um, "loop")?;
-        if self.shape != Shape::Loop || !(side_um.is_finite() && side_um > 2.0 * self.width_um + gap) {
-            return Err(format!("{}: no loop of {side_um} um outer side at width {} um", self.name, self.width_um));
-        }
-        Ok(self.model_line_of(Outline::Loop { side: side_um, gap }))
-    }
-
     /// Drawn TopMetal2 area of the line and both leads, um2.
     pub fn strip_area_um2(&self) -> f64 {
         (self.marked_length_um() + self.lead_length_um()) * self.width_um

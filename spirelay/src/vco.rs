@@ -508,6 +508,23 @@ mod tests {
     }
 
     #[test]
+    fn the_op_bench_scans_every_npn_of_the_schematic() {
+        let text = good().schematic("test");
+        let mut drawn: Vec<(String, String, String)> = text
+            .lines()
+            .filter(|line| line.contains(" npn13G2 "))
+            .map(|line| {
+                let words: Vec<&str> = line.split_whitespace().collect();
+                (words[0].to_lowercase(), words[1].to_string(), words[3].to_string())
+            })
+            .collect();
+        let mut scanned: Vec<(String, String, String)> = NPN.iter().map(|(device, collector, emitter)| (device.to_string(), collector.to_string(), emitter.to_string())).collect();
+        drawn.sort();
+        scanned.sort();
+        assert_eq!(drawn, scanned);
+    }
+
+    #[test]
     fn both_halves_are_alike() {
         let text = good().schematic("test");
         let half = |side: &str| -> Vec<String> {
