@@ -26,12 +26,14 @@ build of spirelay (release)    122.2       the library and the command, from not
 ``make bench``                 7.1         ten ladder benches, one ngspice run each
 ``make signoff``               219.0       DRC, LVS, pex and LEF of the 30 cells, rebuilt views and
                                            four faults of the primitive sweep
-``make signoff-vco``           63.4        the build and the device decks again, then the VCO
+``make signoff-vco``           117.6       the build and the device decks again, then the VCO
                                            schematic at three corners (three tran, six zin and
-                                           six op runs) and the hand sizing against them
-total                          600.5
+                                           six op runs), six faults, each rebuilt and run on
+                                           its own row, and the hand sizing against them
+total                          654.7
 =============================  ==========  =====================================================
 
 One tran run alone (``signoff sim signoff/vco.toml tran --corner slow_hot --schematic``, two cores) took
-13.6 s; each covers two tune ends of 2 ns at a 0.5 ps step. On all eight cores of the same machine the whole
-of ``make test`` takes about 300 s. No extracted transient exists yet (design review R12).
+13.6 s; each covers two tune ends of 2 ns at a 0.5 ps step. The ``make signoff-vco`` line was timed again at
+9de3e37, after the VCO faults were added; the other lines are from the earlier run. On all eight cores of the
+same machine the whole of ``make test`` took 218 s at 9de3e37. No extracted transient exists yet (design review R12).
