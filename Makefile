@@ -15,7 +15,7 @@ VCO_BENCHES := zin op tran
 
 all: build size
 
-$(SPIRELAY): Cargo.toml Cargo.lock spirelay/Cargo.toml $(wildcard spirelay/src/*.rs spirelay/src/bin/*.rs)
+$(SPIRELAY): Cargo.toml Cargo.lock spirelay/Cargo.toml $(shell find spirelay/src -name '*.rs')
 	cargo build --release --locked
 
 # VIEWS

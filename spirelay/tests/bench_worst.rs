@@ -1,5 +1,5 @@
 use spirelay::bench;
-use spirelay::description::Primitives;
+use spirelay::primitives::registry::Primitives;
 use std::path::{Path, PathBuf};
 
 fn root() -> PathBuf {

@@ -1,10 +1,12 @@
 use clap::{Parser, Subcommand};
-use spirelay::bench;
-use spirelay::description::Primitives;
-use spirelay::line::{self, Stack};
-use spirelay::sizing::{self, DeviceTable};
+use spirelay::bench::{self, judge};
+use spirelay::primitives::registry::Primitives;
+use spirelay::primitives::{pcell, tfmsl};
+use spirelay::technology::ladder;
+use spirelay::technology::line::{self, Stack};
+use spirelay::vco::sizing::{self, DeviceTable};
 use spirelay::vco::Vco;
-use spirelay::{judge, ladder, lef, magic, pcell, spice, tfmsl};
+use spirelay::views::{lef, magic, spice};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 

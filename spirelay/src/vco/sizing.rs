@@ -1,8 +1,8 @@
 //! Hand sizing of the VCO from its description and the measured device table: DC point, small-signal
 //! X1 + X2 zero and start-up ratio, a large-signal estimate, and the figures of the planted faults.
 
-use crate::ladder::{line_into, Complex};
-use crate::tfmsl::{ModelLine, Tfmsl};
+use crate::primitives::tfmsl::{ModelLine, Tfmsl};
+use crate::technology::ladder::{line_into, Complex};
 use crate::vco::{Resistor, Vco};
 use serde::Deserialize;
 use std::collections::BTreeMap;
@@ -770,7 +770,7 @@ pub fn outer_for_fraction(line: &Tfmsl, fraction: f64) -> Result<f64, String> {
     let gap = line.gap_um.ok_or_else(|| format!("{}: not a loop", line.name))?;
     let target = fraction * line_length_um(line) - line.lead_length_um();
     let side = (target + 4.0 * width + gap) / 4.0;
-    if !((crate::tfmsl::loop_length_um(side, width, gap) - target).abs() < 1e-9 && side > 2.0 * width + gap) {
+    if !((crate::primitives::tfmsl::loop_length_um(side, width, gap) - target).abs() < 1e-9 && side > 2.0 * width + gap) {
         return Err(format!("{}: no loop of {} um strip is {fraction} of its length", line.name, width));
     }
     Ok(side)
@@ -838,10 +838,10 @@ pub fn agrees(hand: f64, simulated: f64, limit_pct: Option<f64>, factor: Option<
 mod tests {
     use super::*;
 
-    pub const SMALL: &str = include_str!("../../tests/cases/sizing/devices_small.toml");
+    pub const SMALL: &str = include_str!("../../../tests/cases/sizing/devices_small.toml");
 
     fn design() -> Vco {
-        Vco::parse(include_str!("../../designs/vco38.toml"), "vco38").unwrap()
+        Vco::parse(include_str!("../../../designs/vco38.toml"), "vco38").unwrap()
     }
 
     #[test]

@@ -1,7 +1,7 @@
 //! LEF abstract of a drawn cell: its size, pins on their own metal and the rest as obstruction.
 
-use crate::layout::{Drawing, Rect};
-use crate::tech;
+use crate::technology;
+use crate::views::gds::{Drawing, Rect};
 use lef21::{
     LefDbuPerMicron, LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection, LefPinUse, LefPoint, LefPort,
     LefShape, LefUnits,
@@ -48,7 +48,7 @@ pub fn abstract_of(drawing: &Drawing) -> Result<LefLibrary, String> {
     Ok(LefLibrary {
         macros: vec![cell],
         version: Some(LefDecimal::new(58, 1)),
-        units: Some(LefUnits { database_microns: Some(LefDbuPerMicron(tech::DBU_PER_UM as u32)), ..Default::default() }),
+        units: Some(LefUnits { database_microns: Some(LefDbuPerMicron(technology::DBU_PER_UM as u32)), ..Default::default() }),
         ..Default::default()
     })
 }
@@ -64,8 +64,8 @@ mod tests {
     #[test]
     fn abstract_holds_size_and_pins() {
         let mut drawing = Drawing::new("cell");
-        drawing.rect(tech::METAL1, Rect::um(0.0, 0.0, 12.5, 8.0));
-        drawing.pins.push(crate::layout::Pin { net: "GND".to_string(), metal: tech::LEF_METAL1, rect: Rect::um(0.0, 0.0, 12.5, 8.0) });
+        drawing.rect(technology::METAL1, Rect::um(0.0, 0.0, 12.5, 8.0));
+        drawing.pins.push(crate::views::gds::Pin { net: "GND".to_string(), metal: technology::LEF_METAL1, rect: Rect::um(0.0, 0.0, 12.5, 8.0) });
         let text = write(&drawing).unwrap();
         assert!(text.contains("SIZE 12.500 BY 8.000"), "{text}");
         assert!(text.contains("PIN GND"), "{text}");
@@ -75,7 +75,7 @@ mod tests {
     #[test]
     fn drawing_off_the_origin_is_refused() {
         let mut drawing = Drawing::new("cell");
-        drawing.rect(tech::METAL1, Rect::um(1.0, 0.0, 2.0, 1.0));
+        drawing.rect(technology::METAL1, Rect::um(1.0, 0.0, 2.0, 1.0));
         assert!(write(&drawing).is_err());
         assert!(write(&Drawing::new("empty")).is_err());
     }

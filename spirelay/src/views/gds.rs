@@ -1,6 +1,6 @@
 //! Rectangles and labels on kit layers, written as GDS.
 
-use crate::tech::{self, Layer};
+use crate::technology::{self, Layer};
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
 use std::path::Path;
 
@@ -16,7 +16,7 @@ pub struct Rect {
 impl Rect {
     /// From corners in um, in any order.
     pub fn um(xa: f64, ya: f64, xb: f64, yb: f64) -> Rect {
-        let (xa, ya, xb, yb) = (tech::dbu(xa), tech::dbu(ya), tech::dbu(xb), tech::dbu(yb));
+        let (xa, ya, xb, yb) = (technology::dbu(xa), technology::dbu(ya), technology::dbu(xb), technology::dbu(yb));
         Rect { x0: xa.min(xb), y0: ya.min(yb), x1: xa.max(xb), y1: ya.max(yb) }
     }
 
@@ -29,7 +29,7 @@ impl Rect {
     }
 
     pub fn area_um2(&self) -> f64 {
-        self.width() as f64 * self.height() as f64 / (tech::DBU_PER_UM * tech::DBU_PER_UM)
+        self.width() as f64 * self.height() as f64 / (technology::DBU_PER_UM * technology::DBU_PER_UM)
     }
 
     pub fn grown(&self, by: i64) -> Rect {
@@ -154,7 +154,7 @@ impl Drawing {
             }));
         }
         let mut library = GdsLibrary::new(self.name.clone());
-        library.units = GdsUnits::new(1.0 / tech::DBU_PER_UM, 1e-6 / tech::DBU_PER_UM);
+        library.units = GdsUnits::new(1.0 / technology::DBU_PER_UM, 1e-6 / technology::DBU_PER_UM);
         library.structs.push(cell);
         library
     }
@@ -176,15 +176,15 @@ mod tests {
     #[test]
     fn empty_rects_are_not_drawn() {
         let mut drawing = Drawing::new("empty");
-        drawing.rect(tech::METAL1, Rect::um(0.0, 0.0, 0.0, 5.0));
+        drawing.rect(technology::METAL1, Rect::um(0.0, 0.0, 0.0, 5.0));
         assert!(drawing.shapes.is_empty());
     }
 
     #[test]
     fn origin_move_keeps_labels_on_their_shapes() {
         let mut drawing = Drawing::new("moved");
-        drawing.rect(tech::METAL1, Rect::um(-5.0, -3.0, 5.0, 3.0));
-        drawing.label(tech::METAL1_TEXT, "GND", (0, 0));
+        drawing.rect(technology::METAL1, Rect::um(-5.0, -3.0, 5.0, 3.0));
+        drawing.label(technology::METAL1_TEXT, "GND", (0, 0));
         drawing.to_origin();
         assert_eq!(drawing.bounding_box(), Some(Rect::um(0.0, 0.0, 10.0, 6.0)));
         assert_eq!((drawing.labels[0].x, drawing.labels[0].y), (5000, 3000));
@@ -193,8 +193,8 @@ mod tests {
     #[test]
     fn gds_round_trip_keeps_shapes_and_texts() {
         let mut drawing = Drawing::new("round_trip");
-        drawing.rect(tech::TOPMETAL2, Rect::um(0.0, 0.0, 10.0, 2.0));
-        drawing.label(tech::TOPMETAL2_TEXT, "A", (1000, 1000));
+        drawing.rect(technology::TOPMETAL2, Rect::um(0.0, 0.0, 10.0, 2.0));
+        drawing.label(technology::TOPMETAL2_TEXT, "A", (1000, 1000));
         let bytes = {
             let mut buffer = Vec::new();
             drawing.to_gds().write(&mut buffer).unwrap();

@@ -1,10 +1,10 @@
 //! Closed ptap ring on Metal1 around a box.
 
-use crate::description::{self, Primitive};
-use crate::layout::{Drawing, Pin, Rect};
-use crate::pcell::Request;
-use crate::spice;
-use crate::tech;
+use crate::primitives::pcell::Request;
+use crate::primitives::{self, Primitive};
+use crate::technology;
+use crate::views::gds::{Drawing, Pin, Rect};
+use crate::views::spice;
 use serde::Deserialize;
 use std::path::Path;
 
@@ -18,8 +18,8 @@ pub struct GuardRing {
 
 impl GuardRing {
     pub fn validate(&self) -> Result<(), String> {
-        if !(self.width_um >= tech::RING_MIN_WIDTH_UM) {
-            return Err(format!("guard ring width {} um is under the {} um that holds one contact row", self.width_um, tech::RING_MIN_WIDTH_UM));
+        if !(self.width_um >= technology::RING_MIN_WIDTH_UM) {
+            return Err(format!("guard ring width {} um is under the {} um that holds one contact row", self.width_um, technology::RING_MIN_WIDTH_UM));
         }
         if self.inner.width() <= 0 || self.inner.height() <= 0 {
             return Err("guard ring inner box is empty".to_string());
@@ -28,7 +28,7 @@ impl GuardRing {
     }
 
     pub fn outer(&self) -> Rect {
-        self.inner.grown(tech::dbu(self.width_um))
+        self.inner.grown(technology::dbu(self.width_um))
     }
 
     /// The four sides: bottom and top run the full outer width, left and right sit between them.
@@ -46,7 +46,7 @@ impl GuardRing {
         // The left and right rows stop short of the corners, which the bottom and top rows already hold
         for (index, side) in self.sides().iter().enumerate() {
             let along_x = index < 2;
-            tap_bar(drawing, *side, along_x, if along_x { 0 } else { tech::dbu(0.2) });
+            tap_bar(drawing, *side, along_x, if along_x { 0 } else { technology::dbu(0.2) });
         }
     }
 }
@@ -54,19 +54,19 @@ impl GuardRing {
 /// One straight ptap bar: Activ and Metal1 on `bar`, pSD around it and a contact row along it, the row kept
 /// `margin` further in from both ends.
 pub fn tap_bar(drawing: &mut Drawing, bar: Rect, along_x: bool, margin: i64) {
-    drawing.rect(tech::ACTIV, bar);
-    drawing.rect(tech::METAL1, bar);
-    drawing.rect(tech::PSD, bar.grown(tech::dbu(tech::PSD_ACTIV_ENCLOSURE_UM)));
-    let keep = tech::dbu(tech::ACTIV_CONT_ENCLOSURE_UM + tech::CONT_SIZE_UM / 2.0) + GRID + margin;
+    drawing.rect(technology::ACTIV, bar);
+    drawing.rect(technology::METAL1, bar);
+    drawing.rect(technology::PSD, bar.grown(technology::dbu(technology::PSD_ACTIV_ENCLOSURE_UM)));
+    let keep = technology::dbu(technology::ACTIV_CONT_ENCLOSURE_UM + technology::CONT_SIZE_UM / 2.0) + GRID + margin;
     let (start, end) = if along_x { (bar.x0 + keep, bar.x1 - keep) } else { (bar.y0 + keep, bar.y1 - keep) };
     let across = snap(if along_x { (bar.y0 + bar.y1) / 2 } else { (bar.x0 + bar.x1) / 2 });
-    let pitch = tech::dbu(tech::CONT_PITCH_UM);
-    let half = tech::dbu(tech::CONT_SIZE_UM / 2.0);
+    let pitch = technology::dbu(technology::CONT_PITCH_UM);
+    let half = technology::dbu(technology::CONT_SIZE_UM / 2.0);
     let count = (end - start) / pitch + 1;
     for step in 0..count.max(0) {
         let along = snap(start + step * pitch);
         let (x, y) = if along_x { (along, across) } else { (across, along) };
-        drawing.rect(tech::CONT, Rect { x0: x - half, y0: y - half, x1: x + half, y1: y + half });
+        drawing.rect(technology::CONT, Rect { x0: x - half, y0: y - half, x1: x + half, y1: y + half });
     }
 }
 
@@ -100,9 +100,9 @@ impl Primitive for RingCell {
 
     fn validate(&self) -> Result<(), String> {
         let name = &self.name;
-        description::check_name(name)?;
+        primitives::check_name(name)?;
         for (field, value) in [("inner_width_um", self.inner_width_um), ("inner_height_um", self.inner_height_um)] {
-            if !(value.is_finite() && value >= 2.0 * self.width_um.max(tech::RING_MIN_WIDTH_UM) && value <= MAX_INNER_UM) {
+            if !(value.is_finite() && value >= 2.0 * self.width_um.max(technology::RING_MIN_WIDTH_UM) && value <= MAX_INNER_UM) {
                 return Err(format!("{name}: {field} = {value} must be a number of um from twice the ring width to {MAX_INNER_UM}"));
             }
         }
@@ -118,11 +118,11 @@ impl Primitive for RingCell {
         let ring = self.ring();
         ring.draw(&mut drawing);
         let port = ring.sides()[0];
-        drawing.rect(tech::METAL1_PIN, port);
-        drawing.label(tech::METAL1_TEXT, RING_PORT, port.centre());
-        drawing.pins.push(Pin { net: RING_PORT.to_string(), metal: tech::LEF_METAL1, rect: port });
+        drawing.rect(technology::METAL1_PIN, port);
+        drawing.label(technology::METAL1_TEXT, RING_PORT, port.centre());
+        drawing.pins.push(Pin { net: RING_PORT.to_string(), metal: technology::LEF_METAL1, rect: port });
         for side in &ring.sides()[1..] {
-            drawing.obstructions.push((tech::LEF_METAL1, *side));
+            drawing.obstructions.push((technology::LEF_METAL1, *side));
         }
         drawing.to_origin();
         Ok(drawing)
@@ -187,12 +187,12 @@ mod tests {
     fn contacts_stay_inside_the_activ() {
         let mut drawing = Drawing::new("ring");
         ring().draw(&mut drawing);
-        let activ: Vec<Rect> = drawing.on(tech::ACTIV).copied().collect();
-        let enclosure = tech::dbu(tech::ACTIV_CONT_ENCLOSURE_UM);
-        for contact in drawing.on(tech::CONT) {
+        let activ: Vec<Rect> = drawing.on(technology::ACTIV).copied().collect();
+        let enclosure = technology::dbu(technology::ACTIV_CONT_ENCLOSURE_UM);
+        for contact in drawing.on(technology::CONT) {
             assert!(activ.iter().any(|side| contact.x0 - side.x0 >= enclosure && side.x1 - contact.x1 >= enclosure
                 && contact.y0 - side.y0 >= enclosure && side.y1 - contact.y1 >= enclosure), "{contact:?}");
         }
-        assert!(drawing.on(tech::CONT).count() > 100);
+        assert!(drawing.on(technology::CONT).count() > 100);
     }
 }

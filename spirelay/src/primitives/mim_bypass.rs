@@ -1,10 +1,10 @@
 //! Bypass capacitor: cap_cmim units in parallel under one TopMetal1 plate, over one Metal5 plate.
 
-use crate::description::{self, Primitive};
-use crate::layout::{Drawing, Pin, Rect};
-use crate::pcell::{self, DeviceCell, Orientation, Placement, Request};
-use crate::spice::{self, Instance};
-use crate::tech;
+use crate::primitives::pcell::{self, DeviceCell, Orientation, Placement, Request};
+use crate::primitives::{self, Primitive};
+use crate::technology;
+use crate::views::gds::{Drawing, Pin, Rect};
+use crate::views::spice::{self, Instance};
 use serde::Deserialize;
 use std::path::Path;
 
@@ -13,7 +13,7 @@ pub const PORTS: [&str; 2] = ["PLUS", "MINUS"];
 const MIN_UNIT_UM: f64 = 5.0;
 const MAX_UNIT_UM: f64 = 70.0; // under the PCell's 8 pF and Mim.g
 const MAX_UNITS: usize = 256;
-const UNIT_SPACE_UM: f64 = 2.0 * tech::MIM_METAL5_ENCLOSURE_UM; // the units' Metal5 plates meet
+const UNIT_SPACE_UM: f64 = 2.0 * technology::MIM_METAL5_ENCLOSURE_UM; // the units' Metal5 plates meet
 const PLATE_OVERHANG_UM: f64 = 0.3;
 const PORT_STRIP_UM: f64 = 2.0;
 
@@ -49,11 +49,11 @@ impl Primitive for MimBypass {
 
     fn validate(&self) -> Result<(), String> {
         let name = &self.name;
-        description::check_name(name)?;
+        primitives::check_name(name)?;
         let mut faults = Vec::new();
         let unit = self.unit_um;
-        if !(unit.is_finite() && (MIN_UNIT_UM..=MAX_UNIT_UM).contains(&unit) && tech::on_grid(unit, tech::SIZE_GRID_UM)) {
-            faults.push(format!("unit_um = {unit} must be a number of um from {MIN_UNIT_UM} to {MAX_UNIT_UM} on the {} um grid", tech::SIZE_GRID_UM));
+        if !(unit.is_finite() && (MIN_UNIT_UM..=MAX_UNIT_UM).contains(&unit) && technology::on_grid(unit, technology::SIZE_GRID_UM)) {
+            faults.push(format!("unit_um = {unit} must be a number of um from {MIN_UNIT_UM} to {MAX_UNIT_UM} on the {} um grid", technology::SIZE_GRID_UM));
         }
         if self.rows == 0 || self.columns == 0 || self.units() > MAX_UNITS {
             faults.push(format!("{} rows by {} columns must hold from 1 to {MAX_UNITS} units", self.rows, self.columns));
@@ -71,16 +71,16 @@ impl Primitive for MimBypass {
 
     fn draw(&self, devices: &Path) -> Result<Drawing, String> {
         let unit = DeviceCell::read(devices, &pcell::cmim(self.unit_um).cell)?.without_pins();
-        let side = tech::dbu(self.unit_um);
+        let side = technology::dbu(self.unit_um);
         let origin = Placement { at: (0, 0), orientation: Orientation::R0 };
-        let mim = unit.shapes(tech::MIM, &origin);
+        let mim = unit.shapes(technology::MIM, &origin);
         if mim != [Rect { x0: 0, y0: 0, x1: side, y1: side }] {
             return Err(format!("{}: the cmim PCell drew MIM as {mim:?}, not one {} um square at the origin", self.name, self.unit_um));
         }
 
         // UNITS
         let mut drawing = Drawing::new(&self.name);
-        let pitch = side + tech::dbu(UNIT_SPACE_UM);
+        let pitch = side + technology::dbu(UNIT_SPACE_UM);
         for row in 0..self.rows as i64 {
             for column in 0..self.columns as i64 {
                 drawing.place(&unit, Placement { at: (column * pitch, row * pitch), orientation: Orientation::R0 });
@@ -94,18 +94,18 @@ impl Primitive for MimBypass {
             let drawn = unit.shapes(layer, &origin).iter().fold(Rect { x0: 0, y0: 0, x1: side, y1: side }, |all, shape| all.union(shape));
             Rect { x1: drawn.x1 + array.x1 - side, y1: drawn.y1 + array.y1 - side, ..drawn }
         };
-        let top = array.grown(tech::dbu(PLATE_OVERHANG_UM)).union(&spread(tech::TOPMETAL1));
-        let bottom = array.grown(tech::dbu(tech::MIM_METAL5_ENCLOSURE_UM)).union(&spread(tech::METAL5));
-        let strip = tech::dbu(PORT_STRIP_UM);
+        let top = array.grown(technology::dbu(PLATE_OVERHANG_UM)).union(&spread(technology::TOPMETAL1));
+        let bottom = array.grown(technology::dbu(technology::MIM_METAL5_ENCLOSURE_UM)).union(&spread(technology::METAL5));
+        let strip = technology::dbu(PORT_STRIP_UM);
         let plus = Rect { y0: top.y1, y1: top.y1 + strip, ..top };
         let minus = Rect { y0: bottom.y0 - strip, y1: bottom.y0, ..bottom };
-        drawing.rect(tech::TOPMETAL1, top.union(&plus));
-        drawing.rect(tech::METAL5, bottom.union(&minus));
+        drawing.rect(technology::TOPMETAL1, top.union(&plus));
+        drawing.rect(technology::METAL5, bottom.union(&minus));
 
         // PORTS
         for (net, pin_layer, text_layer, metal, port, plate) in [
-            (PORTS[0], tech::TOPMETAL1_PIN, tech::TOPMETAL1_TEXT, tech::LEF_TOPMETAL1, plus, top),
-            (PORTS[1], tech::METAL5_PIN, tech::METAL5_TEXT, tech::LEF_METAL5, minus, bottom),
+            (PORTS[0], technology::TOPMETAL1_PIN, technology::TOPMETAL1_TEXT, technology::LEF_TOPMETAL1, plus, top),
+            (PORTS[1], technology::METAL5_PIN, technology::METAL5_TEXT, technology::LEF_METAL5, minus, bottom),
         ] {
             drawing.rect(pin_layer, port);
             drawing.label(text_layer, net, port.centre());
@@ -153,9 +153,9 @@ mod tests {
         let folder = std::env::temp_dir().join(format!("spirelay_mim_{tag}_{}", std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();
         let mut unit = Drawing::new("cmim_w10_l10");
-        unit.rect(tech::MIM, Rect::um(0.0, 0.0, 10.0, 10.0));
-        unit.rect(tech::METAL5, Rect::um(-0.6, -0.6, 10.6, 10.6));
-        unit.rect(tech::TOPMETAL1, Rect::um(-0.04, -0.04, 10.04, 10.04));
+        unit.rect(technology::MIM, Rect::um(0.0, 0.0, 10.0, 10.0));
+        unit.rect(technology::METAL5, Rect::um(-0.6, -0.6, 10.6, 10.6));
+        unit.rect(technology::TOPMETAL1, Rect::um(-0.04, -0.04, 10.04, 10.04));
         unit.rect((129, 0), Rect::um(0.38, 0.38, 0.8, 0.8));
         unit.write_gds(&folder.join("cmim_w10_l10.gds")).unwrap();
         folder
@@ -174,10 +174,10 @@ mod tests {
 
     #[test]
     fn spacing_and_strips_keep_the_rules() {
-        assert!(UNIT_SPACE_UM >= tech::MIM_SPACE_UM);
-        assert!(PORT_STRIP_UM >= tech::TOPMETAL1_MIN_WIDTH_UM);
-        assert!(PLATE_OVERHANG_UM < tech::MIM_METAL5_ENCLOSURE_UM);
-        assert!(MAX_UNIT_UM * MAX_UNIT_UM <= tech::MIM_MAX_AREA_UM2);
+        assert!(UNIT_SPACE_UM >= technology::MIM_SPACE_UM);
+        assert!(PORT_STRIP_UM >= technology::TOPMETAL1_MIN_WIDTH_UM);
+        assert!(PLATE_OVERHANG_UM < technology::MIM_METAL5_ENCLOSURE_UM);
+        assert!(MAX_UNIT_UM * MAX_UNIT_UM <= technology::MIM_MAX_AREA_UM2);
     }
 
     #[test]
@@ -198,10 +198,10 @@ mod tests {
         let folder = unit_folder("plates");
         let drawing = bypass().draw(&folder).unwrap();
         std::fs::remove_dir_all(&folder).unwrap();
-        let top: Vec<Rect> = drawing.on(tech::TOPMETAL1).copied().collect();
-        let bottom: Vec<Rect> = drawing.on(tech::METAL5).copied().collect();
+        let top: Vec<Rect> = drawing.on(technology::TOPMETAL1).copied().collect();
+        let bottom: Vec<Rect> = drawing.on(technology::METAL5).copied().collect();
         assert_eq!((top.len(), bottom.len()), (1, 1));
-        let mims: Vec<&(tech::Layer, Vec<(i64, i64)>)> = drawing.polygons.iter().filter(|(layer, _)| *layer == tech::MIM).collect();
+        let mims: Vec<&(technology::Layer, Vec<(i64, i64)>)> = drawing.polygons.iter().filter(|(layer, _)| *layer == technology::MIM).collect();
         assert_eq!(mims.len(), 6);
         for (_, points) in mims {
             for point in points {
@@ -212,7 +212,7 @@ mod tests {
         let plus = drawing.pins.iter().find(|pin| pin.net == "PLUS").unwrap().rect;
         let minus = drawing.pins.iter().find(|pin| pin.net == "MINUS").unwrap().rect;
         assert_eq!((plus.y1, minus.y0), (top[0].y1, bottom[0].y0));
-        let units = drawing.polygons.iter().filter(|(layer, _)| *layer == tech::MIM).flat_map(|(_, points)| points.iter().map(|point| point.1));
+        let units = drawing.polygons.iter().filter(|(layer, _)| *layer == technology::MIM).flat_map(|(_, points)| points.iter().map(|point| point.1));
         let (lowest, highest) = units.fold((i64::MAX, i64::MIN), |(low, high), y| (low.min(y), high.max(y)));
         assert!(plus.y0 > highest && minus.y1 < lowest);
         assert_eq!(drawing.labels.iter().map(|label| label.text.as_str()).collect::<Vec<_>>(), ["PLUS", "MINUS"]);
@@ -224,7 +224,7 @@ mod tests {
         let folder = std::env::temp_dir().join(format!("spirelay_mim_moved_{}", std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();
         let mut unit = Drawing::new("cmim_w10_l10");
-        unit.rect(tech::MIM, Rect::um(1.0, 0.0, 11.0, 10.0));
+        unit.rect(technology::MIM, Rect::um(1.0, 0.0, 11.0, 10.0));
         unit.write_gds(&folder.join("cmim_w10_l10.gds")).unwrap();
         let verdict = bypass().draw(&folder);
         std::fs::remove_dir_all(&folder).unwrap();

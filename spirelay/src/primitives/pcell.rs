@@ -1,8 +1,8 @@
 //! Device cells from the kit's SG13_dev PCells: the request list that pcells/devices.py reads, and the flat
 //! GDS cells it writes, read back with gds21 and placed into a drawing.
 
-use crate::layout::{Drawing, Rect};
-use crate::tech::{self, Layer};
+use crate::technology::{self, Layer};
+use crate::views::gds::{Drawing, Rect};
 use gds21::{GdsElement, GdsLibrary};
 use std::path::Path;
 
@@ -150,7 +150,7 @@ impl DeviceCell {
     /// The cell less its pin shapes, so that only the primitive's own ports are pins. The npn13G2 keeps its own,
     /// because the kit's DRC deck finds the emitter by its Metal2 pin shape.
     pub fn without_pins(mut self) -> DeviceCell {
-        self.polygons.retain(|polygon| polygon.layer.1 != tech::PIN_DATATYPE);
+        self.polygons.retain(|polygon| polygon.layer.1 != technology::PIN_DATATYPE);
         self
     }
 

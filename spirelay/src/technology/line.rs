@@ -6,7 +6,7 @@
 //! microstrip). The side walls add the capacitance of Hammerstad and Jensen's thickness widening
 //! (same paper, strip thickness), all of it in oxide. R is the skin-effect value at one frequency.
 
-use crate::tech;
+use crate::technology;
 use std::f64::consts::{E, PI};
 
 pub const LIGHT_SPEED: f64 = 299_792_458.0;
@@ -28,16 +28,16 @@ pub struct Stack {
 
 impl Stack {
     pub fn sg13g2() -> Stack {
-        let strip_thickness = tech::TOPMETAL2_THICKNESS_UM * 1e-6;
-        let plane_thickness = tech::METAL1_THICKNESS_UM * 1e-6;
+        let strip_thickness = technology::TOPMETAL2_THICKNESS_UM * 1e-6;
+        let plane_thickness = technology::METAL1_THICKNESS_UM * 1e-6;
         Stack {
-            height: tech::PLANE_HEIGHT_UM * 1e-6,
+            height: technology::PLANE_HEIGHT_UM * 1e-6,
             thickness: strip_thickness,
-            permittivity: tech::OXIDE_PERMITTIVITY,
-            cover_thickness: tech::COVER_THICKNESS_UM * 1e-6,
-            cover_permittivity: tech::COVER_PERMITTIVITY,
-            strip_conductivity: 1.0 / (tech::TOPMETAL2_SHEET_OHM * strip_thickness),
-            plane_conductivity: 1.0 / (tech::METAL1_SHEET_OHM * plane_thickness),
+            permittivity: technology::OXIDE_PERMITTIVITY,
+            cover_thickness: technology::COVER_THICKNESS_UM * 1e-6,
+            cover_permittivity: technology::COVER_PERMITTIVITY,
+            strip_conductivity: 1.0 / (technology::TOPMETAL2_SHEET_OHM * strip_thickness),
+            plane_conductivity: 1.0 / (technology::METAL1_SHEET_OHM * plane_thickness),
             plane_thickness,
         }
     }

@@ -1,11 +1,11 @@
 //! Bias resistor: rppd segments side by side, joined in series on Metal1, with a ptap bar for the substrate.
 
-use crate::description::{self, Primitive};
-use crate::guard_ring;
-use crate::layout::{Drawing, Pin, Rect};
-use crate::pcell::{self, DeviceCell, Orientation, Placement, Request};
-use crate::spice::{self, Instance};
-use crate::tech;
+use crate::primitives::guard_ring;
+use crate::primitives::pcell::{self, DeviceCell, Orientation, Placement, Request};
+use crate::primitives::{self, Primitive};
+use crate::technology;
+use crate::views::gds::{Drawing, Pin, Rect};
+use crate::views::spice::{self, Instance};
 use serde::Deserialize;
 use std::path::Path;
 
@@ -41,13 +41,13 @@ impl Primitive for RppdBias {
 
     fn validate(&self) -> Result<(), String> {
         let name = &self.name;
-        description::check_name(name)?;
+        primitives::check_name(name)?;
         let mut faults = Vec::new();
         for (field, value, least, most) in
-            [("width_um", self.width_um, tech::RPPD_MIN_WIDTH_UM, MAX_WIDTH_UM), ("length_um", self.length_um, tech::RPPD_MIN_LENGTH_UM, MAX_LENGTH_UM)]
+            [("width_um", self.width_um, technology::RPPD_MIN_WIDTH_UM, MAX_WIDTH_UM), ("length_um", self.length_um, technology::RPPD_MIN_LENGTH_UM, MAX_LENGTH_UM)]
         {
-            if !(value.is_finite() && (least..=most).contains(&value) && tech::on_grid(value, tech::SIZE_GRID_UM)) {
-                faults.push(format!("{field} = {value} must be a number of um from {least} to {most} on the {} um grid", tech::SIZE_GRID_UM));
+            if !(value.is_finite() && (least..=most).contains(&value) && technology::on_grid(value, technology::SIZE_GRID_UM)) {
+                faults.push(format!("{field} = {value} must be a number of um from {least} to {most} on the {} um grid", technology::SIZE_GRID_UM));
             }
         }
         if !(1..=MAX_SEGMENTS).contains(&self.segments) {
@@ -67,12 +67,12 @@ impl Primitive for RppdBias {
     fn draw(&self, devices: &Path) -> Result<Drawing, String> {
         let segment = DeviceCell::read(devices, &pcell::rppd(self.width_um, self.length_um).cell)?.without_pins();
         let origin = Placement { at: (0, 0), orientation: Orientation::R0 };
-        let mut heads = segment.shapes(tech::METAL1, &origin);
+        let mut heads = segment.shapes(technology::METAL1, &origin);
         if heads.len() != 2 {
             return Err(format!("{}: the rppd PCell drew {} Metal1 shapes, not a head at each end", self.name, heads.len()));
         }
         heads.sort_by_key(|head| head.y0);
-        let pitch = tech::dbu(self.width_um + SEGMENT_SPACE_UM);
+        let pitch = technology::dbu(self.width_um + SEGMENT_SPACE_UM);
         let head = |index: usize, upper: bool| heads[usize::from(upper)].moved(index as i64 * pitch, 0);
 
         // SEGMENTS
@@ -86,22 +86,22 @@ impl Primitive for RppdBias {
         for index in 1..self.segments {
             let upper = index % 2 == 1;
             let join = head(index - 1, upper).union(&head(index, upper));
-            drawing.rect(tech::METAL1, join);
-            drawing.obstructions.push((tech::LEF_METAL1, join));
+            drawing.rect(technology::METAL1, join);
+            drawing.obstructions.push((technology::LEF_METAL1, join));
         }
 
         // SUBSTRATE TIE
         let outline = segment.bounds();
-        let tap_right = outline.x0 - tech::dbu(TAP_SPACE_UM);
-        let tap = Rect { x0: tap_right - tech::dbu(TAP_WIDTH_UM), y0: outline.y0, x1: tap_right, y1: outline.y1 };
+        let tap_right = outline.x0 - technology::dbu(TAP_SPACE_UM);
+        let tap = Rect { x0: tap_right - technology::dbu(TAP_WIDTH_UM), y0: outline.y0, x1: tap_right, y1: outline.y1 };
         guard_ring::tap_bar(&mut drawing, tap, false, 0);
 
         // PORTS
         let last = self.segments - 1;
         for (net, port) in [(PORTS[0], head(0, false)), (PORTS[1], head(last, self.segments % 2 == 1)), (PORTS[2], tap)] {
-            drawing.rect(tech::METAL1_PIN, port);
-            drawing.label(tech::METAL1_TEXT, net, port.centre());
-            drawing.pins.push(Pin { net: net.to_string(), metal: tech::LEF_METAL1, rect: port });
+            drawing.rect(technology::METAL1_PIN, port);
+            drawing.label(technology::METAL1_TEXT, net, port.centre());
+            drawing.pins.push(Pin { net: net.to_string(), metal: technology::LEF_METAL1, rect: port });
         }
         drawing.to_origin();
         Ok(drawing)
@@ -150,8 +150,8 @@ mod tests {
         let mut segment = Drawing::new("rppd_w1_l10_b0");
         segment.rect((128, 0), Rect::um(0.0, 0.0, 1.0, 10.0));
         segment.rect((111, 0), Rect::um(-0.2, -0.61, 1.2, 10.61));
-        segment.rect(tech::METAL1, Rect::um(0.02, -0.43, 0.98, -0.13));
-        segment.rect(tech::METAL1, Rect::um(0.02, 10.13, 0.98, 10.43));
+        segment.rect(technology::METAL1, Rect::um(0.02, -0.43, 0.98, -0.13));
+        segment.rect(technology::METAL1, Rect::um(0.02, 10.13, 0.98, 10.43));
         segment.write_gds(&folder.join("rppd_w1_l10_b0.gds")).unwrap();
         folder
     }
@@ -173,7 +173,7 @@ mod tests {
     #[test]
     fn segments_keep_their_salblock_apart() {
         let overhang = 0.2; // the PCell's SalBlock past the body
-        assert!(SEGMENT_SPACE_UM - 2.0 * overhang >= tech::SALBLOCK_SPACE_UM);
+        assert!(SEGMENT_SPACE_UM - 2.0 * overhang >= technology::SALBLOCK_SPACE_UM);
     }
 
     #[test]
@@ -211,9 +211,9 @@ mod tests {
         std::fs::remove_dir_all(&folder).unwrap();
         let tap = pin(&drawing, "SUB");
         assert_eq!(drawing.bounding_box().map(|bounds| (bounds.x0, bounds.y0)), Some((0, 0)));
-        assert!(tap.x1 <= pin(&drawing, "A").x0 - tech::dbu(TAP_SPACE_UM));
-        assert!(drawing.on(tech::ACTIV).any(|activ| *activ == tap));
-        assert!(drawing.on(tech::CONT).count() > 20);
+        assert!(tap.x1 <= pin(&drawing, "A").x0 - technology::dbu(TAP_SPACE_UM));
+        assert!(drawing.on(technology::ACTIV).any(|activ| *activ == tap));
+        assert!(drawing.on(technology::CONT).count() > 20);
         assert_eq!(drawing.labels.iter().map(|label| label.text.as_str()).collect::<Vec<_>>(), ["A", "B", "SUB"]);
     }
 }

@@ -1,8 +1,10 @@
 //! The millimetre-wave VCO: a differential negative-resistance core with capacitive degeneration, a
 //! common-base buffer and two output branches a side, described in TOML and written as a SPICE cell.
 
-use crate::spice::si;
-use crate::tfmsl::{Shape, Tfmsl};
+pub mod sizing;
+
+use crate::primitives::tfmsl::{Shape, Tfmsl};
+use crate::views::spice::si;
 use serde::Deserialize;
 use std::path::Path;
 
@@ -480,7 +482,7 @@ fn check_size(errors: &mut Vec<String>, field: &str, value: f64, low: f64, high:
 mod tests {
     use super::*;
 
-    const DESIGN: &str = include_str!("../../designs/vco38.toml");
+    const DESIGN: &str = include_str!("../../../designs/vco38.toml");
 
     fn good() -> Vco {
         Vco::parse(DESIGN, "vco38").unwrap()

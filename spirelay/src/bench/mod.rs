@@ -1,12 +1,14 @@
 //! Bench decks written from a description, a runner for plain ngspice decks, and the reading of their figures.
 
-use crate::line::Stack;
-use crate::spice::{self, si};
-use crate::tfmsl::Tfmsl;
+pub mod judge;
+
+use crate::primitives::tfmsl::Tfmsl;
+use crate::technology::line::Stack;
+use crate::views::spice::{self, si};
 use std::path::Path;
 use std::process::Command;
 
-pub use crate::tfmsl::{LADDER_SECTIONS, POINTS_PER_GHZ, SHORT_LADDER_SECTIONS};
+pub use crate::primitives::tfmsl::{LADDER_SECTIONS, POINTS_PER_GHZ, SHORT_LADDER_SECTIONS};
 
 /// The ladder check: the cell and a five-section ladder of the same line against ngspice's LTRA,
 /// far end shorted and far end loaded with 50 ohm, up to twice the design frequency.
@@ -164,7 +166,7 @@ mod tests {
 
     #[test]
     fn deck_sweeps_to_twice_the_design_frequency() {
-        let line = crate::description::Primitives::parse(
+        let line = crate::primitives::registry::Primitives::parse(
             "[[tfmsl]]\nname = \"probe\"\nshape = \"loop\"\nwidth_um = 5.0\nouter_width_um = 160.0\nouter_depth_um = 160.0\ngap_um = 5.0\nlead_um = 20.0\nplane_margin_um = 40.0\ndesign_frequency_ghz = 38.0\n",
             "probe",
         )

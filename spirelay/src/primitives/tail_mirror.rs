@@ -1,10 +1,10 @@
 //! The VCO's NMOS tail current mirror: a diode-connected reference in the middle of a row of output copies.
 
-use crate::description::{self, Primitive};
-use crate::guard_ring::GuardRing;
-use crate::layout::{Drawing, Pin, Rect};
-use crate::pcell::{self, micro, tag, DeviceCell, Orientation, Placement, Request};
-use crate::tech;
+use crate::primitives::guard_ring::GuardRing;
+use crate::primitives::pcell::{self, micro, tag, DeviceCell, Orientation, Placement, Request};
+use crate::primitives::{self, Primitive};
+use crate::technology;
+use crate::views::gds::{Drawing, Pin, Rect};
 use serde::Deserialize;
 use std::path::Path;
 
@@ -78,10 +78,10 @@ struct Transistor {
 
 impl Transistor {
     fn at(device: &DeviceCell, placement: &Placement, fingers: u32) -> Result<Transistor, String> {
-        let activ = device.shapes(tech::ACTIV, placement).into_iter().reduce(|a, b| a.union(&b));
+        let activ = device.shapes(technology::ACTIV, placement).into_iter().reduce(|a, b| a.union(&b));
         let activ = activ.ok_or_else(|| format!("{}: the device cell has no Activ", device.name))?;
-        let mut gates = device.shapes(tech::GATPOLY, placement);
-        let mut strips = device.shapes(tech::METAL1, placement);
+        let mut gates = device.shapes(technology::GATPOLY, placement);
+        let mut strips = device.shapes(technology::METAL1, placement);
         gates.sort_by_key(|rect| rect.x0);
         strips.sort_by_key(|rect| rect.x0);
         if gates.len() != fingers as usize || strips.len() != fingers as usize + 1 {
@@ -151,14 +151,14 @@ fn snap_up(value: i64) -> i64 {
 
 /// Contacts of one row along x, centred between x0 and x1.
 fn contact_row(drawing: &mut Drawing, x0: i64, x1: i64, y0: i64) {
-    let size = tech::dbu(tech::CONT_SIZE_UM);
-    let pitch = tech::dbu(tech::CONT_PITCH_UM);
+    let size = technology::dbu(technology::CONT_SIZE_UM);
+    let pitch = technology::dbu(technology::CONT_PITCH_UM);
     let count = (x1 - x0 - size) / pitch + 1;
     let span = (count - 1) * pitch + size;
     let start = snap(x0 + (x1 - x0 - span) / 2);
     for step in 0..count {
         let x = start + step * pitch;
-        drawing.rect(tech::CONT, Rect { x0: x, y0, x1: x + size, y1: y0 + size });
+        drawing.rect(technology::CONT, Rect { x0: x, y0, x1: x + size, y1: y0 + size });
     }
 }
 
@@ -178,7 +178,7 @@ impl Primitive for TailMirror {
 
     fn validate(&self) -> Result<(), String> {
         let name = &self.name;
-        description::check_name(name)?;
+        primitives::check_name(name)?;
         if !(1..=MAX_RATIO).contains(&self.ratio) {
             return Err(format!("{name}: ratio = {} must be a whole number of output copies from 1 to {MAX_RATIO}", self.ratio));
         }
@@ -230,25 +230,25 @@ impl Primitive for TailMirror {
         };
         let bounds = transistor.bounds();
         let slot = resistor.as_ref().map_or(bounds.width(), |resistor| bounds.width().max(resistor.bounds().width()));
-        let pitch = snap_up((slot + tech::dbu(DEVICE_GAP_UM) + 1) / 2) * 2;
+        let pitch = snap_up((slot + technology::dbu(DEVICE_GAP_UM) + 1) / 2) * 2;
 
         // BUS AND BAR HEIGHTS
         let origin = Placement { at: (0, 0), orientation: Orientation::R0 };
         let template = Transistor::at(&transistor, &origin, self.fingers)?;
         let strip_height = template.strips.iter().map(Rect::height).min().unwrap_or(0);
         // On a single 0.15 um copy the drain patch and the OUT bus are all the metal of their net, so both heights keep to M1.d and M2.d.
-        let patch_width = tech::dbu(tech::VIA_SIZE_UM + 2.0 * tech::VIA_MIN_ENCLOSURE_UM);
-        let least_height = snap_up((tech::METAL1_MIN_AREA_UM2 * 1e6 / patch_width as f64).ceil() as i64);
-        let bus_height = snap((strip_height - tech::dbu(BUS_INSET_UM)).clamp(least_height, tech::dbu(BUS_MAX_HEIGHT_UM)));
+        let patch_width = technology::dbu(technology::VIA_SIZE_UM + 2.0 * technology::VIA_MIN_ENCLOSURE_UM);
+        let least_height = snap_up((technology::METAL1_MIN_AREA_UM2 * 1e6 / patch_width as f64).ceil() as i64);
+        let bus_height = snap((strip_height - technology::dbu(BUS_INSET_UM)).clamp(least_height, technology::dbu(BUS_MAX_HEIGHT_UM)));
         let bus_y0 = snap(template.activ.centre().1 - bus_height / 2);
         let bus_y1 = bus_y0 + bus_height;
         let metal_top = template.strips.iter().map(|strip| strip.y1).max().unwrap_or(0).max(bus_y1);
-        let bar_y0 = snap_up(metal_top + tech::dbu(tech::METAL1_WIDE_SPACE_UM));
-        let bar_y1 = bar_y0 + tech::dbu(GATE_BAR_HEIGHT_UM);
-        let contact_y0 = bar_y0 + tech::dbu(tech::GATPOLY_CONT_ENCLOSURE_UM);
-        let poly_y0 = template.activ.y1 + tech::dbu(GATE_BAR_GAP_UM);
+        let bar_y0 = snap_up(metal_top + technology::dbu(technology::METAL1_WIDE_SPACE_UM));
+        let bar_y1 = bar_y0 + technology::dbu(GATE_BAR_HEIGHT_UM);
+        let contact_y0 = bar_y0 + technology::dbu(technology::GATPOLY_CONT_ENCLOSURE_UM);
+        let poly_y0 = template.activ.y1 + technology::dbu(GATE_BAR_GAP_UM);
         let gate_top = template.gates.iter().map(|gate| gate.y1).min().unwrap_or(0);
-        if gate_top < poly_y0 || contact_y0 - template.activ.y1 < tech::dbu(tech::CONT_GATPOLY_ACTIV_SPACE_UM) {
+        if gate_top < poly_y0 || contact_y0 - template.activ.y1 < technology::dbu(technology::CONT_GATPOLY_ACTIV_SPACE_UM) {
             return Err(format!("{}: the gate bar does not fit over {}", self.name, transistor.name));
         }
 
@@ -266,34 +266,34 @@ impl Primitive for TailMirror {
             activs.push(device.activ);
 
             // gate bar
-            let least = tech::dbu(tech::CONT_SIZE_UM + 2.0 * tech::GATPOLY_CONT_ENCLOSURE_UM);
+            let least = technology::dbu(technology::CONT_SIZE_UM + 2.0 * technology::GATPOLY_CONT_ENCLOSURE_UM);
             let (mut x0, mut x1) = (device.gates[0].x0, device.gates[device.gates.len() - 1].x1);
             if x1 - x0 < least {
                 x0 = snap((x0 + x1 - least) / 2);
                 x1 = x0 + least;
             }
-            drawing.rect(tech::GATPOLY, Rect { x0, y0: poly_y0, x1, y1: bar_y1 });
-            let inset = tech::dbu(tech::GATPOLY_CONT_ENCLOSURE_UM);
+            drawing.rect(technology::GATPOLY, Rect { x0, y0: poly_y0, x1, y1: bar_y1 });
+            let inset = technology::dbu(technology::GATPOLY_CONT_ENCLOSURE_UM);
             contact_row(&mut drawing, x0 + inset, x1 - inset, contact_y0);
 
             // drains; the OUT bus crosses the reference on Metal2, so its drains rise to the REF bar in Metal1
             for drain in device.drains() {
                 if *role == Role::Reference {
-                    drawing.rect(tech::METAL1, Rect { y0: drain.y0, y1: bar_y0, ..*drain });
+                    drawing.rect(technology::METAL1, Rect { y0: drain.y0, y1: bar_y0, ..*drain });
                     continue;
                 }
                 let (centre_x, _) = drain.centre();
-                drawing.rect(tech::METAL1, Rect { x0: centre_x - patch_width / 2, y0: bus_y0, x1: centre_x + patch_width / 2, y1: bus_y1 });
-                let size = tech::dbu(tech::VIA_SIZE_UM);
-                let pitch = size + tech::dbu(tech::VIA_SPACE_UM);
-                let count = (bus_height - 2 * tech::dbu(tech::VIA_ENCLOSURE_UM) - size) / pitch + 1;
+                drawing.rect(technology::METAL1, Rect { x0: centre_x - patch_width / 2, y0: bus_y0, x1: centre_x + patch_width / 2, y1: bus_y1 });
+                let size = technology::dbu(technology::VIA_SIZE_UM);
+                let pitch = size + technology::dbu(technology::VIA_SPACE_UM);
+                let count = (bus_height - 2 * technology::dbu(technology::VIA_ENCLOSURE_UM) - size) / pitch + 1;
                 let start = snap((bus_y0 + bus_y1 - (count - 1) * pitch - size) / 2);
                 let via_x0 = centre_x - size / 2;
                 for step in 0..count {
                     let y0 = start + step * pitch;
-                    drawing.rect(tech::VIA1, Rect { x0: via_x0, y0, x1: via_x0 + size, y1: y0 + size });
+                    drawing.rect(technology::VIA1, Rect { x0: via_x0, y0, x1: via_x0 + size, y1: y0 + size });
                 }
-                let reach = (via_x0 - tech::dbu(tech::VIA_ENCLOSURE_UM), via_x0 + size + tech::dbu(tech::VIA_ENCLOSURE_UM));
+                let reach = (via_x0 - technology::dbu(technology::VIA_ENCLOSURE_UM), via_x0 + size + technology::dbu(technology::VIA_ENCLOSURE_UM));
                 bus = Some(bus.map_or(reach, |(low, high)| (low.min(reach.0), high.max(reach.1))));
             }
 
@@ -304,11 +304,11 @@ impl Primitive for TailMirror {
             };
             let resistor_bounds = resistor.bounds();
             let lowest = device.gates.iter().map(|gate| gate.y0).min().unwrap_or(device.activ.y0);
-            let top = (device.activ.y0 - tech::dbu(tech::PSD_NACTIV_SPACE_UM)).min(lowest) - tech::dbu(RESISTOR_GAP_UM);
+            let top = (device.activ.y0 - technology::dbu(technology::PSD_NACTIV_SPACE_UM)).min(lowest) - technology::dbu(RESISTOR_GAP_UM);
             let at = (snap(centre - (resistor_bounds.x0 + resistor_bounds.x1) / 2), snap(top - resistor_bounds.y1));
             let resistor_placement = Placement { at, orientation: Orientation::R0 };
             drawing.place(resistor, resistor_placement);
-            let mut heads = resistor.shapes(tech::METAL1, &resistor_placement);
+            let mut heads = resistor.shapes(technology::METAL1, &resistor_placement);
             heads.sort_by_key(|head| head.y0);
             if heads.len() != 2 {
                 return Err(format!("{}: {} Metal1 shapes, where an unbent rppd has 2", resistor.name, heads.len()));
@@ -318,11 +318,11 @@ impl Primitive for TailMirror {
                 x0: sources[0].x0.min(heads[1].x0),
                 y0: heads[1].y0,
                 x1: sources[sources.len() - 1].x1.max(heads[1].x1),
-                y1: device.activ.y0 - tech::dbu(SOURCE_BAR_GAP_UM),
+                y1: device.activ.y0 - technology::dbu(SOURCE_BAR_GAP_UM),
             };
-            drawing.rect(tech::METAL1, bar);
+            drawing.rect(technology::METAL1, bar);
             for source in sources {
-                drawing.rect(tech::METAL1, Rect { y0: bar.y0, ..*source });
+                drawing.rect(technology::METAL1, Rect { y0: bar.y0, ..*source });
             }
             drops.push((heads[0].x0, heads[0].x1, heads[0].y1));
         }
@@ -331,44 +331,44 @@ impl Primitive for TailMirror {
         let row_x0 = activs.iter().map(|activ| activ.x0).min().unwrap_or(0);
         let row_x1 = activs.iter().map(|activ| activ.x1).max().unwrap_or(0);
         let reference_bar = Rect { x0: row_x0, y0: bar_y0, x1: row_x1, y1: bar_y1 };
-        drawing.rect(tech::METAL1, reference_bar);
+        drawing.rect(technology::METAL1, reference_bar);
         let (mut bus_x0, mut bus_x1) = bus.ok_or_else(|| format!("{}: no output copy is drawn", self.name))?;
-        let least_length = snap_up((tech::METAL2_MIN_AREA_UM2 * 1e6 / bus_height as f64).ceil() as i64 + GRID);
+        let least_length = snap_up((technology::METAL2_MIN_AREA_UM2 * 1e6 / bus_height as f64).ceil() as i64 + GRID);
         if bus_x1 - bus_x0 < least_length {
             bus_x0 = snap((bus_x0 + bus_x1 - least_length) / 2);
             bus_x1 = bus_x0 + least_length;
         }
         let out_bus = Rect { x0: bus_x0, y0: bus_y0, x1: bus_x1, y1: bus_y1 };
-        drawing.rect(tech::METAL2, out_bus);
+        drawing.rect(technology::METAL2, out_bus);
 
         // RING
         let content = drawing.bounding_box().expect("devices are drawn");
-        let ring = GuardRing { inner: content.grown(tech::dbu(RING_MARGIN_UM)), width_um: RING_WIDTH_UM };
+        let ring = GuardRing { inner: content.grown(technology::dbu(RING_MARGIN_UM)), width_um: RING_WIDTH_UM };
         ring.validate().map_err(|error| format!("{}: {error}", self.name))?;
         ring.draw(&mut drawing);
         for (x0, x1, y1) in drops {
-            drawing.rect(tech::METAL1, Rect { x0, y0: ring.inner.y0, x1, y1 });
+            drawing.rect(technology::METAL1, Rect { x0, y0: ring.inner.y0, x1, y1 });
         }
-        let tie = tech::dbu(tech::LATCH_UP_REACH_UM);
+        let tie = technology::dbu(technology::LATCH_UP_REACH_UM);
         if let Some(far) = activs.iter().map(|activ| farthest_from_ring(activ, &ring.inner)).max().filter(|far| *far > tie) {
-            return Err(format!("{}: Activ reaches {} um from the ring, over the {} um of LU.b", self.name, far as f64 / 1e3, tech::LATCH_UP_REACH_UM));
+            return Err(format!("{}: Activ reaches {} um from the ring, over the {} um of LU.b", self.name, far as f64 / 1e3, technology::LATCH_UP_REACH_UM));
         }
 
         // PORTS
         let ground = ring.sides()[0];
         let ports = [
-            (PORTS[0], tech::METAL1_PIN, tech::METAL1_TEXT, tech::LEF_METAL1, reference_bar),
-            (PORTS[1], tech::METAL2_PIN, tech::METAL2_TEXT, tech::LEF_METAL2, out_bus),
-            (PORTS[2], tech::METAL1_PIN, tech::METAL1_TEXT, tech::LEF_METAL1, ground),
+            (PORTS[0], technology::METAL1_PIN, technology::METAL1_TEXT, technology::LEF_METAL1, reference_bar),
+            (PORTS[1], technology::METAL2_PIN, technology::METAL2_TEXT, technology::LEF_METAL2, out_bus),
+            (PORTS[2], technology::METAL1_PIN, technology::METAL1_TEXT, technology::LEF_METAL1, ground),
         ];
         for (net, pin, text, metal, rect) in ports {
             drawing.rect(pin, rect);
             drawing.label(text, net, rect.centre());
             drawing.pins.push(Pin { net: net.to_string(), metal, rect });
         }
-        let drawn: Vec<Rect> = drawing.on(tech::METAL1).copied().filter(|rect| *rect != reference_bar && *rect != ground).collect();
-        let device_metal: Vec<Rect> = drawing.polygons.iter().filter(|(layer, _)| *layer == tech::METAL1).map(|(_, points)| bounds_of(points)).collect();
-        drawing.obstructions.extend(drawn.into_iter().chain(device_metal).map(|rect| (tech::LEF_METAL1, rect)));
+        let drawn: Vec<Rect> = drawing.on(technology::METAL1).copied().filter(|rect| *rect != reference_bar && *rect != ground).collect();
+        let device_metal: Vec<Rect> = drawing.polygons.iter().filter(|(layer, _)| *layer == technology::METAL1).map(|(_, points)| bounds_of(points)).collect();
+        drawing.obstructions.extend(drawn.into_iter().chain(device_metal).map(|rect| (technology::LEF_METAL1, rect)));
         drawing.to_origin();
         Ok(drawing)
     }
@@ -418,7 +418,7 @@ fn bounds_of(points: &[(i64, i64)]) -> Rect {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::description::Primitives;
+    use crate::primitives::registry::Primitives;
 
     const GOOD: &str = r#"
 [[tail_mirror]]
@@ -548,25 +548,25 @@ fingers = 2
     // Stand-ins for the PCells' cells, with the shapes that the drawing reads: Activ, gate fingers, strips.
     fn write_devices(folder: &Path, mirror: &TailMirror) {
         let mut transistor = Drawing::new(&mirror.transistor_cell());
-        let finger = tech::dbu(mirror.width_um / mirror.fingers as f64);
-        let length = tech::dbu(mirror.length_um);
+        let finger = technology::dbu(mirror.width_um / mirror.fingers as f64);
+        let length = technology::dbu(mirror.length_um);
         let pitch = 440 + length;
         let width = mirror.fingers as i64 * pitch + 300;
-        transistor.rect(tech::ACTIV, Rect { x0: 0, y0: 0, x1: width, y1: finger });
+        transistor.rect(technology::ACTIV, Rect { x0: 0, y0: 0, x1: width, y1: finger });
         for index in 0..=mirror.fingers as i64 {
-            transistor.rect(tech::METAL1, Rect { x0: 70 + index * pitch, y0: 0, x1: 230 + index * pitch, y1: finger });
-            transistor.rect(tech::METAL1_PIN, Rect { x0: 70 + index * pitch, y0: 0, x1: 230 + index * pitch, y1: finger });
+            transistor.rect(technology::METAL1, Rect { x0: 70 + index * pitch, y0: 0, x1: 230 + index * pitch, y1: finger });
+            transistor.rect(technology::METAL1_PIN, Rect { x0: 70 + index * pitch, y0: 0, x1: 230 + index * pitch, y1: finger });
             if index < mirror.fingers as i64 {
-                transistor.rect(tech::GATPOLY, Rect { x0: 370 + index * pitch, y0: -180, x1: 370 + length + index * pitch, y1: finger + 180 });
+                transistor.rect(technology::GATPOLY, Rect { x0: 370 + index * pitch, y0: -180, x1: 370 + length + index * pitch, y1: finger + 180 });
             }
         }
         transistor.write_gds(&folder.join(format!("{}.gds", transistor.name))).unwrap();
         if let Some((width, length)) = mirror.degeneration() {
-            let (width, length) = (tech::dbu(width), tech::dbu(length));
+            let (width, length) = (technology::dbu(width), technology::dbu(length));
             let mut resistor = Drawing::new(&pcell::rppd(mirror.degeneration_width_um.unwrap(), mirror.degeneration_length_um.unwrap()).cell);
-            resistor.rect(tech::PSD, Rect { x0: -180, y0: -610, x1: width + 180, y1: length + 610 });
-            resistor.rect(tech::METAL1, Rect { x0: 20, y0: -430, x1: width - 20, y1: -130 });
-            resistor.rect(tech::METAL1, Rect { x0: 20, y0: length + 130, x1: width - 20, y1: length + 430 });
+            resistor.rect(technology::PSD, Rect { x0: -180, y0: -610, x1: width + 180, y1: length + 610 });
+            resistor.rect(technology::METAL1, Rect { x0: 20, y0: -430, x1: width - 20, y1: -130 });
+            resistor.rect(technology::METAL1, Rect { x0: 20, y0: length + 130, x1: width - 20, y1: length + 430 });
             resistor.write_gds(&folder.join(format!("{}.gds", resistor.name))).unwrap();
         }
     }
@@ -580,7 +580,7 @@ fingers = 2
         drawing.unwrap()
     }
 
-    fn covered(drawing: &Drawing, layer: tech::Layer, at: (i64, i64)) -> bool {
+    fn covered(drawing: &Drawing, layer: technology::Layer, at: (i64, i64)) -> bool {
         drawing.on(layer).any(|rect| rect.x0 <= at.0 && at.0 <= rect.x1 && rect.y0 <= at.1 && at.1 <= rect.y1)
     }
 
@@ -589,9 +589,9 @@ fingers = 2
         let drawing = drawn(&mirror(), "ports");
         assert_eq!(drawing.bounding_box().map(|bounds| (bounds.x0, bounds.y0)), Some((0, 0)));
         for (port, pin, text, metal) in [
-            ("REF", tech::METAL1_PIN, tech::METAL1_TEXT, tech::METAL1),
-            ("OUT", tech::METAL2_PIN, tech::METAL2_TEXT, tech::METAL2),
-            ("GND", tech::METAL1_PIN, tech::METAL1_TEXT, tech::METAL1),
+            ("REF", technology::METAL1_PIN, technology::METAL1_TEXT, technology::METAL1),
+            ("OUT", technology::METAL2_PIN, technology::METAL2_TEXT, technology::METAL2),
+            ("GND", technology::METAL1_PIN, technology::METAL1_TEXT, technology::METAL1),
         ] {
             let labels: Vec<_> = drawing.labels.iter().filter(|label| label.text == port).collect();
             assert_eq!(labels.len(), 1, "{port}");
@@ -600,25 +600,25 @@ fingers = 2
         }
         let pins: Vec<&str> = drawing.pins.iter().map(|pin| pin.net.as_str()).collect();
         assert_eq!(pins, PORTS);
-        assert!(drawing.polygons.iter().all(|(layer, _)| *layer != tech::METAL1_PIN), "device pin shapes are dropped");
+        assert!(drawing.polygons.iter().all(|(layer, _)| *layer != technology::METAL1_PIN), "device pin shapes are dropped");
     }
 
     #[test]
     fn every_copy_drain_has_its_vias() {
         let drawing = drawn(&mirror(), "vias");
-        assert_eq!(drawing.on(tech::VIA1).count(), 4 * 2);
+        assert_eq!(drawing.on(technology::VIA1).count(), 4 * 2);
         let degenerated = TailMirror { ratio: 3, width_um: 20.0, fingers: 4, degeneration_width_um: Some(2.0), degeneration_length_um: Some(0.5), ..mirror() };
         let drawing = drawn(&degenerated, "degenerated");
-        assert_eq!(drawing.on(tech::VIA1).count(), 3 * 2 * 5);
-        assert_eq!(drawing.polygons.iter().filter(|(layer, _)| *layer == tech::PSD).count(), 4);
+        assert_eq!(drawing.on(technology::VIA1).count(), 3 * 2 * 5);
+        assert_eq!(drawing.polygons.iter().filter(|(layer, _)| *layer == technology::PSD).count(), 4);
     }
 
     #[test]
     fn reference_is_in_the_middle_of_the_row() {
         let drawing = drawn(&TailMirror { ratio: 2, ..mirror() }, "middle");
-        let mut activs: Vec<i64> = drawing.polygons.iter().filter(|(layer, _)| *layer == tech::ACTIV).map(|(_, points)| bounds_of(points).x0).collect();
+        let mut activs: Vec<i64> = drawing.polygons.iter().filter(|(layer, _)| *layer == technology::ACTIV).map(|(_, points)| bounds_of(points).x0).collect();
         activs.sort();
-        let vias: Vec<i64> = drawing.on(tech::VIA1).map(|via| via.x0).collect();
+        let vias: Vec<i64> = drawing.on(technology::VIA1).map(|via| via.x0).collect();
         assert_eq!(activs.len(), 3);
         assert!(vias.iter().all(|x| *x < activs[1] || *x > activs[2]), "{vias:?} {activs:?}");
     }

@@ -1,37 +1,17 @@
 //! Primitive descriptions read from TOML.
 
-use crate::guard_ring::RingCell;
-use crate::hbt_pair::HbtPair;
-use crate::layout::Drawing;
-use crate::mim_bypass::MimBypass;
-use crate::pcell::Request;
-use crate::rppd_bias::RppdBias;
-use crate::tail_mirror::TailMirror;
-use crate::tfmsl::Tfmsl;
-use crate::varactor_array::VaractorArray;
+use crate::primitives::Primitive;
+use crate::primitives::guard_ring::RingCell;
+use crate::primitives::hbt_pair::HbtPair;
+use crate::primitives::mim_bypass::MimBypass;
+use crate::primitives::pcell::Request;
+use crate::primitives::rppd_bias::RppdBias;
+use crate::primitives::tail_mirror::TailMirror;
+use crate::primitives::tfmsl::Tfmsl;
+use crate::primitives::varactor_array::VaractorArray;
 use serde::Deserialize;
 use std::collections::BTreeSet;
 use std::path::Path;
-
-/// A primitive built from kit devices and drawn metal: what it needs from the PCells, its layout and its schematic.
-pub trait Primitive {
-    fn name(&self) -> &str;
-    fn validate(&self) -> Result<(), String>;
-    fn devices(&self) -> Vec<Request>;
-    /// The layout, with the device cells that pcells/devices.py wrote into `devices`.
-    fn draw(&self, devices: &Path) -> Result<Drawing, String>;
-    fn schematic(&self, source: &str) -> String;
-    /// Columns of the build table.
-    fn describe(&self) -> Vec<(String, String)>;
-}
-
-/// Cell names go into GDS, SPICE and LEF alike.
-pub fn check_name(name: &str) -> Result<(), String> {
-    if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') || name.starts_with(|c: char| c.is_ascii_digit()) {
-        return Err(format!("cell name '{name}' must be letters, digits and underscores, starting with a letter"));
-    }
-    Ok(())
-}
 
 #[derive(Debug, Clone, PartialEq, Deserialize)]
 #[serde(deny_unknown_fields)]

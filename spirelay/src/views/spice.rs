@@ -1,6 +1,6 @@
 //! SPICE text: instances, numbers and the inductor2 line model.
 
-use crate::line::{self, Stack};
+use crate::technology::line::{self, Stack};
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Instance {

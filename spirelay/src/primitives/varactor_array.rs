@@ -1,11 +1,11 @@
 //! MOS varactor bank of the VCO tank, with its series MIM and gate-bias rppd.
 
-use crate::description::{self, Primitive};
-use crate::guard_ring::{GuardRing, RING_PORT};
-use crate::layout::{Drawing, Pin, Rect};
-use crate::pcell::{self, micro, tag, DeviceCell, Orientation, Placement, Request};
-use crate::spice::si;
-use crate::tech::{self, Layer};
+use crate::primitives::guard_ring::{GuardRing, RING_PORT};
+use crate::primitives::pcell::{self, micro, tag, DeviceCell, Orientation, Placement, Request};
+use crate::primitives::{self, Primitive};
+use crate::technology::{self, Layer};
+use crate::views::gds::{Drawing, Pin, Rect};
+use crate::views::spice::si;
 use serde::Deserialize;
 use std::path::Path;
 
@@ -15,8 +15,8 @@ const FINGER_WIDTH_UM: (f64, f64) = (0.15, 10.0);
 const FINGER_LENGTH_UM: (f64, f64) = (0.13, 1.0);
 // Under 2.5 um the cmim PCell's top plate holds one TopVia1 and is 1.26 um wide, under TM1.a; 75 um is MIM.g.
 const SERIES_CAP_UM: (f64, f64) = (2.5, 75.0);
-const BIAS_WIDTH_UM: (f64, f64) = (tech::RPPD_MIN_WIDTH_UM, 10.0);
-const BIAS_LENGTH_UM: (f64, f64) = (tech::RPPD_MIN_LENGTH_UM, 200.0);
+const BIAS_WIDTH_UM: (f64, f64) = (technology::RPPD_MIN_WIDTH_UM, 10.0);
+const BIAS_LENGTH_UM: (f64, f64) = (technology::RPPD_MIN_LENGTH_UM, 200.0);
 
 // DRAWN SIZES
 const TUNE_BAR_UM: f64 = 0.6;
@@ -55,7 +55,7 @@ struct Finger {
 impl Finger {
     /// The kit's PCell at these sizes; fingers under 0.3 um get wider Activ under their contacts.
     fn nominal(width_um: f64, length_um: f64) -> Finger {
-        let (w, l) = (tech::dbu(width_um), tech::dbu(length_um));
+        let (w, l) = (technology::dbu(width_um), technology::dbu(length_um));
         let rect = |x0, y0, x1, y1| Rect { x0, y0, x1, y1 };
         if w >= 300 {
             Finger { activ: rect(0, 0, l + 680, w), gate: rect(340, -180, 340 + l, w + 180), source: rect(70, 0, 230, w), drain: rect(l + 450, 0, l + 610, w) }
@@ -72,9 +72,9 @@ impl Finger {
 
     fn measure(device: &DeviceCell) -> Result<Finger, String> {
         let at = Placement { at: (0, 0), orientation: Orientation::R0 };
-        let activ = device.shapes(tech::ACTIV, &at).into_iter().reduce(|a, b| a.union(&b));
-        let gates = device.shapes(tech::GATPOLY, &at);
-        let mut metals = device.shapes(tech::METAL1, &at);
+        let activ = device.shapes(technology::ACTIV, &at).into_iter().reduce(|a, b| a.union(&b));
+        let gates = device.shapes(technology::GATPOLY, &at);
+        let mut metals = device.shapes(technology::METAL1, &at);
         metals.sort_by_key(|rect| rect.x0);
         match (activ, gates.as_slice(), metals.as_slice()) {
             (Some(activ), [gate], [source, drain]) => Ok(Finger { activ, gate: *gate, source: *source, drain: *drain }),
@@ -111,24 +111,24 @@ impl Floorplan {
     fn new(finger: Finger, per_row: i64, rows: i64) -> Floorplan {
         let pitch = finger.pitch();
         let last = (per_row - 1) * pitch;
-        let endcap = tech::dbu(tech::METAL1_CONT_ENDCAP_UM);
-        let enclosure = tech::dbu(tech::GATPOLY_CONT_ENCLOSURE_UM);
-        let contact = tech::dbu(tech::CONT_SIZE_UM);
+        let endcap = technology::dbu(technology::METAL1_CONT_ENDCAP_UM);
+        let enclosure = technology::dbu(technology::GATPOLY_CONT_ENCLOSURE_UM);
+        let contact = technology::dbu(technology::CONT_SIZE_UM);
 
         // Gate bar above the Activ, its Metal1 clear of the source and drain strips
         let poly_bar_y0 = snap_up(
-            (finger.activ.y1 + tech::dbu(tech::CONT_GATPOLY_ACTIV_SPACE_UM) - enclosure)
-                .max(finger.source.y1 + tech::dbu(tech::METAL1_MIN_SPACE_UM) - (enclosure - endcap)),
+            (finger.activ.y1 + technology::dbu(technology::CONT_GATPOLY_ACTIV_SPACE_UM) - enclosure)
+                .max(finger.source.y1 + technology::dbu(technology::METAL1_MIN_SPACE_UM) - (enclosure - endcap)),
         );
         let gate_bar_top = poly_bar_y0 + 2 * enclosure + contact - (enclosure - endcap);
         let tune_bar_y1 = finger.gate.y0.min(finger.source.y0);
-        let tune_bar_y0 = tune_bar_y1 - tech::dbu(TUNE_BAR_UM);
-        let row_pitch = snap_up(gate_bar_top + tech::dbu(ROW_SPACE_UM) - tune_bar_y0);
+        let tune_bar_y0 = tune_bar_y1 - technology::dbu(TUNE_BAR_UM);
+        let row_pitch = snap_up(gate_bar_top + technology::dbu(ROW_SPACE_UM) - tune_bar_y0);
         let top_row = (rows - 1) * row_pitch;
 
         // Spines: gate on the left, tune on the right, each with a via pad
-        let spine = tech::dbu(SPINE_UM);
-        let gap = tech::dbu(SPINE_GAP_UM);
+        let spine = technology::dbu(SPINE_UM);
+        let gap = technology::dbu(SPINE_GAP_UM);
         let gate_x1 = finger.source.x0 - gap;
         let gate_top = top_row + gate_bar_top;
         let gate_spine = Rect { x0: gate_x1 - spine, y0: (poly_bar_y0 + enclosure - endcap).min(gate_top - spine), x1: gate_x1, y1: gate_top };
@@ -137,7 +137,7 @@ impl Floorplan {
         let tune_spine = Rect { x0: tune_x0, y0: tune_bar_y1 - spine, x1: tune_x0 + spine, y1: top_row + tune_bar_y1 };
 
         let array = Rect { x0: finger.activ.x0, y0: tune_bar_y0, x1: last + finger.activ.x1, y1: top_row + poly_bar_y0 + 2 * enclosure + contact };
-        let inner = array.union(&gate_spine).union(&tune_spine).grown(tech::dbu(RING_MARGIN_UM));
+        let inner = array.union(&gate_spine).union(&tune_spine).grown(technology::dbu(RING_MARGIN_UM));
         Floorplan {
             finger,
             per_row,
@@ -174,9 +174,9 @@ impl Floorplan {
     fn draw_row(&self, drawing: &mut Drawing, row: i64) {
         let finger = self.finger;
         let (_, dy) = self.at(0, row);
-        let enclosure = tech::dbu(tech::GATPOLY_CONT_ENCLOSURE_UM);
-        let endcap = tech::dbu(tech::METAL1_CONT_ENDCAP_UM);
-        let half = tech::dbu(tech::CONT_SIZE_UM) / 2;
+        let enclosure = technology::dbu(technology::GATPOLY_CONT_ENCLOSURE_UM);
+        let endcap = technology::dbu(technology::METAL1_CONT_ENDCAP_UM);
+        let half = technology::dbu(technology::CONT_SIZE_UM) / 2;
         let bar_y0 = dy + self.poly_bar_y0;
         let contact_y0 = bar_y0 + enclosure;
         let contact_y1 = contact_y0 + 2 * half;
@@ -184,22 +184,22 @@ impl Floorplan {
         let last = self.at(self.per_row - 1, row).0 + finger.gate_centre();
 
         // Gates to the gate bar
-        drawing.rect(tech::GATPOLY, Rect { x0: first - half - enclosure, y0: bar_y0, x1: last + half + enclosure, y1: contact_y1 + enclosure });
+        drawing.rect(technology::GATPOLY, Rect { x0: first - half - enclosure, y0: bar_y0, x1: last + half + enclosure, y1: contact_y1 + enclosure });
         for index in 0..self.per_row {
             let (dx, _) = self.at(index, row);
             let centre = dx + finger.gate_centre();
-            drawing.rect(tech::GATPOLY, Rect { x0: dx + finger.gate.x0, y0: dy + finger.gate.y1.min(self.poly_bar_y0), x1: dx + finger.gate.x1, y1: bar_y0 });
-            drawing.rect(tech::CONT, Rect { x0: centre - half, y0: contact_y0, x1: centre + half, y1: contact_y1 });
+            drawing.rect(technology::GATPOLY, Rect { x0: dx + finger.gate.x0, y0: dy + finger.gate.y1.min(self.poly_bar_y0), x1: dx + finger.gate.x1, y1: bar_y0 });
+            drawing.rect(technology::CONT, Rect { x0: centre - half, y0: contact_y0, x1: centre + half, y1: contact_y1 });
         }
-        drawing.rect(tech::METAL1, Rect { x0: self.gate_spine.x0, y0: contact_y0 - endcap, x1: last + half + endcap, y1: contact_y1 + endcap });
+        drawing.rect(technology::METAL1, Rect { x0: self.gate_spine.x0, y0: contact_y0 - endcap, x1: last + half + endcap, y1: contact_y1 + endcap });
 
         // Sources and drains to the tune bar
         let strip_y1 = dy + finger.source.y0;
         for index in 0..=self.per_row {
             let (dx, _) = self.at(index, row);
-            drawing.rect(tech::METAL1, Rect { x0: dx + finger.source.x0, y0: dy + self.tune_bar_y1, x1: dx + finger.source.x1, y1: strip_y1 });
+            drawing.rect(technology::METAL1, Rect { x0: dx + finger.source.x0, y0: dy + self.tune_bar_y1, x1: dx + finger.source.x1, y1: strip_y1 });
         }
-        drawing.rect(tech::METAL1, Rect { x0: finger.source.x0, y0: dy + self.tune_bar_y0, x1: self.tune_spine.x1, y1: dy + self.tune_bar_y1 });
+        drawing.rect(technology::METAL1, Rect { x0: finger.source.x0, y0: dy + self.tune_bar_y0, x1: self.tune_spine.x1, y1: dy + self.tune_bar_y1 });
     }
 }
 
@@ -227,14 +227,14 @@ impl VaractorArray {
 
     fn latch_up(&self, plan: &Floorplan) -> Result<(), String> {
         let reach = plan.reach();
-        if reach > tech::dbu(tech::LATCH_UP_REACH_UM) {
+        if reach > technology::dbu(technology::LATCH_UP_REACH_UM) {
             return Err(format!(
                 "{}: {} fingers in {} rows leave Activ {:.2} um from the ptap ring, over the {} um of LU.b; choose rows that make the array narrower in one direction",
                 self.name,
                 self.fingers,
                 self.rows,
-                reach as f64 / tech::DBU_PER_UM,
-                tech::LATCH_UP_REACH_UM
+                reach as f64 / technology::DBU_PER_UM,
+                technology::LATCH_UP_REACH_UM
             ));
         }
         Ok(())
@@ -248,7 +248,7 @@ impl Primitive for VaractorArray {
 
     fn validate(&self) -> Result<(), String> {
         let name = &self.name;
-        description::check_name(name)?;
+        primitives::check_name(name)?;
         if !(1..=MAX_FINGERS).contains(&self.fingers) {
             return Err(format!("{name}: fingers = {} must be from 1 to {MAX_FINGERS}", self.fingers));
         }
@@ -271,8 +271,8 @@ impl Primitive for VaractorArray {
                 return Err(format!("{name}: {field} = {value} must be a multiple of {grid} um"));
             }
         }
-        if self.series_cap_um * self.series_cap_um > tech::MIM_MAX_AREA_UM2 + 1e-9 {
-            return Err(format!("{name}: series_cap_um = {} is over the {} um2 of one MIM (MIM.g)", self.series_cap_um, tech::MIM_MAX_AREA_UM2));
+        if self.series_cap_um * self.series_cap_um > technology::MIM_MAX_AREA_UM2 + 1e-9 {
+            return Err(format!("{name}: series_cap_um = {} is over the {} um2 of one MIM (MIM.g)", self.series_cap_um, technology::MIM_MAX_AREA_UM2));
         }
         self.latch_up(&self.floorplan(Finger::nominal(self.finger_width_um, self.finger_length_um)))
     }
@@ -288,9 +288,9 @@ impl Primitive for VaractorArray {
         let plan = self.floorplan(Finger::measure(&nmos)?);
         self.latch_up(&plan)?;
         let mut drawing = Drawing::new(&self.name);
-        let spine = tech::dbu(SPINE_UM);
-        let clearance = tech::dbu(CLEARANCE_UM);
-        let port = tech::dbu(PORT_UM);
+        let spine = technology::dbu(SPINE_UM);
+        let clearance = technology::dbu(CLEARANCE_UM);
+        let port = technology::dbu(PORT_UM);
 
         // FINGERS
         for row in 0..plan.rows {
@@ -299,10 +299,10 @@ impl Primitive for VaractorArray {
             }
             plan.draw_row(&mut drawing, row);
         }
-        drawing.rect(tech::METAL1, plan.gate_spine);
-        drawing.rect(tech::METAL1, plan.tune_spine);
+        drawing.rect(technology::METAL1, plan.gate_spine);
+        drawing.rect(technology::METAL1, plan.tune_spine);
         let stack = plan.gate_stack;
-        let layers = [tech::VIA1, tech::METAL2, tech::VIA2, tech::METAL3, tech::VIA3, tech::METAL4, tech::VIA4, tech::METAL5];
+        let layers = [technology::VIA1, technology::METAL2, technology::VIA2, technology::METAL3, technology::VIA3, technology::METAL4, technology::VIA4, technology::METAL5];
         for layer in layers {
             fill(&mut drawing, layer, stack);
         }
@@ -311,17 +311,17 @@ impl Primitive for VaractorArray {
 
         // TUNE PORT
         let tune_via = Rect { y1: plan.tune_spine.y0 + spine, ..plan.tune_spine };
-        fill(&mut drawing, tech::VIA1, tune_via);
+        fill(&mut drawing, technology::VIA1, tune_via);
         let tune_pin = Rect { y0: outer.y0 - clearance - port, y1: outer.y0 - clearance, ..tune_via };
         let tune_strap = Rect { y0: tune_pin.y1, ..tune_via };
-        drawing.rect(tech::METAL2, tune_strap);
-        drawing.rect(tech::METAL2, tune_pin);
-        port_on(&mut drawing, "VTUNE", tech::METAL2_PIN, tech::METAL2_TEXT, tech::LEF_METAL2, tune_pin);
+        drawing.rect(technology::METAL2, tune_strap);
+        drawing.rect(technology::METAL2, tune_pin);
+        port_on(&mut drawing, "VTUNE", technology::METAL2_PIN, technology::METAL2_TEXT, technology::LEF_METAL2, tune_pin);
 
         // BIAS RESISTOR
         // Outside the ring, so that the ring stays tight around the fingers for LU.b.
         let bounds = rppd.bounds();
-        let mut ends = rppd.shapes(tech::METAL1, &Placement { at: (0, 0), orientation: Orientation::R0 });
+        let mut ends = rppd.shapes(technology::METAL1, &Placement { at: (0, 0), orientation: Orientation::R0 });
         ends.sort_by_key(|rect| rect.y0);
         let [bottom, top] = ends.as_slice() else {
             return Err(format!("{}: expected the two Metal1 ends of a straight rppd", rppd.name));
@@ -329,42 +329,42 @@ impl Primitive for VaractorArray {
         let at = (outer.x0 - clearance - bounds.x1, stack.y0 - top.y0);
         drawing.place(&rppd, Placement { at, orientation: Orientation::R0 });
         let gate_pad = Rect { x0: top.x0 + at.0, y0: stack.y0, x1: top.x1 + at.0, y1: stack.y1 };
-        drawing.rect(tech::METAL1, gate_pad);
-        fill(&mut drawing, tech::VIA1, gate_pad);
+        drawing.rect(technology::METAL1, gate_pad);
+        fill(&mut drawing, technology::VIA1, gate_pad);
         let gate_strap = Rect { x1: stack.x1, ..gate_pad };
-        drawing.rect(tech::METAL2, gate_strap);
+        drawing.rect(technology::METAL2, gate_strap);
         let bias_end = bottom.moved(at.0, at.1);
         let bias_pin = Rect { y0: bias_end.y1 - port, ..bias_end };
-        drawing.rect(tech::METAL1, bias_pin);
-        port_on(&mut drawing, "VVAR", tech::METAL1_PIN, tech::METAL1_TEXT, tech::LEF_METAL1, bias_pin);
+        drawing.rect(technology::METAL1, bias_pin);
+        port_on(&mut drawing, "VVAR", technology::METAL1_PIN, technology::METAL1_TEXT, technology::LEF_METAL1, bias_pin);
 
         // SERIES CAPACITOR
         let origin = Placement { at: (0, 0), orientation: Orientation::R0 };
-        let plate = cmim.shapes(tech::METAL5, &origin).into_iter().reduce(|a, b| a.union(&b)).ok_or_else(|| format!("{}: no Metal5 plate", cmim.name))?;
+        let plate = cmim.shapes(technology::METAL5, &origin).into_iter().reduce(|a, b| a.union(&b)).ok_or_else(|| format!("{}: no Metal5 plate", cmim.name))?;
         let at = (at.0 + bounds.x0 - clearance - plate.x1, stack.y1 - plate.y1);
         let placement = Placement { at, orientation: Orientation::R0 };
         drawing.place(&cmim, placement);
         let plate = placement.rect(&plate);
-        let margin = tech::dbu(0.3);
-        drawing.rect(tech::METAL5, Rect { x0: plate.x1 - margin, y0: stack.y0, x1: stack.x1, y1: stack.y1 });
-        let top_plate = cmim.shapes(tech::TOPMETAL1, &placement).into_iter().reduce(|a, b| a.union(&b)).ok_or_else(|| format!("{}: no TopMetal1 plate", cmim.name))?;
-        port_on(&mut drawing, "TANK", tech::TOPMETAL1_PIN, tech::TOPMETAL1_TEXT, tech::LEF_TOPMETAL1, top_plate);
+        let margin = technology::dbu(0.3);
+        drawing.rect(technology::METAL5, Rect { x0: plate.x1 - margin, y0: stack.y0, x1: stack.x1, y1: stack.y1 });
+        let top_plate = cmim.shapes(technology::TOPMETAL1, &placement).into_iter().reduce(|a, b| a.union(&b)).ok_or_else(|| format!("{}: no TopMetal1 plate", cmim.name))?;
+        port_on(&mut drawing, "TANK", technology::TOPMETAL1_PIN, technology::TOPMETAL1_TEXT, technology::LEF_TOPMETAL1, top_plate);
 
         // SUBSTRATE PORT
         let sides = plan.ring.sides();
-        port_on(&mut drawing, RING_PORT, tech::METAL1_PIN, tech::METAL1_TEXT, tech::LEF_METAL1, sides[1]);
+        port_on(&mut drawing, RING_PORT, technology::METAL1_PIN, technology::METAL1_TEXT, technology::LEF_METAL1, sides[1]);
 
         // OBSTRUCTIONS
         for side in [sides[0], sides[2], sides[3]] {
-            drawing.obstructions.push((tech::LEF_METAL1, side));
+            drawing.obstructions.push((technology::LEF_METAL1, side));
         }
-        drawing.obstructions.push((tech::LEF_METAL1, plan.ring.inner));
-        drawing.obstructions.push((tech::LEF_METAL1, gate_pad));
-        drawing.obstructions.push((tech::LEF_METAL2, gate_strap));
-        drawing.obstructions.push((tech::LEF_METAL2, tune_strap));
-        drawing.obstructions.push((tech::LEF_METAL3, stack));
-        drawing.obstructions.push((tech::LEF_METAL4, stack));
-        drawing.obstructions.push((tech::LEF_METAL5, plate.union(&stack)));
+        drawing.obstructions.push((technology::LEF_METAL1, plan.ring.inner));
+        drawing.obstructions.push((technology::LEF_METAL1, gate_pad));
+        drawing.obstructions.push((technology::LEF_METAL2, gate_strap));
+        drawing.obstructions.push((technology::LEF_METAL2, tune_strap));
+        drawing.obstructions.push((technology::LEF_METAL3, stack));
+        drawing.obstructions.push((technology::LEF_METAL4, stack));
+        drawing.obstructions.push((technology::LEF_METAL5, plate.union(&stack)));
 
         drawing.to_origin();
         Ok(drawing)
@@ -396,16 +396,16 @@ impl Primitive for VaractorArray {
 
 /// Vias of one layer across a pad, at most three rows deep, kept an endcap inside it.
 fn fill(drawing: &mut Drawing, layer: Layer, pad: Rect) {
-    if !matches!(layer, tech::VIA1 | tech::VIA2 | tech::VIA3 | tech::VIA4) {
+    if !matches!(layer, technology::VIA1 | technology::VIA2 | technology::VIA3 | technology::VIA4) {
         drawing.rect(layer, pad);
         return;
     }
-    let size = tech::dbu(tech::VIA_SIZE_UM);
-    let pitch = size + tech::dbu(tech::VIA_SPACE_UM);
-    let endcap = tech::dbu(tech::VIA_ENCLOSURE_UM);
+    let size = technology::dbu(technology::VIA_SIZE_UM);
+    let pitch = size + technology::dbu(technology::VIA_SPACE_UM);
+    let endcap = technology::dbu(technology::VIA_ENCLOSURE_UM);
     let count = |span: i64| (span - 2 * endcap + pitch - size) / pitch;
     let columns = count(pad.width());
-    let rows = count(pad.height()).min(tech::VIA_ARRAY_MAX_ROWS);
+    let rows = count(pad.height()).min(technology::VIA_ARRAY_MAX_ROWS);
     let offset = |span: i64, count: i64| (span - (count * pitch - pitch + size)) / 2;
     let (x0, y0) = (pad.x0 + snap_down(offset(pad.width(), columns)), pad.y0 + snap_down(offset(pad.height(), rows)));
     for column in 0..columns {
@@ -433,7 +433,7 @@ fn snap_down(value: i64) -> i64 {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::description::Primitives;
+    use crate::primitives::registry::Primitives;
 
     fn bank() -> VaractorArray {
         VaractorArray {
@@ -557,22 +557,22 @@ bias_length_um = 20.0
         std::fs::create_dir_all(folder).unwrap();
         let finger = Finger::nominal(cell.finger_width_um, cell.finger_length_um);
         device(folder, &cell.nmos().cell, &[
-            (tech::ACTIV, finger.activ),
-            (tech::GATPOLY, finger.gate),
-            (tech::METAL1, finger.source),
-            (tech::METAL1, finger.drain),
-            (tech::METAL1_PIN, finger.source),
+            (technology::ACTIV, finger.activ),
+            (technology::GATPOLY, finger.gate),
+            (technology::METAL1, finger.source),
+            (technology::METAL1, finger.drain),
+            (technology::METAL1_PIN, finger.source),
         ]);
-        let side = tech::dbu(cell.series_cap_um);
+        let side = technology::dbu(cell.series_cap_um);
         device(folder, &cell.cmim().cell, &[
-            (tech::METAL5, Rect { x0: -600, y0: -600, x1: side + 600, y1: side + 600 }),
-            (tech::TOPMETAL1, Rect { x0: 500, y0: 500, x1: side - 500, y1: side - 500 }),
+            (technology::METAL5, Rect { x0: -600, y0: -600, x1: side + 600, y1: side + 600 }),
+            (technology::TOPMETAL1, Rect { x0: 500, y0: 500, x1: side - 500, y1: side - 500 }),
         ]);
-        let (w, l) = (tech::dbu(cell.bias_width_um), tech::dbu(cell.bias_length_um));
+        let (w, l) = (technology::dbu(cell.bias_width_um), technology::dbu(cell.bias_length_um));
         device(folder, &cell.rppd().cell, &[
-            (tech::GATPOLY, Rect { x0: 0, y0: -430, x1: w, y1: l + 430 }),
-            (tech::METAL1, Rect { x0: 20, y0: -430, x1: w - 20, y1: -130 }),
-            (tech::METAL1, Rect { x0: 20, y0: l + 130, x1: w - 20, y1: l + 430 }),
+            (technology::GATPOLY, Rect { x0: 0, y0: -430, x1: w, y1: l + 430 }),
+            (technology::METAL1, Rect { x0: 20, y0: -430, x1: w - 20, y1: -130 }),
+            (technology::METAL1, Rect { x0: 20, y0: l + 130, x1: w - 20, y1: l + 430 }),
         ]);
     }
 
@@ -583,7 +583,7 @@ bias_length_um = 20.0
         devices(&cell, &folder);
         let drawing = cell.draw(&folder).unwrap();
         std::fs::remove_dir_all(&folder).unwrap();
-        for (port, text) in [("TANK", tech::TOPMETAL1_TEXT), ("VVAR", tech::METAL1_TEXT), ("VTUNE", tech::METAL2_TEXT), ("SUB", tech::METAL1_TEXT)] {
+        for (port, text) in [("TANK", technology::TOPMETAL1_TEXT), ("VVAR", technology::METAL1_TEXT), ("VTUNE", technology::METAL2_TEXT), ("SUB", technology::METAL1_TEXT)] {
             let labels: Vec<_> = drawing.labels.iter().filter(|label| label.text == port).collect();
             assert_eq!(labels.len(), 1, "{port}");
             assert_eq!(labels[0].layer, text, "{port}");
@@ -591,19 +591,19 @@ bias_length_um = 20.0
             assert!(pin.rect.x0 <= labels[0].x && labels[0].x <= pin.rect.x1 && pin.rect.y0 <= labels[0].y && labels[0].y <= pin.rect.y1, "{port}");
         }
         assert_eq!(drawing.bounding_box().map(|bounds| (bounds.x0, bounds.y0)), Some((0, 0)));
-        assert!(drawing.polygons.iter().all(|(layer, _)| layer.1 != tech::PIN_DATATYPE));
-        assert_eq!(drawing.polygons.iter().filter(|(layer, _)| *layer == tech::GATPOLY).count(), 9);
-        assert!(crate::lef::write(&drawing).is_ok());
+        assert!(drawing.polygons.iter().all(|(layer, _)| layer.1 != technology::PIN_DATATYPE));
+        assert_eq!(drawing.polygons.iter().filter(|(layer, _)| *layer == technology::GATPOLY).count(), 9);
+        assert!(crate::views::lef::write(&drawing).is_ok());
     }
 
     #[test]
     fn vias_keep_their_endcap_and_three_rows() {
         let mut drawing = Drawing::new("vias");
         let pad = Rect::um(0.0, 0.0, 3.0, 1.2);
-        fill(&mut drawing, tech::VIA1, pad);
-        let vias: Vec<Rect> = drawing.on(tech::VIA1).copied().collect();
+        fill(&mut drawing, technology::VIA1, pad);
+        let vias: Vec<Rect> = drawing.on(technology::VIA1).copied().collect();
         assert_eq!(vias.len(), 7 * 3);
-        let endcap = tech::dbu(tech::VIA_ENCLOSURE_UM);
+        let endcap = technology::dbu(technology::VIA_ENCLOSURE_UM);
         assert!(vias.iter().all(|via| via.x0 - pad.x0 >= endcap && pad.x1 - via.x1 >= endcap && via.y0 - pad.y0 >= endcap && pad.y1 - via.y1 >= endcap));
     }
 }

@@ -1,5 +1,8 @@
 //! IHP SG13G2 layers, stack and the design rules that the primitives draw to.
 
+pub mod ladder;
+pub mod line;
+
 pub type Layer = (i16, i16);
 
 // LAYERS

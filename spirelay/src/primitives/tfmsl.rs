@@ -1,12 +1,12 @@
 //! Thin-film microstrip line: TopMetal2 over a slotted Metal1 plane, drawn as a
 //! square one-turn loop or a straight strip inside the kit's IND marker.
 
-use crate::guard_ring::GuardRing;
-use crate::ladder;
-use crate::layout::{Drawing, Pin, Rect};
-use crate::line::{self, LineValues, Stack};
-use crate::spice::{si, Instance};
-use crate::tech;
+use crate::primitives::guard_ring::GuardRing;
+use crate::technology::ladder;
+use crate::technology::line::{self, LineValues, Stack};
+use crate::technology;
+use crate::views::gds::{Drawing, Pin, Rect};
+use crate::views::spice::{si, Instance};
 use serde::Deserialize;
 
 pub const RING_WIDTH_UM: f64 = 1.0;
@@ -117,8 +117,8 @@ impl Tfmsl {
         let lead = positive(name, "lead_um", self.lead_um)?;
         positive(name, "plane_margin_um", self.plane_margin_um)?;
         let frequency = positive(name, "design_frequency_ghz", self.design_frequency_ghz)?;
-        if width < tech::TOPMETAL2_MIN_WIDTH_UM {
-            return Err(format!("{name}: width {width} um is under the TopMetal2 minimum of {} um (TM2.a)", tech::TOPMETAL2_MIN_WIDTH_UM));
+        if width < technology::TOPMETAL2_MIN_WIDTH_UM {
+            return Err(format!("{name}: width {width} um is under the TopMetal2 minimum of {} um (TM2.a)", technology::TOPMETAL2_MIN_WIDTH_UM));
         }
         if width > MAX_WIDTH_UM {
             return Err(format!("{name}: width {width} um is over {MAX_WIDTH_UM} um, the widest strip that the sweep signs off"));
@@ -126,11 +126,11 @@ impl Tfmsl {
         if !(1.0..=200.0).contains(&frequency) {
             return Err(format!("{name}: design frequency {frequency} GHz is outside 1 to 200 GHz"));
         }
-        if self.plane_margin_um < 4.0 * tech::PLANE_HEIGHT_UM {
+        if self.plane_margin_um < 4.0 * technology::PLANE_HEIGHT_UM {
             return Err(format!(
                 "{name}: plane margin {} um is under four oxide heights ({:.2} um); a narrower plane raises L' and sends field into the substrate",
                 self.plane_margin_um,
-                4.0 * tech::PLANE_HEIGHT_UM
+                4.0 * technology::PLANE_HEIGHT_UM
             ));
         }
         match self.shape {
@@ -145,8 +145,8 @@ impl Tfmsl {
                          so its length would not match the model"
                     ));
                 }
-                if gap < tech::TOPMETAL2_MIN_SPACE_UM {
-                    return Err(format!("{name}: gap {gap} um is under the TopMetal2 minimum space of {} um (TM2.b)", tech::TOPMETAL2_MIN_SPACE_UM));
+                if gap < technology::TOPMETAL2_MIN_SPACE_UM {
+                    return Err(format!("{name}: gap {gap} um is under the TopMetal2 minimum space of {} um (TM2.b)", technology::TOPMETAL2_MIN_SPACE_UM));
                 }
                 let opening = side - 2.0 * width;
                 if opening < 2.0 * gap {
@@ -155,8 +155,8 @@ impl Tfmsl {
                 if gap > side - 4.0 * width {
                     return Err(format!("{name}: gap {gap} um leaves no room for the leads on a {side} um side"));
                 }
-                if width > tech::TOPMETAL2_WIDE_WIDTH_UM && lead > tech::TOPMETAL2_WIDE_RUN_UM && gap < tech::TOPMETAL2_WIDE_SPACE_UM {
-                    return Err(format!("{name}: leads of {lead} um at width {width} um need a gap of {} um (TM2.bR)", tech::TOPMETAL2_WIDE_SPACE_UM));
+                if width > technology::TOPMETAL2_WIDE_WIDTH_UM && lead > technology::TOPMETAL2_WIDE_RUN_UM && gap < technology::TOPMETAL2_WIDE_SPACE_UM {
+                    return Err(format!("{name}: leads of {lead} um at width {width} um need a gap of {} um (TM2.bR)", technology::TOPMETAL2_WIDE_SPACE_UM));
                 }
                 let outline = Outline::Loop { side, gap };
                 self.ladder_holds(outline)?;
@@ -276,8 +276,8 @@ impl Tfmsl {
 
     /// The netlist that signoff simulates, with lead= measured on the drawn TopMetal2 outside the marker.
     pub fn extracted(&self, drawing: &Drawing) -> Result<String, String> {
-        let marker = drawing.on(tech::IND).next().copied().ok_or_else(|| format!("{}: no IND marker is drawn", self.name))?;
-        let outside: f64 = drawing.on(tech::TOPMETAL2).map(|strip| strip.area_um2() - overlap(strip, &marker).map_or(0.0, |both| both.area_um2())).sum();
+        let marker = drawing.on(technology::IND).next().copied().ok_or_else(|| format!("{}: no IND marker is drawn", self.name))?;
+        let outside: f64 = drawing.on(technology::TOPMETAL2).map(|strip| strip.area_um2() - overlap(strip, &marker).map_or(0.0, |both| both.area_um2())).sum();
         let mut instance = self.instance();
         for (key, value) in instance.parameters.iter_mut() {
             if key == "lead" {
@@ -324,40 +324,40 @@ impl Tfmsl {
 
         // LINE
         for (strip, _) in &strips {
-            drawing.rect(tech::TOPMETAL2, *strip);
+            drawing.rect(technology::TOPMETAL2, *strip);
         }
-        drawing.rect(tech::IND, marker);
-        drawing.rect(tech::NO_RCX, marker);
+        drawing.rect(technology::IND, marker);
+        drawing.rect(technology::NO_RCX, marker);
         for (pin, text) in pins.iter().zip(["LA", "LB"]) {
-            drawing.rect(tech::IND_PIN, *pin);
-            drawing.label(tech::IND_TEXT, text, pin.centre());
+            drawing.rect(technology::IND_PIN, *pin);
+            drawing.label(technology::IND_TEXT, text, pin.centre());
         }
-        drawing.label(tech::TEXT, "inductor2", marker.centre());
+        drawing.label(technology::TEXT, "inductor2", marker.centre());
 
         // PORTS
         for (port, net) in ports.iter().zip(["A", "B"]) {
-            drawing.rect(tech::TOPMETAL2_PIN, *port);
-            drawing.label(tech::TOPMETAL2_TEXT, net, port.centre());
+            drawing.rect(technology::TOPMETAL2_PIN, *port);
+            drawing.label(technology::TOPMETAL2_TEXT, net, port.centre());
             let lead_metal = strips.iter().map(|(strip, _)| *strip).find(|strip| contains(strip, port)).expect("port on a lead");
-            drawing.pins.push(Pin { net: net.to_string(), metal: tech::LEF_TOPMETAL2, rect: lead_metal });
+            drawing.pins.push(Pin { net: net.to_string(), metal: technology::LEF_TOPMETAL2, rect: lead_metal });
         }
 
         // PLANE AND RING
         let ring = GuardRing { inner: plane, width_um: RING_WIDTH_UM };
-        drawing.rect(tech::METAL1, plane);
+        drawing.rect(technology::METAL1, plane);
         ring.draw(&mut drawing);
         draw_slits(&mut drawing, &plane, &strips);
         let outer = ring.outer();
         let ground = ring.sides()[0];
-        drawing.rect(tech::METAL1_PIN, ground);
-        drawing.label(tech::METAL1_TEXT, "GND", ground.centre());
-        drawing.pins.push(Pin { net: "GND".to_string(), metal: tech::LEF_METAL1, rect: outer });
-        for layer in tech::NO_FILL {
+        drawing.rect(technology::METAL1_PIN, ground);
+        drawing.label(technology::METAL1_TEXT, "GND", ground.centre());
+        drawing.pins.push(Pin { net: "GND".to_string(), metal: technology::LEF_METAL1, rect: outer });
+        for layer in technology::NO_FILL {
             drawing.rect(layer, outer);
         }
         let loop_metal = strips.iter().map(|(strip, _)| *strip).filter(|strip| !drawing.pins.iter().any(|pin| pin.rect == *strip)).reduce(|a, b| a.union(&b));
         if let Some(metal) = loop_metal {
-            drawing.obstructions.push((tech::LEF_TOPMETAL2, metal));
+            drawing.obstructions.push((technology::LEF_TOPMETAL2, metal));
         }
         drawing.to_origin();
         drawing
@@ -383,15 +383,15 @@ fn distance(rect: &Rect, x: i64, y: i64) -> i64 {
 /// A slit under a strip runs along it, and one under two strips that meet at a corner shrinks to a square,
 /// so no slit crosses the return current. Elsewhere a slit runs along the nearest strip.
 fn draw_slits(drawing: &mut Drawing, plane: &Rect, strips: &[(Rect, bool)]) {
-    let pitch = tech::dbu(tech::SLIT_PITCH_UM);
-    let clearance = tech::dbu(tech::SLIT_ENCLOSURE_UM);
+    let pitch = technology::dbu(technology::SLIT_PITCH_UM);
+    let clearance = technology::dbu(technology::SLIT_ENCLOSURE_UM);
     let columns = (plane.width() - 2 * clearance) / pitch;
     let rows = (plane.height() - 2 * clearance) / pitch;
     let start_x = plane.x0 + (plane.width() - columns * pitch) / 2;
     let start_y = plane.y0 + (plane.height() - rows * pitch) / 2;
-    let long = tech::dbu(tech::SLIT_LENGTH_UM) / 2;
-    let short = tech::dbu(tech::SLIT_WIDTH_UM) / 2;
-    let keepout = tech::dbu(SLIT_KEEPOUT_UM);
+    let long = technology::dbu(technology::SLIT_LENGTH_UM) / 2;
+    let short = technology::dbu(technology::SLIT_WIDTH_UM) / 2;
+    let keepout = technology::dbu(SLIT_KEEPOUT_UM);
     for column in 0..columns {
         for row in 0..rows {
             let x = snap(start_x + column * pitch + pitch / 2);
@@ -407,7 +407,7 @@ fn draw_slits(drawing: &mut Drawing, plane: &Rect, strips: &[(Rect, bool)]) {
                 (false, false) => (short, long),
                 (false, true) => (short, short),
             };
-            drawing.rect(tech::METAL1_SLIT, Rect { x0: x - half_x, y0: y - half_y, x1: x + half_x, y1: y + half_y });
+            drawing.rect(technology::METAL1_SLIT, Rect { x0: x - half_x, y0: y - half_y, x1: x + half_x, y1: y + half_y });
         }
     }
 }
@@ -480,7 +480,7 @@ mod tests {
         for (side, width) in [(60.0, 10.0), (160.0, 5.0)] {
             let line = square("loop", side, width);
             let drawing = line.draw();
-            let marker = *drawing.on(tech::IND).next().unwrap();
+            let marker = *drawing.on(technology::IND).next().unwrap();
             let ring = side * side - (side - 2.0 * width).powi(2);
             let drawn = ring - 5.0 * width;
             assert!((drawn / width - line.marked_length_um()).abs() < 1e-9);
@@ -529,8 +529,8 @@ mod tests {
         let text = line.extracted(&drawing).unwrap();
         assert!(text.contains("lead=40u"), "{text}");
         assert!(text.contains(".subckt loop A B GND"));
-        let marker = *drawing.on(tech::IND).next().unwrap();
-        let lead = drawing.shapes.iter().position(|(layer, strip)| *layer == tech::TOPMETAL2 && strip.y1 <= marker.y0).unwrap();
+        let marker = *drawing.on(technology::IND).next().unwrap();
+        let lead = drawing.shapes.iter().position(|(layer, strip)| *layer == technology::TOPMETAL2 && strip.y1 <= marker.y0).unwrap();
         drawing.shapes.remove(lead);
         assert!(line.extracted(&drawing).unwrap().contains("lead=20u"));
     }
@@ -538,7 +538,7 @@ mod tests {
     #[test]
     fn ladder_limit_is_the_locked_one() {
         let path = concat!(env!("CARGO_MANIFEST_DIR"), "/../signoff/primitives.limits.toml");
-        let rows = crate::judge::limits(&std::fs::read_to_string(path).unwrap(), path).unwrap();
+        let rows = crate::bench::judge::limits(&std::fs::read_to_string(path).unwrap(), path).unwrap();
         let row = rows.iter().find(|row| row.name == "tfmsl_ladder").unwrap();
         assert_eq!(row.max, Some(LADDER_LIMIT_PCT));
     }
@@ -577,8 +577,8 @@ mod tests {
     #[test]
     fn no_slit_crosses_a_strip() {
         let drawing = square("loop", 110.0, 5.0).draw();
-        for slit in drawing.on(tech::METAL1_SLIT) {
-            for strip in drawing.on(tech::TOPMETAL2) {
+        for slit in drawing.on(technology::METAL1_SLIT) {
+            for strip in drawing.on(technology::TOPMETAL2) {
                 if overlap(strip, slit).is_some() {
                     let strip_along_x = strip.width() > strip.height();
                     let slit_along_x = slit.width() > slit.height();
@@ -606,18 +606,18 @@ mod tests {
         let bounds = drawing.bounding_box().unwrap();
         assert_eq!((bounds.x0, bounds.y0), (0, 0));
         assert_eq!(drawing.pins.len(), 3);
-        for label in drawing.labels.iter().filter(|label| label.layer == tech::TOPMETAL2_TEXT) {
-            assert!(drawing.on(tech::TOPMETAL2).any(|strip| strip.x0 <= label.x && label.x <= strip.x1 && strip.y0 <= label.y && label.y <= strip.y1));
+        for label in drawing.labels.iter().filter(|label| label.layer == technology::TOPMETAL2_TEXT) {
+            assert!(drawing.on(technology::TOPMETAL2).any(|strip| strip.x0 <= label.x && label.x <= strip.x1 && strip.y0 <= label.y && label.y <= strip.y1));
         }
     }
 
     #[test]
     fn slits_stay_inside_the_plane() {
         let drawing = square("loop", 160.0, 5.0).draw();
-        let plane = drawing.on(tech::METAL1).max_by_key(|rect| rect.width() * rect.height()).copied().unwrap();
-        let slits: Vec<Rect> = drawing.on(tech::METAL1_SLIT).copied().collect();
+        let plane = drawing.on(technology::METAL1).max_by_key(|rect| rect.width() * rect.height()).copied().unwrap();
+        let slits: Vec<Rect> = drawing.on(technology::METAL1_SLIT).copied().collect();
         assert!(!slits.is_empty());
-        let clearance = tech::dbu(tech::SLIT_ENCLOSURE_UM);
+        let clearance = technology::dbu(technology::SLIT_ENCLOSURE_UM);
         for slit in slits {
             assert!(slit.x0 - plane.x0 >= clearance && plane.x1 - slit.x1 >= clearance && slit.y0 - plane.y0 >= clearance && plane.y1 - slit.y1 >= clearance);
         }

@@ -2,7 +2,7 @@
 //!
 //! Magic ignores the IND and NoRCX markers and counts the whole line's TopMetal2-to-Metal1 plate capacitance.
 
-use crate::line::{Stack, PERMITTIVITY_OF_VACUUM};
+use crate::technology::line::{Stack, PERMITTIVITY_OF_VACUUM};
 
 pub const PLATE_LIMIT_PCT: f64 = 2.0;
 

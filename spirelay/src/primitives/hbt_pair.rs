@@ -1,9 +1,9 @@
 //! Two npn13G2 devices for the VCO core or a buffer pair, in one row and wired alike.
 
-use crate::description::{self, Primitive};
-use crate::layout::{Drawing, Pin, Rect};
-use crate::pcell::{DeviceCell, Orientation, Placement, Polygon, Request};
-use crate::tech::{self, Layer};
+use crate::primitives::pcell::{DeviceCell, Orientation, Placement, Polygon, Request};
+use crate::primitives::{self, Primitive};
+use crate::technology::{self, Layer};
+use crate::views::gds::{Drawing, Pin, Rect};
 use serde::Deserialize;
 use std::path::Path;
 
@@ -67,7 +67,7 @@ impl Terminals {
             let (_, _, point) = device
                 .texts
                 .iter()
-                .find(|(on, name, _)| *on == tech::TEXT && name == text)
+                .find(|(on, name, _)| *on == technology::TEXT && name == text)
                 .ok_or_else(|| format!("{}: no text {text} on the TEXT layer", device.name))?;
             device
                 .polygons
@@ -77,13 +77,13 @@ impl Terminals {
                 .find(|bounds| contains(bounds, *point))
                 .ok_or_else(|| format!("{}: no shape on {layer:?} under the text {text}", device.name))
         };
-        let collector = shape_under(tech::METAL1, "C")?;
-        let base = shape_under(tech::METAL1, "B")?;
-        let emitter = shape_under(tech::METAL2, "E")?;
+        let collector = shape_under(technology::METAL1, "C")?;
+        let base = shape_under(technology::METAL1, "B")?;
+        let emitter = shape_under(technology::METAL2, "E")?;
         let fingers: Vec<Rect> = device
             .polygons
             .iter()
-            .filter(|polygon| polygon.layer == tech::METAL1)
+            .filter(|polygon| polygon.layer == technology::METAL1)
             .map(Polygon::bounds)
             .filter(|bounds| *bounds != collector && *bounds != base && overlaps(bounds, &emitter))
             .collect();
@@ -95,7 +95,7 @@ impl Terminals {
         let ring = device
             .polygons
             .iter()
-            .filter(|polygon| polygon.layer == tech::ACTIV && polygon.points.len() > 4)
+            .filter(|polygon| polygon.layer == technology::ACTIV && polygon.points.len() > 4)
             .max_by_key(|polygon| polygon.bounds().width() * polygon.bounds().height())
             .ok_or_else(|| format!("{}: no Activ ring around the device", device.name))?;
         let mut xs: Vec<i64> = ring.points.iter().map(|point| point.0).collect();
@@ -128,8 +128,8 @@ fn snap(value: i64) -> i64 {
 
 /// A centred grid of vias inside `area`, kept `enclosure` (x, y) from its edges.
 fn vias(area: &Rect, enclosure: (i64, i64)) -> Vec<Rect> {
-    let size = tech::dbu(tech::VIA_SIZE_UM);
-    let pitch = size + tech::dbu(tech::VIA_SPACE_UM);
+    let size = technology::dbu(technology::VIA_SIZE_UM);
+    let pitch = size + technology::dbu(technology::VIA_SPACE_UM);
     // Two grid steps of slack keep the enclosure after the start is snapped down.
     let room = (area.width() - 2 * enclosure.0 - 2 * GRID, area.height() - 2 * enclosure.1 - 2 * GRID);
     if room.0 < size || room.1 < size {
@@ -153,9 +153,9 @@ fn vias(area: &Rect, enclosure: (i64, i64)) -> Vec<Rect> {
 /// Contacts at the pitch along the middle of a ring side.
 fn contacts(side: &Rect) -> Vec<Rect> {
     let along_x = side.width() >= side.height();
-    let size = tech::dbu(tech::CONT_SIZE_UM);
-    let pitch = tech::dbu(tech::CONT_PITCH_UM);
-    let keep = tech::dbu(tech::ACTIV_CONT_ENCLOSURE_UM);
+    let size = technology::dbu(technology::CONT_SIZE_UM);
+    let pitch = technology::dbu(technology::CONT_PITCH_UM);
+    let keep = technology::dbu(technology::ACTIV_CONT_ENCLOSURE_UM);
     let (start, end) = if along_x { (side.x0 + keep, side.x1 - keep) } else { (side.y0 + keep, side.y1 - keep) };
     let across = snap(if along_x { (side.y0 + side.y1 - size) / 2 } else { (side.x0 + side.x1 - size) / 2 });
     let count = (end - start - size) / pitch + 1;
@@ -217,8 +217,8 @@ impl HbtPair {
         let row = Rect { x0: 0, y0: ring_y0, x1: cursor + width, y1: ring_y1 };
 
         // TRACKS
-        let track_width = tech::dbu(TRACK_WIDTH_UM);
-        let track_pitch = track_width + tech::dbu(TRACK_SPACE_UM);
+        let track_width = technology::dbu(TRACK_WIDTH_UM);
+        let track_pitch = track_width + technology::dbu(TRACK_SPACE_UM);
         let top_track = |index: usize| (ring_y1 + index as i64 * track_pitch, ring_y1 + index as i64 * track_pitch + track_width);
         let bottom_track = |index: usize| (ring_y0 - index as i64 * track_pitch - track_width, ring_y0 - index as i64 * track_pitch);
         let top_far = top_track(TOP_TRACKS.len() - 1).1;
@@ -233,17 +233,17 @@ impl HbtPair {
             sides.push(Rect { x0: edge, y0: ring_y0 + width, x1: edge + width, y1: ring_y1 - width });
         }
         for side in &sides {
-            wires.push(Wire { net: SUBSTRATE.to_string(), layer: tech::METAL1, rect: *side });
+            wires.push(Wire { net: SUBSTRATE.to_string(), layer: technology::METAL1, rect: *side });
             for contact in contacts(side) {
-                wires.push(Wire { net: SUBSTRATE.to_string(), layer: tech::CONT, rect: contact });
+                wires.push(Wire { net: SUBSTRATE.to_string(), layer: technology::CONT, rect: contact });
             }
         }
 
         // DEVICES
         // Toward the emitter strap the Metal2 over the collector and base strips keeps only V1.c's enclosure: the
         // full 0.05 um would bring it within Mn.e of the strap on one emitter.
-        let gap = tech::dbu(COLUMN_GAP_UM) / 2;
-        let (wide, narrow) = (tech::dbu(tech::VIA_ENCLOSURE_UM), tech::dbu(tech::VIA_MIN_ENCLOSURE_UM));
+        let gap = technology::dbu(COLUMN_GAP_UM) / 2;
+        let (wide, narrow) = (technology::dbu(technology::VIA_ENCLOSURE_UM), technology::dbu(technology::VIA_MIN_ENCLOSURE_UM));
         let mut columns: Vec<(String, Rect)> = Vec::new();
         for (_, placement, terminals, role) in &placed {
             let Terminals { collector, base, emitter, fingers, ring, .. } = terminals;
@@ -251,10 +251,10 @@ impl HbtPair {
             match role {
                 Role::Dummy => {
                     for finger in fingers {
-                        local.push((SUBSTRATE.to_string(), tech::METAL1, Rect { y0: base.y1, y1: finger.y0, ..*finger }));
+                        local.push((SUBSTRATE.to_string(), technology::METAL1, Rect { y0: base.y1, y1: finger.y0, ..*finger }));
                     }
-                    local.push((SUBSTRATE.to_string(), tech::METAL1, Rect { y0: ring.y0 + width, y1: base.y0, ..*base }));
-                    local.push((SUBSTRATE.to_string(), tech::METAL1, Rect { y0: collector.y1, y1: ring.y1 - width, ..*collector }));
+                    local.push((SUBSTRATE.to_string(), technology::METAL1, Rect { y0: ring.y0 + width, y1: base.y0, ..*base }));
+                    local.push((SUBSTRATE.to_string(), technology::METAL1, Rect { y0: collector.y1, y1: ring.y1 - width, ..*collector }));
                 }
                 Role::Device(index) => {
                     let net = |terminal: &str| format!("{terminal}{}", index + 1);
@@ -272,13 +272,13 @@ impl HbtPair {
                     let emitter_column = Rect { x0: middle + gap, y0: bottom_far, x1: emitter.x1, y1: emitter.y1 };
 
                     for via in collector_vias {
-                        local.push((net("C"), tech::VIA1, via));
+                        local.push((net("C"), technology::VIA1, via));
                     }
                     for via in base_vias {
-                        local.push((net("B"), tech::VIA1, via));
+                        local.push((net("B"), technology::VIA1, via));
                     }
                     for (terminal, column) in [("C", collector_column), ("B", base_column), ("E", emitter_column)] {
-                        local.push((net(terminal), tech::METAL2, column));
+                        local.push((net(terminal), technology::METAL2, column));
                         columns.push((net(terminal), placement.rect(&column)));
                     }
                 }
@@ -296,13 +296,13 @@ impl HbtPair {
         let tracks = tracks.chain(BOTTOM_TRACKS.iter().enumerate().map(|(index, net)| (*net, bottom_track(index))));
         for (net, (y0, y1)) in tracks {
             let track = Rect { x0: span.x0, y0, x1: span.x1, y1 };
-            wires.push(Wire { net: net.to_string(), layer: tech::METAL3, rect: track });
+            wires.push(Wire { net: net.to_string(), layer: technology::METAL3, rect: track });
             for (_, column) in columns.iter().filter(|(owner, _)| owner == net) {
                 let crossing = vias(&intersection(column, &track), (wide, wide));
                 if crossing.is_empty() {
                     return Err(format!("{}: no Via2 fits where {net} meets its track", self.name));
                 }
-                wires.extend(crossing.into_iter().map(|via| Wire { net: net.to_string(), layer: tech::VIA2, rect: via }));
+                wires.extend(crossing.into_iter().map(|via| Wire { net: net.to_string(), layer: technology::VIA2, rect: via }));
             }
         }
         Ok((placed.into_iter().map(|(device, placement, _, _)| (device, placement)).collect(), wires))
@@ -317,13 +317,13 @@ impl HbtPair {
         // shape under the text E, so both are kept; they name no net of this cell.
         for (device, placement) in &placed {
             drawing.place(device, *placement);
-            for (layer, text, point) in device.texts.iter().filter(|(layer, _, _)| *layer == tech::TEXT) {
+            for (layer, text, point) in device.texts.iter().filter(|(layer, _, _)| *layer == technology::TEXT) {
                 drawing.label(*layer, text, placement.point(*point));
             }
             for polygon in &device.polygons {
                 let metal = match polygon.layer {
-                    tech::METAL1 => tech::LEF_METAL1,
-                    tech::METAL2 => tech::LEF_METAL2,
+                    technology::METAL1 => technology::LEF_METAL1,
+                    technology::METAL2 => technology::LEF_METAL2,
                     _ => continue,
                 };
                 drawing.obstructions.push((metal, placement.rect(&polygon.bounds())));
@@ -336,10 +336,10 @@ impl HbtPair {
         }
 
         // PORTS
-        let substrate = wires.iter().find(|wire| wire.net == SUBSTRATE && wire.layer == tech::METAL1).expect("the ring's bottom side comes first").rect;
-        let mut ports = vec![(SUBSTRATE.to_string(), tech::LEF_METAL1, tech::METAL1_PIN, tech::METAL1_TEXT, substrate)];
-        for wire in wires.iter().filter(|wire| wire.layer == tech::METAL3) {
-            ports.push((wire.net.clone(), tech::LEF_METAL3, tech::METAL3_PIN, tech::METAL3_TEXT, wire.rect));
+        let substrate = wires.iter().find(|wire| wire.net == SUBSTRATE && wire.layer == technology::METAL1).expect("the ring's bottom side comes first").rect;
+        let mut ports = vec![(SUBSTRATE.to_string(), technology::LEF_METAL1, technology::METAL1_PIN, technology::METAL1_TEXT, substrate)];
+        for wire in wires.iter().filter(|wire| wire.layer == technology::METAL3) {
+            ports.push((wire.net.clone(), technology::LEF_METAL3, technology::METAL3_PIN, technology::METAL3_TEXT, wire.rect));
         }
         for (net, metal, pin, text, rect) in ports {
             drawing.rect(pin, rect);
@@ -348,8 +348,8 @@ impl HbtPair {
         }
         for wire in &wires {
             let metal = match wire.layer {
-                tech::METAL1 if wire.rect != substrate => tech::LEF_METAL1,
-                tech::METAL2 => tech::LEF_METAL2,
+                technology::METAL1 if wire.rect != substrate => technology::LEF_METAL1,
+                technology::METAL2 => technology::LEF_METAL2,
                 _ => continue,
             };
             drawing.obstructions.push((metal, wire.rect));
@@ -366,7 +366,7 @@ impl Primitive for HbtPair {
 
     fn validate(&self) -> Result<(), String> {
         let name = &self.name;
-        description::check_name(name)?;
+        primitives::check_name(name)?;
         if !(1..=MAX_EMITTERS).contains(&self.emitters) {
             return Err(format!("{name}: emitters = {} must be a count of npn13G2 emitters from 1 to {MAX_EMITTERS}", self.emitters));
         }
@@ -421,7 +421,7 @@ impl Primitive for HbtPair {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::description::Primitives;
+    use crate::primitives::registry::Primitives;
 
     const PITCH: i64 = 1850;
 
@@ -433,17 +433,17 @@ mod tests {
         let (left, right) = (-3150, 3150 + stretch);
         let ring = vec![(left, -3130), (left, 3080), (-2650, 3080), (-2650, -2630), (right - 500, -2630), (right - 500, 3080), (left, 3080), (left, 3580), (right, 3580), (right, -3130)];
         let mut polygons = vec![
-            Polygon { layer: tech::ACTIV, points: ring },
-            rect(tech::METAL1, -975, -1260, 975 + stretch, -1020),
-            rect(tech::METAL1, -925, 1020, 925 + stretch, 1460),
-            rect(tech::METAL2, -925, -785, 925 + stretch, 770),
-            rect(tech::METAL2_PIN, -745, -785, 745 + stretch, 770),
+            Polygon { layer: technology::ACTIV, points: ring },
+            rect(technology::METAL1, -975, -1260, 975 + stretch, -1020),
+            rect(technology::METAL1, -925, 1020, 925 + stretch, 1460),
+            rect(technology::METAL2, -925, -785, 925 + stretch, 770),
+            rect(technology::METAL2_PIN, -745, -785, 745 + stretch, 770),
         ];
         for finger in 0..emitters {
-            polygons.push(rect(tech::METAL1, -350 + finger * PITCH, -785, 350 + finger * PITCH, 770));
+            polygons.push(rect(technology::METAL1, -350 + finger * PITCH, -785, 350 + finger * PITCH, 770));
         }
-        let texts = [("C", 1240), ("B", -1140), ("E", -7)].iter().map(|(name, y)| (tech::TEXT, name.to_string(), (centre, *y)));
-        let texts = texts.chain([(tech::TEXT, "npn13G2".to_string(), (15, 2310))]).collect();
+        let texts = [("C", 1240), ("B", -1140), ("E", -7)].iter().map(|(name, y)| (technology::TEXT, name.to_string(), (centre, *y)));
+        let texts = texts.chain([(technology::TEXT, "npn13G2".to_string(), (15, 2310))]).collect();
         DeviceCell { name: device_cell(emitters), polygons, texts }
     }
 
@@ -535,9 +535,9 @@ dummies = 1
             let drawing = cell.drawing(&npn(cell.unit_emitters()), &npn(DUMMY_EMITTERS)).unwrap();
             assert_eq!(drawing.bounding_box().map(|bounds| (bounds.x0, bounds.y0)), Some((0, 0)));
             for port in PORTS {
-                let labels: Vec<_> = drawing.labels.iter().filter(|label| label.text == port && label.layer != tech::TEXT).collect();
+                let labels: Vec<_> = drawing.labels.iter().filter(|label| label.text == port && label.layer != technology::TEXT).collect();
                 assert_eq!(labels.len(), 1, "{port}");
-                let (pin_layer, metal) = if port == SUBSTRATE { (tech::METAL1_PIN, tech::METAL1) } else { (tech::METAL3_PIN, tech::METAL3) };
+                let (pin_layer, metal) = if port == SUBSTRATE { (technology::METAL1_PIN, technology::METAL1) } else { (technology::METAL3_PIN, technology::METAL3) };
                 assert!(drawing.on(pin_layer).any(|pin| contains(pin, (labels[0].x, labels[0].y))), "{port}");
                 assert!(drawing.on(metal).any(|shape| contains(shape, (labels[0].x, labels[0].y))), "{port}");
             }
@@ -568,7 +568,7 @@ dummies = 1
             let wires = planned(&cell);
             let axis = wires.iter().map(|wire| wire.rect).reduce(|a, b| a.union(&b)).unwrap();
             let mirror = |rect: &Rect| Rect { x0: axis.x0 + axis.x1 - rect.x1, x1: axis.x0 + axis.x1 - rect.x0, ..*rect };
-            for layer in [tech::METAL1, tech::CONT, tech::VIA1, tech::METAL2, tech::METAL3] {
+            for layer in [technology::METAL1, technology::CONT, technology::VIA1, technology::METAL2, technology::METAL3] {
                 let mut drawn: Vec<(i64, i64, i64, i64)> = wires.iter().filter(|wire| wire.layer == layer).map(|wire| (wire.rect.x0, wire.rect.y0, wire.rect.x1, wire.rect.y1)).collect();
                 let mut mirrored: Vec<(i64, i64, i64, i64)> = wires.iter().filter(|wire| wire.layer == layer).map(|wire| mirror(&wire.rect)).map(|rect| (rect.x0, rect.y0, rect.x1, rect.y1)).collect();
                 drawn.sort();
@@ -581,7 +581,7 @@ dummies = 1
     #[test]
     fn common_centroid_puts_the_first_device_at_both_ends() {
         let wires = planned(&pair(4, Arrangement::CommonCentroid, 0));
-        let columns = |net: &str| -> Vec<i64> { wires.iter().filter(|wire| wire.net == net && wire.layer == tech::METAL2).map(|wire| wire.rect.x0).collect() };
+        let columns = |net: &str| -> Vec<i64> { wires.iter().filter(|wire| wire.net == net && wire.layer == technology::METAL2).map(|wire| wire.rect.x0).collect() };
         let (first, second) = (columns("C1"), columns("C2"));
         assert_eq!((first.len(), second.len()), (2, 2));
         assert!(first.iter().min() < second.iter().min() && first.iter().max() > second.iter().max(), "{first:?} {second:?}");
@@ -591,15 +591,15 @@ dummies = 1
     fn every_column_meets_its_track_through_vias() {
         let wires = planned(&pair(4, Arrangement::CommonCentroid, 1));
         for net in &PORTS[..6] {
-            let track = wires.iter().find(|wire| wire.net == *net && wire.layer == tech::METAL3).unwrap().rect;
-            for column in wires.iter().filter(|wire| wire.net == *net && wire.layer == tech::METAL2) {
-                let landed = wires.iter().filter(|wire| wire.layer == tech::VIA2 && wire.net == *net).filter(|via| {
+            let track = wires.iter().find(|wire| wire.net == *net && wire.layer == technology::METAL3).unwrap().rect;
+            for column in wires.iter().filter(|wire| wire.net == *net && wire.layer == technology::METAL2) {
+                let landed = wires.iter().filter(|wire| wire.layer == technology::VIA2 && wire.net == *net).filter(|via| {
                     let inside = |outer: &Rect| outer.x0 < via.rect.x0 && via.rect.x1 < outer.x1 && outer.y0 < via.rect.y0 && via.rect.y1 < outer.y1;
                     inside(&track) && inside(&column.rect)
                 });
                 assert!(landed.count() > 0, "{net}");
             }
-            let strangers = wires.iter().filter(|wire| wire.layer == tech::VIA2 && wire.net != *net).filter(|via| touch(&via.rect, &track)).count();
+            let strangers = wires.iter().filter(|wire| wire.layer == technology::VIA2 && wire.net != *net).filter(|via| touch(&via.rect, &track)).count();
             assert_eq!(strangers, 0, "{net}");
         }
     }
@@ -614,7 +614,7 @@ dummies = 1
         let strips = |placement: &Placement| -> Vec<Rect> {
             [terminals.collector, terminals.base].iter().chain(terminals.fingers.iter()).map(|strip| placement.rect(strip)).collect()
         };
-        let mut metal: Vec<Rect> = wires.iter().filter(|wire| wire.net == SUBSTRATE && wire.layer == tech::METAL1).map(|wire| wire.rect).collect();
+        let mut metal: Vec<Rect> = wires.iter().filter(|wire| wire.net == SUBSTRATE && wire.layer == technology::METAL1).map(|wire| wire.rect).collect();
         let ring = metal[0];
         metal.extend(dummies.iter().flat_map(strips));
         for placement in &dummies {

@@ -1,6 +1,6 @@
 //! Second calculation of the ladder check by chain matrices, apart from ngspice.
 
-use crate::line::LineValues;
+use crate::technology::line::LineValues;
 use std::f64::consts::PI;
 use std::ops::{Add, Div, Mul, Sub};
 
@@ -363,7 +363,7 @@ pub fn svg_plot(title: &str, curves: &[(String, Vec<(f64, f64)>)], limit: f64, s
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::line::{line_values, Stack};
+    use crate::technology::line::{line_values, Stack};
 
     #[test]
     fn short_line_input_is_its_inductance() {

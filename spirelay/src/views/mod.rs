@@ -1,0 +1,4 @@
+pub mod gds;
+pub mod lef;
+pub mod magic;
+pub mod spice;

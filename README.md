@@ -32,7 +32,11 @@ The crates come from the Rust package registry: gds21 0.2, lef21 3.0.0-pre.2 (wi
 
 | path | holds |
 |---|---|
-| `spirelay/src/` | technology, line formulas, primitives, GDS, LEF and SPICE writers, bench writer and judge |
+| `spirelay/src/technology/` | the kit's layers, stack and design rules, the closed-form line and the chain-matrix ladder |
+| `spirelay/src/primitives/` | the `Primitive` trait, the registry that reads the TOML descriptions, the kit PCell requests and one file for each primitive |
+| `spirelay/src/views/` | the GDS, LEF and SPICE writers and the reading of Magic's extracted capacitance |
+| `spirelay/src/vco/` | the VCO description, its cell and bench decks, and its hand sizing |
+| `spirelay/src/bench/` | the ladder bench deck, the ngspice runner and the judge of bench figures |
 | `primitives/tfmsl.toml` | the TFMSL sweep, one `[[tfmsl]]` a cell |
 | `primitives/guard_ring.toml`, `hbt_pair.toml`, `varactor_array.toml`, `tail_mirror.toml`, `mim_bypass.toml`, `rppd_bias.toml` | the other sweeps of the primitive sign-off; cells that hold devices place the kit's PCells, which `pcells/devices.py` writes to `build/pcells/` |
 | `designs/vco38.toml` | the 38 GHz VCO: transistors, lines, varactor, capacitors and bias network |
