@@ -2,6 +2,7 @@ pub mod guard_ring;
 pub mod hbt_pair;
 pub mod mim_bypass;
 pub mod pcell;
+pub mod pmos_mirror;
 pub mod registry;
 pub mod rppd_bias;
 pub mod tail_mirror;

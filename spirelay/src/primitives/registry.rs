@@ -9,6 +9,7 @@ use crate::primitives::rppd_bias::RppdBias;
 use crate::primitives::tail_mirror::TailMirror;
 use crate::primitives::tfmsl::Tfmsl;
 use crate::primitives::varactor_array::VaractorArray;
+use crate::primitives::pmos_mirror::PmosMirror;
 use serde::Deserialize;
 use std::collections::BTreeSet;
 use std::path::Path;
@@ -22,6 +23,8 @@ pub struct Primitives {
     pub guard_ring: Vec<RingCell>,
     #[serde(default)]
     pub tail_mirror: Vec<TailMirror>,
+    #[serde(default)]
+    pub pmos_mirror: Vec<PmosMirror>,
     #[serde(default)]
     pub varactor_array: Vec<VaractorArray>,
     #[serde(default)]
@@ -67,6 +70,7 @@ impl Primitives {
         let mut cells: Vec<&dyn Primitive> = Vec::new();
         cells.extend(self.guard_ring.iter().map(|cell| cell as &dyn Primitive));
         cells.extend(self.tail_mirror.iter().map(|cell| cell as &dyn Primitive));
+        cells.extend(self.pmos_mirror.iter().map(|cell| cell as &dyn Primitive));
         cells.extend(self.varactor_array.iter().map(|cell| cell as &dyn Primitive));
         cells.extend(self.hbt_pair.iter().map(|cell| cell as &dyn Primitive));
         cells.extend(self.mim_bypass.iter().map(|cell| cell as &dyn Primitive));
