@@ -3,6 +3,7 @@
 
 use crate::technology::{self, Layer};
 use crate::views::gds::{Drawing, Rect};
+pub use crate::views::gds::{Orientation, Placement};
 use gds21::{GdsElement, GdsLibrary};
 use std::path::Path;
 
@@ -73,39 +74,6 @@ impl Polygon {
         let xs = self.points.iter().map(|point| point.0);
         let ys = self.points.iter().map(|point| point.1);
         Rect { x0: xs.clone().min().unwrap_or(0), y0: ys.clone().min().unwrap_or(0), x1: xs.max().unwrap_or(0), y1: ys.max().unwrap_or(0) }
-    }
-}
-
-/// A placed device's orientation: as drawn, mirrored in x (about the y axis), in y, or turned by 180 degrees.
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub enum Orientation {
-    R0,
-    MirrorX,
-    MirrorY,
-    R180,
-}
-
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub struct Placement {
-    pub at: (i64, i64),
-    pub orientation: Orientation,
-}
-
-impl Placement {
-    pub fn point(&self, (x, y): (i64, i64)) -> (i64, i64) {
-        let (x, y) = match self.orientation {
-            Orientation::R0 => (x, y),
-            Orientation::MirrorX => (-x, y),
-            Orientation::MirrorY => (x, -y),
-            Orientation::R180 => (-x, -y),
-        };
-        (x + self.at.0, y + self.at.1)
-    }
-
-    pub fn rect(&self, rect: &Rect) -> Rect {
-        let (xa, ya) = self.point((rect.x0, rect.y0));
-        let (xb, yb) = self.point((rect.x1, rect.y1));
-        Rect { x0: xa.min(xb), y0: ya.min(yb), x1: xa.max(xb), y1: ya.max(yb) }
     }
 }
 
@@ -208,6 +176,8 @@ mod tests {
         assert_eq!(at(Orientation::MirrorX).rect(&rect), Rect { x0: 7, y0: 22, x1: 9, y1: 25 });
         assert_eq!(at(Orientation::MirrorY).rect(&rect), Rect { x0: 11, y0: 15, x1: 13, y1: 18 });
         assert_eq!(at(Orientation::R180).rect(&rect), Rect { x0: 7, y0: 15, x1: 9, y1: 18 });
+        assert_eq!(at(Orientation::R90).rect(&rect), Rect { x0: 5, y0: 21, x1: 8, y1: 23 });
+        assert_eq!(at(Orientation::R270).rect(&rect), Rect { x0: 12, y0: 17, x1: 15, y1: 19 });
     }
 
     #[test]

@@ -14,7 +14,7 @@ const GRID: i64 = 5;
 const TOLERANCE: f64 = 1e-9;
 
 // LIMITS
-const MAX_RATIO: u32 = 64;
+const MAX_RATIO: u32 = 128; // the VCO takes 80
 const MAX_FINGERS: u32 = 20;
 const MIN_LENGTH_UM: f64 = 0.13;
 const MAX_LENGTH_UM: f64 = 10.0;
@@ -466,8 +466,8 @@ fingers = 2
     fn ratio_limits() {
         refused(TailMirror { ratio: 0, ..mirror() }, "ratio");
         assert!(TailMirror { ratio: 1, ..mirror() }.validate().is_ok());
-        assert!(TailMirror { ratio: 64, ..mirror() }.validate().is_ok());
-        refused(TailMirror { ratio: 65, ..mirror() }, "ratio");
+        assert!(TailMirror { ratio: 128, ..mirror() }.validate().is_ok());
+        refused(TailMirror { ratio: 129, ..mirror() }, "ratio");
     }
 
     #[test]

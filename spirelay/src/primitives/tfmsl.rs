@@ -292,6 +292,32 @@ impl Tfmsl {
     }
 
     pub fn draw(&self) -> Drawing {
+        let (mut drawing, strips, plane) = self.draw_line();
+
+        // PLANE AND RING
+        let ring = GuardRing { inner: plane, width_um: RING_WIDTH_UM };
+        drawing.rect(technology::METAL1, plane);
+        ring.draw(&mut drawing);
+        draw_slits(&mut drawing, &plane, &strips);
+        let outer = ring.outer();
+        let ground = ring.sides()[0];
+        drawing.rect(technology::METAL1_PIN, ground);
+        drawing.label(technology::METAL1_TEXT, "GND", ground.centre());
+        drawing.pins.push(Pin { net: "GND".to_string(), metal: technology::LEF_METAL1, rect: outer });
+        for layer in technology::NO_FILL {
+            drawing.rect(layer, outer);
+        }
+        let loop_metal = strips.iter().map(|(strip, _)| *strip).filter(|strip| !drawing.pins.iter().any(|pin| pin.rect == *strip)).reduce(|a, b| a.union(&b));
+        if let Some(metal) = loop_metal {
+            drawing.obstructions.push((technology::LEF_TOPMETAL2, metal));
+        }
+        drawing.to_origin();
+        drawing
+    }
+
+    /// The line alone, with its marker, terminals and ports, the loop's lower left corner at the origin; with its
+    /// strips (true where one runs along x) and the plane that its margin asks for.
+    pub fn draw_line(&self) -> (Drawing, Vec<(Rect, bool)>, Rect) {
         let mut drawing = Drawing::new(&self.name);
         let width = self.width_um;
         let lead = self.lead_um;
@@ -342,25 +368,7 @@ impl Tfmsl {
             drawing.pins.push(Pin { net: net.to_string(), metal: technology::LEF_TOPMETAL2, rect: lead_metal });
         }
 
-        // PLANE AND RING
-        let ring = GuardRing { inner: plane, width_um: RING_WIDTH_UM };
-        drawing.rect(technology::METAL1, plane);
-        ring.draw(&mut drawing);
-        draw_slits(&mut drawing, &plane, &strips);
-        let outer = ring.outer();
-        let ground = ring.sides()[0];
-        drawing.rect(technology::METAL1_PIN, ground);
-        drawing.label(technology::METAL1_TEXT, "GND", ground.centre());
-        drawing.pins.push(Pin { net: "GND".to_string(), metal: technology::LEF_METAL1, rect: outer });
-        for layer in technology::NO_FILL {
-            drawing.rect(layer, outer);
-        }
-        let loop_metal = strips.iter().map(|(strip, _)| *strip).filter(|strip| !drawing.pins.iter().any(|pin| pin.rect == *strip)).reduce(|a, b| a.union(&b));
-        if let Some(metal) = loop_metal {
-            drawing.obstructions.push((technology::LEF_TOPMETAL2, metal));
-        }
-        drawing.to_origin();
-        drawing
+        (drawing, strips, plane)
     }
 }
 
@@ -382,7 +390,7 @@ fn distance(rect: &Rect, x: i64, y: i64) -> i64 {
 /// Short slits on a square grid, one in every grid cell, so any 30 um square of the plane holds one (Slt.c).
 /// A slit under a strip runs along it, and one under two strips that meet at a corner shrinks to a square,
 /// so no slit crosses the return current. Elsewhere a slit runs along the nearest strip.
-fn draw_slits(drawing: &mut Drawing, plane: &Rect, strips: &[(Rect, bool)]) {
+pub fn draw_slits(drawing: &mut Drawing, plane: &Rect, strips: &[(Rect, bool)]) {
     let pitch = technology::dbu(technology::SLIT_PITCH_UM);
     let clearance = technology::dbu(technology::SLIT_ENCLOSURE_UM);
     let columns = (plane.width() - 2 * clearance) / pitch;

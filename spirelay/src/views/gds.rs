@@ -49,6 +49,44 @@ impl Rect {
     }
 }
 
+/// A placed device's orientation: as drawn, mirrored in x (about the y axis), in y, or turned counter-clockwise
+/// by 90, 180 or 270 degrees.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Orientation {
+    R0,
+    MirrorX,
+    MirrorY,
+    R180,
+    R90,
+    R270,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Placement {
+    pub at: (i64, i64),
+    pub orientation: Orientation,
+}
+
+impl Placement {
+    pub fn point(&self, (x, y): (i64, i64)) -> (i64, i64) {
+        let (x, y) = match self.orientation {
+            Orientation::R0 => (x, y),
+            Orientation::MirrorX => (-x, y),
+            Orientation::MirrorY => (x, -y),
+            Orientation::R180 => (-x, -y),
+            Orientation::R90 => (-y, x),
+            Orientation::R270 => (y, -x),
+        };
+        (x + self.at.0, y + self.at.1)
+    }
+
+    pub fn rect(&self, rect: &Rect) -> Rect {
+        let (xa, ya) = self.point((rect.x0, rect.y0));
+        let (xb, yb) = self.point((rect.x1, rect.y1));
+        Rect { x0: xa.min(xb), y0: ya.min(yb), x1: xa.max(xb), y1: ya.max(yb) }
+    }
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Label {
     pub layer: Layer,

@@ -1,3 +1,4 @@
+pub mod assembly;
 pub mod gds;
 pub mod lef;
 pub mod magic;
