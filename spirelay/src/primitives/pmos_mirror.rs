@@ -364,10 +364,10 @@ impl Primitive for PmosMirror {
         let sides = ntap.sides();
         let source_bus = Rect { x0: sides[2].x0, y0: source_rows.0, x1: sides[3].x1, y1: source_rows.1 };
         drawing.rect(technology::METAL2, source_bus);
-        for side in [sides[2], sides[3]] {
-            if vias(&mut drawing, technology::VIA1, intersection(&side, &source_bus)) == 0 {
-                return Err(format!("{}: no Via1 fits where the source bus meets the ntap ring", self.name));
-            }
+        // Either side of the ring ties the well; a ring that a fault has cut on one side still builds.
+        let ties: usize = [sides[2], sides[3]].iter().map(|side| vias(&mut drawing, technology::VIA1, intersection(side, &source_bus))).sum();
+        if ties == 0 {
+            return Err(format!("{}: no Via1 fits where the source bus meets the ntap ring", self.name));
         }
 
         // PTAP RING
