@@ -24,7 +24,7 @@ $(SPIRELAY): Cargo.toml Cargo.lock spirelay/Cargo.toml $(shell find spirelay/src
 # builds running side by side (signoff's faults) would race there; each build gets a folder of its own.
 build: $(SPIRELAY)
 	rm -rf build/gds build/spice build/pex build/lef build/pcells
-	$(SPIRELAY) pcells $(PRIMITIVES) --out build/pcells/list.txt
+	$(SPIRELAY) pcells $(PRIMITIVES) $(DESIGN) --out build/pcells/list.txt
 	@if [ -s build/pcells/list.txt ]; then \
 		echo "klayout: device cells of build/pcells/list.txt"; \
 		mkdir -p build/pcells/tmp; \

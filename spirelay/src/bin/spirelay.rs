@@ -5,7 +5,7 @@ use spirelay::primitives::{pcell, tfmsl};
 use spirelay::technology::ladder;
 use spirelay::technology::line::{self, Stack};
 use spirelay::vco::sizing::{self, DeviceTable};
-use spirelay::vco::Vco;
+use spirelay::vco::{layout, Vco};
 use spirelay::views::{lef, magic, spice};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
@@ -348,7 +348,7 @@ fn is_vco(path: &Path) -> Result<bool, String> {
     Ok(value.contains_key("vco"))
 }
 
-fn build_vco(description: &Path, out: &Path) -> Result<(), String> {
+fn build_vco(description: &Path, out: &Path, devices: &Path) -> Result<(), String> {
     let vco = Vco::read(description)?;
     let source = description.display().to_string();
     let path = out.join("spice").join(format!("{}.spice", vco.name));
@@ -358,6 +358,13 @@ fn build_vco(description: &Path, out: &Path) -> Result<(), String> {
         println!("{prefix:<4} {:<5} um strip, {:>6.1} um loop side, {length:>6.1} um of line", line.width_um, line.outer_width_um.unwrap_or(0.0));
     }
     println!("wrote {}", path.display());
+
+    let drawn = layout::draw(&vco, &vco.layout, devices)?;
+    let gds = out.join("gds").join(format!("{}.gds", vco.name));
+    std::fs::create_dir_all(gds.parent().unwrap()).map_err(|error| format!("{}: {error}", out.display()))?;
+    drawn.drawing.write_gds(&gds)?;
+    let bounds = drawn.drawing.bounding_box().ok_or("the VCO layout is empty")?;
+    println!("wrote {}, {:.1} x {:.1} um, {} RF lead pieces", gds.display(), bounds.width() as f64 / 1e3, bounds.height() as f64 / 1e3, drawn.leads.len());
     Ok(())
 }
 
@@ -595,7 +602,7 @@ fn compare_with_ngspice(tt: &sizing::CornerSizing, folder: &Path, known: &[Strin
 
 fn build(description: &Path, out: &Path, devices: &Path) -> Result<(), String> {
     if is_vco(description)? {
-        return build_vco(description, out);
+        return build_vco(description, out, devices);
     }
     let primitives = Primitives::read(description)?;
     let source = description.display().to_string();
@@ -650,7 +657,11 @@ fn build(description: &Path, out: &Path, devices: &Path) -> Result<(), String> {
 fn device_list(descriptions: &[PathBuf], out: &Path) -> Result<(), String> {
     let mut requests = Vec::new();
     for description in descriptions {
-        requests.extend(Primitives::read(description)?.devices());
+        if is_vco(description)? {
+            requests.extend(layout::Cells::of(&Vco::read(description)?).devices());
+        } else {
+            requests.extend(Primitives::read(description)?.devices());
+        }
     }
     let text = pcell::list(&requests)?;
     write(out, &text)?;

@@ -1,6 +1,7 @@
 //! The millimetre-wave VCO: a differential negative-resistance core with capacitive degeneration, a
 //! common-base buffer and two output branches a side, described in TOML and written as a SPICE cell.
 
+pub mod layout;
 pub mod sizing;
 
 use crate::primitives::tfmsl::{Shape, Tfmsl};
@@ -108,6 +109,7 @@ pub struct Vco {
     pub varactor: Varactor,
     pub capacitors: Capacitors,
     pub bias: Bias,
+    pub layout: layout::Floorplan,
 }
 
 #[derive(Debug, Clone, PartialEq, Deserialize)]
