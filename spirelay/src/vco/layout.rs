@@ -4,6 +4,9 @@ use crate::primitives::guard_ring::GuardRing;
 use crate::primitives::hbt_pair::{Arrangement, HbtPair};
 use crate::primitives::mim_bypass::MimBypass;
 use crate::primitives::pcell::Request;
+use crate::primitives::pmos_mirror::PmosMirror;
+use crate::primitives::rppd_bias::RppdBias;
+use crate::views::assembly::{Channels, Tap};
 use crate::primitives::tail_mirror::TailMirror;
 use crate::primitives::tfmsl::{draw_slits, Tfmsl};
 use crate::primitives::varactor_array::VaractorArray;
@@ -17,6 +20,8 @@ use std::path::Path;
 
 const VARACTOR_ROWS: u32 = 16;
 const PAIR_DUMMIES: i64 = 1;
+const SOURCES: u32 = 6; // MP1, MP2, MP3, MP4, MP50, MP51
+const MAX_SEGMENT_UM: f64 = 25.0;
 const C1_GAP_UM: f64 = 8.0;
 const LIMITER_GAP_UM: f64 = 6.0;
 const COLUMNS_UM: [f64; 4] = [-19.0, -14.5, -10.0, -5.5];
@@ -28,6 +33,10 @@ const EMITTER_LEAD_X_UM: f64 = -47.5;
 const LANE_WIDTH_UM: f64 = 3.0;
 const LANE_SPACE_UM: f64 = 1.64;          // TM1.b
 const FOOT_UM: f64 = 3.0;
+const AXIS_FAN_UM: f64 = 10.0;             // under the lead ends of L_E
+const BIAS_GAP_UM: f64 = 2.0;
+const RING_CLEARANCE_UM: f64 = 6.0;
+const RING_TIE_UM: f64 = 6.0;  // up the pair's ring side from its lower edge
 const ROW: [&str; 3] = ["LC2", "LC3", "LC1"];
 
 /// The layout section of a description: the spacings that place the cells and lines.
@@ -82,6 +91,11 @@ pub struct Cells {
     pub collector_shunt: MimBypass,
     pub coupling: MimBypass,
     pub tail: TailMirror,
+    pub sources: PmosMirror,
+    pub ptat: HbtPair,     // QP1 and QPD, and QREF with QX
+    pub wide: HbtPair,     // QP2 and a device tied to ground
+    pub bypass: MimBypass,
+    pub resistors: Vec<(&'static str, &'static str, &'static str, RppdBias)>, // instance, A, B
 }
 
 impl Cells {
@@ -116,11 +130,35 @@ impl Cells {
                 degeneration_width_um: None,
                 degeneration_length_um: None,
             },
+            sources: PmosMirror {
+                name: format!("{}_sources", vco.name),
+                devices: SOURCES,
+                width_um: bias.source_width_um,
+                length_um: bias.source_length_um,
+                fingers: bias.source_fingers as u32,
+                dummies: 1,
+            },
+            ptat: HbtPair { name: format!("{}_ptat", vco.name), emitters: 1, arrangement: Arrangement::Mirrored, dummies: 0 },
+            wide: HbtPair { name: format!("{}_wide", vco.name), emitters: vco.transistors.ptat_emitters as i64, arrangement: Arrangement::Mirrored, dummies: 0 },
+            bypass: MimBypass { name: format!("{}_bypass", vco.name), unit_um: vco.capacitors.bypass_um, rows: 1, columns: vco.capacitors.bypass_units },
+            resistors: vco
+                .resistors_by_instance()
+                .into_iter()
+                .map(|(instance, a, b, resistor)| {
+                    let segments = if resistor.length_um > MAX_SEGMENT_UM { (resistor.length_um / MAX_SEGMENT_UM).ceil() as usize } else { 1 };
+                    let segments = if segments > 1 && segments % 2 == 1 { segments + 1 } else { segments };
+                    let cell = RppdBias { name: format!("{}_{}", vco.name, instance.to_lowercase()), width_um: resistor.width_um, length_um: resistor.length_um / segments as f64, segments };
+                    (instance, a, b, cell)
+                })
+                .collect(),
         }
     }
 
     pub fn all(&self) -> Vec<&dyn Primitive> {
-        vec![&self.core, &self.buffer, &self.limiter, &self.bank, &self.base_emitter, &self.collector_shunt, &self.coupling, &self.tail]
+        let mut all: Vec<&dyn Primitive> = vec![&self.core, &self.buffer, &self.limiter, &self.bank, &self.base_emitter, &self.collector_shunt, &self.coupling, &self.tail];
+        all.extend([&self.sources as &dyn Primitive, &self.ptat, &self.wide, &self.bypass]);
+        all.extend(self.resistors.iter().map(|(_, _, _, cell)| cell as &dyn Primitive));
+        all
     }
 
     pub fn validate(&self) -> Result<(), String> {
@@ -316,6 +354,46 @@ impl Half<'_> {
     }
 }
 
+/// A pin of a bias cell: the net it carries, whether its stub goes up, and where along the pin the stub stands.
+type BiasPin = (String, String, bool, Option<f64>);
+
+/// The bias cells in a row, left to right, each with the nets of its pins.
+fn bias_row(cells: &Cells, devices: &Path) -> Result<Vec<(Drawing, Vec<BiasPin>)>, String> {
+    let pin = |name: &str, net: &str, up: bool, offset: Option<f64>| (name.to_string(), net.to_string(), up, offset);
+    let pair = |c1: &str, b1: &str, e1: &str, c2: &str, b2: &str, e2: &str| {
+        vec![
+            pin("C1", c1, true, Some(1.0)),
+            pin("C2", c2, true, Some(4.0)),
+            pin("B1", b1, false, Some(0.6)),
+            pin("B2", b2, false, Some(2.1)),
+            pin("E1", e1, false, Some(3.6)),
+            pin("E2", e2, false, Some(5.1)),
+            pin("SUB", "GND", false, Some(0.6)),
+        ]
+    };
+    let resistor = |name: &str| -> Result<(Drawing, Vec<BiasPin>), String> {
+        let (_, a, b, cell) = cells.resistors.iter().find(|(instance, _, _, _)| *instance == name).ok_or_else(|| format!("no resistor {name}"))?;
+        let up = cell.segments % 2 == 1;
+        Ok((cell.draw(devices)?, vec![pin("A", a, false, None), pin("B", b, up, None), pin("SUB", "GND", false, Some(0.0))]))
+    };
+    let mut row = vec![
+        resistor("RSU")?,
+        (cells.ptat.draw(devices)?, pair("pb", "pb", "GND", "pg", "pg", "pd")),
+        (cells.wide.draw(devices)?, pair("pd", "pb", "pe", "GND", "GND", "GND")),
+        resistor("RP")?,
+    ];
+    let mut sources = vec![pin("G", "pg", false, Some(0.3)), pin("S", "VCC", false, Some(1.0)), pin("SUB", "GND", false, Some(1.0))];
+    for (index, net) in ["pb", "pg", "eref", "bref", "vb2", "vb2"].iter().enumerate() {
+        sources.push(pin(&format!("D{}", index + 1), net, true, Some(0.8)));
+    }
+    row.push((cells.sources.draw(devices)?, sources));
+    row.push((cells.ptat.draw(devices)?, pair("bref", "bref", "nt", "VCC", "VCC", "m")));
+    for name in ["RT", "RB2T", "RB2M", "RB2B", "RCMB", "RCMT", "RVVT", "RVVB", "RVVTU"] {
+        row.push(resistor(name)?);
+    }
+    Ok(row)
+}
+
 /// A line's marker and lead boxes.
 #[derive(Debug, Clone, Copy)]
 struct Probe {
@@ -400,6 +478,12 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
     let base_plane = Rect { x0: base_marker.x0 - spacing, y0: base_marker.y0 - spacing, x1: um(BASE_LEAD_END_UM) + um(2.0), y1: plane_row };
 
     let mut row_extent = 0;
+    let mut vb1f_strap = Rect { x0: 0, y0: 0, x1: 0, y1: 0 };
+    let mut vvar_route = vb1f_strap;
+    let mut vtune_route = vb1f_strap;
+    let mut tail_joint = 0;
+    let mut outputs: Vec<(String, Rect)> = Vec::new();
+    let mut bank_ties: Vec<Rect> = Vec::new();
     let mut row_top = 0;
     let mut supply_pins = Vec::new();
     let mut vtune_pins = Vec::new();
@@ -475,6 +559,19 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
         let plate = pin_of(&bank, "TANK")?;
         vtune_pins.push(side.rect(pin_of(&bank, "VTUNE")?));
 
+        // BANK BIAS
+        // VVAR and VTUNE run to the axis, each on a layer that the bank leaves free at that height.
+        let vvar_pin = pin_of(&bank, "VVAR")?;
+        let vvar_foot = Rect { x0: vvar_pin.x0 + um(0.4), x1: vvar_pin.x0 + um(0.8), ..vvar_pin };
+        assembly::climb(&mut half.block.drawing, side.rect(vvar_foot), M1, M3)?;
+        vvar_route = Rect { x0: vvar_foot.x0, x1: 0, y0: vvar_pin.y0 - um(0.1), y1: vvar_pin.y1 + um(0.1) };
+        half.metal(M3, vvar_route);
+        let vtune_pin = pin_of(&bank, "VTUNE")?;
+        vtune_route = Rect { x0: vtune_pin.x1 - um(0.5), x1: 0, ..vtune_pin };
+        half.metal(1, vtune_route);
+        let tie = pin_of(&bank, "SUB")?;
+        bank_ties.push(side.rect(tie));
+
         // BASE LINE
         // Leads toward the axis, A above B; A lands on the base, B runs to the axis as vb1f.
         let probe = half.line(&base, "LB", &base_turn, base_at);
@@ -482,7 +579,8 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
         let line_b = half.line_name("LB");
         half.lead(&b1, TM1, reach, Some(&line_b));
         half.cuts(overlap(&reach, &probe.a).ok_or("base line misses its reach")?, TM1)?;
-        half.lead("vb1f", TM2, Rect { x0: probe.b.x1, x1: 0, ..probe.b }, Some(&line_b));
+        vb1f_strap = Rect { x0: probe.b.x1, x1: 0, ..probe.b };
+        half.lead("vb1f", TM2, vb1f_strap, Some(&line_b));
 
         // EMITTER LINE
         // Under the bank, leads up, A on the right climbing over the varactors to the plate's lower edge.
@@ -494,6 +592,7 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
         let tail_strap = Rect { x0: probe.b.x0, x1: 0, y0: probe.b.y1 - strap, y1: probe.b.y1 };
         half.lead("tail", TM1, tail_strap, Some(&line_e));
         half.cuts(overlap(&tail_strap, &probe.b).ok_or("tail strap misses lead B")?, TM1)?;
+        tail_joint = tail_strap.y1;
 
         // COLLECTOR TAP
         let buffer_c = own(&buffer, "C")?;
@@ -511,6 +610,15 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
         let shunt = half.put(&shunt_cell, Placement { at: (um(-31.5), buffer_box.y0 + um(1.0)), orientation: Orientation::R0 });
         let shunt_plus = pin_of(&shunt, "PLUS")?;
         half.lead(&c3, TM1, between_x(&shunt_plus, &c3_top, &shunt_plus), None);
+        // Its bottom plate drops to Metal1 beside it and joins the buffer pair's ring.
+        let shunt_minus = pin_of(&shunt, "MINUS")?;
+        let foot = Rect { x0: shunt_minus.x0 - um(3.0), x1: shunt_minus.x0, ..shunt_minus };
+        half.metal(M5, Rect { x1: shunt_minus.x1, ..foot });
+        assembly::climb(&mut half.block.drawing, side.rect(foot), M1, M5)?;
+        let ring_edge = side.rect(buffer_box).x0;
+        let level = side.rect(buffer_box).y0 + um(RING_TIE_UM);
+        half.metal(M1, Rect { y1: level + um(1.5), ..foot });
+        half.metal(M1, Rect { x0: foot.x0, x1: ring_edge + um(0.5), y0: level, y1: level + um(1.5) });
 
         // OUTPUT ROW
         // Leads down toward the buffer; A on the inner side. Each A has a lane of its own from the collector tap.
@@ -562,12 +670,181 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
             let out_x = probe.marker.x0 - spacing / 2;
             let run = Rect { x0: out_x - strap / 2, x1: foot.x1, y0: foot.y0, y1: foot.y0 + strap };
             half.lead(&port, TM2, run, None);
-            let climb = Rect { x0: out_x - strap / 2, x1: out_x + strap / 2, y0: foot.y0, y1: 0 };
-            half.block.leads.push(Lead { net: port.clone(), metal: TM2, rect: side.rect(climb), line: None });
-            let _ = climb;
+            outputs.push((port.clone(), side.rect(Rect { x0: out_x - strap / 2, x1: out_x + strap / 2, y0: foot.y0, y1: foot.y0 + strap })));
         }
     }
-    let _ = (row_extent, row_top, supply_pins, vtune_pins, emitter_marker, base_plane);
+    let _ = (&vtune_pins, base_plane);
+
+    // GROUND SPINE
+    // Metal1 on the axis joins the rings of the three pairs, the banks' ties and the planes above and below.
+    let centre_plane_top = emitter_end + um(2.0);
+    block.metal(M1, Rect { x0: -um(0.25), x1: um(0.25), y0: centre_plane_top - um(1.0), y1: plane_row + um(1.0) });
+    if let [left, right] = bank_ties.as_slice() {
+        block.metal(M1, Rect { x0: left.x0, x1: right.x1, y0: left.y0, y1: left.y0 + um(1.0) });
+        block.metal(M1, Rect { x0: left.x0, x1: right.x1, y0: centre_plane_top - um(1.0), y1: left.y0 + um(1.0) });
+    }
+
+    // AXIS
+    // Between the banks each bias net takes a layer of its own; under them they fan out onto Metal4.
+    let fan_y = emitter_end - um(AXIS_FAN_UM);
+    let buffer_b = [pin_of(&buffer, "B1")?, pin_of(&buffer, "B2")?];
+    let vb2_pad = Rect { x0: -um(1.5), x1: um(1.5), y0: buffer_b[0].y0.min(buffer_b[1].y0) - um(0.3), y1: buffer_b[0].y1.max(buffer_b[1].y1) + um(0.3) };
+    for strip in buffer_b {
+        block.cuts(overlap(&vb2_pad, &strip).ok_or("vb2 pad misses the buffer base")?, M3)?;
+    }
+    block.metal(M4, vb2_pad);
+    let spine = |layer: usize, top: i64| (layer, Rect { x0: -um(0.5), x1: um(0.5), y0: fan_y, y1: top });
+    let vb1f_stack = Rect { x0: -um(1.0), x1: um(1.0), y0: vb1f_strap.y0 + um(2.0), y1: vb1f_strap.y1 - um(2.0) };
+    block.stack(vb1f_stack, M5, TM2)?;
+    let vvar_level = vvar_route.y0;
+    let vtune_level = vtune_route.y0;
+    let axis = [("vb2", spine(M4, vb2_pad.y0)), ("vb1f", spine(M5, vb1f_stack.y1)), ("vvar", spine(M3, vvar_route.y1)), ("VTUNE", spine(1, vtune_route.y1))];
+    let _ = (vvar_level, vtune_level);
+    // TAIL MIRROR
+    // Turned over, so that its ground strip meets the plane above and its reference strip faces the bias row.
+    let tail_cell = cells.tail.draw(devices)?.transformed(Placement { at: (0, 0), orientation: Orientation::R180 });
+    let tail_box = tail_cell.bounding_box().ok_or("empty tail mirror")?;
+    let emitter_floor = emitter_marker.y0 - spacing;
+    let tail = block.put(&tail_cell, Placement { at: (-(tail_box.x0 + tail_box.x1) / 2, emitter_floor + um(0.5) - tail_box.y1), orientation: Orientation::R0 });
+    let tail_out = pin_of(&tail, "OUT")?;
+    let tail_ref = pin_of(&tail, "REF")?;
+    let tail_drop = Rect { x0: -um(3.0), x1: um(3.0), y0: tail_out.y0, y1: tail_joint };
+    block.metal(TM1, Rect { y0: tail_out.y1, ..tail_drop });
+    assembly::climb(&mut block.drawing, Rect { y0: tail_out.y0, y1: tail_out.y1, ..tail_drop }, 1, TM1)?;
+    block.label("tail", TM1, tail_drop);
+    let tail_box = tail.bounding_box().ok_or("empty tail mirror")?;
+
+    // BIAS ROW
+    let mut taps: Vec<Tap> = Vec::new();
+    let ref_column = Rect { x0: tail_ref.x0 + um(2.0), x1: tail_ref.x0 + um(3.0), ..tail_ref };
+    taps.push(Tap { net: "eref".to_string(), metal: M1, area: ref_column, up: true });
+    let out_column = Rect { x0: tail_out.x1 - um(3.0), x1: tail_out.x1 - um(2.0), ..tail_out };
+    taps.push(Tap { net: "tail".to_string(), metal: 1, area: out_column, up: true });
+
+    let row = bias_row(&cells, devices)?;
+    let upper_nets = 18;
+    let upper_bottom = tail_box.y0 - um(1.0) - um(assembly::TRACK_PITCH_UM) * upper_nets;
+    let bias_top = upper_bottom - um(1.0);
+    let row_height = row.iter().map(|(cell, _)| cell.bounding_box().map(|b| b.height()).unwrap_or(0)).max().unwrap_or(0);
+    let row_width: i64 = row.iter().map(|(cell, _)| cell.bounding_box().map(|b| b.width()).unwrap_or(0) + um(BIAS_GAP_UM)).sum();
+    let row_bottom = bias_top - row_height;
+    let mut x = -row_width / 2;
+    for (cell, pins) in &row {
+        let bounds = cell.bounding_box().ok_or("empty bias cell")?;
+        let placed = block.put(cell, Placement { at: (x - bounds.x0, row_bottom - bounds.y0), orientation: Orientation::R0 });
+        for (pin, net, up, offset) in pins {
+            let area = pin_of(&placed, pin)?;
+            let column = match offset {
+                Some(offset) => Rect { x0: area.x0 + um(*offset), x1: area.x0 + um(*offset) + um(0.4), ..area },
+                None => area,
+            };
+            // A tall pin takes its stub at the end that faces the channel.
+            let column = match (column.height() > um(2.0), *up) {
+                (false, _) => column,
+                (true, true) => Rect { y0: column.y1 - um(0.6), ..column },
+                (true, false) => Rect { y1: column.y0 + um(0.6), ..column },
+            };
+            let metal = assembly::metal(placed.pins.iter().find(|p| p.net == *pin).map(|p| p.metal).unwrap_or("Metal1"))?;
+            taps.push(Tap { net: net.to_string(), metal, area: column, up: *up });
+        }
+        x += bounds.width() + um(BIAS_GAP_UM);
+    }
+    // The axis nets drop into the upper channel where no stub of the row rises.
+    let rising: Vec<i64> = taps.iter().filter(|tap| tap.up).map(|tap| tap.area.centre().0).collect();
+    let mut free = (4..=18).flat_map(|x| [um(x as f64), -um(x as f64)]).filter(|x| rising.iter().all(|other| (x - other).abs() >= um(1.5)));
+    let mut chosen: Vec<i64> = Vec::new();
+    for (net, (layer, run)) in axis {
+        let x = free.by_ref().find(|x| chosen.iter().all(|other| (x - other).abs() >= um(2.0))).ok_or("no free column for the axis nets")?;
+        chosen.push(x);
+        block.metal(layer, run);
+        let jog = Rect { x0: x.min(0) - um(0.5), x1: x.max(0) + um(0.5), y0: fan_y, y1: fan_y + um(1.0) };
+        block.metal(layer, jog);
+        let turn = Rect { x0: x - um(0.5), x1: x + um(0.5), y0: fan_y, y1: fan_y + um(1.0) };
+        if layer != M4 {
+            assembly::climb(&mut block.drawing, turn, layer, M4)?;
+        }
+        taps.push(Tap { net: net.to_string(), metal: M4, area: Rect { x0: x - um(0.5), x1: x + um(0.5), y0: fan_y - um(1.0), y1: fan_y + um(1.0) }, up: true });
+        block.label(net, layer, run);
+    }
+    let lower_nets = 16;
+    let lower_top = row_bottom - um(1.0);
+    let lower_floor = lower_top - um(assembly::TRACK_PITCH_UM) * lower_nets - um(1.0);
+
+    // BYPASS
+    // Each bias node's capacitor sits under the lower channel; a tab off its top plate takes the stub.
+    let bypass_cell = cells.bypass.draw(devices)?;
+    let bypass_box = bypass_cell.bounding_box().ok_or("empty bypass")?;
+    let nodes = ["bref", "tailc", "vb2", "vvar"];
+    let mut minus_strips = Vec::new();
+    for (index, node) in nodes.iter().enumerate() {
+        // Two a side of the axis, where the tune pin climbs between them.
+        let pitch = bypass_box.width() + um(2.0);
+        let x0 = if index < nodes.len() / 2 { -um(3.0) - pitch * (nodes.len() / 2 - index) as i64 + um(2.0) } else { um(3.0) + pitch * (index - nodes.len() / 2) as i64 };
+        let at = (x0 - bypass_box.x0, lower_floor - um(4.0) - bypass_box.y1);
+        let placed = block.put(&bypass_cell, Placement { at, orientation: Orientation::R0 });
+        let plus = pin_of(&placed, "PLUS")?;
+        let tab = Rect { x0: plus.x0 + um(2.0 + 3.0 * index as f64), x1: plus.x0 + um(4.0 + 3.0 * index as f64), y0: plus.y1, y1: plus.y1 + um(3.0) };
+        block.metal(TM1, Rect { y0: plus.y0, ..tab });
+        taps.push(Tap { net: node.to_string(), metal: TM1, area: tab, up: false });
+        minus_strips.push(pin_of(&placed, "MINUS")?);
+    }
+    let bypass_floor = minus_strips.iter().map(|strip| strip.y0).min().unwrap_or(lower_floor);
+
+    // SUPPLY AND TUNE
+    // VCC comes down each side from the pin beside L_C1 to the lower channel.
+    let edge = row_extent - spacing;
+    for (side, drop) in &supply_pins {
+        let run = Rect { x0: edge + um(2.0), x1: drop.x1, y0: drop.y0, y1: drop.y0 + strap };
+        let down = Rect { x0: edge + um(2.0), x1: edge + um(2.0) + strap, y0: lower_floor - um(5.0), y1: run.y1 };
+        let run = side.rect(run);
+        let down = side.rect(down);
+        block.lead("VCC", TM2, run, Some(&format!("XLC1{}", side.upper)));
+        block.metal(TM2, down);
+        block.pin("VCC", Rect { x0: if side.mirrored { run.x1 - um(floorplan.pin_width_um) } else { run.x0 }, x1: if side.mirrored { run.x1 } else { run.x0 + um(floorplan.pin_width_um) }, ..run });
+        taps.push(Tap { net: "VCC".to_string(), metal: TM2, area: Rect { y0: down.y0, y1: down.y0 + um(3.0), ..down }, up: false });
+    }
+    let vtune_pin_x = 0;
+    let ring_floor = bypass_floor - um(RING_CLEARANCE_UM);
+    let ring_width = um(floorplan.ring_width_um);
+    let vtune_foot = Rect { x0: vtune_pin_x - um(1.5), x1: vtune_pin_x + um(1.5), y0: ring_floor, y1: ring_floor + um(3.0) };
+    taps.push(Tap { net: "VTUNE".to_string(), metal: TM2, area: vtune_foot, up: false });
+    let ground_foot = Rect { x0: um(20.0), x1: um(20.0) + um(floorplan.pin_width_um), y0: ring_floor - ring_width, y1: ring_floor };
+    taps.push(Tap { net: "GND".to_string(), metal: M4, area: Rect { x1: ground_foot.x0 + um(1.0), ..ground_foot }, up: false });
+
+    let links_x = taps.iter().map(|tap| tap.area.x1).max().unwrap_or(0) + um(2.0);
+    let channels = Channels { lower_top, upper_bottom, links_x };
+    let routed = channels.route(&mut block.drawing, &taps)?;
+    for net in &routed {
+        if let Some(track) = net.lower.or(net.upper) {
+            block.label(&net.net, M5, track);
+        }
+    }
+
+    // RING AND PINS
+    // The outputs climb to the top edge between the loops; the ring closes around everything drawn.
+    let top_edge = row_top + spacing;
+    for (port, run) in &outputs {
+        block.lead(port, TM2, Rect { y1: top_edge, ..*run }, None);
+    }
+    let bounds = block.drawing.bounding_box().ok_or("empty block")?;
+    let inner = Rect { y0: ring_floor, y1: top_edge, x0: bounds.x0.min(edge), x1: bounds.x1.max(-edge) };
+    let ring = GuardRing { inner, width_um: floorplan.ring_width_um };
+    ring.validate()?;
+    ring.draw(&mut block.drawing);
+    let outer = ring.outer();
+    let pin = um(floorplan.pin_width_um);
+    for (port, run) in &outputs {
+        block.pin(port, Rect { y0: outer.y1 - pin, y1: outer.y1, ..*run });
+    }
+    for strip in &minus_strips {
+        let drop = Rect { x0: strip.x0 + um(1.0), x1: strip.x0 + um(4.0), y0: outer.y0, y1: strip.y1 };
+        block.metal(M5, drop);
+        assembly::climb(&mut block.drawing, Rect { y1: inner.y0, ..drop }, M1, M5)?;
+    }
+    let vtune_pin = Rect { y0: outer.y0, ..vtune_foot };
+    block.pin("VTUNE", vtune_pin);
+    assembly::climb(&mut block.drawing, ground_foot, M1, TM2)?;
+    block.pin("GND", ground_foot);
 
     // PLANES
     let planes = [

@@ -207,6 +207,24 @@ impl Vco {
         }
     }
 
+    /// Every bias resistor as the schematic names it, with its two nets.
+    pub fn resistors_by_instance(&self) -> Vec<(&'static str, &'static str, &'static str, Resistor)> {
+        let bias = self.bias;
+        vec![
+            ("RP", "pe", "GND", bias.ptat),
+            ("RSU", "VCC", "pb", bias.startup),
+            ("RT", "nt", "GND", bias.tank_reference),
+            ("RB2T", "VCC", "vb2", bias.buffer_top),
+            ("RB2M", "vb2", "m", bias.buffer_middle),
+            ("RB2B", "m", "GND", bias.buffer_bottom),
+            ("RCMB", "bref", "vb1f", bias.common_mode_loss),
+            ("RCMT", "tail", "tailc", bias.common_mode_loss),
+            ("RVVT", "VCC", "vvar", bias.varactor_top),
+            ("RVVB", "vvar", "GND", bias.varactor_bottom),
+            ("RVVTU", "VTUNE", "vvar", bias.varactor_tune),
+        ]
+    }
+
     fn resistors(&self) -> [(&'static str, Resistor); 10] {
         let bias = self.bias;
         [
