@@ -48,6 +48,8 @@ views: build
 	cp build/lef/*.lef lef/
 	cp build/doc/tfmsl_ladder_error.svg build/doc/tfmsl_ladder_resonance.svg doc/
 	cp build/benches/vco_*.sp benches/
+	mkdir -p layout
+	cp build/layout/vco_leads.csv build/layout/vco_cells.csv layout/
 
 # `make devices` first when the decks in benches/devices change
 views-devices: devices

@@ -363,6 +363,12 @@ fn build_vco(description: &Path, out: &Path, devices: &Path) -> Result<(), Strin
     let gds = out.join("gds").join(format!("{}.gds", vco.name));
     std::fs::create_dir_all(gds.parent().unwrap()).map_err(|error| format!("{}: {error}", out.display()))?;
     drawn.drawing.write_gds(&gds)?;
+    write(&out.join("layout").join(format!("{}_leads.csv", vco.name)), &drawn.lead_table(&source))?;
+    write(&out.join("layout").join(format!("{}_cells.csv", vco.name)), &drawn.cell_table(&source))?;
+    write(&out.join("lef").join(format!("{}.lef", vco.name)), &lef::write(&drawn.drawing)?)?;
+    let wiring = out.join("magic").join(format!("{}_wiring", vco.name));
+    std::fs::create_dir_all(&wiring).map_err(|error| format!("{}: {error}", wiring.display()))?;
+    drawn.without_lines(&format!("{}_wiring", vco.name)).write_gds(&wiring.join(format!("{}_wiring.gds", vco.name)))?;
     let bounds = drawn.drawing.bounding_box().ok_or("the VCO layout is empty")?;
     println!("wrote {}, {:.1} x {:.1} um, {} RF lead pieces", gds.display(), bounds.width() as f64 / 1e3, bounds.height() as f64 / 1e3, drawn.leads.len());
     Ok(())
