@@ -40,7 +40,7 @@ const RING_TIE_UM: f64 = 6.0;  // up the pair's ring side from its lower edge
 const ROW: [&str; 3] = ["LC2", "LC3", "LC1"];
 
 /// The layout section of a description: the spacings that place the cells and lines.
-#[derive(Debug, Clone, Copy, PartialEq, Deserialize)]
+#[derive(Debug, Clone, PartialEq, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Floorplan {
     pub line_spacing_um: f64,  // plane around a loop, and between loops
@@ -49,6 +49,7 @@ pub struct Floorplan {
     pub ring_width_um: f64,    // the block's ptap ring
     pub pin_width_um: f64,     // pins on TopMetal2
     pub output_pitch_um: f64,  // between the output pins on the top edge
+    pub lead_limits_ph: std::collections::BTreeMap<String, f64>, // held by checks/vco_leads.py
 }
 
 /// One piece of RF wiring outside an IND marker, as drawn.
