@@ -150,11 +150,12 @@ pending:
 signoff: build
 	signoff run signoff/primitives.toml
 
-# The VCO at schematic level: every row at three corners, until the layout exists.
+# The VCO: every row at three corners on its schematic, then the layout (DRC, LVS, LEF and its faults).
 signoff-vco: build devices
-	signoff run signoff/vco.toml
+	signoff run signoff/vco_schematic.toml
 	python3 checks/vco_zero.py
-	$(SPIRELAY) size $(DESIGN) --against build/signoff/vco/spec --listed tests/misses
+	$(SPIRELAY) size $(DESIGN) --against build/signoff/vco-schematic/spec --listed tests/misses
+	signoff run signoff/vco.toml
 
 test: pending test-rust build check-layout check-capacitance test-checks test-field field test-benches test-devices bench signoff signoff-vco
 

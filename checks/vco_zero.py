@@ -43,8 +43,8 @@ def agreement_pct(zero, running):
 # The small-signal X1 + X2 zero of the zin bench against the transient's running frequency, at one corner.
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--runs", type=Path, default=Path("build/signoff/vco/spec"),
-                        help="signoff's spec folder of a run of signoff/vco.toml")
+    parser.add_argument("--runs", type=Path, default=Path("build/signoff/vco-schematic/spec"),
+                        help="signoff's spec folder of a run of signoff/vco_schematic.toml")
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
 

@@ -5,7 +5,7 @@ END UNITS
 MACRO vco ; 
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 655.500 BY 535.100 ;
+    SIZE 644.200 BY 535.100 ;
     PIN VCC 
         DIRECTION INOUT ; 
         USE ANALOG ; 
@@ -72,17 +72,17 @@ MACRO vco ;
     END GND 
     OBS 
         LAYER Metal1 ;
-            RECT 0.000 0.000 655.500 535.100 ; 
+            RECT 0.000 0.000 644.200 535.100 ; 
         LAYER Metal2 ;
-            RECT 0.000 0.000 655.500 535.100 ; 
+            RECT 0.000 0.000 644.200 535.100 ; 
         LAYER Metal3 ;
-            RECT 0.000 0.000 655.500 535.100 ; 
+            RECT 0.000 0.000 644.200 535.100 ; 
         LAYER Metal4 ;
-            RECT 0.000 0.000 655.500 535.100 ; 
+            RECT 0.000 0.000 644.200 535.100 ; 
         LAYER Metal5 ;
-            RECT 0.000 0.000 655.500 535.100 ; 
+            RECT 0.000 0.000 644.200 535.100 ; 
         LAYER TopMetal1 ;
-            RECT 0.000 0.000 655.500 535.100 ; 
+            RECT 0.000 0.000 644.200 535.100 ; 
         LAYER TopMetal2 ;
             RECT 231.100 325.500 251.100 373.000 ; 
         LAYER TopMetal2 ;
@@ -258,13 +258,17 @@ MACRO vco ;
         LAYER TopMetal2 ;
             RECT 4.100 42.000 9.100 393.000 ; 
         LAYER TopMetal2 ;
+            RECT 4.100 42.000 188.300 45.000 ; 
+        LAYER TopMetal2 ;
             RECT 564.600 388.000 640.100 393.000 ; 
         LAYER TopMetal2 ;
             RECT 635.100 42.000 640.100 393.000 ; 
         LAYER TopMetal2 ;
-            RECT 4.100 42.000 9.100 45.000 ; 
+            RECT 455.900 42.000 640.100 45.000 ; 
         LAYER TopMetal2 ;
-            RECT 635.100 42.000 640.100 45.000 ; 
+            RECT 183.300 42.000 188.300 45.000 ; 
+        LAYER TopMetal2 ;
+            RECT 455.900 42.000 460.900 45.000 ; 
         LAYER TopMetal2 ;
             RECT 320.600 2.100 323.600 5.100 ; 
         LAYER TopMetal2 ;

@@ -906,19 +906,23 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
         minus_strips.push(pin_of(&placed, "MINUS")?);
     }
     let bypass_floor = minus_strips.iter().map(|strip| strip.y0).min().unwrap_or(lower_floor);
+    let bypass_reach = minus_strips.iter().map(|strip| strip.x1.abs().max(strip.x0.abs())).max().unwrap_or(0);
 
     // SUPPLY AND TUNE
-    // VCC comes down each side from the pin beside L_C1 to the lower channel.
+    // VCC comes down each side from the pin beside L_C1, then in under the lower channel to the row's end.
     let edge = row_extent - spacing;
     for (side, drop) in &supply_pins {
         let run = Rect { x0: edge + um(2.0), x1: drop.x1, y0: drop.y0, y1: drop.y0 + strap };
-        let down = Rect { x0: edge + um(2.0), x1: edge + um(2.0) + strap, y0: lower_floor - um(5.0), y1: run.y1 };
-        let run = side.rect(run);
-        let down = side.rect(down);
+        let floor = lower_floor - um(5.0);
+        let down = Rect { x0: edge + um(2.0), x1: edge + um(2.0) + strap, y0: floor, y1: run.y1 };
+        let inward = Rect { x0: down.x0, x1: -(row_width / 2).max(bypass_reach) - um(4.0), y0: floor, y1: floor + um(3.0) };
+        let tap = Rect { x0: inward.x1 - strap, ..inward };
+        let (run, down, inward, tap) = (side.rect(run), side.rect(down), side.rect(inward), side.rect(tap));
         block.lead("VCC", TM2, run, Some(&format!("XLC1{}", side.upper)));
         block.metal(TM2, down);
+        block.metal(TM2, inward);
         block.pin("VCC", Rect { x0: if side.mirrored { run.x1 - um(floorplan.pin_width_um) } else { run.x0 }, x1: if side.mirrored { run.x1 } else { run.x0 + um(floorplan.pin_width_um) }, ..run });
-        taps.push(Tap { net: "VCC".to_string(), metal: TM2, area: Rect { y0: down.y0, y1: down.y0 + um(3.0), ..down }, up: false });
+        taps.push(Tap { net: "VCC".to_string(), metal: TM2, area: tap, up: false });
     }
     let vtune_pin_x = 0;
     let ring_floor = bypass_floor - um(RING_CLEARANCE_UM);
