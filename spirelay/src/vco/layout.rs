@@ -444,8 +444,12 @@ impl Half<'_> {
             label.text = "inductor2".to_string();
         }
         self.block.drawing.absorb(&drawn);
+        // A lead as long as it is wide runs away from the marker side it stands on.
+        let marker = *drawn.on(technology::IND).next().expect("a line has its marker");
         for rect in drawn.on(technology::TOPMETAL2) {
-            self.block.strips.push((*rect, rect.width() > rect.height()));
+            let beside = rect.x1 <= marker.x0 || rect.x0 >= marker.x1;
+            let along_x = if rect.width() == rect.height() { beside } else { rect.width() > rect.height() };
+            self.block.strips.push((*rect, along_x));
         }
         let probe = probe_of(&placed);
         let name = self.line_name(prefix);
