@@ -183,10 +183,10 @@ def slit_fault(layout, slit, strip, axis, limit):
 
 # A slit under a strip must run along it and span no more than one slit width (Slt.a) across it, or it
 # cuts the return current. Slits are merged first, so overlapping or abutting slits count as one opening.
-def slit_problems(layout, cell, line):
+def slit_problems(layout, cell, line_strips):
     margin = round(PLANE_MARGIN / layout.dbu)
     limit = round(SLIT_WIDTH / layout.dbu)
-    footprints = [(strip, axes, db.Region(strip.enlarged(margin, margin))) for strip, axes in strips(line)]
+    footprints = [(strip, axes, db.Region(strip.enlarged(margin, margin))) for strip, axes in line_strips]
     problems = []
     under = 0
     for slit in shapes(layout, cell, METAL1_SLIT).each():
@@ -266,7 +266,7 @@ def check_plane(layout, cell, report, name):
     area = uncovered.area() * layout.dbu ** 2
     if area > 0:
         problems.append(f"{area:.2f} um2 of the line and its leads grown by {PLANE_MARGIN:g} um is not over Metal1")
-    crossing, under = slit_problems(layout, cell, line)
+    crossing, under = slit_problems(layout, cell, strips(line))
     problems += crossing
     if problems:
         report.item(False, name, "plane", "; ".join(problems))

@@ -102,15 +102,20 @@ def erase(layout, cell, layers, box):
         replace_polygons(cell, index, kept)
 
 
-# Gap through the middle of one side of the ptap ring, 1 um past both of its edges
-def cut_ring(layout, cell, layers, side, width):
+def ptap(layout, cell):
     activ = db.Region(cell.shapes(layout.layer(*ACTIV)))
     implant = db.Region(cell.shapes(layout.layer(*PSD)))
-    ring = [polygon for polygon in (activ & implant).merged().each() if polygon.holes() == 1]
-    if len(ring) != 1:
-        raise SystemExit(f"found {len(ring)} closed ptap rings, need one")
-    outer = ring[0].bbox()
-    hole = db.Polygon(list(ring[0].each_point_hole(0))).bbox()
+    return (activ & implant).merged()
+
+
+# Gap through the middle of one side of the outermost ptap ring, 1 um past both of its edges
+def cut_ring(layout, cell, layers, side, width):
+    rings = [polygon for polygon in ptap(layout, cell).each() if polygon.holes() == 1]
+    outermost = [ring for ring in rings if all(other.bbox().inside(ring.bbox()) for other in rings)]
+    if len(outermost) != 1:
+        raise SystemExit(f"found {len(rings)} closed ptap rings and {len(outermost)} around all others, need one")
+    outer = outermost[0].bbox()
+    hole = db.Polygon(list(outermost[0].each_point_hole(0))).bbox()
     half = round(width / layout.dbu / 2)
     beyond = round(1.0 / layout.dbu)
     middle = outer.center()
@@ -121,6 +126,35 @@ def cut_ring(layout, cell, layers, side, width):
         "top": db.Box(middle.x - half, hole.top - beyond, middle.x + half, outer.top + beyond),
     }
     erase(layout, cell, layers, gaps[side])
+
+
+# Every shape on the layer that holds the point goes, as if it had never been drawn.
+def drop(layout, cell, layer, at):
+    point = db.DPoint(*at).to_itype(layout.dbu)
+    shapes = cell.shapes(layout.layer(*layer))
+    doomed = [shape for shape in shapes.each() if not shape.is_text() and shape.polygon.inside(point)]
+    if not doomed:
+        raise SystemExit(f"no shape on {layer[0]}/{layer[1]} holds ({at[0]}, {at[1]})")
+    for shape in doomed:
+        shapes.erase(shape)
+
+
+# Moat around the ptap that holds the point: the layers are cut in a band from gap to gap + width off the
+# ptap on both of its sides, and the cleared layers go over the ptap and the band.
+def moat(layout, cell, layers, cleared, at, gap, width):
+    point = db.DPoint(*at).to_itype(layout.dbu)
+    held = [polygon for polygon in ptap(layout, cell).each() if polygon.inside(point)]
+    if len(held) != 1:
+        raise SystemExit(f"no ptap holds ({at[0]}, {at[1]})")
+    tap = db.Region(held[0])
+    near = tap.sized(round(gap / layout.dbu))
+    far = tap.sized(round((gap + width) / layout.dbu))
+    for layer in layers:
+        index = layout.layer(*layer)
+        replace_polygons(cell, index, db.Region(cell.shapes(index)) - (far - near))
+    for layer in cleared:
+        index = layout.layer(*layer)
+        replace_polygons(cell, index, db.Region(cell.shapes(index)) - far)
 
 
 def unlabel(layout, cell, layer, string):
@@ -160,6 +194,15 @@ def main():
     gap.add_argument("layers", type=layer_pair, nargs="+")
     gap.add_argument("--side", choices=("left", "right", "bottom", "top"), required=True)
     gap.add_argument("--width", type=float, required=True)
+    removed = operations.add_parser("drop", help="remove every shape on a layer that holds a point")
+    removed.add_argument("layer", type=layer_pair)
+    removed.add_argument("--at", type=float, nargs=2, metavar=("X", "Y"), required=True)
+    trench = operations.add_parser("moat", help="cut layers in a band around the ptap that holds a point")
+    trench.add_argument("layers", type=layer_pair, nargs="+")
+    trench.add_argument("--at", type=float, nargs=2, metavar=("X", "Y"), required=True)
+    trench.add_argument("--gap", type=float, required=True)
+    trench.add_argument("--width", type=float, required=True)
+    trench.add_argument("--clear", type=layer_pair, nargs="*", default=[])
     args = parser.parse_args()
 
     layout = db.Layout()
@@ -180,6 +223,10 @@ def main():
         add(layout, cell, args.layer, placed_box(layout, cell, corners, args.origin))
     elif args.operation == "erase":
         erase(layout, cell, args.layers, None if args.all else placed_box(layout, cell, args.box, args.origin))
+    elif args.operation == "drop":
+        drop(layout, cell, args.layer, args.at)
+    elif args.operation == "moat":
+        moat(layout, cell, args.layers, args.clear, args.at, args.gap, args.width)
     else:
         cut_ring(layout, cell, args.layers, args.side, args.width)
     layout.write(args.target)
