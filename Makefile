@@ -11,7 +11,7 @@ LONGEST_LOOP := tfmsl_w5_a200
 DESIGN := designs/vco38.toml
 VCO_BENCHES := zin op tran
 
-.PHONY: all build views size bench field solver check-layout check-vco-layout check-capacitance test-rust test-checks test-field test-benches test signoff signoff-vco pending clean
+.PHONY: all build views size bench field solver check-layout check-vco-layout check-vco-leads check-capacitance test-rust test-checks test-field test-benches test signoff signoff-vco pending clean
 
 all: build size
 
@@ -87,6 +87,11 @@ check-vco-layout: build
 	$(PYTHON_EXE) checks/vco_layout.py --gds build/gds/vco.gds --cell vco \
 		--cells build/layout/vco_cells.csv --leads build/layout/vco_leads.csv
 
+# Lead inductance that no line's lead= carries is invisible to the post-layout simulation, so it is bounded here.
+check-vco-leads: build
+	$(PYTHON_EXE) checks/vco_leads.py --gds build/gds/vco.gds --cell vco --leads build/layout/vco_leads.csv \
+		--cells build/layout/vco_cells.csv --design $(DESIGN)
+
 # Magic's capacitance stands in for signoff's pex item, which can't judge the inductor cells.
 check-capacitance: build
 	@for cell in $(CELLS); do \
@@ -121,7 +126,7 @@ test-rust:
 
 test-checks: $(SPIRELAY)
 	$(PYTHON_EXE) -m unittest -v tests/test_tfmsl_check.py tests/test_guard_ring_check.py tests/test_rppd_bias_check.py \
-		tests/test_vco_layout_check.py
+		tests/test_vco_layout_check.py tests/test_vco_leads_check.py
 
 # DEVICES
 # Each run has a folder of its own, because the decks include corner.inc from the working directory.
@@ -162,7 +167,7 @@ signoff-vco: build devices
 	$(SPIRELAY) size $(DESIGN) --against build/signoff/vco-schematic/spec --listed tests/misses
 	signoff run signoff/vco.toml
 
-test: pending test-rust build check-layout check-vco-layout check-capacitance test-checks test-field field test-benches test-devices bench signoff signoff-vco
+test: pending test-rust build check-layout check-vco-layout check-vco-leads check-capacitance test-checks test-field field test-benches test-devices bench signoff signoff-vco
 
 clean:
 	rm -rf build

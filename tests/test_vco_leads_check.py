@@ -1,0 +1,438 @@
+import csv
+import io
+import itertools
+import math
+import os
+import random
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+CHECK = ROOT / "checks" / "vco_leads.py"
+MUTATE = ROOT / "tests" / "mutate_gds.py"
+SPIRELAY = ROOT / "target" / "release" / "spirelay"
+DESIGN = ROOT / "designs" / "vco38.toml"
+CELL = "vco"
+TANK_NETS = ("b1p", "e1p", "c1p", "c3p")
+TOP_METAL1 = "126/0"
+CLEARANCE_UM = 2.0
+STUB_UM = (10.0, 2.0)  # unrecorded strap, along and across
+
+sys.path.insert(0, str(ROOT / "checks"))
+
+import vco_leads  # noqa: E402
+
+
+def run(command, **options):
+    result = subprocess.run([str(word) for word in command], cwd=ROOT, capture_output=True, text=True, **options)
+    if result.returncode != 0:
+        raise RuntimeError(f"{' '.join(map(str, command))} failed:\n{result.stdout}{result.stderr}")
+
+
+def strap(line, x0, y0, length, width, along_x=True, metal="TopMetal1", origin="block", net="e1p", carried_by="-"):
+    box = (x0, y0, x0 + length, y0 + width) if along_x else (x0, y0, x0 + width, y0 + length)
+    inductance = round(vco_leads.bar_inductance_ph(length, width, vco_leads.thickness(metal)), 2)
+    return vco_leads.Row(line, net, metal, box, width, length, origin, carried_by, inductance)
+
+
+# Length of a bar whose inductance is the target, by bisection
+def length_for(target_ph, width_um, metal):
+    low, high = width_um + vco_leads.thickness(metal), 10000.0
+    for _ in range(200):
+        middle = (low + high) / 2
+        if vco_leads.bar_inductance_ph(middle, width_um, vco_leads.thickness(metal)) < target_ph:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def row_line(row):
+    return ",".join([row.net, row.metal, *(f"{value:.3f}" for value in row.box), f"{row.width:.3f}",
+                     f"{row.length:.3f}", row.origin, row.carried_by, f"{row.inductance:.2f}"])
+
+
+# One end box of a recorded piece, `depth` um long: beyond its end (outward) or inside it
+def end_box(layout, row, end, depth, outward):
+    box = vco_leads.to_box(layout, row.box)
+    step = round(depth / layout.dbu)
+    if row.along_x:
+        edge = box.left if end == "low" else box.right
+        sign = -1 if (end == "low") == outward else 1
+        x0, x1 = sorted((edge, edge + sign * step))
+        return db.Box(x0, box.bottom, x1, box.top)
+    edge = box.bottom if end == "low" else box.top
+    sign = -1 if (end == "low") == outward else 1
+    y0, y1 = sorted((edge, edge + sign * step))
+    return db.Box(box.left, y0, box.right, y1)
+
+
+def stub_box(layout, row, end):
+    along, across = (round(value / layout.dbu) for value in STUB_UM)
+    tip = end_box(layout, row, end, STUB_UM[0], True)
+    centre = tip.center()
+    if row.along_x:
+        return db.Box(tip.left, centre.y - across // 2, tip.right, centre.y + across // 2)
+    return db.Box(centre.x - across // 2, tip.bottom, centre.x + across // 2, tip.top)
+
+
+def um(layout, box):
+    return [f"{value * layout.dbu:.3f}" for value in (box.left, box.bottom, box.right, box.top)]
+
+
+class VcoLeadsCheck(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.work = Path(tempfile.mkdtemp(prefix="vco_leads_check_"))
+        devices = cls.work / "pcells"
+        (cls.work / "tmp").mkdir()
+        environment = dict(os.environ, TMPDIR=str(cls.work / "tmp"),
+                           KLAYOUT_PATH=f"{os.environ.get('PDK_ROOT', '')}/ihp-sg13g2/libs.tech/klayout")
+        try:
+            run([SPIRELAY, "pcells", DESIGN, "--out", devices / "list.txt"])
+            run(["klayout", "-zz", "-r", "pcells/devices.py", "-rd", f"list={devices / 'list.txt'}",
+                 "-rd", f"out={devices}"], env=environment)
+            run([SPIRELAY, "build", DESIGN, "--out", cls.work, "--devices", devices])
+            cls.rows = vco_leads.read_leads(cls.work / "layout" / "vco_leads.csv")
+            cls.limits = vco_leads.read_limits(DESIGN)
+            cls.strap_end = cls.free_strap_end()
+            cls.build_error = None
+        except (RuntimeError, OSError, vco_leads.InputError) as error:
+            cls.build_error = str(error)
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.work, ignore_errors=True)
+
+    # A block TopMetal1 strap of a tank net with an end that can grow by a stub into free space and can lose
+    # 1 % of its length without touching another recorded piece or a via cut
+    @classmethod
+    def free_strap_end(cls):
+        layout = db.Layout()
+        layout.read(str(cls.work / "gds" / f"{CELL}.gds"))
+        block = vco_leads.Block(layout, layout.cell(CELL))
+        metal = block.metals[vco_leads.LEVEL["TopMetal1"]]
+        cuts = block.cuts[vco_leads.LEVEL["Metal5"]] + block.cuts[vco_leads.LEVEL["TopMetal1"]]
+        outlines = db.Region()
+        for _, box in vco_leads.read_cells(cls.work / "layout" / "vco_cells.csv"):
+            outlines.insert(vco_leads.to_box(layout, box))
+        margin = round(CLEARANCE_UM / layout.dbu)
+        for net in TANK_NETS:
+            for row in cls.rows:
+                if (row.net, row.metal, row.origin) != (net, "TopMetal1", "block"):
+                    continue
+                for end in ("low", "high"):
+                    reach = db.Region(end_box(layout, row, end, STUB_UM[0], True).enlarged(margin, margin))
+                    inner = db.Region(end_box(layout, row, end, 0.01 * row.length, False))
+                    others = [other for other in cls.rows if other is not row and other.metal == row.metal
+                              and not (db.Region(vco_leads.to_box(layout, other.box)) & inner).is_empty()]
+                    free = ((metal - db.Region(vco_leads.to_box(layout, row.box))) & reach).is_empty() and \
+                        (outlines & reach).is_empty() and (block.marker & reach).is_empty()
+                    if free and not others and (cuts & inner).is_empty():
+                        return layout, row, end
+        raise RuntimeError(f"no TopMetal1 strap of {', '.join(TANK_NETS)} has a free end")
+
+    def setUp(self):
+        if self.build_error:
+            self.fail(self.build_error)
+
+    # HELPERS
+
+    def case(self):
+        folder = Path(tempfile.mkdtemp(dir=self.work))
+        shutil.copy(self.work / "gds" / f"{CELL}.gds", folder / "vco.gds")
+        shutil.copy(self.work / "layout" / "vco_leads.csv", folder / "leads.csv")
+        shutil.copy(self.work / "layout" / "vco_cells.csv", folder / "cells.csv")
+        shutil.copy(DESIGN, folder / "design.toml")
+        return folder
+
+    def mutate(self, folder, *operation):
+        gds = folder / "vco.gds"
+        run([sys.executable, MUTATE, gds, gds, *operation])
+
+    def edit_leads(self, folder, keep=lambda record: True, change=lambda record: record, extra=()):
+        path = folder / "leads.csv"
+        lines = path.read_text().splitlines()
+        comment = [line for line in lines if line.startswith("#")]
+        reader = csv.DictReader([line for line in lines if not line.startswith("#")])
+        out = io.StringIO()
+        writer = csv.DictWriter(out, fieldnames=reader.fieldnames, lineterminator="\n")
+        writer.writeheader()
+        for record in reader:
+            if keep(record):
+                writer.writerow(change(record))
+        path.write_text("\n".join(comment) + "\n" + out.getvalue() + "".join(row_line(row) + "\n" for row in extra))
+
+    def check(self, folder, **overrides):
+        paths = {"gds": folder / "vco.gds", "cell": CELL, "leads": folder / "leads.csv",
+                 "cells": folder / "cells.csv", "design": folder / "design.toml", **overrides}
+        command = [sys.executable, CHECK]
+        for option, value in paths.items():
+            command += [f"--{option}", str(value)]
+        result = subprocess.run([str(word) for word in command], capture_output=True, text=True, timeout=120)
+        lines = result.stdout.splitlines()
+        self.assertTrue(lines, result.stderr)
+        summary = re.fullmatch(r"(\d+) passed, (\d+) failed", lines[-1])
+        self.assertIsNotNone(summary, result.stdout + result.stderr)
+        items, notes = {}, []
+        for line in lines[:-1]:
+            status, name, detail = line.split("  ", 2)
+            if status in ("NOTE", "INFO"):
+                notes.append((status, name, detail))
+            else:
+                self.assertIn(status, ("PASS", "FAIL"), line)
+                items[name] = (status, detail)
+        self.assertEqual(int(summary[1]), sum(status == "PASS" for status, _ in items.values()))
+        self.assertEqual(int(summary[2]), sum(status == "FAIL" for status, _ in items.values()))
+        self.assertEqual(result.returncode, 1 if int(summary[2]) else 0, result.stdout + result.stderr)
+        return items, notes
+
+    def assertItem(self, items, name, status, *words):
+        self.assertIn(f"{CELL}/{name}", items, items)
+        self.assertEqual(items[f"{CELL}/{name}"][0], status, items[f"{CELL}/{name}"][1])
+        for word in words:
+            self.assertIn(word, items[f"{CELL}/{name}"][1])
+
+    def assertFails(self, folder, item, *words, **overrides):
+        items, _ = self.check(folder, **overrides)
+        self.assertItem(items, item, "FAIL", *words)
+
+    # REAL BLOCK
+
+    def test_real_block_passes_nets_drawn_counted(self):
+        items, notes = self.check(self.case())
+        nets = vco_leads.rf_nets(self.limits)
+        self.assertEqual(len(nets), 16)
+        self.assertItem(items, "nets", "PASS")
+        self.assertItem(items, "drawn", "PASS")
+        for net in nets:
+            self.assertItem(items, f"counted/{net}", "PASS", "leftover 0.00 um2")
+            self.assertIn(f"{CELL}/limit/{net}", items)
+        lines = {row.carried_by for row in self.rows if row.carried_by != "-"}
+        self.assertEqual({name for status, name, _ in notes if status == "INFO"},
+                         {f"{CELL}/lead/{line}" for line in lines})
+
+    # COUNTED
+
+    def test_strap_past_recorded_length(self):
+        layout, row, end = self.strap_end
+        for fraction, status in ((0.01, "FAIL"), (0.009, "PASS")):
+            with self.subTest(past=fraction):
+                folder = self.case()
+                depth = math.ceil(fraction * row.length / layout.dbu - 1e-9) * layout.dbu
+                self.mutate(folder, "add", TOP_METAL1, *um(layout, end_box(layout, row, end, depth, True)))
+                items, notes = self.check(folder)
+                self.assertItem(items, f"counted/{row.net}", status)
+                slivers = [detail for kind, name, detail in notes if name == f"{CELL}/counted/{row.net}"]
+                self.assertEqual(len(slivers), 0 if status == "FAIL" else 1, notes)
+                self.assertItem(items, "drawn", "PASS")
+
+    def test_strap_drawn_shorter_passes(self):
+        layout, row, end = self.strap_end
+        folder = self.case()
+        trim = end_box(layout, row, end, 0.005 * row.length, False)
+        self.mutate(folder, "erase", TOP_METAL1, "--box", *um(layout, trim))
+        items, _ = self.check(folder)
+        self.assertItem(items, f"counted/{row.net}", "PASS")
+        self.assertItem(items, "drawn", "PASS", "99.50 %", f"line {row.line} ")
+
+    def test_unrecorded_strap_on_b1p_fails(self):
+        layout, row, end = self.strap_end
+        self.assertEqual(row.net, "b1p", "the free strap end is no longer on b1p")
+        folder = self.case()
+        self.mutate(folder, "add", TOP_METAL1, *um(layout, stub_box(layout, row, end)))
+        items, _ = self.check(folder)
+        self.assertItem(items, "counted/b1p", "FAIL", "TopMetal1 10.000 x 2.000 um")
+
+    # DRAWN
+
+    def test_recorded_piece_off_metal(self):
+        layout, row, end = self.strap_end
+        key = [f"{value:.3f}" for value in row.box]
+        for shift, status in ((0.011, "FAIL"), (0.009, "PASS")):
+            with self.subTest(shift=shift):
+                folder = self.case()
+                step = shift * row.length * (-1 if end == "low" else 1)
+                columns = ("x0_um", "x1_um") if row.along_x else ("y0_um", "y1_um")
+
+                def moved(record):
+                    if [record[column] for column in ("x0_um", "y0_um", "x1_um", "y1_um")] == key and \
+                            record["net"] == row.net and record["metal"] == row.metal:
+                        for column in columns:
+                            record[column] = f"{float(record[column]) + step:.3f}"
+                    return record
+
+                self.edit_leads(folder, change=moved)
+                items, _ = self.check(folder)
+                self.assertItem(items, "drawn", status)
+
+    def test_piece_not_drawn_fails(self):
+        folder = self.case()
+        self.edit_leads(folder, extra=[strap(999, 5.0, 5.0, 30.0, 5.0, net="c3p")])
+        self.assertFails(folder, "drawn", "c3p TopMetal1 30.000 um", "0.0 %")
+
+    # NETS
+
+    def test_net_rows_deleted_fails(self):
+        folder = self.case()
+        self.edit_leads(folder, keep=lambda record: record["net"] != "c1n")
+        items, _ = self.check(folder)
+        self.assertItem(items, "nets", "FAIL", "c1n: no rows")
+        self.assertItem(items, "counted/c1n", "FAIL")
+
+    def test_net_label_removed_fails(self):
+        folder = self.case()
+        self.mutate(folder, "unlabel", "134/25", "OUT2N")
+        self.assertFails(folder, "nets", "OUT2N: no label")
+
+    # LIMIT
+
+    def test_limit(self):
+        limit = self.limits["e1"]
+        for origin, metal, width, share in (("block", "TopMetal1", 5.0, 1), ("cell", "Metal3", 1.0, 3)):
+            for excess, status in ((0.02, "FAIL"), (-0.02, "PASS")):
+                with self.subTest(origin=origin, excess=excess):
+                    folder = self.case()
+                    length = length_for((limit + excess) * share, width, metal)
+                    synthetic = strap(999, 10.0, 10.0, round(length, 3), width, metal=metal, origin=origin)
+                    self.edit_leads(folder, keep=lambda record: record["net"] != "e1p" or record["carried_by"] != "-",
+                                    extra=[synthetic])
+                    items, _ = self.check(folder)
+                    self.assertItem(items, "limit/e1p", status, f"{limit + excess:.2f} pH uncounted")
+
+    def test_carried_rows_are_not_limited(self):
+        folder = self.case()
+        length = length_for(self.limits["e1"] * 10, 5.0, "TopMetal1")
+        synthetic = strap(999, 10.0, 10.0, round(length, 3), 5.0, carried_by="XLEP")
+        self.edit_leads(folder, keep=lambda record: record["net"] != "e1p" or record["carried_by"] != "-",
+                        extra=[synthetic])
+        items, _ = self.check(folder)
+        self.assertItem(items, "limit/e1p", "PASS", "0.00 pH uncounted")
+
+    def test_inductance_disagreeing_with_geometry_fails(self):
+        folder = self.case()
+        wrong = strap(999, 10.0, 10.0, 30.0, 5.0)
+        wrong.inductance += 1.0
+        self.edit_leads(folder, extra=[wrong])
+        self.assertFails(folder, "limit/e1p", "disagrees")
+
+    # GROUPING
+
+    def test_parallel_straps_count_once(self):
+        one = strap(1, 0.0, 0.0, 100.0, 5.0)
+        other = strap(2, 0.0, 7.0, 100.0, 5.0)
+        single = vco_leads.uncounted_ph([one])
+        pair = vco_leads.uncounted_ph([one, other])
+        self.assertLess(pair, 2 * single)
+        self.assertAlmostEqual(pair, vco_leads.bar_inductance_ph(100.0, 12.0, 2.0), places=9)
+        self.assertEqual(pair, vco_leads.uncounted_ph([other, one]))
+
+    def test_unequal_parallel_straps_both_orders(self):
+        short = strap(1, 0.0, 0.0, 100.0, 5.0)
+        long = strap(2, 0.0, 7.0, 100.9, 5.0)
+        figure = vco_leads.bar_inductance_ph(100.9, 12.0, 2.0)
+        self.assertAlmostEqual(vco_leads.uncounted_ph([short, long]), figure, places=9)
+        self.assertAlmostEqual(vco_leads.uncounted_ph([long, short]), figure, places=9)
+
+    def test_grouping_order_of_three(self):
+        rows = [strap(1, 0.0, 0.0, 50.0, 2.0), strap(2, 0.0, 12.0, 50.3, 2.0), strap(3, 0.0, 4.0, 49.8, 2.0)]
+        figures = {round(vco_leads.uncounted_ph(list(order)), 9) for order in itertools.permutations(rows)}
+        self.assertEqual(len(figures), 1, figures)
+        self.assertAlmostEqual(figures.pop(), vco_leads.bar_inductance_ph(50.3, 14.0, 2.0), places=6)
+
+    def test_grouping_limits(self):
+        base = strap(1, 0.0, 0.0, 100.0, 5.0)
+        cases = {
+            "gap 10 um": (strap(2, 0.0, 15.0, 100.0, 5.0), True),
+            "gap 10.1 um": (strap(2, 0.0, 15.1, 100.0, 5.0), False),
+            "length 0.99 % longer": (strap(2, 0.0, 7.0, 100.99, 5.0), True),
+            "length 1.1 % longer": (strap(2, 0.0, 7.0, 101.1, 5.0), False),
+            "end to end": (strap(2, 100.0, 7.0, 100.0, 5.0), False),
+            "other metal": (strap(2, 0.0, 7.0, 100.0, 5.0, metal="TopMetal2"), False),
+            "across": (strap(2, 0.0, 7.0, 100.0, 5.0, along_x=False), False),
+        }
+        for name, (other, grouped) in cases.items():
+            with self.subTest(case=name):
+                apart = base.inductance + other.inductance
+                for order in ([base, other], [other, base]):
+                    figure = vco_leads.uncounted_ph(order)
+                    if grouped:
+                        self.assertLess(figure, apart - 0.01)
+                    else:
+                        self.assertAlmostEqual(figure, apart, places=9)
+
+    def test_cell_strip_counts_a_third(self):
+        row = strap(1, 0.0, 0.0, 40.95, 1.0, metal="Metal3", origin="cell")
+        self.assertAlmostEqual(vco_leads.uncounted_ph([row]), row.inductance / 3, places=9)
+
+    # BAD INPUT
+
+    def test_missing_inputs_fail(self):
+        for item in ("gds", "leads", "cells", "design"):
+            with self.subTest(item=item):
+                folder = self.case()
+                self.assertFails(folder, item, "missing", **{item: folder / "absent"})
+
+    def test_garbled_gds_fails(self):
+        folder = self.case()
+        (folder / "vco.gds").write_bytes(random.Random(29).randbytes(4096))
+        self.assertFails(folder, "gds", "cannot read")
+
+    def test_wrong_cell_fails(self):
+        items, _ = self.check(self.case(), cell="nocell")
+        self.assertEqual(items, {"nocell/gds": ("FAIL", items["nocell/gds"][1])})
+        self.assertIn("no cell nocell", items["nocell/gds"][1])
+
+    def test_garbled_leads_fail(self):
+        edits = {
+            "missing column": (lambda text: text.replace(",carried_by", "", 1), "lacks the column carried_by"),
+            "word for a number": (lambda text: text.replace(",13.000,block", ",thirteen,block", 1), "'thirteen'"),
+            "unknown metal": (lambda text: text.replace("TopMetal1", "Metal9", 1), "unknown metal 'Metal9'"),
+            "empty table": (lambda text: "\n".join(text.splitlines()[:2]) + "\n", "no rows"),
+            "short row": (lambda text: text.replace(",block,-,7.51", ",block", 1), "fields"),
+            "empty file": (lambda text: "", "no header"),
+        }
+        for name, (edit, words) in edits.items():
+            with self.subTest(case=name):
+                folder = self.case()
+                path = folder / "leads.csv"
+                path.write_text(edit(path.read_text()))
+                self.assertFails(folder, "leads", words)
+
+    def test_garbled_cells_fail(self):
+        edits = {
+            "word for a number": (lambda text: re.sub(r"(\nvco_core,)[^,]+", r"\1left", text), "'left'"),
+            "missing column": (lambda text: text.replace(",y1_um", "", 1), "lacks the column y1_um"),
+            "empty table": (lambda text: "\n".join(text.splitlines()[:2]) + "\n", "no rows"),
+        }
+        for name, (edit, words) in edits.items():
+            with self.subTest(case=name):
+                folder = self.case()
+                path = folder / "cells.csv"
+                path.write_text(edit(path.read_text()))
+                self.assertFails(folder, "cells", words)
+
+    def test_garbled_design_fails(self):
+        edits = {
+            "no limits": (lambda text: text.replace("[vco.layout.lead_limits_ph]", "[vco.layout.other]"),
+                          "no [vco.layout.lead_limits_ph]"),
+            "word for a limit": (lambda text: text.replace("e1 = 10.0", 'e1 = "ten"'), "e1 = 'ten'"),
+            "not TOML": (lambda text: text + "\n[[[\n", "cannot read"),
+        }
+        for name, (edit, words) in edits.items():
+            with self.subTest(case=name):
+                folder = self.case()
+                path = folder / "design.toml"
+                path.write_text(edit(path.read_text()))
+                self.assertFails(folder, "design", words)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -11,7 +11,7 @@ make        # builds every layout and netlist from source and prints a table of 
 make test   # passes the tests: Rust, own layout checks, the ladder bench and signoff
 ```
 
-`make test` runs, in order: the Rust tests, the build, the own layout check (`make check-layout`), the Magic capacitance check (`make check-capacitance`), the tests of the own check, the tests of the field solver (`make test-field`), the field solution of the line against the closed form (`make field`), the tests of the VCO benches' measurement scripts (`make test-benches`), the tests of the device table's generator (`make test-devices`), the ladder bench on every cell (`make bench`), `signoff run signoff/primitives.toml` and `make signoff-vco`: the device decks (`make devices`), `signoff run signoff/vco.toml` (the VCO's rows at three corners on its schematic), and the hand sizing held against that run. It prints `signoff/pending` first. `make` writes everything under `build/`. `make views` copies the generated views that are committed (`models/inductor2.spice`, `benches/tfmsl.sp`, `benches/vco_*.sp`, `lef/`) after a change to the generator.
+`make test` runs, in order: the Rust tests, the build, the own layout check (`make check-layout`), the Magic capacitance check (`make check-capacitance`), the tests of the own check, the tests of the field solver (`make test-field`), the field solution of the line against the closed form (`make field`), the tests of the VCO benches' measurement scripts (`make test-benches`), the tests of the device table's generator (`make test-devices`), the ladder bench on every cell (`make bench`), `signoff run signoff/primitives.toml` and `make signoff-vco`: the device decks (`make devices`), `signoff run signoff/vco.toml` (the VCO's rows at three corners on its schematic), and the hand sizing held against that run, and last the VCO's own lead check (`make check-vco-leads`). It prints `signoff/pending` first. `make` writes everything under `build/`. `make views` copies the generated views that are committed (`models/inductor2.spice`, `benches/tfmsl.sp`, `benches/vco_*.sp`, `lef/`) after a change to the generator.
 
 ## Tools
 
@@ -46,6 +46,7 @@ The crates come from the Rust package registry: gds21 0.2, lef21 3.0.0-pre.2 (wi
 | `benches/tfmsl.sp` | the ladder bench (generated) |
 | `checks/tfmsl.py` | own layout check: plane and slits under the line, closed guard ring, loop length against the model, leads, straight line |
 | `checks/guard_ring.py`, `checks/rppd_bias.py` | own checks of the lone guard rings (closed ptap ring) and of the rppd cells' substrate tie, which signoff's LVS does not compare |
+| `checks/vco_leads.py` | own check of the VCO's RF leads: every row of `layout/vco_leads.csv` drawn, every piece of RF metal outside the cells and lines recorded in it, and the lead inductance that no line's `lead=` carries held to `[vco.layout.lead_limits_ph]` |
 | `checks/vco_zero.py` | the VCO's X1 + X2 zero against its transient frequency at tt, within 5 %, after `signoff run signoff/vco.toml` |
 | `extract/magic_cap.tcl` | Magic extraction of a cell's capacitance, for the own capacitance check |
 | `extract/tfmsl_field.py` | 2D field solution of the line's cross-section from the kit's typical stack, against the closed form |
