@@ -11,7 +11,7 @@ LONGEST_LOOP := tfmsl_w5_a200
 DESIGN := designs/vco38.toml
 VCO_BENCHES := zin op tran
 
-.PHONY: all build views size bench field solver check-layout check-vco-layout check-vco-leads check-capacitance test-rust test-checks test-field test-benches test signoff signoff-vco pending clean
+.PHONY: all build views size bench field solver check-layout check-vco-layout check-vco-leads check-capacitance vco-capacitance test-rust test-checks test-field test-benches test signoff signoff-vco pending clean
 
 all: build size
 
@@ -102,6 +102,18 @@ check-capacitance: build
 	done
 	$(SPIRELAY) capacitance primitives/tfmsl.toml --magic build/magic --plate $(BENCH_CELL)
 
+# The VCO's wiring capacitance by Magic, whole and without its lines: what signoff's pex counts, and what the
+# project's extraction, which leaves the lines to their model, will hold.
+vco-capacitance: build
+	@for cell in vco vco_wiring; do \
+		gds=$$PWD/build/gds/vco.gds; [ $$cell = vco ] || gds=$$PWD/build/magic/vco_wiring/vco_wiring.gds; \
+		mkdir -p build/magic/$$cell; \
+		(cd build/magic/$$cell && SPIRELAY_CELL=$$cell SPIRELAY_GDS=$$gds \
+			magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+			../../../extract/magic_cap.tcl > magic.log 2>&1) || { echo "magic failed on $$cell"; exit 1; }; \
+	done
+	$(SPIRELAY) wiring --whole build/magic/vco/vco.magic.spice --without-lines build/magic/vco_wiring/vco_wiring.magic.spice
+
 # FIELD SOLUTION
 # The kit's typical stack, solved in 2D, against the closed form at the widths of the sweep.
 solver: $(SOLVER_PYTHON)
@@ -116,7 +128,7 @@ field: $(SPIRELAY) $(SOLVER_PYTHON)
 
 # The measurement scripts of the VCO benches, on generated and planted inputs
 test-benches:
-	python3 -m unittest -v tests/test_vco_zin_post.py tests/test_vco_tran_post.py tests/test_vco_zero.py
+	python3 -m unittest -v tests/test_vco_zin_post.py tests/test_vco_tran_post.py tests/test_vco_zero.py tests/test_vco_lead_sensitivity.py
 
 test-field: $(SOLVER_PYTHON)
 	$(SOLVER_PYTHON) -m unittest -v tests/test_tfmsl_field.py
@@ -167,7 +179,7 @@ signoff-vco: build devices
 	$(SPIRELAY) size $(DESIGN) --against build/signoff/vco-schematic/spec --listed tests/misses
 	signoff run signoff/vco.toml
 
-test: pending test-rust build check-layout check-vco-layout check-vco-leads check-capacitance test-checks test-field field test-benches test-devices bench signoff signoff-vco
+test: pending test-rust build check-layout check-vco-layout check-vco-leads check-capacitance vco-capacitance test-checks test-field field test-benches test-devices bench signoff signoff-vco
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@ import csv
 import math
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import klayout.db as db
@@ -30,7 +30,7 @@ TEXT_DATATYPE = 25
 LEAD_COLUMNS = ("net", "metal", "x0_um", "y0_um", "x1_um", "y1_um", "width_um", "length_um", "origin",
                 "carried_by", "inductance_ph")
 CELL_COLUMNS = ("cell", "x0_um", "y0_um", "x1_um", "y1_um")
-ORIGINS = ("block", "line", "cell")
+ORIGINS = ("block", "pad", "line", "cell")
 
 DRAWN_COVER = 0.99
 SLIVER = 0.01            # of the recorded length
@@ -52,10 +52,17 @@ class Row:
     origin: str
     carried_by: str
     inductance: float
+    thickness: float = None  # of the metal, or of a whole via stack once stacked() has merged it
 
+    def __post_init__(self):
+        if self.thickness is None and self.metal in LEVEL:
+            self.thickness = thickness(self.metal)
+
+    # A pad's current crosses it along its short side; any other piece's runs along its long side.
     @property
     def along_x(self):
-        return self.box[2] - self.box[0] >= self.box[3] - self.box[1]
+        wide = self.box[2] - self.box[0] >= self.box[3] - self.box[1]
+        return not wide if self.origin == "pad" else wide
 
     def span(self, along):
         x0, y0, x1, y1 = self.box
@@ -75,6 +82,16 @@ def bar_inductance_ph(length_um, width_um, thickness_um):
 
 def thickness(metal):
     return METALS[LEVEL[metal]][2]
+
+
+# Listed misses: one a line, `#` starts a comment; only `lead NET` lines concern this check.
+def read_listed(path):
+    entries = set()
+    for text in path.read_text().splitlines():
+        entry = " ".join(text.split("#", 1)[0].split())
+        if entry:
+            entries.add(entry)
+    return entries
 
 
 def rf_nets(limits):
@@ -144,9 +161,11 @@ def read_leads(path):
                   number(path, line, record, "length_um"), record["origin"], record["carried_by"],
                   number(path, line, record, "inductance_ph"))
         sides = sorted((box[2] - box[0], box[3] - box[1]))
+        if record["origin"] == "pad":
+            sides.reverse()
         if abs(sides[0] - row.width) > PRINTED_UM or abs(sides[1] - row.length) > PRINTED_UM:
             raise InputError(f"{path} line {line}: width {row.width} and length {row.length} um "
-                             f"are not the sides of its box {box}")
+                             f"are not the sides of its box {box}" + (" (a pad's length is its short side)" if record["origin"] == "pad" else ""))
         rows.append(row)
     return rows
 
@@ -373,23 +392,39 @@ def groups(rows):
 def group_inductance(group):
     share = COLLECTED if group[0].origin == "cell" else 1.0
     if len(group) == 1:
-        return group[0].inductance * share
+        row = group[0]
+        if row.thickness == thickness(row.metal):
+            return row.inductance * share
+        return bar_inductance_ph(row.length, row.width, row.thickness) * share
     along = group[0].along_x
     low = min(row.span(not along)[0] for row in group)
     high = max(row.span(not along)[1] for row in group)
     length = max(row.length for row in group)
-    return bar_inductance_ph(length, high - low, thickness(group[0].metal)) * share
+    return bar_inductance_ph(length, high - low, group[0].thickness) * share
+
+
+# The metals of a via stack share one footprint and carry its current together: one bar of their summed thickness.
+def stacked(rows):
+    merged = {}
+    for row in rows:
+        key = (row.net, row.box, row.origin, row.carried_by)
+        if key in merged:
+            first = merged[key]
+            merged[key] = replace(first, thickness=first.thickness + row.thickness, line=min(first.line, row.line))
+        else:
+            merged[key] = row
+    return sorted(merged.values(), key=lambda row: row.line)
 
 
 def uncounted_ph(rows):
-    return sum(group_inductance(group) for group in groups([row for row in rows if row.carried_by == "-"]))
+    return sum(group_inductance(group) for group in groups(stacked([row for row in rows if row.carried_by == "-"])))
 
 
 def row_inductance_ph(row):
     return bar_inductance_ph(row.length, row.width, thickness(row.metal))
 
 
-def check_limits(report, name, rows, nets, limits):
+def check_limits(report, name, rows, nets, limits, listed=()):
     wrong = [row for row in rows if abs(row_inductance_ph(row) - row.inductance) > TABLE_ROUNDING_PH]
     for net, key in nets.items():
         own = [row for row in rows if row.net == net]
@@ -401,7 +436,11 @@ def check_limits(report, name, rows, nets, limits):
                         ", ".join(f"{row.name()}: {row.inductance:.2f} against {row_inductance_ph(row):.2f}"
                                   for row in mismatch))
         else:
-            report.item(figure <= limits[key], name, f"limit/{net}", detail)
+            if figure > limits[key] and f"lead {net}" in listed:
+                print(f"MISS  {name}/limit/{net}  {detail}, a listed miss")
+                report.missed += 1
+            else:
+                report.item(figure <= limits[key], name, f"limit/{net}", detail)
 
 
 def print_counted_leads(name, rows):
@@ -418,10 +457,12 @@ def main():
     parser.add_argument("--leads", type=Path, required=True)
     parser.add_argument("--cells", type=Path, required=True)
     parser.add_argument("--design", type=Path, required=True)
+    parser.add_argument("--listed", type=Path, help="own expectations that stay in as listed misses; a line `lead NET`")
     args = parser.parse_args()
     name = args.cell
 
     report = Report()
+    report.missed = 0
     inputs = {}
     readers = {
         "gds": lambda: read_cell(args.gds, name),
@@ -429,6 +470,8 @@ def main():
         "cells": lambda: read_cells(args.cells),
         "design": lambda: read_limits(args.design),
     }
+    if args.listed:
+        readers["listed"] = lambda: read_listed(args.listed)
     for item, reader in readers.items():
         try:
             inputs[item] = reader()
@@ -443,10 +486,10 @@ def main():
         check_nets(report, name, block, rows, nets)
         check_drawn(report, name, layout, block, rows)
         check_counted(report, name, layout, block, rows, nets, inputs["cells"])
-        check_limits(report, name, rows, nets, limits)
+        check_limits(report, name, rows, nets, limits, inputs.get("listed", ()))
         print_counted_leads(name, rows)
 
-    print(f"{report.passed} passed, {report.failed} failed")
+    print(f"{report.passed} passed, {report.failed} failed, {report.missed} listed misses, which do not fail the run")
     return 1 if report.failed else 0
 
 

@@ -42,6 +42,14 @@ def strap(line, x0, y0, length, width, along_x=True, metal="TopMetal1", origin="
     return vco_leads.Row(line, net, metal, box, width, length, origin, carried_by, inductance)
 
 
+# The table with its first data row's fields changed
+def first_row(text, change):
+    lines = text.splitlines()
+    index = next(number for number, line in enumerate(lines) if line and not line.startswith("#") and not line.startswith("net,"))
+    lines[index] = ",".join(change(lines[index].split(",")))
+    return "\n".join(lines) + "\n"
+
+
 # Length of a bar whose inductance is the target, by bisection
 def length_for(target_ph, width_um, metal):
     low, high = width_um + vco_leads.thickness(metal), 10000.0
@@ -179,7 +187,7 @@ class VcoLeadsCheck(unittest.TestCase):
         result = subprocess.run([str(word) for word in command], capture_output=True, text=True, timeout=120)
         lines = result.stdout.splitlines()
         self.assertTrue(lines, result.stderr)
-        summary = re.fullmatch(r"(\d+) passed, (\d+) failed", lines[-1])
+        summary = re.fullmatch(r"(\d+) passed, (\d+) failed, (\d+) listed misses, which do not fail the run", lines[-1])
         self.assertIsNotNone(summary, result.stdout + result.stderr)
         items, notes = {}, []
         for line in lines[:-1]:
@@ -187,10 +195,11 @@ class VcoLeadsCheck(unittest.TestCase):
             if status in ("NOTE", "INFO"):
                 notes.append((status, name, detail))
             else:
-                self.assertIn(status, ("PASS", "FAIL"), line)
+                self.assertIn(status, ("PASS", "FAIL", "MISS"), line)
                 items[name] = (status, detail)
         self.assertEqual(int(summary[1]), sum(status == "PASS" for status, _ in items.values()))
         self.assertEqual(int(summary[2]), sum(status == "FAIL" for status, _ in items.values()))
+        self.assertEqual(int(summary[3]), sum(status == "MISS" for status, _ in items.values()))
         self.assertEqual(result.returncode, 1 if int(summary[2]) else 0, result.stdout + result.stderr)
         return items, notes
 
@@ -323,6 +332,48 @@ class VcoLeadsCheck(unittest.TestCase):
         self.edit_leads(folder, extra=[wrong])
         self.assertFails(folder, "limit/e1p", "disagrees")
 
+    def test_listed_miss_does_not_fail_but_another_net_does(self):
+        limit = self.limits["e1"]
+        folder = self.case()
+        length = length_for(limit + 1.0, 5.0, "TopMetal1")
+        over = [strap(998, 10.0, 10.0, round(length, 3), 5.0), strap(999, 10.0, 40.0, round(length, 3), 5.0, net="e1n")]
+        self.edit_leads(folder, keep=lambda record: not record["net"].startswith("e1") or record["carried_by"] != "-",
+                        extra=over)
+        listed = folder / "misses"
+        listed.write_text("# known\nlead e1p   # a listed miss\nhand vox_max_v\n")
+        items, _ = self.check(folder, listed=listed)
+        self.assertItem(items, "limit/e1p", "MISS", "a listed miss")
+        self.assertItem(items, "limit/e1n", "FAIL")
+
+    # PADS AND STACKS
+
+    def test_pad_counts_its_short_side(self):
+        pad = vco_leads.Row(1, "e1p", "TopMetal1", (0.0, 0.0, 20.0, 4.0), 20.0, 4.0, "pad", "-",
+                            vco_leads.bar_inductance_ph(4.0, 20.0, 2.0))
+        strap_row = vco_leads.Row(2, "e1p", "TopMetal1", (0.0, 10.0, 20.0, 14.0), 4.0, 20.0, "block", "-",
+                                  vco_leads.bar_inductance_ph(20.0, 4.0, 2.0))
+        self.assertEqual(vco_leads.uncounted_ph([pad]), 0.0)
+        self.assertGreater(vco_leads.uncounted_ph([strap_row]), 5.0)
+        self.assertFalse(pad.along_x)
+        self.assertTrue(strap_row.along_x)
+
+    def test_stacked_metals_count_once_in_either_order(self):
+        low = vco_leads.Row(1, "c3p", "Metal4", (0.0, 0.0, 10.0, 1.0), 1.0, 10.0, "block", "-",
+                            vco_leads.bar_inductance_ph(10.0, 1.0, 0.49))
+        high = vco_leads.Row(2, "c3p", "Metal5", (0.0, 0.0, 10.0, 1.0), 1.0, 10.0, "block", "-",
+                             vco_leads.bar_inductance_ph(10.0, 1.0, 0.49))
+        both = vco_leads.uncounted_ph([low, high])
+        self.assertLess(both, vco_leads.uncounted_ph([low]))
+        self.assertAlmostEqual(both, vco_leads.bar_inductance_ph(10.0, 1.0, 0.98), places=9)
+        self.assertEqual(both, vco_leads.uncounted_ph([high, low]))
+
+    def test_pad_with_length_over_width_fails(self):
+        folder = self.case()
+        self.edit_leads(folder, change=lambda record: {**record, "width_um": record["length_um"], "length_um": record["width_um"]}
+                        if record["origin"] == "pad" else record)
+        items, _ = self.check(folder)
+        self.assertItem(items, "leads", "FAIL", "short side")
+
     # GROUPING
 
     def test_parallel_straps_count_once(self):
@@ -393,10 +444,10 @@ class VcoLeadsCheck(unittest.TestCase):
     def test_garbled_leads_fail(self):
         edits = {
             "missing column": (lambda text: text.replace(",carried_by", "", 1), "lacks the column carried_by"),
-            "word for a number": (lambda text: text.replace(",13.000,block", ",thirteen,block", 1), "'thirteen'"),
+            "word for a number": (lambda text: first_row(text, lambda fields: fields[:7] + ["thirteen"] + fields[8:]), "'thirteen'"),
             "unknown metal": (lambda text: text.replace("TopMetal1", "Metal9", 1), "unknown metal 'Metal9'"),
             "empty table": (lambda text: "\n".join(text.splitlines()[:2]) + "\n", "no rows"),
-            "short row": (lambda text: text.replace(",block,-,7.51", ",block", 1), "fields"),
+            "short row": (lambda text: first_row(text, lambda fields: fields[:-2]), "fields"),
             "empty file": (lambda text: "", "no header"),
         }
         for name, (edit, words) in edits.items():
@@ -423,7 +474,7 @@ class VcoLeadsCheck(unittest.TestCase):
         edits = {
             "no limits": (lambda text: text.replace("[vco.layout.lead_limits_ph]", "[vco.layout.other]"),
                           "no [vco.layout.lead_limits_ph]"),
-            "word for a limit": (lambda text: text.replace("e1 = 10.0", 'e1 = "ten"'), "e1 = 'ten'"),
+            "word for a limit": (lambda text: re.sub(r"^e1 = .*$", 'e1 = "ten"', text, count=1, flags=re.M), "e1 = 'ten'"),
             "not TOML": (lambda text: text + "\n[[[\n", "cannot read"),
         }
         for name, (edit, words) in edits.items():

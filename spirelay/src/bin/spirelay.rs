@@ -93,6 +93,15 @@ enum Action {
         #[arg(long)]
         listed: Option<PathBuf>,
     },
+    /// Magic's wiring capacitance of a block, whole and without its lines, and the share that signoff's pex asks
+    Wiring {
+        /// Magic's netlist of the whole block
+        #[arg(long)]
+        whole: PathBuf,
+        /// Magic's netlist of the block without its lines
+        #[arg(long)]
+        without_lines: PathBuf,
+    },
     /// Hold the line model's capacitance to at least what Magic extracted from each described cell
     Capacitance {
         description: PathBuf,
@@ -121,6 +130,23 @@ enum Action {
 
 const AGREEMENT_POINTS: f64 = 0.1;
 const RESONANCE_POINTS_PER_GHZ: f64 = 4.0;
+
+fn wiring_sums(whole: &Path, without_lines: &Path) -> Result<(), String> {
+    let read = |path: &Path| -> Result<f64, String> {
+        let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?;
+        magic::capacitance(&text, &path.display().to_string())
+    };
+    let (all, wiring) = (read(whole)?, read(without_lines)?);
+    let share = magic::wiring_share(all, wiring)?;
+    println!("Magic's wiring capacitance: {:.0} fF whole ({}), {:.0} fF without the lines ({})", all * 1e15, whole.display(), wiring * 1e15, without_lines.display());
+    println!(
+        "without the lines: {:.1} % of the whole, {} the {:.0} % that signoff's pex asks of the project's extraction",
+        share * 100.0,
+        if share >= magic::PEX_SHARE { "over" } else { "under" },
+        magic::PEX_SHARE * 100.0
+    );
+    Ok(())
+}
 
 fn compare_capacitance(description: &Path, folder: &Path, plate: &[String]) -> Result<(), String> {
     let primitives = Primitives::read(description)?;
@@ -714,6 +740,7 @@ fn main() -> ExitCode {
         Action::Judge { figures, limits, bench, expected, listed } => judge_figures(&figures, &limits, &bench, &expected, listed.as_deref()),
         Action::Line { width, frequency } => line_values(width, frequency),
         Action::Capacitance { description, magic, plate } => compare_capacitance(&description, &magic, &plate),
+        Action::Wiring { whole, without_lines } => wiring_sums(&whole, &without_lines),
         Action::Ladder { description, cell, figures, svg, resonance } => ladder_errors(&description, &cell, figures.as_deref(), svg.as_deref(), resonance.as_deref()),
     };
     match result {

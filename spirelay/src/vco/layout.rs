@@ -22,14 +22,14 @@ const VARACTOR_ROWS: u32 = 16;
 const PAIR_DUMMIES: i64 = 1;
 const SOURCES: u32 = 6; // MP1, MP2, MP3, MP4, MP50, MP51
 const MAX_SEGMENT_UM: f64 = 25.0;
-const C1_GAP_UM: f64 = 8.0;
-const LIMITER_GAP_UM: f64 = 6.0;
+const PAIR_GAP_UM: f64 = 2.0;
 const COLUMNS_UM: [f64; 4] = [-19.0, -14.5, -10.0, -5.5];
-const LIMITER_COLUMNS_UM: [f64; 2] = [-9.0, -5.5];
+const LIMITER_COLUMNS_UM: [(f64, f64); 2] = [(-7.45, -5.95), (-3.0, -1.2)]; // between the collector columns
 const PLATE_INSET_UM: f64 = 4.0;         // the bank plate's top right corner, below and beside the core
 const BASE_LEAD_END_UM: f64 = -51.0;
 const BASE_LEAD_BOTTOM_UM: f64 = -2.0;   // clears the plate's TopMetal1 under the base reach
 const EMITTER_LEAD_X_UM: f64 = -47.5;
+const BASE_EMITTER_X_UM: f64 = -35.5;     // its top plate 2 um clear of the emitter stack
 const LANE_WIDTH_UM: f64 = 3.0;
 const LANE_SPACE_UM: f64 = 1.64;          // TM1.b
 const FOOT_UM: f64 = 3.0;
@@ -65,6 +65,7 @@ pub struct Lead {
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Origin {
     Block,
+    Pad, // crossed along its short side
     Line,
     Cell,
 }
@@ -114,10 +115,12 @@ impl Layout {
         for (lead, origin) in &self.leads {
             let origin_name = match origin {
                 Origin::Block => "block",
+                Origin::Pad => "pad",
                 Origin::Line => "line",
                 Origin::Cell => "cell",
             };
-            let inductance = bar_inductance_ph(lead.length_um(), lead.width_um(), METAL_THICKNESS_UM[lead.metal]);
+            let (width, length) = if *origin == Origin::Pad { (lead.length_um(), lead.width_um()) } else { (lead.width_um(), lead.length_um()) };
+            let inductance = bar_inductance_ph(length, width, METAL_THICKNESS_UM[lead.metal]);
             text.push_str(&format!(
                 "{},{},{:.3},{:.3},{:.3},{:.3},{:.3},{:.3},{origin_name},{},{:.2}\n",
                 lead.net,
@@ -126,8 +129,8 @@ impl Layout {
                 um(lead.rect.y0),
                 um(lead.rect.x1),
                 um(lead.rect.y1),
-                lead.width_um(),
-                lead.length_um(),
+                width,
+                length,
                 lead.line.as_deref().unwrap_or("-"),
                 inductance
             ));
@@ -317,6 +320,7 @@ struct Block {
     strips: Vec<(Rect, bool)>,
     others: Vec<(Lead, Origin)>, // line leads and the strips inside the pairs
     cells: Vec<(String, Rect)>,
+    pads: Vec<usize>, // indices into leads of pieces that the current crosses along their short side
 }
 
 impl Block {
@@ -400,13 +404,20 @@ impl Half<'_> {
         self.block.stack(area, from, to)
     }
 
-    /// A stack on an RF net: every metal of it goes into the lead table.
+    /// A stack on an RF net: every metal of it goes into the lead table as a pad.
     fn stack_lead(&mut self, net: &str, area: Rect, from: usize, to: usize) -> Result<(), String> {
         self.stack(area, from, to)?;
         for level in from.min(to)..=from.max(to) {
+            self.block.pads.push(self.block.leads.len());
             self.block.leads.push(Lead { net: net.to_string(), metal: level, rect: self.at(area), line: None });
         }
         Ok(())
+    }
+
+    /// A pad on an RF net: metal that the current crosses along its short side.
+    fn pad(&mut self, net: &str, level: usize, area: Rect) {
+        self.block.pads.push(self.block.leads.len());
+        self.lead(net, level, area, None);
     }
 
     /// Cuts where a P-frame box meets a box already in block coordinates.
@@ -541,24 +552,26 @@ fn between_x(left: &Rect, right: &Rect, span: &Rect) -> Rect {
 pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, String> {
     let cells = Cells::of(vco);
     cells.validate()?;
-    let mut block = Block { drawing: Drawing::new(&vco.name), leads: Vec::new(), strips: Vec::new(), others: Vec::new(), cells: Vec::new() };
+    let mut block = Block { drawing: Drawing::new(&vco.name), leads: Vec::new(), strips: Vec::new(), others: Vec::new(), cells: Vec::new(), pads: Vec::new() };
     let spacing = um(floorplan.line_spacing_um);
     let strap = um(floorplan.strap_width_um);
     let lines = vco.lines();
     let line = |prefix: &str| lines.iter().find(|(_, name)| *name == prefix).map(|(line, _)| line.clone()).expect("described line");
 
     // CENTRE COLUMN
-    // Buffer over core, limiter over buffer; each pair holds the P device on the left.
+    // Limiter over the core, so that its base columns stay short; buffer over the limiter, its emitter reached by
+    // the collector columns through the limiter. Each pair holds the P device on the left.
     let core_cell = cells.core.draw(devices)?;
     let buffer_cell = cells.buffer.draw(devices)?;
     let limiter_cell = cells.limiter.draw(devices)?;
     let core_box = core_cell.bounding_box().ok_or("empty core")?;
     let limiter_box = limiter_cell.bounding_box().ok_or("empty limiter")?;
     let core = block.put(&core_cell, Placement { at: (-core_box.width() / 2, 0), orientation: Orientation::R0 });
-    let buffer = block.put(&buffer_cell, Placement { at: (-core_box.width() / 2, core_box.height() + um(C1_GAP_UM)), orientation: Orientation::R0 });
-    let buffer_box = buffer.bounding_box().ok_or("empty buffer")?;
-    let limiter = block.put(&limiter_cell, Placement { at: (-limiter_box.width() / 2, buffer_box.y1 + um(LIMITER_GAP_UM)), orientation: Orientation::R0 });
+    let limiter = block.put(&limiter_cell, Placement { at: (-limiter_box.width() / 2, core_box.height() + um(PAIR_GAP_UM)), orientation: Orientation::R0 });
     let limiter_box = limiter.bounding_box().ok_or("empty limiter")?;
+    let buffer = block.put(&buffer_cell, Placement { at: (-core_box.width() / 2, limiter_box.y1 + um(PAIR_GAP_UM)), orientation: Orientation::R0 });
+    let buffer_box = buffer.bounding_box().ok_or("empty buffer")?;
+    let mut strip_rows: Vec<(String, Rect, Rect)> = Vec::new();
     for (cell, strips) in [
         (&core, [("C1", "c1p"), ("C2", "c1n"), ("B1", "b1p"), ("B2", "b1n"), ("E1", "e1p"), ("E2", "e1n")]),
         (&buffer, [("E1", "c1p"), ("E2", "c1n"), ("C1", "c3p"), ("C2", "c3n"), ("", ""), ("", "")]),
@@ -566,7 +579,9 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
     ] {
         for (pin, net) in strips.iter().filter(|(pin, _)| !pin.is_empty()) {
             let rect = pin_of(cell, pin)?;
-            block.others.push((Lead { net: net.to_string(), metal: M3, rect, line: None }, Origin::Cell));
+            let left = pin.ends_with('1');
+            let active = if left { Rect { x1: 0, ..rect } } else { Rect { x0: 0, ..rect } };
+            strip_rows.push((net.to_string(), rect, active));
         }
     }
     let bank_cell = cells.bank.draw(devices)?.transformed(Placement { at: (0, 0), orientation: Orientation::R270 });
@@ -589,7 +604,7 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
     let emitter_end = bank_box.y0 - um(0.7) - um(2.0);
     let emitter_at = (um(EMITTER_LEAD_X_UM) - emitter_probe.a.x0, emitter_end - emitter_probe.a.y1);
     let emitter_marker = emitter_probe.marker.moved(emitter_at.0, emitter_at.1);
-    let row_bottom = (base_marker.y1 + spacing).max(limiter_box.y1 + um(4.0) + um(line("LC2").lead_um));
+    let row_bottom = (base_marker.y1 + spacing).max(buffer_box.y1 + um(4.0) + um(line("LC2").lead_um));
     let row_lead_end = row_bottom - um(line("LC2").lead_um);
     let plane_row = row_lead_end - um(2.0);
     let base_plane = Rect { x0: base_marker.x0 - spacing, y0: base_marker.y0 - spacing, x1: um(BASE_LEAD_END_UM) + um(2.0), y1: plane_row };
@@ -635,7 +650,7 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
         }
         half.stack_lead(&e1, e1_stack, M4, TM1)?;
         let e1_plate = rect(-20.4, -PLATE_INSET_UM - 2.0, -3.5, -0.2);
-        half.lead(&e1, TM1, e1_plate, None);
+        half.pad(&e1, TM1, e1_plate);
         half.label(&e1, TM1, e1_plate);
 
         // BASE
@@ -646,29 +661,30 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
         half.cuts_on(b1_pad, core_b, M3)?;
         half.stack_lead(&b1, b1_pad, M4, TM1)?;
         let landing = Rect { y0: b1_pad.y0, ..rect(-29.4, 0.0, -16.8, 14.2) };
-        half.lead(&b1, TM1, landing, None);
+        half.pad(&b1, TM1, landing);
         half.label(&b1, TM1, landing);
 
         // LIMITER
         let targets = [own(&limiter, "C")?, own(&limiter, "B")?, pin_of(&limiter, if side.mirrored { "E1" } else { "E2" })?, core_b];
         let limiter_top = side.rect(targets[0]).y1;
-        for x in LIMITER_COLUMNS_UM {
-            let column = Rect { y0: core_b_p.y0, y1: limiter_top, ..rect(x, 0.0, x + 2.0, 1.0) };
+        for (x0, x1) in LIMITER_COLUMNS_UM {
+            let column = Rect { y0: core_b_p.y0, y1: limiter_top, ..rect(x0, 0.0, x1, 1.0) };
             half.lead(&b1, M5, column, None);
             for target in targets {
                 let meet = overlap(&side.rect(column), &target).ok_or("limiter column misses a strip")?;
                 half.block.cuts(meet, M3)?;
+                half.block.pads.push(half.block.leads.len());
                 half.block.lead(&b1, M4, meet, None);
                 half.block.cuts(meet, M4)?;
             }
         }
 
         // BASE-EMITTER CAPACITOR
-        let base_emitter = half.put(&base_emitter_cell, Placement { at: (um(-45.0), e1_stack.y0), orientation: Orientation::R0 });
+        let base_emitter = half.put(&base_emitter_cell, Placement { at: (um(BASE_EMITTER_X_UM), e1_stack.y0), orientation: Orientation::R0 });
         let minus = pin_of(&base_emitter, "MINUS")?;
         let plus = pin_of(&base_emitter, "PLUS")?;
         half.lead(&e1, M5, between_x(&minus, &e1_stack, &minus), None);
-        half.lead(&b1, TM1, between_x(&plus, &landing, &plus), None);
+        half.pad(&b1, TM1, between_x(&plus, &landing, &plus));
 
         // BANK
         // Turned so that the varactors sit under the plate, whose top right corner meets the emitter stack.
@@ -719,13 +735,14 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
         half.cuts_on(c3_pad, buffer_c, M3)?;
         half.stack_lead(&c3, c3_pad, M4, TM1)?;
         let c3_top = Rect { y0: c3_pad.y0, y1: c3_pad.y1, ..rect(-20.4, 0.0, -8.12, 1.0) };
-        half.lead(&c3, TM1, c3_top, None);
+        half.metal(TM1, c3_top);
+        half.pad(&c3, TM1, Rect { x0: c3_pad.x1, ..c3_top });
         half.label(&c3, TM1, c3_top);
 
         // COLLECTOR SHUNT
         let shunt = half.put(&shunt_cell, Placement { at: (um(-31.5), buffer_box.y0 + um(1.0)), orientation: Orientation::R0 });
         let shunt_plus = pin_of(&shunt, "PLUS")?;
-        half.lead(&c3, TM1, between_x(&shunt_plus, &c3_top, &shunt_plus), None);
+        half.pad(&c3, TM1, between_x(&shunt_plus, &c3_top, &shunt_plus));
         // Its bottom plate drops to Metal1 beside it and joins the buffer pair's ring.
         let shunt_minus = pin_of(&shunt, "MINUS")?;
         let foot = Rect { x0: shunt_minus.x0 - um(3.0), x1: shunt_minus.x0, ..shunt_minus };
@@ -987,6 +1004,35 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
     let capacitors: Vec<Rect> = block.drawing.polygons.iter().filter(|(layer, _)| *layer == technology::MIM).map(|(_, points)| bounds_of(points).grown(um(1.0))).collect();
     block.drawing.shapes.retain(|(layer, shape)| *layer != technology::METAL1_SLIT || !capacitors.iter().any(|cap| overlap(cap, shape).is_some()));
     let line_metal: Vec<Rect> = block.strips.iter().map(|(rect, _)| *rect).collect();
+    // STRIPS IN THE PAIRS
+    // A pair's strip collects its device's current along it; the block taps it at several points, so what is
+    // left uncounted is the longest stretch that one tap feeds: a stretch at an end, or half of one between taps.
+    for (net, strip, active) in strip_rows {
+        let landed: Vec<i64> = block.leads.iter().filter(|lead| lead.net == net && lead.metal == M4 && overlap(&lead.rect, &strip).is_some()).map(|lead| lead.rect.centre().0).collect();
+        let mut taps: Vec<i64> = landed.iter().copied().filter(|x| (active.x0..=active.x1).contains(x)).collect();
+        if taps.is_empty() {
+            // Tapped beyond its device only: the whole way from the device's far end to the nearest tap.
+            let nearest = landed.iter().copied().min_by_key(|x| (active.x0 - x).max(x - active.x1).max(0)).ok_or_else(|| format!("no tap of the block lands on {net}'s strip {strip:?}"))?;
+            let rect = Rect { x0: active.x0.min(nearest), x1: active.x1.max(nearest), ..active };
+            block.others.push((Lead { net, metal: M3, rect, line: None }, Origin::Cell));
+            continue;
+        }
+        taps.sort();
+        let mut stretch = (taps[0] - active.x0, active.x0, taps[0]);
+        for pair in taps.windows(2) {
+            let half = (pair[1] - pair[0]) / 2;
+            if half > stretch.0 {
+                stretch = (half, pair[0], pair[0] + half);
+            }
+        }
+        let last = *taps.last().expect("taps");
+        if active.x1 - last > stretch.0 {
+            stretch = (active.x1 - last, last, active.x1);
+        }
+        let rect = Rect { x0: stretch.1, x1: stretch.2.max(stretch.1 + 1), ..active };
+        block.others.push((Lead { net, metal: M3, rect, line: None }, Origin::Cell));
+    }
+
     // ABSTRACT
     // Every metal below the top one is obstructed over the whole block; on TopMetal2 each shape but the pins is.
     let outline = block.drawing.bounding_box().ok_or("empty block")?;
@@ -1002,7 +1048,8 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
     // The block starts at the origin, its axis at half its width.
     let (dx, dy) = (-outline.x0, -outline.y0);
     block.drawing.to_origin();
-    let mut leads: Vec<(Lead, Origin)> = block.leads.into_iter().map(|lead| (lead, Origin::Block)).collect();
+    let pads = block.pads.clone();
+    let mut leads: Vec<(Lead, Origin)> = block.leads.into_iter().enumerate().map(|(index, lead)| (lead, if pads.contains(&index) { Origin::Pad } else { Origin::Block })).collect();
     leads.extend(block.others);
     for (lead, _) in leads.iter_mut() {
         lead.rect = lead.rect.moved(dx, dy);

@@ -51,6 +51,16 @@ pub fn within(found: f64, expected: f64, limit_pct: f64) -> Result<bool, String>
     Ok(((found / expected - 1.0) * 100.0).abs() <= limit_pct)
 }
 
+/// The share of Magic's whole count that the wiring without the lines holds; signoff's pex asks at least half.
+pub const PEX_SHARE: f64 = 0.5;
+
+pub fn wiring_share(whole: f64, without_lines: f64) -> Result<f64, String> {
+    if !(whole.is_finite() && whole > 0.0 && without_lines.is_finite() && without_lines >= 0.0) {
+        return Err(format!("capacitance sums {whole:e} F and {without_lines:e} F can't be compared"));
+    }
+    Ok(without_lines / whole)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -90,6 +100,14 @@ mod tests {
         assert!(!within(0.9799, 1.0, PLATE_LIMIT_PCT).unwrap());
         assert!(within(f64::NAN, 1.0, PLATE_LIMIT_PCT).is_err());
         assert!(within(1.0, 0.0, PLATE_LIMIT_PCT).is_err());
+    }
+
+    #[test]
+    fn wiring_share_against_half() {
+        assert!(wiring_share(2.0e-12, 1.001e-12).unwrap() >= PEX_SHARE);
+        assert!(wiring_share(2.0e-12, 0.999e-12).unwrap() < PEX_SHARE);
+        assert!(wiring_share(0.0, 1.0e-12).is_err());
+        assert!(wiring_share(1.0e-12, f64::NAN).is_err());
     }
 
     #[test]
