@@ -5,13 +5,13 @@ END UNITS
 MACRO vco ; 
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 644.200 BY 535.100 ;
+    SIZE 644.200 BY 539.080 ;
     PIN VCC 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 4.100 388.000 14.100 393.000 ; 
+                RECT 4.100 375.700 14.100 380.700 ; 
         END 
     END VCC 
     PIN VCC 
@@ -19,7 +19,7 @@ MACRO vco ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 630.100 388.000 640.100 393.000 ; 
+                RECT 630.100 375.700 640.100 380.700 ; 
         END 
     END VCC 
     PIN OUT1P 
@@ -27,7 +27,7 @@ MACRO vco ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 229.600 525.000 234.600 535.000 ; 
+                RECT 109.600 528.980 114.600 538.980 ; 
         END 
     END OUT1P 
     PIN OUT2P 
@@ -35,7 +35,7 @@ MACRO vco ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 139.600 525.000 144.600 535.000 ; 
+                RECT 19.600 528.980 24.600 538.980 ; 
         END 
     END OUT2P 
     PIN OUT1N 
@@ -43,7 +43,7 @@ MACRO vco ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 409.600 525.000 414.600 535.000 ; 
+                RECT 529.600 528.980 534.600 538.980 ; 
         END 
     END OUT1N 
     PIN OUT2N 
@@ -51,7 +51,7 @@ MACRO vco ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 499.600 525.000 504.600 535.000 ; 
+                RECT 619.600 528.980 624.600 538.980 ; 
         END 
     END OUT2N 
     PIN VTUNE 
@@ -72,17 +72,17 @@ MACRO vco ;
     END GND 
     OBS 
         LAYER Metal1 ;
-            RECT 0.000 0.000 644.200 535.100 ; 
+            RECT 0.000 0.000 644.200 539.080 ; 
         LAYER Metal2 ;
-            RECT 0.000 0.000 644.200 535.100 ; 
+            RECT 0.000 0.000 644.200 539.080 ; 
         LAYER Metal3 ;
-            RECT 0.000 0.000 644.200 535.100 ; 
+            RECT 0.000 0.000 644.200 539.080 ; 
         LAYER Metal4 ;
-            RECT 0.000 0.000 644.200 535.100 ; 
+            RECT 0.000 0.000 644.200 539.080 ; 
         LAYER Metal5 ;
-            RECT 0.000 0.000 644.200 535.100 ; 
+            RECT 0.000 0.000 644.200 539.080 ; 
         LAYER TopMetal1 ;
-            RECT 0.000 0.000 644.200 535.100 ; 
+            RECT 0.000 0.000 644.200 539.080 ; 
         LAYER TopMetal2 ;
             RECT 231.100 325.500 251.100 373.000 ; 
         LAYER TopMetal2 ;
@@ -116,57 +116,59 @@ MACRO vco ;
         LAYER TopMetal2 ;
             RECT 274.600 260.420 279.600 284.420 ; 
         LAYER TopMetal2 ;
-            RECT 279.600 413.000 302.100 418.000 ; 
+            RECT 264.600 416.980 302.100 421.980 ; 
         LAYER TopMetal2 ;
-            RECT 252.100 413.000 274.600 418.000 ; 
+            RECT 222.100 416.980 259.600 421.980 ; 
         LAYER TopMetal2 ;
-            RECT 252.100 458.000 302.100 463.000 ; 
+            RECT 222.100 491.980 302.100 496.980 ; 
         LAYER TopMetal2 ;
-            RECT 297.100 413.000 302.100 463.000 ; 
+            RECT 297.100 416.980 302.100 496.980 ; 
         LAYER TopMetal2 ;
-            RECT 252.100 413.000 257.100 463.000 ; 
+            RECT 222.100 416.980 227.100 496.980 ; 
         LAYER TopMetal2 ;
-            RECT 279.600 393.000 284.600 413.000 ; 
+            RECT 264.600 396.980 269.600 416.980 ; 
         LAYER TopMetal2 ;
-            RECT 269.600 393.000 274.600 413.000 ; 
+            RECT 254.600 396.980 259.600 416.980 ; 
         LAYER TopMetal2 ;
-            RECT 249.700 395.000 252.700 398.000 ; 
+            RECT 254.600 375.700 259.600 416.980 ; 
         LAYER TopMetal2 ;
-            RECT 229.600 395.000 252.700 400.000 ; 
+            RECT 259.600 375.700 322.100 380.700 ; 
         LAYER TopMetal2 ;
-            RECT 189.600 413.000 212.100 418.000 ; 
+            RECT 159.600 416.980 182.100 421.980 ; 
         LAYER TopMetal2 ;
-            RECT 162.100 413.000 184.600 418.000 ; 
+            RECT 132.100 416.980 154.600 421.980 ; 
         LAYER TopMetal2 ;
-            RECT 162.100 458.000 212.100 463.000 ; 
+            RECT 132.100 461.980 182.100 466.980 ; 
         LAYER TopMetal2 ;
-            RECT 207.100 413.000 212.100 463.000 ; 
+            RECT 177.100 416.980 182.100 466.980 ; 
         LAYER TopMetal2 ;
-            RECT 162.100 413.000 167.100 463.000 ; 
+            RECT 132.100 416.980 137.100 466.980 ; 
         LAYER TopMetal2 ;
-            RECT 189.600 393.000 194.600 413.000 ; 
+            RECT 159.600 396.980 164.600 416.980 ; 
         LAYER TopMetal2 ;
-            RECT 179.600 393.000 184.600 413.000 ; 
+            RECT 149.600 396.980 154.600 416.980 ; 
         LAYER TopMetal2 ;
-            RECT 159.700 395.000 162.700 398.000 ; 
+            RECT 129.700 398.980 132.700 401.980 ; 
         LAYER TopMetal2 ;
-            RECT 139.600 395.000 162.700 400.000 ; 
+            RECT 109.600 398.980 132.700 403.980 ; 
         LAYER TopMetal2 ;
-            RECT 84.600 413.000 122.100 418.000 ; 
+            RECT 69.600 416.980 92.100 421.980 ; 
         LAYER TopMetal2 ;
-            RECT 42.100 413.000 79.600 418.000 ; 
+            RECT 42.100 416.980 64.600 421.980 ; 
         LAYER TopMetal2 ;
-            RECT 42.100 488.000 122.100 493.000 ; 
+            RECT 42.100 461.980 92.100 466.980 ; 
         LAYER TopMetal2 ;
-            RECT 117.100 413.000 122.100 493.000 ; 
+            RECT 87.100 416.980 92.100 466.980 ; 
         LAYER TopMetal2 ;
-            RECT 42.100 413.000 47.100 493.000 ; 
+            RECT 42.100 416.980 47.100 466.980 ; 
         LAYER TopMetal2 ;
-            RECT 84.600 393.000 89.600 413.000 ; 
+            RECT 69.600 396.980 74.600 416.980 ; 
         LAYER TopMetal2 ;
-            RECT 74.600 393.000 79.600 413.000 ; 
+            RECT 59.600 396.980 64.600 416.980 ; 
         LAYER TopMetal2 ;
-            RECT 74.600 388.000 79.600 413.000 ; 
+            RECT 39.700 398.980 42.700 401.980 ; 
+        LAYER TopMetal2 ;
+            RECT 19.600 398.980 42.700 403.980 ; 
         LAYER TopMetal2 ;
             RECT 393.100 325.500 413.100 373.000 ; 
         LAYER TopMetal2 ;
@@ -200,69 +202,71 @@ MACRO vco ;
         LAYER TopMetal2 ;
             RECT 364.600 260.420 369.600 284.420 ; 
         LAYER TopMetal2 ;
-            RECT 342.100 413.000 364.600 418.000 ; 
+            RECT 342.100 416.980 379.600 421.980 ; 
         LAYER TopMetal2 ;
-            RECT 369.600 413.000 392.100 418.000 ; 
+            RECT 384.600 416.980 422.100 421.980 ; 
         LAYER TopMetal2 ;
-            RECT 342.100 458.000 392.100 463.000 ; 
+            RECT 342.100 491.980 422.100 496.980 ; 
         LAYER TopMetal2 ;
-            RECT 342.100 413.000 347.100 463.000 ; 
+            RECT 342.100 416.980 347.100 496.980 ; 
         LAYER TopMetal2 ;
-            RECT 387.100 413.000 392.100 463.000 ; 
+            RECT 417.100 416.980 422.100 496.980 ; 
         LAYER TopMetal2 ;
-            RECT 359.600 393.000 364.600 413.000 ; 
+            RECT 374.600 396.980 379.600 416.980 ; 
         LAYER TopMetal2 ;
-            RECT 369.600 393.000 374.600 413.000 ; 
+            RECT 384.600 396.980 389.600 416.980 ; 
         LAYER TopMetal2 ;
-            RECT 391.500 395.000 394.500 398.000 ; 
+            RECT 384.600 375.700 389.600 416.980 ; 
         LAYER TopMetal2 ;
-            RECT 391.500 395.000 414.600 400.000 ; 
+            RECT 322.100 375.700 384.600 380.700 ; 
         LAYER TopMetal2 ;
-            RECT 432.100 413.000 454.600 418.000 ; 
+            RECT 462.100 416.980 484.600 421.980 ; 
         LAYER TopMetal2 ;
-            RECT 459.600 413.000 482.100 418.000 ; 
+            RECT 489.600 416.980 512.100 421.980 ; 
         LAYER TopMetal2 ;
-            RECT 432.100 458.000 482.100 463.000 ; 
+            RECT 462.100 461.980 512.100 466.980 ; 
         LAYER TopMetal2 ;
-            RECT 432.100 413.000 437.100 463.000 ; 
+            RECT 462.100 416.980 467.100 466.980 ; 
         LAYER TopMetal2 ;
-            RECT 477.100 413.000 482.100 463.000 ; 
+            RECT 507.100 416.980 512.100 466.980 ; 
         LAYER TopMetal2 ;
-            RECT 449.600 393.000 454.600 413.000 ; 
+            RECT 479.600 396.980 484.600 416.980 ; 
         LAYER TopMetal2 ;
-            RECT 459.600 393.000 464.600 413.000 ; 
+            RECT 489.600 396.980 494.600 416.980 ; 
         LAYER TopMetal2 ;
-            RECT 481.500 395.000 484.500 398.000 ; 
+            RECT 511.500 398.980 514.500 401.980 ; 
         LAYER TopMetal2 ;
-            RECT 481.500 395.000 504.600 400.000 ; 
+            RECT 511.500 398.980 534.600 403.980 ; 
         LAYER TopMetal2 ;
-            RECT 522.100 413.000 559.600 418.000 ; 
+            RECT 552.100 416.980 574.600 421.980 ; 
         LAYER TopMetal2 ;
-            RECT 564.600 413.000 602.100 418.000 ; 
+            RECT 579.600 416.980 602.100 421.980 ; 
         LAYER TopMetal2 ;
-            RECT 522.100 488.000 602.100 493.000 ; 
+            RECT 552.100 461.980 602.100 466.980 ; 
         LAYER TopMetal2 ;
-            RECT 522.100 413.000 527.100 493.000 ; 
+            RECT 552.100 416.980 557.100 466.980 ; 
         LAYER TopMetal2 ;
-            RECT 597.100 413.000 602.100 493.000 ; 
+            RECT 597.100 416.980 602.100 466.980 ; 
         LAYER TopMetal2 ;
-            RECT 554.600 393.000 559.600 413.000 ; 
+            RECT 569.600 396.980 574.600 416.980 ; 
         LAYER TopMetal2 ;
-            RECT 564.600 393.000 569.600 413.000 ; 
+            RECT 579.600 396.980 584.600 416.980 ; 
         LAYER TopMetal2 ;
-            RECT 564.600 388.000 569.600 413.000 ; 
+            RECT 601.500 398.980 604.500 401.980 ; 
+        LAYER TopMetal2 ;
+            RECT 601.500 398.980 624.600 403.980 ; 
         LAYER TopMetal2 ;
             RECT 321.100 302.500 323.100 318.500 ; 
         LAYER TopMetal2 ;
-            RECT 4.100 388.000 79.600 393.000 ; 
+            RECT 4.100 375.700 259.600 380.700 ; 
         LAYER TopMetal2 ;
-            RECT 4.100 42.000 9.100 393.000 ; 
+            RECT 4.100 42.000 9.100 380.700 ; 
         LAYER TopMetal2 ;
             RECT 4.100 42.000 188.300 45.000 ; 
         LAYER TopMetal2 ;
-            RECT 564.600 388.000 640.100 393.000 ; 
+            RECT 384.600 375.700 640.100 380.700 ; 
         LAYER TopMetal2 ;
-            RECT 635.100 42.000 640.100 393.000 ; 
+            RECT 635.100 42.000 640.100 380.700 ; 
         LAYER TopMetal2 ;
             RECT 455.900 42.000 640.100 45.000 ; 
         LAYER TopMetal2 ;
@@ -272,13 +276,13 @@ MACRO vco ;
         LAYER TopMetal2 ;
             RECT 320.600 2.100 323.600 5.100 ; 
         LAYER TopMetal2 ;
-            RECT 229.600 395.000 234.600 535.000 ; 
+            RECT 109.600 398.980 114.600 538.980 ; 
         LAYER TopMetal2 ;
-            RECT 139.600 395.000 144.600 535.000 ; 
+            RECT 19.600 398.980 24.600 538.980 ; 
         LAYER TopMetal2 ;
-            RECT 409.600 395.000 414.600 535.000 ; 
+            RECT 529.600 398.980 534.600 538.980 ; 
         LAYER TopMetal2 ;
-            RECT 499.600 395.000 504.600 535.000 ; 
+            RECT 619.600 398.980 624.600 538.980 ; 
     END 
 END vco 
 END LIBRARY 

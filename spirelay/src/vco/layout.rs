@@ -37,7 +37,8 @@ const AXIS_FAN_UM: f64 = 10.0;             // under the lead ends of L_E
 const BIAS_GAP_UM: f64 = 2.0;
 const RING_CLEARANCE_UM: f64 = 6.0;
 const RING_TIE_UM: f64 = 6.0;  // up the pair's ring side from its lower edge
-const ROW: [&str; 3] = ["LC2", "LC3", "LC1"];
+const ROW: [&str; 3] = ["LC1", "LC2", "LC3"]; // L_C1 nearest the collector tap: its lane costs the most output power
+const VCC_CLEARANCE_UM: f64 = 2.7;         // over the L_B loops
 
 /// The layout section of a description: the spacings that place the cells and lines.
 #[derive(Debug, Clone, PartialEq, Deserialize)]
@@ -604,7 +605,11 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
     let emitter_end = bank_box.y0 - um(0.7) - um(2.0);
     let emitter_at = (um(EMITTER_LEAD_X_UM) - emitter_probe.a.x0, emitter_end - emitter_probe.a.y1);
     let emitter_marker = emitter_probe.marker.moved(emitter_at.0, emitter_at.1);
-    let row_bottom = (base_marker.y1 + spacing).max(buffer_box.y1 + um(4.0) + um(line("LC2").lead_um));
+    // VCC runs across the block on TopMetal2 just over the L_B loops, under the collector lanes.
+    let vcc_floor = base_marker.y1 + um(VCC_CLEARANCE_UM);
+    let lanes_band = um(LANE_WIDTH_UM) * ROW.len() as i64 + um(LANE_SPACE_UM) * (ROW.len() as i64 - 1);
+    let lowest_lead_end = vcc_floor + strap + um(2.0) + lanes_band + um(2.0);
+    let row_bottom = (base_marker.y1 + spacing).max(buffer_box.y1 + um(4.0) + um(line("LC2").lead_um)).max(lowest_lead_end + um(line("LC2").lead_um));
     let row_lead_end = row_bottom - um(line("LC2").lead_um);
     let plane_row = row_lead_end - um(2.0);
     let base_plane = Rect { x0: base_marker.x0 - spacing, y0: base_marker.y0 - spacing, x1: um(BASE_LEAD_END_UM) + um(2.0), y1: plane_row };
@@ -784,10 +789,12 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
             half.cuts(overlap(&rise, &probe.a).ok_or("lane misses its line")?, TM1)?;
 
             if *prefix == "LC1" {
-                // VCC leaves at the block's side, level with the lead's end.
-                let drop = Rect { y0: probe.b.y0 - um(5.0), ..probe.b };
+                // The supply end drops to the VCC strap, which joins the halves on the axis, where the two L_C1
+                // currents meet, and reaches the pins at the block's sides.
+                let drop = Rect { y0: vcc_floor, ..probe.b };
                 half.lead("VCC", TM2, drop, Some(&name));
-                supply_pins.push((side, Rect { x1: probe.b.x1, y0: drop.y0, y1: drop.y0 + um(floorplan.pin_width_um), ..drop }));
+                half.lead("VCC", TM2, Rect { x0: probe.b.x1, x1: 0, y0: vcc_floor, y1: vcc_floor + strap }, Some(&name));
+                supply_pins.push((side, Rect { y0: vcc_floor, y1: vcc_floor + strap, ..probe.b }));
                 continue;
             }
             let (port, net) = if *prefix == "LC2" { ("OUT1", "o1") } else { ("OUT2", "o2") };
@@ -939,7 +946,7 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
         let inward = Rect { x0: down.x0, x1: -(row_width / 2).max(bypass_reach) - um(4.0), y0: floor, y1: floor + um(3.0) };
         let tap = Rect { x0: inward.x1 - strap, ..inward };
         let (run, down, inward, tap) = (side.rect(run), side.rect(down), side.rect(inward), side.rect(tap));
-        block.lead("VCC", TM2, run, Some(&format!("XLC1{}", side.upper)));
+        block.metal(TM2, run);
         block.metal(TM2, down);
         block.metal(TM2, inward);
         block.pin("VCC", Rect { x0: if side.mirrored { run.x1 - um(floorplan.pin_width_um) } else { run.x0 }, x1: if side.mirrored { run.x1 } else { run.x0 + um(floorplan.pin_width_um) }, ..run });
