@@ -5,13 +5,13 @@ END UNITS
 MACRO vco ; 
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 644.200 BY 539.080 ;
+    SIZE 644.200 BY 502.180 ;
     PIN VCC 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 4.100 375.700 14.100 380.700 ; 
+                RECT 4.100 338.800 14.100 343.800 ; 
         END 
     END VCC 
     PIN VCC 
@@ -19,7 +19,7 @@ MACRO vco ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 630.100 375.700 640.100 380.700 ; 
+                RECT 630.100 338.800 640.100 343.800 ; 
         END 
     END VCC 
     PIN OUT1P 
@@ -27,7 +27,7 @@ MACRO vco ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 109.600 528.980 114.600 538.980 ; 
+                RECT 109.600 492.080 114.600 502.080 ; 
         END 
     END OUT1P 
     PIN OUT2P 
@@ -35,7 +35,7 @@ MACRO vco ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 19.600 528.980 24.600 538.980 ; 
+                RECT 19.600 492.080 24.600 502.080 ; 
         END 
     END OUT2P 
     PIN OUT1N 
@@ -43,7 +43,7 @@ MACRO vco ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 529.600 528.980 534.600 538.980 ; 
+                RECT 529.600 492.080 534.600 502.080 ; 
         END 
     END OUT1N 
     PIN OUT2N 
@@ -51,7 +51,7 @@ MACRO vco ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 619.600 528.980 624.600 538.980 ; 
+                RECT 619.600 492.080 624.600 502.080 ; 
         END 
     END OUT2N 
     PIN VTUNE 
@@ -72,217 +72,217 @@ MACRO vco ;
     END GND 
     OBS 
         LAYER Metal1 ;
-            RECT 0.000 0.000 644.200 539.080 ; 
+            RECT 0.000 0.000 644.200 502.180 ; 
         LAYER Metal2 ;
-            RECT 0.000 0.000 644.200 539.080 ; 
+            RECT 0.000 0.000 644.200 502.180 ; 
         LAYER Metal3 ;
-            RECT 0.000 0.000 644.200 539.080 ; 
+            RECT 0.000 0.000 644.200 502.180 ; 
         LAYER Metal4 ;
-            RECT 0.000 0.000 644.200 539.080 ; 
+            RECT 0.000 0.000 644.200 502.180 ; 
         LAYER Metal5 ;
-            RECT 0.000 0.000 644.200 539.080 ; 
+            RECT 0.000 0.000 644.200 502.180 ; 
         LAYER TopMetal1 ;
-            RECT 0.000 0.000 644.200 539.080 ; 
+            RECT 0.000 0.000 644.200 502.180 ; 
         LAYER TopMetal2 ;
-            RECT 231.100 325.500 251.100 373.000 ; 
+            RECT 231.100 288.600 251.100 336.100 ; 
         LAYER TopMetal2 ;
-            RECT 231.100 273.000 251.100 320.500 ; 
+            RECT 231.100 236.100 251.100 283.600 ; 
         LAYER TopMetal2 ;
-            RECT 151.100 273.000 171.100 373.000 ; 
+            RECT 151.100 236.100 171.100 336.100 ; 
         LAYER TopMetal2 ;
-            RECT 151.100 353.000 251.100 373.000 ; 
+            RECT 151.100 316.100 251.100 336.100 ; 
         LAYER TopMetal2 ;
-            RECT 151.100 273.000 251.100 293.000 ; 
+            RECT 151.100 236.100 251.100 256.100 ; 
         LAYER TopMetal2 ;
-            RECT 251.100 325.500 271.100 345.500 ; 
+            RECT 251.100 288.600 271.100 308.600 ; 
         LAYER TopMetal2 ;
-            RECT 251.100 300.500 271.100 320.500 ; 
+            RECT 251.100 263.600 271.100 283.600 ; 
         LAYER TopMetal2 ;
-            RECT 271.100 300.500 322.100 320.500 ; 
+            RECT 271.100 263.600 322.100 283.600 ; 
         LAYER TopMetal2 ;
-            RECT 274.600 235.420 302.100 240.420 ; 
+            RECT 274.600 198.520 302.100 203.520 ; 
         LAYER TopMetal2 ;
-            RECT 242.100 235.420 269.600 240.420 ; 
+            RECT 242.100 198.520 269.600 203.520 ; 
         LAYER TopMetal2 ;
-            RECT 242.100 180.420 302.100 185.420 ; 
+            RECT 242.100 143.520 302.100 148.520 ; 
         LAYER TopMetal2 ;
-            RECT 297.100 180.420 302.100 240.420 ; 
+            RECT 297.100 143.520 302.100 203.520 ; 
         LAYER TopMetal2 ;
-            RECT 242.100 180.420 247.100 240.420 ; 
+            RECT 242.100 143.520 247.100 203.520 ; 
         LAYER TopMetal2 ;
-            RECT 274.600 240.420 279.600 260.420 ; 
+            RECT 274.600 203.520 279.600 223.520 ; 
         LAYER TopMetal2 ;
-            RECT 264.600 240.420 269.600 260.420 ; 
+            RECT 264.600 203.520 269.600 223.520 ; 
         LAYER TopMetal2 ;
-            RECT 274.600 260.420 279.600 284.420 ; 
+            RECT 274.600 223.520 279.600 247.520 ; 
         LAYER TopMetal2 ;
-            RECT 264.600 416.980 302.100 421.980 ; 
+            RECT 264.600 380.080 302.100 385.080 ; 
         LAYER TopMetal2 ;
-            RECT 222.100 416.980 259.600 421.980 ; 
+            RECT 222.100 380.080 259.600 385.080 ; 
         LAYER TopMetal2 ;
-            RECT 222.100 491.980 302.100 496.980 ; 
+            RECT 222.100 455.080 302.100 460.080 ; 
         LAYER TopMetal2 ;
-            RECT 297.100 416.980 302.100 496.980 ; 
+            RECT 297.100 380.080 302.100 460.080 ; 
         LAYER TopMetal2 ;
-            RECT 222.100 416.980 227.100 496.980 ; 
+            RECT 222.100 380.080 227.100 460.080 ; 
         LAYER TopMetal2 ;
-            RECT 264.600 396.980 269.600 416.980 ; 
+            RECT 264.600 360.080 269.600 380.080 ; 
         LAYER TopMetal2 ;
-            RECT 254.600 396.980 259.600 416.980 ; 
+            RECT 254.600 360.080 259.600 380.080 ; 
         LAYER TopMetal2 ;
-            RECT 254.600 375.700 259.600 416.980 ; 
+            RECT 254.600 338.800 259.600 380.080 ; 
         LAYER TopMetal2 ;
-            RECT 259.600 375.700 322.100 380.700 ; 
+            RECT 259.600 338.800 322.100 343.800 ; 
         LAYER TopMetal2 ;
-            RECT 159.600 416.980 182.100 421.980 ; 
+            RECT 159.600 380.080 182.100 385.080 ; 
         LAYER TopMetal2 ;
-            RECT 132.100 416.980 154.600 421.980 ; 
+            RECT 132.100 380.080 154.600 385.080 ; 
         LAYER TopMetal2 ;
-            RECT 132.100 461.980 182.100 466.980 ; 
+            RECT 132.100 425.080 182.100 430.080 ; 
         LAYER TopMetal2 ;
-            RECT 177.100 416.980 182.100 466.980 ; 
+            RECT 177.100 380.080 182.100 430.080 ; 
         LAYER TopMetal2 ;
-            RECT 132.100 416.980 137.100 466.980 ; 
+            RECT 132.100 380.080 137.100 430.080 ; 
         LAYER TopMetal2 ;
-            RECT 159.600 396.980 164.600 416.980 ; 
+            RECT 159.600 360.080 164.600 380.080 ; 
         LAYER TopMetal2 ;
-            RECT 149.600 396.980 154.600 416.980 ; 
+            RECT 149.600 360.080 154.600 380.080 ; 
         LAYER TopMetal2 ;
-            RECT 129.700 398.980 132.700 401.980 ; 
+            RECT 129.700 362.080 132.700 365.080 ; 
         LAYER TopMetal2 ;
-            RECT 109.600 398.980 132.700 403.980 ; 
+            RECT 109.600 362.080 132.700 367.080 ; 
         LAYER TopMetal2 ;
-            RECT 69.600 416.980 92.100 421.980 ; 
+            RECT 69.600 380.080 92.100 385.080 ; 
         LAYER TopMetal2 ;
-            RECT 42.100 416.980 64.600 421.980 ; 
+            RECT 42.100 380.080 64.600 385.080 ; 
         LAYER TopMetal2 ;
-            RECT 42.100 461.980 92.100 466.980 ; 
+            RECT 42.100 425.080 92.100 430.080 ; 
         LAYER TopMetal2 ;
-            RECT 87.100 416.980 92.100 466.980 ; 
+            RECT 87.100 380.080 92.100 430.080 ; 
         LAYER TopMetal2 ;
-            RECT 42.100 416.980 47.100 466.980 ; 
+            RECT 42.100 380.080 47.100 430.080 ; 
         LAYER TopMetal2 ;
-            RECT 69.600 396.980 74.600 416.980 ; 
+            RECT 69.600 360.080 74.600 380.080 ; 
         LAYER TopMetal2 ;
-            RECT 59.600 396.980 64.600 416.980 ; 
+            RECT 59.600 360.080 64.600 380.080 ; 
         LAYER TopMetal2 ;
-            RECT 39.700 398.980 42.700 401.980 ; 
+            RECT 39.700 362.080 42.700 365.080 ; 
         LAYER TopMetal2 ;
-            RECT 19.600 398.980 42.700 403.980 ; 
+            RECT 19.600 362.080 42.700 367.080 ; 
         LAYER TopMetal2 ;
-            RECT 393.100 325.500 413.100 373.000 ; 
+            RECT 393.100 288.600 413.100 336.100 ; 
         LAYER TopMetal2 ;
-            RECT 393.100 273.000 413.100 320.500 ; 
+            RECT 393.100 236.100 413.100 283.600 ; 
         LAYER TopMetal2 ;
-            RECT 473.100 273.000 493.100 373.000 ; 
+            RECT 473.100 236.100 493.100 336.100 ; 
         LAYER TopMetal2 ;
-            RECT 393.100 353.000 493.100 373.000 ; 
+            RECT 393.100 316.100 493.100 336.100 ; 
         LAYER TopMetal2 ;
-            RECT 393.100 273.000 493.100 293.000 ; 
+            RECT 393.100 236.100 493.100 256.100 ; 
         LAYER TopMetal2 ;
-            RECT 373.100 325.500 393.100 345.500 ; 
+            RECT 373.100 288.600 393.100 308.600 ; 
         LAYER TopMetal2 ;
-            RECT 373.100 300.500 393.100 320.500 ; 
+            RECT 373.100 263.600 393.100 283.600 ; 
         LAYER TopMetal2 ;
-            RECT 322.100 300.500 373.100 320.500 ; 
+            RECT 322.100 263.600 373.100 283.600 ; 
         LAYER TopMetal2 ;
-            RECT 342.100 235.420 369.600 240.420 ; 
+            RECT 342.100 198.520 369.600 203.520 ; 
         LAYER TopMetal2 ;
-            RECT 374.600 235.420 402.100 240.420 ; 
+            RECT 374.600 198.520 402.100 203.520 ; 
         LAYER TopMetal2 ;
-            RECT 342.100 180.420 402.100 185.420 ; 
+            RECT 342.100 143.520 402.100 148.520 ; 
         LAYER TopMetal2 ;
-            RECT 342.100 180.420 347.100 240.420 ; 
+            RECT 342.100 143.520 347.100 203.520 ; 
         LAYER TopMetal2 ;
-            RECT 397.100 180.420 402.100 240.420 ; 
+            RECT 397.100 143.520 402.100 203.520 ; 
         LAYER TopMetal2 ;
-            RECT 364.600 240.420 369.600 260.420 ; 
+            RECT 364.600 203.520 369.600 223.520 ; 
         LAYER TopMetal2 ;
-            RECT 374.600 240.420 379.600 260.420 ; 
+            RECT 374.600 203.520 379.600 223.520 ; 
         LAYER TopMetal2 ;
-            RECT 364.600 260.420 369.600 284.420 ; 
+            RECT 364.600 223.520 369.600 247.520 ; 
         LAYER TopMetal2 ;
-            RECT 342.100 416.980 379.600 421.980 ; 
+            RECT 342.100 380.080 379.600 385.080 ; 
         LAYER TopMetal2 ;
-            RECT 384.600 416.980 422.100 421.980 ; 
+            RECT 384.600 380.080 422.100 385.080 ; 
         LAYER TopMetal2 ;
-            RECT 342.100 491.980 422.100 496.980 ; 
+            RECT 342.100 455.080 422.100 460.080 ; 
         LAYER TopMetal2 ;
-            RECT 342.100 416.980 347.100 496.980 ; 
+            RECT 342.100 380.080 347.100 460.080 ; 
         LAYER TopMetal2 ;
-            RECT 417.100 416.980 422.100 496.980 ; 
+            RECT 417.100 380.080 422.100 460.080 ; 
         LAYER TopMetal2 ;
-            RECT 374.600 396.980 379.600 416.980 ; 
+            RECT 374.600 360.080 379.600 380.080 ; 
         LAYER TopMetal2 ;
-            RECT 384.600 396.980 389.600 416.980 ; 
+            RECT 384.600 360.080 389.600 380.080 ; 
         LAYER TopMetal2 ;
-            RECT 384.600 375.700 389.600 416.980 ; 
+            RECT 384.600 338.800 389.600 380.080 ; 
         LAYER TopMetal2 ;
-            RECT 322.100 375.700 384.600 380.700 ; 
+            RECT 322.100 338.800 384.600 343.800 ; 
         LAYER TopMetal2 ;
-            RECT 462.100 416.980 484.600 421.980 ; 
+            RECT 462.100 380.080 484.600 385.080 ; 
         LAYER TopMetal2 ;
-            RECT 489.600 416.980 512.100 421.980 ; 
+            RECT 489.600 380.080 512.100 385.080 ; 
         LAYER TopMetal2 ;
-            RECT 462.100 461.980 512.100 466.980 ; 
+            RECT 462.100 425.080 512.100 430.080 ; 
         LAYER TopMetal2 ;
-            RECT 462.100 416.980 467.100 466.980 ; 
+            RECT 462.100 380.080 467.100 430.080 ; 
         LAYER TopMetal2 ;
-            RECT 507.100 416.980 512.100 466.980 ; 
+            RECT 507.100 380.080 512.100 430.080 ; 
         LAYER TopMetal2 ;
-            RECT 479.600 396.980 484.600 416.980 ; 
+            RECT 479.600 360.080 484.600 380.080 ; 
         LAYER TopMetal2 ;
-            RECT 489.600 396.980 494.600 416.980 ; 
+            RECT 489.600 360.080 494.600 380.080 ; 
         LAYER TopMetal2 ;
-            RECT 511.500 398.980 514.500 401.980 ; 
+            RECT 511.500 362.080 514.500 365.080 ; 
         LAYER TopMetal2 ;
-            RECT 511.500 398.980 534.600 403.980 ; 
+            RECT 511.500 362.080 534.600 367.080 ; 
         LAYER TopMetal2 ;
-            RECT 552.100 416.980 574.600 421.980 ; 
+            RECT 552.100 380.080 574.600 385.080 ; 
         LAYER TopMetal2 ;
-            RECT 579.600 416.980 602.100 421.980 ; 
+            RECT 579.600 380.080 602.100 385.080 ; 
         LAYER TopMetal2 ;
-            RECT 552.100 461.980 602.100 466.980 ; 
+            RECT 552.100 425.080 602.100 430.080 ; 
         LAYER TopMetal2 ;
-            RECT 552.100 416.980 557.100 466.980 ; 
+            RECT 552.100 380.080 557.100 430.080 ; 
         LAYER TopMetal2 ;
-            RECT 597.100 416.980 602.100 466.980 ; 
+            RECT 597.100 380.080 602.100 430.080 ; 
         LAYER TopMetal2 ;
-            RECT 569.600 396.980 574.600 416.980 ; 
+            RECT 569.600 360.080 574.600 380.080 ; 
         LAYER TopMetal2 ;
-            RECT 579.600 396.980 584.600 416.980 ; 
+            RECT 579.600 360.080 584.600 380.080 ; 
         LAYER TopMetal2 ;
-            RECT 601.500 398.980 604.500 401.980 ; 
+            RECT 601.500 362.080 604.500 365.080 ; 
         LAYER TopMetal2 ;
-            RECT 601.500 398.980 624.600 403.980 ; 
+            RECT 601.500 362.080 624.600 367.080 ; 
         LAYER TopMetal2 ;
-            RECT 321.100 302.500 323.100 318.500 ; 
+            RECT 321.100 265.600 323.100 281.600 ; 
         LAYER TopMetal2 ;
-            RECT 4.100 375.700 259.600 380.700 ; 
+            RECT 4.100 338.800 259.600 343.800 ; 
         LAYER TopMetal2 ;
-            RECT 4.100 42.000 9.100 380.700 ; 
+            RECT 4.100 5.100 9.100 343.800 ; 
         LAYER TopMetal2 ;
-            RECT 4.100 42.000 188.300 45.000 ; 
+            RECT 4.100 5.100 227.180 8.100 ; 
         LAYER TopMetal2 ;
-            RECT 384.600 375.700 640.100 380.700 ; 
+            RECT 384.600 338.800 640.100 343.800 ; 
         LAYER TopMetal2 ;
-            RECT 635.100 42.000 640.100 380.700 ; 
+            RECT 635.100 5.100 640.100 343.800 ; 
         LAYER TopMetal2 ;
-            RECT 455.900 42.000 640.100 45.000 ; 
+            RECT 417.020 5.100 640.100 8.100 ; 
         LAYER TopMetal2 ;
-            RECT 183.300 42.000 188.300 45.000 ; 
+            RECT 222.180 5.100 227.180 8.100 ; 
         LAYER TopMetal2 ;
-            RECT 455.900 42.000 460.900 45.000 ; 
+            RECT 417.020 5.100 422.020 8.100 ; 
         LAYER TopMetal2 ;
             RECT 320.600 2.100 323.600 5.100 ; 
         LAYER TopMetal2 ;
-            RECT 109.600 398.980 114.600 538.980 ; 
+            RECT 109.600 362.080 114.600 502.080 ; 
         LAYER TopMetal2 ;
-            RECT 19.600 398.980 24.600 538.980 ; 
+            RECT 19.600 362.080 24.600 502.080 ; 
         LAYER TopMetal2 ;
-            RECT 529.600 398.980 534.600 538.980 ; 
+            RECT 529.600 362.080 534.600 502.080 ; 
         LAYER TopMetal2 ;
-            RECT 619.600 398.980 624.600 538.980 ; 
+            RECT 619.600 362.080 624.600 502.080 ; 
     END 
 END vco 
 END LIBRARY 

@@ -11,7 +11,7 @@ use crate::primitives::tail_mirror::TailMirror;
 use crate::primitives::tfmsl::{draw_slits, Tfmsl};
 use crate::primitives::varactor_array::VaractorArray;
 use crate::primitives::Primitive;
-use crate::technology::{self, Layer};
+use crate::technology;
 use crate::vco::Vco;
 use crate::views::assembly::{self, CUTS, M1, M3, M4, M5, METALS, TEXT_LAYERS, TM1, TM2};
 use crate::views::gds::{Drawing, Orientation, Pin, Placement, Rect};
@@ -35,7 +35,8 @@ const LANE_SPACE_UM: f64 = 1.64;          // TM1.b
 const FOOT_UM: f64 = 3.0;
 const AXIS_FAN_UM: f64 = 10.0;             // under the lead ends of L_E
 const BIAS_GAP_UM: f64 = 2.0;
-const RING_CLEARANCE_UM: f64 = 6.0;
+const RING_CLEARANCE_UM: f64 = 8.0; // under the lower channel: the VCC feed, then the tune and ground pins
+const TAIL_TAP_INSET_UM: f64 = 25.0; // clear of the corner capacitors' stubs
 const RING_TIE_UM: f64 = 6.0;  // up the pair's ring side from its lower edge
 const ROW: [&str; 3] = ["LC1", "LC2", "LC3"]; // L_C1 nearest the collector tap: its lane costs the most output power
 const VCC_CLEARANCE_UM: f64 = 2.7;         // over the L_B loops
@@ -861,9 +862,9 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
 
     // BIAS ROW
     let mut taps: Vec<Tap> = Vec::new();
-    let ref_column = Rect { x0: tail_ref.x0 + um(2.0), x1: tail_ref.x0 + um(3.0), ..tail_ref };
+    let ref_column = Rect { x0: tail_ref.x0 + um(TAIL_TAP_INSET_UM), x1: tail_ref.x0 + um(TAIL_TAP_INSET_UM + 1.0), ..tail_ref };
     taps.push(Tap { net: "eref".to_string(), metal: M1, area: ref_column, up: true });
-    let out_column = Rect { x0: tail_out.x1 - um(3.0), x1: tail_out.x1 - um(2.0), ..tail_out };
+    let out_column = Rect { x0: tail_out.x1 - um(TAIL_TAP_INSET_UM + 1.0), x1: tail_out.x1 - um(TAIL_TAP_INSET_UM), ..tail_out };
     taps.push(Tap { net: "tail".to_string(), metal: 1, area: out_column, up: true });
 
     let row = bias_row(&cells, devices)?;
@@ -916,25 +917,31 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
     let lower_floor = lower_top - um(assembly::TRACK_PITCH_UM) * lower_nets - um(1.0);
 
     // BYPASS
-    // Each bias node's capacitor sits under the lower channel; a tab off its top plate takes the stub.
+    // Each bias node's capacitor sits in a corner beside the emitter lines' plane, under the base line's; a tab off
+    // its top plate takes a stub down to the upper channel, and its bottom plate is grounded to that plane.
     let bypass_cell = cells.bypass.draw(devices)?;
     let bypass_box = bypass_cell.bounding_box().ok_or("empty bypass")?;
-    let nodes = ["bref", "tailc", "vb2", "vvar"];
-    let mut minus_strips = Vec::new();
-    for (index, node) in nodes.iter().enumerate() {
-        // Two a side of the axis, where the tune pin climbs between them.
-        let pitch = bypass_box.width() + um(2.0);
-        let x0 = if index < nodes.len() / 2 { -um(3.0) - pitch * (nodes.len() / 2 - index) as i64 + um(2.0) } else { um(3.0) + pitch * (index - nodes.len() / 2) as i64 };
-        let at = (x0 - bypass_box.x0, lower_floor - um(4.0) - bypass_box.y1);
-        let placed = block.put(&bypass_cell, Placement { at, orientation: Orientation::R0 });
+    let emitter_plane_x0 = -emitter_marker.x0.abs().max(emitter_marker.x1.abs()) - spacing;
+    let corner = [("bref", 0, false), ("tailc", 1, false), ("vb2", 0, true), ("vvar", 1, true)];
+    for (node, index, mirrored) in corner {
+        let side = SIDES[mirrored as usize];
+        let at = (emitter_plane_x0 - um(2.0) - bypass_box.x1, base_plane.y0 - um(2.0) - bypass_box.y1 - (bypass_box.height() + um(2.0)) * index);
+        let placed = bypass_cell.transformed(Placement { at, orientation: Orientation::R0 });
         let plus = pin_of(&placed, "PLUS")?;
-        let tab = Rect { x0: plus.x0 + um(2.0 + 3.0 * index as f64), x1: plus.x0 + um(4.0 + 3.0 * index as f64), y0: plus.y1, y1: plus.y1 + um(3.0) };
-        block.metal(TM1, Rect { y0: plus.y0, ..tab });
-        taps.push(Tap { net: node.to_string(), metal: TM1, area: tab, up: false });
-        minus_strips.push(pin_of(&placed, "MINUS")?);
+        let minus = pin_of(&placed, "MINUS")?;
+        let outline = placed.bounding_box().ok_or("empty bypass")?;
+        let tab = Rect { x0: outline.x1 + um(0.8 + 4.0 * index as f64), x1: outline.x1 + um(3.8 + 4.0 * index as f64), ..plus };
+        let drop = Rect { x0: outline.x1 - um(3.0), x1: outline.x1 + um(0.5), ..minus };
+        let drawn = side.drawing(&placed);
+        block.drawing.absorb(&drawn);
+        block.cells.push((format!("{}_{node}", bypass_cell.name), drawn.bounding_box().ok_or("empty bypass")?));
+        block.metal(TM1, side.rect(Rect { x0: plus.x1 - um(1.0), ..tab }));
+        taps.push(Tap { net: node.to_string(), metal: TM1, area: side.rect(tab), up: true });
+        block.metal(M5, side.rect(drop));
+        let foot = Rect { x0: outline.x1 - um(1.5), x1: outline.x1 + um(0.5), ..minus };
+        assembly::climb(&mut block.drawing, side.rect(foot), M1, M5)?;
+        block.metal(M1, side.rect(Rect { x0: foot.x0, x1: emitter_plane_x0 + um(1.0), ..minus }));
     }
-    let bypass_floor = minus_strips.iter().map(|strip| strip.y0).min().unwrap_or(lower_floor);
-    let bypass_reach = minus_strips.iter().map(|strip| strip.x1.abs().max(strip.x0.abs())).max().unwrap_or(0);
 
     // SUPPLY AND TUNE
     // VCC comes down each side from the pin beside L_C1, then in under the lower channel to the row's end.
@@ -943,7 +950,7 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
         let run = Rect { x0: edge + um(2.0), x1: drop.x1, y0: drop.y0, y1: drop.y0 + strap };
         let floor = lower_floor - um(5.0);
         let down = Rect { x0: edge + um(2.0), x1: edge + um(2.0) + strap, y0: floor, y1: run.y1 };
-        let inward = Rect { x0: down.x0, x1: -(row_width / 2).max(bypass_reach) - um(4.0), y0: floor, y1: floor + um(3.0) };
+        let inward = Rect { x0: down.x0, x1: -row_width / 2 - um(4.0), y0: floor, y1: floor + um(3.0) };
         let tap = Rect { x0: inward.x1 - strap, ..inward };
         let (run, down, inward, tap) = (side.rect(run), side.rect(down), side.rect(inward), side.rect(tap));
         block.metal(TM2, run);
@@ -953,7 +960,7 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
         taps.push(Tap { net: "VCC".to_string(), metal: TM2, area: tap, up: false });
     }
     let vtune_pin_x = 0;
-    let ring_floor = bypass_floor - um(RING_CLEARANCE_UM);
+    let ring_floor = lower_floor - um(RING_CLEARANCE_UM);
     let ring_width = um(floorplan.ring_width_um);
     let vtune_foot = Rect { x0: vtune_pin_x - um(1.5), x1: vtune_pin_x + um(1.5), y0: ring_floor, y1: ring_floor + um(3.0) };
     taps.push(Tap { net: "VTUNE".to_string(), metal: TM2, area: vtune_foot, up: false });
@@ -984,11 +991,6 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
     let pin = um(floorplan.pin_width_um);
     for (port, run) in &outputs {
         block.pin(port, Rect { y0: outer.y1 - pin, y1: outer.y1, ..*run });
-    }
-    for strip in &minus_strips {
-        let drop = Rect { x0: strip.x0 + um(1.0), x1: strip.x0 + um(4.0), y0: outer.y0, y1: strip.y1 };
-        block.metal(M5, drop);
-        assembly::climb(&mut block.drawing, Rect { y1: inner.y0, ..drop }, M1, M5)?;
     }
     let vtune_pin = Rect { y0: outer.y0, ..vtune_foot };
     block.pin("VTUNE", vtune_pin);
