@@ -2,7 +2,8 @@
 
 Run after `make build`: python3 benches/vco_lead_sensitivity.py [--inductance 10p]. Each case puts the inductor on
 both halves of the schematic in build/spice/vco.spice, runs `signoff sim` on the zin bench (and on tran for the
-limiter case) at tt, and restores the schematic.
+limiter case) at tt, and restores the schematic. With --counted layout/vco_leads.csv it gives every line the lead
+that the layout counts for it instead, and runs tran at the three corners.
 """
 import argparse
 import re
@@ -56,6 +57,37 @@ def add_before_end(netlist, lines):
     return netlist.replace(".ends vco", "\n".join(lines) + "\n.ends vco")
 
 
+# The lead length that the layout counts for each line: its own leads and the block's pieces that it carries.
+def counted_leads(text):
+    leads = {}
+    rows = [line for line in text.splitlines() if line and not line.startswith("#")]
+    if not rows or not rows[0].startswith("net,"):
+        raise InputError("the lead table has no header")
+    header = rows[0].split(",")
+    for line in rows[1:]:
+        fields = dict(zip(header, line.split(",")))
+        if len(fields) != len(header) or "carried_by" not in fields:
+            raise InputError(f"lead table row '{line}' does not fit its header")
+        if fields["carried_by"] == "-" or fields["origin"] not in ("block", "line"):
+            continue
+        try:
+            leads[fields["carried_by"]] = leads.get(fields["carried_by"], 0.0) + float(fields["length_um"])
+        except ValueError as error:
+            raise InputError(f"lead table row '{line}': {error}") from error
+    if not leads:
+        raise InputError("the lead table counts no lead for any line")
+    return leads
+
+
+def with_leads(netlist, leads):
+    for instance, length in leads.items():
+        pattern = re.compile(rf"^({re.escape(instance)} .*\blead=)\S+", re.M)
+        if not pattern.search(netlist):
+            raise InputError(f"the schematic has no line {instance} with a lead=")
+        netlist = pattern.sub(lambda match: f"{match.group(1)}{length:.3f}u", netlist)
+    return netlist
+
+
 def figures(text, names):
     found = {}
     for name in names:
@@ -69,8 +101,8 @@ def figures(text, names):
     return found
 
 
-def simulate(bench, names):
-    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--schematic", "--corner", "tt"], capture_output=True, text=True)
+def simulate(bench, names, corner="tt"):
+    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--schematic", "--corner", corner], capture_output=True, text=True)
     if result.returncode != 0:
         raise InputError(f"signoff sim {bench} failed: {result.stdout[-400:]}{result.stderr[-400:]}")
     return figures(result.stdout, names)
@@ -80,12 +112,26 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--inductance", default="10p")
     parser.add_argument("--limiter", default="40p")
+    parser.add_argument("--counted", type=Path, help="the layout's lead table: run the schematic with its counted leads")
     args = parser.parse_args()
     if not SCHEMATIC.is_file():
         print(f"{SCHEMATIC} is missing: run make build first")
         return 1
     original = SCHEMATIC.read_text()
     try:
+        if args.counted:
+            leads = counted_leads(args.counted.read_text())
+            print("line      counted lead")
+            for instance, length in sorted(leads.items()):
+                print(f"{instance:<9} {length:.1f} um")
+            names = ["fcenter_ghz", "tuning_pct", "pout_dbm"]
+            for corner in ("tt", "slow_hot", "fast_cold"):
+                SCHEMATIC.write_text(original)
+                plain = simulate("tran", names, corner)
+                SCHEMATIC.write_text(with_leads(original, leads))
+                counted = simulate("tran", names, corner)
+                print(f"{corner:<10} " + "  ".join(f"{name} {plain[name][0]:.2f} -> {counted[name][0]:.2f}" for name in names))
+            return 0
         base = simulate("zin", ["f_zero_ghz"])["f_zero_ghz"]
         print(f"case                 L       f_zero shift at Vtune 0 and 2 (zin, tt)")
         for case in CASES:

@@ -6,7 +6,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import vco_lead_sensitivity as sensitivity  # noqa: E402
 
+TABLE = """# generated
+net,metal,x0_um,y0_um,x1_um,y1_um,width_um,length_um,origin,carried_by,inductance_ph
+b1p,TopMetal1,0,0,25.6,20,20,25.6,block,XLBP,3.1
+b1p,TopMetal2,0,0,20,20,20,20,line,XLBP,2.0
+b1p,TopMetal1,0,0,4,4,4,4,pad,-,0.0
+c1p,Metal4,0,0,2,20,2,20,block,-,9.0
+"""
+
 NETLIST = """.subckt vco VCC GND VTUNE OUT1P OUT1N OUT2P OUT2N
+XLBP b1p vb1f GND inductor2 w=20u s=5u d=60u nr_r=1 lead=40u freq=38g
 XQ1P c1p b1p e1p GND npn13G2 Nx=10
 XQ1N c1n b1n e1n GND npn13G2 Nx=10
 XDLP b1p b1p b1n GND npn13G2 Nx=4
@@ -34,6 +43,19 @@ class LeadSensitivity(unittest.TestCase):
             sensitivity.with_inductor(NETLIST, "varactor", "10p")
         with self.assertRaises(sensitivity.InputError):
             sensitivity.add_before_end(NETLIST.replace(".ends vco", ""), ["L1 a b 1p"])
+
+    def test_counted_leads_sum_what_each_line_carries(self):
+        self.assertEqual(sensitivity.counted_leads(TABLE), {"XLBP": 45.6})
+        text = sensitivity.with_leads(NETLIST, {"XLBP": 45.6})
+        self.assertIn("lead=45.600u freq=38g", text)
+        with self.assertRaises(sensitivity.InputError):
+            sensitivity.with_leads(NETLIST, {"XLEP": 10.0})
+        with self.assertRaises(sensitivity.InputError):
+            sensitivity.counted_leads("net,metal\nb1p,Metal1,1\n")
+        with self.assertRaises(sensitivity.InputError):
+            sensitivity.counted_leads(TABLE.replace("25.6,block", "long,block"))
+        with self.assertRaises(sensitivity.InputError):
+            sensitivity.counted_leads("")
 
     def test_figures_are_read_by_whole_name_and_a_missing_one_fails(self):
         text = "tran tt: vbc_max_v=0.2587, buffer_vbc_max_v=0.23679\n"

@@ -46,11 +46,9 @@ const VCC_CLEARANCE_UM: f64 = 2.7;         // over the L_B loops
 #[serde(deny_unknown_fields)]
 pub struct Floorplan {
     pub line_spacing_um: f64,  // plane around a loop, and between loops
-    pub device_gap_um: f64,    // between cells of the device column
     pub strap_width_um: f64,   // RF straps on TopMetal1
     pub ring_width_um: f64,    // the block's ptap ring
     pub pin_width_um: f64,     // pins on TopMetal2
-    pub output_pitch_um: f64,  // between the output pins on the top edge
     pub lead_limits_ph: std::collections::BTreeMap<String, f64>, // held by checks/vco_leads.py
 }
 
@@ -478,6 +476,16 @@ impl Half<'_> {
 type BiasPin = (String, String, bool, Option<f64>);
 
 /// The bias cells in a row, left to right, each with the nets of its pins.
+/// The left edge of a 1 um column along a pin, nearest the preferred one, whose centre keeps 1.5 um from every
+/// rising tap's centre.
+fn free_column(taps: &[Tap], pin: Rect, preferred: i64) -> Option<i64> {
+    let (low, high) = (pin.x0 + um(0.5), pin.x1 - um(1.5));
+    let step = um(0.1);
+    let free = |x0: i64| (low..=high).contains(&x0) && taps.iter().filter(|tap| tap.up).all(|tap| (tap.area.centre().0 - (x0 + um(0.5))).abs() >= um(1.5));
+    let preferred = preferred.clamp(low, high.max(low));
+    (0..).map(|index| index * step).take_while(|offset| preferred - offset >= low || preferred + offset <= high).flat_map(|offset| [preferred - offset, preferred + offset]).find(|x0| free(*x0))
+}
+
 fn bias_row(cells: &Cells, devices: &Path) -> Result<Vec<(Drawing, Vec<BiasPin>)>, String> {
     let pin = |name: &str, net: &str, up: bool, offset: Option<f64>| (name.to_string(), net.to_string(), up, offset);
     let pair = |c1: &str, b1: &str, e1: &str, c2: &str, b2: &str, e2: &str| {
@@ -624,7 +632,6 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
     let mut bank_ties: Vec<Rect> = Vec::new();
     let mut row_top = 0;
     let mut supply_pins = Vec::new();
-    let mut vtune_pins = Vec::new();
 
     for side in SIDES {
         let mut half = Half { block: &mut block, side };
@@ -696,7 +703,6 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
         // Turned so that the varactors sit under the plate, whose top right corner meets the emitter stack.
         let bank = half.put(&bank_cell, Placement { at: bank_at, orientation: Orientation::R0 });
         let plate = pin_of(&bank, "TANK")?;
-        vtune_pins.push(side.rect(pin_of(&bank, "VTUNE")?));
 
         // BANK BIAS
         // VVAR and VTUNE run to the axis, each on a layer that the bank leaves free at that height.
@@ -819,7 +825,6 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
             outputs.push((port.clone(), side.rect(Rect { x0: out_x - strap / 2, x1: out_x + strap / 2, y0: foot.y0, y1: foot.y0 + strap })));
         }
     }
-    let _ = (&vtune_pins, base_plane);
 
     // GROUND SPINE
     // Metal1 on the axis joins the rings of the three pairs, the banks' ties and the planes above and below.
@@ -842,10 +847,7 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
     let spine = |layer: usize, top: i64| (layer, Rect { x0: -um(0.5), x1: um(0.5), y0: fan_y, y1: top });
     let vb1f_stack = Rect { x0: -um(1.0), x1: um(1.0), y0: vb1f_strap.y0 + um(2.0), y1: vb1f_strap.y1 - um(2.0) };
     block.stack(vb1f_stack, M5, TM2)?;
-    let vvar_level = vvar_route.y0;
-    let vtune_level = vtune_route.y0;
     let axis = [("vb2", spine(M4, vb2_pad.y0)), ("vb1f", spine(M5, vb1f_stack.y1)), ("vvar", spine(M3, vvar_route.y1)), ("VTUNE", spine(1, vtune_route.y1))];
-    let _ = (vvar_level, vtune_level);
     // TAIL MIRROR
     // Turned over, so that its ground strip meets the plane above and its reference strip faces the bias row.
     let tail_cell = cells.tail.draw(devices)?.transformed(Placement { at: (0, 0), orientation: Orientation::R180 });
@@ -862,10 +864,6 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
 
     // BIAS ROW
     let mut taps: Vec<Tap> = Vec::new();
-    let ref_column = Rect { x0: tail_ref.x0 + um(TAIL_TAP_INSET_UM), x1: tail_ref.x0 + um(TAIL_TAP_INSET_UM + 1.0), ..tail_ref };
-    taps.push(Tap { net: "eref".to_string(), metal: M1, area: ref_column, up: true });
-    let out_column = Rect { x0: tail_out.x1 - um(TAIL_TAP_INSET_UM + 1.0), x1: tail_out.x1 - um(TAIL_TAP_INSET_UM), ..tail_out };
-    taps.push(Tap { net: "tail".to_string(), metal: 1, area: out_column, up: true });
 
     let row = bias_row(&cells, devices)?;
     let upper_nets = 18;
@@ -967,6 +965,14 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
     let ground_foot = Rect { x0: um(20.0), x1: um(20.0) + um(floorplan.pin_width_um), y0: ring_floor - ring_width, y1: ring_floor };
     taps.push(Tap { net: "GND".to_string(), metal: M4, area: Rect { x1: ground_foot.x0 + um(1.0), ..ground_foot }, up: false });
 
+    // The tail mirror's two taps go last, each at the free column nearest its usual place: the mirror's width
+    // follows the tail copies, and the stubs of the row and the corners do not.
+    let tail_taps = [("eref", M1, tail_ref, tail_ref.x0 + um(TAIL_TAP_INSET_UM)), ("tail", 1, tail_out, tail_out.x1 - um(TAIL_TAP_INSET_UM + 1.0))];
+    // They keep the first tracks of the upper channel.
+    for (index, (net, metal, pin, preferred)) in tail_taps.into_iter().enumerate() {
+        let x0 = free_column(&taps, pin, preferred).ok_or_else(|| format!("no free column for the {net} tap along the tail mirror's pin {pin:?}"))?;
+        taps.insert(index, Tap { net: net.to_string(), metal, area: Rect { x0, x1: x0 + um(1.0), ..pin }, up: true });
+    }
     let links_x = taps.iter().map(|tap| tap.area.x1).max().unwrap_or(0) + um(2.0);
     let channels = Channels { lower_top, upper_bottom, links_x };
     let routed = channels.route(&mut block.drawing, &taps)?;
@@ -1084,5 +1090,84 @@ mod tests {
         assert_eq!(SIDES[1].rect(area), Rect::um(10.0, 1.0, 20.0, 2.0));
         assert_eq!(SIDES[0].rect(area), area);
         assert_eq!((SIDES[0].net("b1"), SIDES[1].port("OUT1"), SIDES[1].pin("C")), ("b1p".to_string(), "OUT1N".to_string(), "C2".to_string()));
+    }
+
+    #[test]
+    fn tail_taps_take_the_nearest_free_column() {
+        let pin = Rect::um(0.0, 0.0, 20.0, 1.0);
+        let tap = |x: f64, up: bool| Tap { net: "x".to_string(), metal: M1, area: Rect::um(x - 0.5, 2.0, x + 0.5, 3.0), up };
+        // Free: the preferred place itself.
+        assert_eq!(free_column(&[], pin, um(5.0)), Some(um(5.0)));
+        // A rising tap 1.5 um from the column's centre leaves it free; 1.45 um takes it.
+        assert_eq!(free_column(&[tap(7.0, true)], pin, um(5.0)), Some(um(5.0)));
+        assert_eq!(free_column(&[tap(6.95, true)], pin, um(5.0)), Some(um(4.9)));
+        // A tap right of the preferred place moves the column left, one left of it moves it right.
+        assert_eq!(free_column(&[tap(5.5, true)], pin, um(5.0)), Some(um(3.5)));
+        assert_eq!(free_column(&[tap(4.5, true)], pin, um(5.0)), Some(um(5.5)));
+        // Blocked on both sides near by: the nearest column past both.
+        assert_eq!(free_column(&[tap(5.5, true), tap(3.0, true)], pin, um(5.0)), Some(um(6.5)));
+        // A falling tap does not share the channel.
+        assert_eq!(free_column(&[tap(5.5, false)], pin, um(5.0)), Some(um(5.0)));
+        // Past the pin's ends the preferred place is pulled in; a pin with no free column gives none.
+        assert_eq!(free_column(&[], pin, um(30.0)), Some(um(18.5)));
+        let short = Rect::um(0.0, 0.0, 2.0, 1.0);
+        assert_eq!(free_column(&[tap(1.0, true)], short, um(0.5)), None);
+    }
+
+    // 100 um of 5 um strip, 2 um thick: 2e-7 * 100e-6 * (ln(200 / 7) + 0.5 + 0.2235 * 7 / 100) = 77.36 pH
+    #[test]
+    fn bar_inductance_matches_hand_calculation() {
+        let value = bar_inductance_ph(100.0, 5.0, 2.0);
+        assert!((value - 77.36).abs() < 0.01, "{value}");
+        assert_eq!(bar_inductance_ph(6.0, 5.0, 2.0), 0.0);
+        assert!(bar_inductance_ph(100.0, 10.0, 2.0) < value);
+    }
+
+    fn small_layout() -> Layout {
+        let mut drawing = Drawing::new("block");
+        let line = Rect::um(0.0, 0.0, 20.0, 5.0);
+        drawing.rect(technology::TOPMETAL2, line);
+        drawing.rect(technology::IND, line);
+        drawing.rect(technology::TOPMETAL1, Rect::um(0.0, 10.0, 30.0, 13.0));
+        drawing.label(technology::IND_TEXT, "LA", (1000, 1000));
+        let strap = Lead { net: "b1p".to_string(), metal: TM1, rect: Rect::um(0.0, 10.0, 30.0, 13.0), line: Some("XLBP".to_string()) };
+        let pad = Lead { net: "e1p".to_string(), metal: TM1, rect: Rect::um(0.0, 20.0, 20.0, 24.0), line: None };
+        Layout { drawing, leads: vec![(strap, Origin::Block), (pad, Origin::Pad)], line_metal: vec![line], cells: vec![("vco_core".to_string(), Rect::um(-1.0, -1.0, 1.0, 1.0))] }
+    }
+
+    #[test]
+    fn lead_table_gives_a_pad_its_short_side_as_length() {
+        let table = small_layout().lead_table("test");
+        let rows: Vec<&str> = table.lines().collect();
+        assert!(rows[0].starts_with("# Generated by `spirelay build` from test"));
+        assert_eq!(rows[1], "net,metal,x0_um,y0_um,x1_um,y1_um,width_um,length_um,origin,carried_by,inductance_ph");
+        assert!(rows[2].starts_with("b1p,TopMetal1,0.000,10.000,30.000,13.000,3.000,30.000,block,XLBP,"), "{}", rows[2]);
+        assert!(rows[3].starts_with("e1p,TopMetal1,0.000,20.000,20.000,24.000,20.000,4.000,pad,-,0.00"), "{}", rows[3]);
+        assert_eq!(rows.len(), 4);
+    }
+
+    #[test]
+    fn block_without_lines_keeps_the_wiring_only() {
+        let layout = small_layout();
+        let wiring = layout.without_lines("block_wiring");
+        assert_eq!(wiring.name, "block_wiring");
+        assert_eq!(wiring.on(technology::TOPMETAL2).count(), 0);
+        assert_eq!(wiring.on(technology::IND).count(), 0);
+        assert_eq!(wiring.on(technology::TOPMETAL1).count(), 1);
+        assert!(wiring.labels.is_empty());
+        assert!(layout.cell_table("test").contains("vco_core,-1.000,-1.000,1.000,1.000"));
+    }
+
+    #[test]
+    fn cells_follow_the_description() {
+        let vco = Vco::parse(include_str!("../../../designs/vco38.toml"), "vco38").unwrap();
+        let cells = Cells::of(&vco);
+        cells.validate().unwrap();
+        assert_eq!(cells.tail.ratio as usize, vco.bias.tail_copies);
+        assert_eq!(cells.bank.fingers as usize, vco.varactor.fingers);
+        assert_eq!(cells.resistors.len(), 11);
+        let startup = cells.resistors.iter().find(|(name, _, _, _)| *name == "RSU").unwrap();
+        assert!(startup.3.segments % 2 == 0 && (startup.3.length_um * startup.3.segments as f64 - vco.bias.startup.length_um).abs() < 1e-9);
+        assert!(cells.devices().iter().any(|request| request.line().contains("pmosHV")));
     }
 }

@@ -145,31 +145,6 @@ impl Drawing {
     }
 }
 
-/// A primitive placed in a block: its geometry there and its pins by name.
-#[derive(Debug, Clone)]
-pub struct Placed {
-    pub name: String,
-    pub drawing: Drawing,
-}
-
-impl Placed {
-    pub fn new(name: &str, cell: &Drawing, placement: Placement) -> Placed {
-        Placed { name: name.to_string(), drawing: cell.transformed(placement) }
-    }
-
-    pub fn bounds(&self) -> Rect {
-        self.drawing.bounding_box().expect("a placed cell holds shapes")
-    }
-
-    pub fn pin(&self, net: &str) -> Result<&Pin, String> {
-        self.drawing.pins.iter().find(|pin| pin.net == net).ok_or_else(|| format!("{}: no pin {net}", self.name))
-    }
-
-    pub fn pin_rect(&self, net: &str) -> Result<Rect, String> {
-        self.pin(net).map(|pin| pin.rect)
-    }
-}
-
 /// A pin to join through a channel: its net, its metal, its box, and whether it reaches the channel above the
 /// row of cells or the one below.
 #[derive(Debug, Clone, PartialEq)]
@@ -398,11 +373,10 @@ mod tests {
         part.label(technology::METAL1_TEXT, "GND", (500, 500));
         part.label(technology::IND_TEXT, "LA", (500, 500));
         part.pins.push(Pin { net: "A".to_string(), metal: "Metal1", rect: Rect::um(0.0, 0.0, 1.0, 1.0) });
-        let placed = Placed::new("x1", &part, Placement { at: (10_000, 0), orientation: Orientation::R90 });
-        assert_eq!(placed.pin_rect("A").unwrap(), Rect::um(9.0, 0.0, 10.0, 1.0));
-        assert!(placed.pin("B").is_err());
+        let placed = part.transformed(Placement { at: (10_000, 0), orientation: Orientation::R90 });
+        assert_eq!(placed.pins[0].rect, Rect::um(9.0, 0.0, 10.0, 1.0));
         let mut block = Drawing::new("block");
-        block.absorb(&placed.drawing);
+        block.absorb(&placed);
         assert_eq!(block.labels.len(), 1);
         assert_eq!(block.labels[0].text, "LA");
         assert!(block.pins.is_empty());
