@@ -32,6 +32,10 @@ LEAD_COLUMNS = ("net", "metal", "x0_um", "y0_um", "x1_um", "y1_um", "width_um", 
 CELL_COLUMNS = ("cell", "x0_um", "y0_um", "x1_um", "y1_um")
 ORIGINS = ("block", "pad", "line", "cell")
 
+# carried_by of a piece of a bias net that no tank current runs through (VTUNE from the axis to its pin): it is
+# recorded, so that the net's metal is accounted for, and left out of the uncounted sum.
+BIAS = "bias"
+
 DRAWN_COVER = 0.99
 SLIVER = 0.01            # of the recorded length
 LENGTH_MATCH = 0.01      # parallel straps
@@ -94,9 +98,13 @@ def read_listed(path):
     return entries
 
 
-def rf_nets(limits):
+# A net of one half is named by its key and the side's suffix; a net of both halves (shared) by its key alone.
+def rf_nets(limits, shared=()):
     nets = {}
     for key in limits:
+        if key in shared:
+            nets[key] = key
+            continue
         suffixes = ("P", "N") if key.isupper() else ("p", "n")
         for suffix in suffixes:
             nets[key + suffix] = key
@@ -174,6 +182,8 @@ def read_cells(path):
     return [(record["cell"], corners(path, line, record)) for line, record in read_table(path, CELL_COLUMNS)]
 
 
+# The limits of the nets of one half, and those of nets of both halves (shared_lead_limits_ph, which may be absent):
+# one table of limits by key, and the set of shared keys.
 def read_limits(path):
     if not path.is_file():
         raise InputError(f"missing {path}")
@@ -181,15 +191,26 @@ def read_limits(path):
         design = tomllib.loads(path.read_text(errors="replace"))
     except tomllib.TOMLDecodeError as error:
         raise InputError(f"cannot read {path}: {error}") from None
-    limits = design
-    for key in ("vco", "layout", "lead_limits_ph"):
-        limits = limits.get(key) if isinstance(limits, dict) else None
+    layout = design
+    for key in ("vco", "layout"):
+        layout = layout.get(key) if isinstance(layout, dict) else None
+    layout = layout if isinstance(layout, dict) else {}
+    limits = layout.get("lead_limits_ph")
     if not isinstance(limits, dict) or not limits:
         raise InputError(f"{path} has no [vco.layout.lead_limits_ph] table")
-    for key, value in limits.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value >= 0:
-            raise InputError(f"{path}: lead_limits_ph.{key} = {value!r} is not a non-negative number")
-    return {key: float(value) for key, value in limits.items()}
+    shared = layout.get("shared_lead_limits_ph", {})
+    if not isinstance(shared, dict):
+        raise InputError(f"{path}: shared_lead_limits_ph is not a table")
+    for table, entries in (("lead_limits_ph", limits), ("shared_lead_limits_ph", shared)):
+        for key, value in entries.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value >= 0:
+                raise InputError(f"{path}: {table}.{key} = {value!r} is not a non-negative number")
+    both = sorted(set(limits) & set(shared))
+    if both:
+        raise InputError(f"{path}: {', '.join(both)} in both lead_limits_ph and shared_lead_limits_ph")
+    merged = {key: float(value) for key, value in limits.items()}
+    merged.update({key: float(value) for key, value in shared.items()})
+    return merged, set(shared)
 
 
 # GEOMETRY
@@ -444,7 +465,7 @@ def check_limits(report, name, rows, nets, limits, listed=()):
 
 
 def print_counted_leads(name, rows):
-    lines = sorted({row.carried_by for row in rows if row.carried_by != "-"})
+    lines = sorted({row.carried_by for row in rows if row.carried_by not in ("-", BIAS)})
     for line in lines:
         own = [row for row in rows if row.carried_by == line and row.origin in ("block", "line")]
         print(f"INFO  {name}/lead/{line}  {sum(row.length for row in own):.3f} um counted lead in {len(own)} pieces")
@@ -480,8 +501,8 @@ def main():
     if len(inputs) == len(readers):
         layout, cell = inputs["gds"]
         rows = inputs["leads"]
-        limits = inputs["design"]
-        nets = rf_nets(limits)
+        limits, shared = inputs["design"]
+        nets = rf_nets(limits, shared)
         block = Block(layout, cell)
         check_nets(report, name, block, rows, nets)
         check_drawn(report, name, layout, block, rows)

@@ -6,7 +6,8 @@ severity, the fix (or the reason for none) and the test or run that covers it. R
 first review of the plan, which was done by reading and hand calculation, with R8 measured on the kit's LVS
 deck. Rows S1 to S6 come from a second review of the plan, also by reading. Rows F1 onwards come from the
 review of the changes made while building the line primitive, and rows T1 to T4 from a review of the landed
-line primitive. A row whose part is not built yet says so and names its row in ``signoff/pending``.
+line primitive. Later sections hold the reviews of the saturation repair (U), the topology change (V) and the
+VCO layout (W). A row whose part is not built yet says so and names its row in ``signoff/pending``.
 
 First review
 ------------
@@ -24,17 +25,17 @@ First review
      - high
      - A DC-coupled varactor at Vtune = 2.0 V with the tank at 0.6 V carries 1.4 V plus a 0.4 to 0.55 V swing, 1.8 to 1.95 V against the 1.65 V oxide limit. Raising the tank instead forward-biases the core Vbc at fast_cold.
      - Gate AC-coupled through cap_cmim (at least four times the largest varactor capacitance) and biased near 1.0 V through rppd; the sizing counts the swing.
-     - The varactor_array primitive draws the gate through C_S and the gate-bias rppd, LVS-matched in ``signoff run signoff/primitives.toml`` (varactor_128x8 is the VCO's bank); spec:varactor_oxide on the schematic at three corners and both tune ends (``signoff run signoff/vco.toml``, figures in the VCO notes). ``spirelay size designs/vco38.toml`` prints the oxide peak from the clamped swing at every corner and both tune ends (1.29 to 1.52 V, against 1.24 to 1.47 V in the transient).
+     - The varactor_array primitive draws the gate through C_S and the gate-bias rppd, LVS-matched in ``signoff run signoff/primitives.toml`` (varactor_128x8 is the VCO's bank); spec:varactor_oxide on the schematic at three corners and both tune ends (``signoff run signoff/vco_schematic.toml``, figures in the VCO notes). ``spirelay size designs/vco38.toml`` prints the oxide peak from the clamped swing at every corner and both tune ends (1.29 to 1.52 V, against 1.24 to 1.47 V in the transient).
    * - R2
      - high
      - A DC-coupled varactor at a cold corner moves its C-V step to Vtune = -0.05 V or below, and the ratio over 0 to 2 V falls to about 1.3 (about 7 % tuning).
      - The biased gate of R1 puts the step inside the tune range at every corner.
-     - spec:tuning_range on the schematic at fast_cold (``signoff run signoff/vco.toml``). The crossing runs are not done (``crossings:vco``).
+     - spec:tuning_range on the schematic at fast_cold (``signoff run signoff/vco_schematic.toml``). The crossing runs are not done (``crossings:vco``).
    * - R3
      - high
      - With a ratio of 1.6, 12 fF fixed at the base and 8 fF at the emitter and no base-emitter capacitor, the best tuning over every varactor size is 8.1 to 11.5 %.
      - Linear C_BE, every fixed capacitance in the sizing, at least 14 % at schematic level at every corner before layout.
-     - Schematic tuning at three corners in ``signoff run signoff/vco.toml``, at least 14 % at each (figures in the VCO notes). spec:tuning_range after extraction is not built yet (``vco:*``).
+     - Schematic tuning at three corners in ``signoff run signoff/vco_schematic.toml``, at least 14 % at each (figures in the VCO notes). spec:tuning_range after extraction is not built yet (``vco:spec:*``).
    * - R4
      - high
      - An L_E stub longer than about 1.1 rad changes its susceptance faster than the varactor and removes tuning; with one tail mirror per side L_E ends in a current source.
@@ -44,17 +45,17 @@ First review
      - high
      - A start-up margin of 40 to 80 means hard limiting; the buffer collector swing of 0.9 V or more meets a Vce of 0.91 V at slow_hot.
      - Large-signal point in the sizing; tail current from the swing limits.
-     - spec:hbt_vce and spec:output_power on the schematic (``signoff run signoff/vco.toml``); output power misses (``vco:spec:output_power*``). ``spirelay size`` prints the large-signal point with the base-collector clamp at every corner; its emitter fundamental is an assumed 1.5 times the DC current.
+     - spec:hbt_vce and spec:output_power on the schematic (``signoff run signoff/vco_schematic.toml``); output power held at every corner since the topology change; its layout item waits for the extraction (``vco:spec:*``). ``spirelay size`` prints the large-signal point with the base-collector clamp at every corner; its emitter fundamental is an assumed 1.5 times the DC current.
    * - R6
      - high
      - Halving the varactor fingers raises the tuning to 16 to 18 %, so the fault entry on spec:tuning_range is not caught.
      - Keep the entry and list its miss; add an entry on spec:centre_frequency. The design is not weakened.
-     - [[fault]] ``varactor_halved`` catches the fault on spec:centre_frequency and ``varactor_halved_tuning`` misses on spec:tuning_range (tuning rises to 17 to 19 %), listed as ``vco:faults:varactor_halved_tuning`` (``signoff run signoff/vco.toml``). ``spirelay size`` predicts 43.2 GHz and 14.5 % at tt.
+     - [[fault]] ``varactor_halved`` catches the fault on spec:centre_frequency and ``varactor_halved_tuning`` misses on spec:tuning_range (tuning rises to 17 to 19 %), listed as ``vco-schematic:faults:varactor_halved_tuning`` (``signoff run signoff/vco_schematic.toml``). ``spirelay size`` predicts 43.2 GHz and 14.5 % at tt.
    * - R7
      - high
      - A tail at one quarter leaves the start-up ratio at 10 to 50, so its entry on spec:startup_margin is not caught.
      - Keep the entry and list its miss; add entries on spec:output_power and spec:centre_frequency.
-     - [[fault]] ``tail_quarter`` (start-up 1.18 at slow_hot) and ``tail_quarter_power`` (-25.2 dBm) catch the fault, and ``tail_quarter_centre`` misses (37.50 GHz), listed as ``vco:faults:tail_quarter_centre`` (``signoff run signoff/vco.toml``). ``spirelay size`` predicts a start-up ratio of 0.85 at slow_hot.
+     - [[fault]] ``tail_quarter`` (start-up 1.18 at slow_hot) and ``tail_quarter_power`` (-25.2 dBm) catch the fault, and ``tail_quarter_centre`` misses (37.50 GHz), listed as ``vco-schematic:faults:tail_quarter_centre`` (``signoff run signoff/vco_schematic.toml``). ``spirelay size`` predicts a start-up ratio of 0.85 at slow_hot.
    * - R8
      - high
      - The kit deck reads d as the pin-side width less 2w and ignores the depth: 60 x 100 and 60 x 200 um loops both read d = 40 um, so LVS and the model see equal lines whose lengths differ by about 40 %.
@@ -74,7 +75,7 @@ First review
      - high
      - Nothing favours the differential mode: a shared 2 pF bypass adds 4.2 ohm in the common mode.
      - Common-mode loss where the differential current is zero; common-mode drive in zin; tran reports the phase between OUT1+ and OUT1-.
-     - spec:common_mode_margin from the zin bench's common-mode drive, and phase_deg from the tran bench's kick on one tank (``signoff run signoff/vco.toml``).
+     - spec:common_mode_margin from the zin bench's common-mode drive, and phase_deg from the tran bench's kick on one tank (``signoff run signoff/vco_schematic.toml``).
    * - R12
      - medium
      - About 70 transients of 10 to 60 s each take 40 to 75 minutes on 2 cores, and a slow bias settling makes each transient minutes long.
@@ -84,7 +85,7 @@ First review
      - medium
      - The running frequency sits about 5.5 % above the small-signal zero, past the 5 % acceptance.
      - C_BE reduces the shift; an early transient measures it; a miss stays listed.
-     - ``checks/vco_zero.py`` after ``signoff run signoff/vco.toml`` in ``make signoff-vco``: the transient lies 0.9 % and 1.5 % below the zero at tt, at the two tune ends, on the schematic; tests ``test_vco_zero``.
+     - ``checks/vco_zero.py`` after ``signoff run signoff/vco_schematic.toml`` in ``make signoff-vco``: the transient lies 0.9 % and 1.5 % below the zero at tt, at the two tune ends, on the schematic; tests ``test_vco_zero``.
    * - R14
      - medium
      - A copy that does not oscillate leaves the frequency empty, and a void run is no catch.
@@ -117,22 +118,22 @@ Second review
      - high
      - The TopMetal2 leads outside the IND markers get only R and C from extraction, so their inductance is lost and the VCO runs low. On tfmsl_w5_a160, shorted, the 40 um of leads raise X at 38 GHz from 83.5 to 89.4 ohm (``ngspice -b tests/cases/lead_inductance.sp``, lead=0 against lead=40u on the line model), a shift of about 3.5 % in the oscillation frequency.
      - The extracted netlist folds the drawn lead length into the line model (``lead=``), so leads carry L, R and C as part of the ladder, and the schematic carries the same value (F2). The VCO's own routing leads are not built yet.
-     - Own check ``leads`` item (drawn against ``lead=`` within 1 %) and its tests; ``vco:pex:rf_leads`` in ``signoff/pending`` for the VCO.
+     - Own check ``leads`` item (drawn against ``lead=`` within 1 %) and its tests. For the VCO: the lead table ``layout/vco_leads.csv`` and ``make check-vco-leads`` with the tests of ``tests/test_vco_leads_check.py`` (a strap drawn 1 % past its recorded length fails, one within passes, a missing net fails); the extracted netlist that reads the table is the extraction issue's (``vco:pex``).
    * - S2
      - high
      - With Vvar preset to 1.0 V and a 10 ns gate-bias time constant, a 2 ns transient reads vox_max_v as 1.49 V while the settled divider gives 1.69 V.
      - Start every transient from its own operating point with no forced node; one long run per corner must agree with the short one.
-     - Every transient starts from the circuit's own operating point with no forced node. The long run per corner is not built yet (``vco:*``).
+     - Every transient starts from the circuit's own operating point with no forced node. The long run per corner is not built yet (extraction issue, ``vco:spec:*``).
    * - S3
      - high
      - The tank swing formula leaves out the resonant loop current through C_BE and L_B (four times the transistor current in the example), so the core Vbc heads for 1.2 V forward unseen.
      - Size from abs(R1) = R2 with the loop current; tran prints the peak core Vbc, held to 0.3 V forward.
-     - Own row core_vbc (tran.vbc_max_v at most 0.3 V) in ``signoff/vco.toml``; it misses on the schematic (``vco:spec:core_vbc*``). ``spirelay size`` counts the loop current through C_BE and L_B by driving the whole passive half circuit with the emitter current (test ``base_collector_clamp_scales_every_swing``).
+     - Own row core_vbc (tran.vbc_max_v at most 0.3 V) in ``signoff/vco.common.toml``; it holds on the schematic since the saturation repair (figures in the VCO notes). ``spirelay size`` counts the loop current through C_BE and L_B by driving the whole passive half circuit with the emitter current (test ``base_collector_clamp_scales_every_swing``).
    * - S4
      - high
      - With VCC off and Vtune held at 2.0 V, the VCC divider pulls the varactor gate to 0 V and the thin oxide carries 2.0 V.
      - A clamp or second bias path that holds the gate within 1.65 V of Vtune, or a binding supply-sequence rule; the oxide bench gains the VCC-off case.
-     - Vvar follows the tune port (Vvar = 0.4 VCC + 0.25 VTUNE), so the gate sits at 0.5 V with VCC off; own row varactor_oxide_off (op.vox_off_v at most 1.65 V) holds at 1.49 to 1.50 V at three corners (``signoff run signoff/vco.toml``).
+     - Vvar follows the tune port (Vvar = 0.4 VCC + 0.25 VTUNE), so the gate sits at 0.5 V with VCC off; own row varactor_oxide_off (op.vox_off_v at most 1.65 V) holds at 1.49 to 1.50 V at three corners (``signoff run signoff/vco_schematic.toml``).
    * - S5
      - medium
      - The first rising zero of X1 + X2 can sit where R1 is positive (22.5 GHz in the example), which fails the common-mode row falsely and could pass start-up falsely.
@@ -142,7 +143,7 @@ Second review
      - medium
      - Phase noise at the tune ends misses the Kvco peak near Vtune = 0.6 V, where the gate-bias resistors alone give about -86 dBc/Hz at 1 MHz.
      - Report the worst phase noise over the tune range, including the greatest Kvco point at each corner.
-     - Not built yet: the noise bench (``vco:*``).
+     - Not built yet: the noise bench (the phase-noise issue; phase_noise is a stretch row, listed in ``vco-schematic:spec:*``).
 
 Review of the line primitive
 ----------------------------
@@ -164,7 +165,7 @@ own; each row says which.
      - high
      - Folding a lead into the line model is right only for a lead of the same width, unbranched, over the same plane. A 100 um base lead 20 um wide moves the X1 + X2 zero by 4 %, and without a plane L' rises by about 66 %. An extractor that also gives the leads their capacitance counts it twice (calculation).
      - The cells draw only same-width leads over the plane, and the plane item of the own check now covers the leads. For the VCO, leads of other widths, branches and via stacks become line elements of their own, and the extractor leaves out the metal that the model holds.
-     - Own check ``plane`` and ``leads`` items; ``vco:pex:rf_leads`` in ``signoff/pending``.
+     - Own check ``plane`` and ``leads`` items. For the VCO: ``make check-vco-layout`` (plane under each line and its own leads) and ``make check-vco-leads`` (every piece of RF metal recorded, uncounted inductance under its limit), with their tests.
    * - F2
      - high
      - The schematic had no ``lead=``, so the 40 um of leads put the extracted zero 4 % below the schematic's, which a comparison within one netlist can't see (calculation).
@@ -203,8 +204,8 @@ own; each row says which.
    * - F9
      - medium
      - The 'tool:' rows could hide what a designer needs: the ladder row's one figure covered one length, the VCO will meet the same pex rule on tank-bus and via capacitance, and Magic's reference still holds loop fringe (reasoning).
-     - Every cell's ladder figure is printed in CI; the own capacitance check holds the model's capacitance to at least Magic's on every cell; the VCO's extraction must keep tank-bus and via capacitance as separate capacitors and the lines' inside the model (``vco:pex:rf_leads``).
-     - ``make bench``; ``make check-capacitance``; ``signoff/pending``.
+     - Every cell's ladder figure is printed in CI; the own capacitance check holds the model's capacitance to at least Magic's on every cell; the VCO's extraction must keep tank-bus and via capacitance as separate capacitors and the lines' inside the model. On the VCO's layout Magic counts 2019 fF whole and 1842 fF without the lines (91 %), so the count does not stop its pex.
+     - ``make bench``; ``make check-capacitance``; ``make vco-capacitance`` (figures in the layout notes); ``vco:pex`` in ``signoff/pending`` until the extraction issue.
 
 Review of the landed line primitive
 -----------------------------------
@@ -248,7 +249,7 @@ Review of the saturation repair
 
 These rows come from one reader with the requirements, the plan, the schematic-level notes and the next four
 work items, by reading and hand calculation. Rows U1 to U3 belong to the layout and extraction work and are
-entered with it.
+entered with it: U2 with the layout, U1 and U3 with the extraction.
 
 .. list-table::
    :header-rows: 1
@@ -259,16 +260,21 @@ entered with it.
      - failing case
      - fix
      - covered by
+   * - U2
+     - high
+     - A 50 um lead is about 20 pH, 4.4 ohm at 34.6 GHz, against a C_S and varactor branch of about 16 ohm, raising its capacitance about 39 % at Vtune 0. signoff's pex refuses L elements, and a lead as a subcircuit of its own is a device the schematic lacks; only a lead beside a line rides on its lead= parameter.
+     - Every RF piece outside an IND marker is in the lead table; straps that continue a line are carried by its lead= in the extracted netlist, and the rest is short and wide and held per net to a limit set from the schematic's sensitivity (emitter 2.5 pH for 1 % of frequency, base 25 pH for the limiter's clamp). On the first floorplan the base (51 and 54 pH) and the emitter failed; the limiter moved between core and buffer and C_BE beside the emitter stack, and both now hold (16.7 and 0.7 pH). A probe showed that signoff's pex accepts a longer lead= on a line, so no 'tool:' row was needed for the leads.
+     - ``make check-vco-leads`` and ``tests/test_vco_leads_check.py`` (a strap 1 % past its recorded length fails, 0.5 % short passes, an unrecorded strap fails, a missing net or label fails, limits just over and under, parallel straps and via stacks counted once in every order); ``python3 benches/vco_lead_sensitivity.py`` for the limits and its tests; figures in the layout notes.
    * - U4
      - medium
      - With the core collector near 1.60 V at fast_cold, Vb2 sat within 0.1 V of VCC, and -0.68 dBm a port into about 100 ohm swung the buffer collector about 0.6 V, so the buffer's Vbc peaked near 0.5 V forward while core_vbc covered Q1 and Q2 only.
      - Own row buffer_vbc at 0.3 V over the steady window. The repair moved Vb2 to a divider a fraction of a Vbe under VCC with PTAT sources, and an 8 um MIM from each buffer collector to ground shorts the harmonics that added to its peak.
-     - spec:buffer_vbc in ``signoff run signoff/vco.toml`` (0.261, 0.187 and 0.287 V at tt, slow_hot and fast_cold on the schematic, figures in the VCO notes); figure buffer_vbc_max_v of ``benches/vco_tran_post.py`` with tests ``test_steady_window_edges_in_every_order``, ``test_start_up_overshoot_is_not_the_steady_peak`` and ``test_last_sample_inside_the_window_counts``; ``spirelay size`` prints the hand figure.
+     - spec:buffer_vbc in ``signoff run signoff/vco_schematic.toml`` (0.261, 0.187 and 0.287 V at tt, slow_hot and fast_cold on the schematic, figures in the VCO notes); figure buffer_vbc_max_v of ``benches/vco_tran_post.py`` with tests ``test_steady_window_edges_in_every_order``, ``test_start_up_overshoot_is_not_the_steady_peak`` and ``test_last_sample_inside_the_window_counts``; ``spirelay size`` prints the hand figure.
    * - U5
      - medium
      - The L_B 40 % shorter fault was a model length factor in the hand sizing, called undrawable; a factor that the drawing lacks is lost in the extracted netlist or trips the loop-length check instead of spec:centre_frequency.
      - The fault patches the loop in the description, so the schematic's inductor2 instance and its model follow it, and the hand sizing takes the same loop. The description refuses a 20 um loop under 85 um (the leads need the room), so the drawn fault is 83 % of the line, not 60 %; at 85 um the centre moves from 38.4 to about 41.7 GHz and stays inside 42 GHz, so the entry misses.
-     - [[fault]] ``base_line_short`` (``tests/faults/vco_base_line_short.patch``) in ``signoff run signoff/vco.toml``, listed as ``vco:faults:base_line_short`` in ``signoff/pending``; Rust tests ``shorter_base_is_the_shortest_drawable_loop`` and ``shorter_base_line_raises_the_frequency``.
+     - [[fault]] ``base_line_short`` (``tests/faults/vco_base_line_short.patch``) in ``signoff run signoff/vco_schematic.toml``, listed as ``vco-schematic:faults:base_line_short`` in ``signoff/pending``; Rust tests ``shorter_base_is_the_shortest_drawable_loop`` and ``shorter_base_line_raises_the_frequency``.
 
 Review of the topology change
 -----------------------------
@@ -300,27 +306,27 @@ and hand calculation. Where a row names a run, it was done here afterwards.
      - medium
      - The Vbc margins of 12 to 13 mV at fast_cold would be used up by leads, cap corners and mismatch.
      - The PMOS change and the Vb2 divider moved the margins to 50 mV (core) and 31 mV (buffer) at fast_cold. The lead budget and the mc bench follow with the layout and the extraction.
-     - ``signoff run signoff/vco.toml`` (figures in the VCO notes); the rest is ``vco:*``.
+     - ``signoff run signoff/vco_schematic.toml`` (figures in the VCO notes); the layout's rows wait for the extraction (``vco:spec:*``).
    * - V4
      - medium
      - Thin-oxide PMOS mirror drains sat up to 2.1 V under VCC; the PTAT pair's Vce could break hbt_vce; the new devices have no primitive or DRC run.
      - The mirror is sg13_hv_pmos; a diode in the wide device's collector keeps its Vce under 1 V; the op bench scans every npn13G2 of the schematic (11 devices, at most 1.23 V). A PMOS primitive and its DRC and LVS follow with the layout.
-     - op bench figure vce_max_v; Rust test ``schematic_holds_kit_devices_and_lines_only``; layout is ``vco:*``.
+     - op bench figure vce_max_v; Rust test ``schematic_holds_kit_devices_and_lines_only``; the layout is drawn (``doc/vco_layout.rst``), its rows wait for the extraction (``vco:spec:*``).
    * - V5
      - medium
      - X_LB is now about 20 to 25 ohm, so each 10 pH of lead moves the frequency about 5 %.
      - The lead budget is the layout's; the zin zero is held to the transient within 5 % by ``checks/vco_zero.py``.
-     - ``make signoff-vco``; layout leads are ``vco:*``.
+     - ``make signoff-vco``; layout leads: ``make check-vco-leads``.
    * - V6
      - medium
      - The limiter conducts every cycle, a loss and a noise source that a Leeson bench at the operating point does not see.
      - None yet; the noise bench must take the limiter's loss from the transient.
-     - Phase noise is ``vco:*``.
+     - Phase noise is not measured yet (``vco-schematic:spec:*``).
    * - V7
      - medium
      - H2 and H3 miss by 5 to 25 dB; 2 f lies in the radar band.
      - None yet; a 2 f trap at the buffer collector is the candidate.
-     - Stretch misses in ``vco:*``.
+     - Stretch misses in ``vco-schematic:spec:*``.
    * - V8
      - low
      - The PTAT cell has a zero-current state; no bench ramps VCC.
@@ -335,4 +341,71 @@ and hand calculation. Where a row names a run, it was done here afterwards.
      - low
      - The 20 um L_B doubles its plate capacitance in Magic's count; L_E is about 0.35 rad, under the plan's 0.6 to 0.9; tuning at fast_cold is 0.4 points over 14 %.
      - Capacitance sums on the first floorplan; the L_E rule is printed by the sizing (0.35 rad) and left as found.
-     - Layout is ``vco:*``; ``spirelay size``.
+     - Layout in ``doc/vco_layout.rst``; ``spirelay size``.
+
+Review of the VCO layout
+------------------------
+
+These rows come from one fresh reader given only the requirements, the plan and the layout notes
+(``doc/vco_layout.rst`` as it stood after the finished floorplan), by reading and hand calculation. Where a row
+names a run or a change, it was done here afterwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - W1
+     - high
+     - The design faults (varactor_halved, tail_quarter, base_line_short) run only on the schematic configuration, so a layout that can't be built for a faulted description, or that hides a fault, is never seen.
+     - Every fault of ``signoff/vco_schematic.toml`` builds the whole project, the layout included, so a layout that can't be drawn for a faulted description fails there. That is how CI of 52d9ca1 failed on tail_quarter: the tail taps clashed with a stub of the bias row at 20 tail copies. The tail taps now take the nearest free column. Catching the faults on the layout needs spec items on the extracted netlist, which the extraction issue brings, with the fault entries in ``signoff/vco.toml``.
+     - ``signoff run signoff/vco_schematic.toml`` faults group; Rust test ``tail_taps_take_the_nearest_free_column``; the layout's fault entries wait for the extraction (``vco:spec:*``).
+   * - W2
+     - medium
+     - Two configurations for one cell (``vco`` and ``vco-schematic``) could let a row pass in one and be pending in the other.
+     - ``signoff lock`` holds both configurations' pending rows against the locked list, and vco-schematic can't pass, since its rows' layout items are unmet by construction ('no layout yet'). Every row is open in ``vco`` until the extraction.
+     - ``signoff lock`` (LOCK PASS); ``signoff/pending`` rows ``vco-schematic:spec:*`` and ``vco:spec:*``.
+   * - W3
+     - high
+     - The margins are spent before extraction: the counted leads alone lower the centre by about 8 % and the slow_hot port power to -5.47 dBm against -6 dBm; the OUT limit of 150 pH has no run behind it.
+     - The extraction issue retunes L_B and the varactor. The OUT limit comes from the port line's impedance (about 60 ohm, 15 degrees), by hand; a run with a series inductor between C_D and the port is not done.
+     - ``python3 benches/vco_lead_sensitivity.py --counted layout/vco_leads.csv`` (figures in ``doc/vco_layout.rst``); rows wait in ``vco:spec:*``.
+   * - W4
+     - high
+     - The varactor banks' own wiring was not counted: the gate current ran along the gate spine from one stack, the tune current along the tune spine to the bank's far end and back over it on the block's Metal2 route, about 20 pH a side by estimate. 10 pH there lowers the zero by 5.7 %.
+     - The bank now feeds its gate spine from C_S along its whole length (a Metal5 sheet and a stack at every row) and straps its tune spine on Metal2 at every row; VTUNE leaves at the end nearest the axis. The bank's own metal goes into the lead table (``cell`` and ``pad`` rows) with limits g1 = 1.8 pH and VTUNE = 3.6 pH (both banks), and VTUNE's route to its pin as ``bias``. g1 passes at 0 pH. VTUNE misses at 26.95 pH (13.5 pH a side, about -7.4 % of frequency at tt). Turning the banks so that their tune spines face each other along the axis is the fix left.
+     - ``make check-vco-leads`` (limit/g1p, limit/g1n pass; limit/VTUNE a listed miss in ``tests/misses``); Python tests of the shared limit and the bias rows in ``tests/test_vco_leads_check.py``; Rust test ``every_row_meets_both_spines_through_vias_and_the_plate_reaches_the_gate_spine``; ``signoff run signoff/primitives.toml`` (DRC of the four varactor cells) and ``signoff/vco.toml`` (DRC, LVS).
+   * - W5
+     - high
+     - Nothing yet checks that the extracted netlist's lead= values are the ones the lead table counts.
+     - The extraction issue writes lead= from ``layout/vco_leads.csv``; the check that compares them belongs with it, as the line cells have one (leads item of ``checks/tfmsl.py``).
+     - Not built; ``vco:pex`` in ``signoff/pending``.
+   * - W6
+     - medium
+     - lead= extends the line's own cross-section, while the counted straps run on TopMetal1 lanes of other widths and heights over the plane.
+     - None yet; the error is in the lead's impedance, not its length. The extraction issue compares a lane's own ladder with lead= on one line.
+     - Not run.
+   * - W7
+     - high
+     - Common-mode and even-harmonic currents of vb2, vb1f, the tail and VCC run 100 to 300 um to the bypass capacitors in the corners; no extraction holds that inductance.
+     - None yet. The differential current meets on the axis and does not flow there. The H2 row misses on the schematic already (stretch). Local bypass on the axis is the candidate.
+     - Named in ``doc/vco_layout.rst`` (Not modelled); H2 in ``vco-schematic:spec:*``.
+   * - W8
+     - medium
+     - The two capacitance sums are Magic's, with and without the lines, and not the project's extraction; a per-net comparison is missing.
+     - The sums decide only whether signoff's half-of-Magic count can pass, and at 91 % it can. The per-net comparison comes with the extraction.
+     - ``make vco-capacitance``; ``vco:pex``.
+   * - W9
+     - medium
+     - Grover's bar formula ignores via stack height and mutual inductance, and the limits were set at tt only.
+     - None yet. The limits come from the tt zero; the corners move the zero's sensitivity by under a tenth (the counted-lead run moves tt, slow_hot and fast_cold alike, 8.1 to 8.2 %).
+     - ``benches/vco_lead_sensitivity.py --counted`` at three corners.
+   * - W10
+     - low
+     - Both layout faults must be seen caught in CI, and the plan still shows L_M, which the saturation repair removed.
+     - Both are caught in ``signoff run signoff/vco.toml`` (faults 2 of 2). The plan is a shared document that this project does not edit; the VCO notes say L_M is a wire.
+     - ``signoff run signoff/vco.toml`` faults group.

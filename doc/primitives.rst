@@ -71,13 +71,13 @@ hbt_pair_nx1_mirrored         clean     2 devices and 7 ports match             
 hbt_pair_nx4_centroid_d2      clean     6 devices and 7 ports match              40.06
 hbt_pair_nx10_mirrored_d1     clean     4 devices and 7 ports match              71.48
 varactor_4x1_w015             clean     6 devices and 4 ports match              5.23
-varactor_32x4_l05             clean     34 devices and 4 ports match             40.78
-varactor_128x8                clean     130 devices and 4 ports match            57.62
-varactor_256x16_w10           clean     258 devices and 4 ports match            821.1
+varactor_32x4_l05             clean     34 devices and 4 ports match             44.03
+varactor_128x8                clean     130 devices and 4 ports match            62.88
+varactor_256x16_w10           clean     258 devices and 4 ports match            875.9
 tail_r1_min                   clean     4 devices and 3 ports match              2.61
-tail_r20_vco                  clean     21 devices match                         80.36
+tail_r80_vco                  clean     81 devices and 3 ports match             310.6
 tail_r8_w100_ng20             clean     18 devices match                         290.8
-tail_r64_l10                  clean     130 devices match                        3641
+tail_r128_l10                 clean     258 devices and 3 ports match            7224
 pmos_d1_min                   clean     1 devices and 4 ports match              1.825
 pmos_d6_vco                   clean     8 devices and 9 ports match              35.15
 pmos_d2_w50                   clean     2 devices and 5 ports match              59.67
@@ -89,8 +89,11 @@ rppd_w1_l10_s2                clean     matched                                 
 rppd_w2_l20_s5                clean     matched                                  29.4
 ============================  ========  =======================================  ================
 
-varactor_128x8 is the VCO's bank (128 fingers of 1 x 0.13 um, a 30 um C_S and a 0.5 x 20 um rppd) and
-tail_r20_vco its tail (20 copies of 20 um / 0.13 um in four fingers). pmos_d6_vco holds the six PTAT
+varactor_128x8 was the VCO's bank before the topology change (the VCO now draws 256 fingers, a 42.4 um C_S and
+a 16-row array, inside the 256-finger end of the sweep), and tail_r80_vco is its tail (80 copies of 20 um /
+0.13 um in four fingers; the tail mirror takes up to 128 copies, the other end of the sweep). The tail rows
+of the table come from a later ``signoff run signoff/primitives.toml`` with the renamed cells, and the
+varactor rows from the run after the bank's spine straps (below); the straps added 5 to 8 % to their wiring. pmos_d6_vco holds the six PTAT
 sources of the VCO's bias (20 um / 0.5 um in four fingers) with one dummy at each end. A lone ptap ring
 holds no device, so signoff's LVS refuses it; ``checks/guard_ring.py`` holds each ring closed instead, and its tests cut the ring
 and its Metal1 (``primitives:lvs:ring_*`` in ``signoff/pending``).
@@ -98,7 +101,14 @@ and its Metal1 (``primitives:lvs:ring_*`` in ``signoff/pending``).
 signoff's LVS doesn't compare a resistor's substrate terminal: an rppd schematic whose bodies went to another
 net than SUB still matched. ``checks/rppd_bias.py`` holds the rppd_bias cells' tie (a contacted ptap under
 the SUB label, no body over NWell), with its tests and the [[fault]] ``rppd_untied``. The rppd inside the
-varactor array and the tail mirror have no such check yet.
+varactor array and the tail mirror have no such check in the sweep; in the VCO the rppd item of
+``checks/vco_layout.py`` holds the bank's gate resistor.
+
+Each varactor bank straps its spines so that no row's current runs along them to one end: Metal2 to Metal4
+over the gate spine with a via stack at every row, a Metal5 sheet from C_S's bottom plate along the whole gate
+spine, and Metal2 over the tune spine with Via1 at every row. The cell gives the pieces that carry the tank
+current (each row's gate and tune bar, the tune spine, the sheet) to the block that places it, which counts
+them in its lead table (``doc/vco_layout.rst``, Leads).
 
 PMOS mirror
 -----------

@@ -4,8 +4,9 @@ Millimetre-wave VCO
 The VCO is a differential negative-resistance oscillator with capacitive degeneration, after the SiGe HBT VCO
 of "Fully Integrated Millimeter-Wave VCO with 32% Tuning Range" (sections III and IV). ``designs/vco38.toml``
 describes it, ``spirelay build designs/vco38.toml`` writes its schematic ``build/spice/vco.spice``, and the
-same description writes the three benches that signoff runs on it. The layout is not built yet, so every
-figure below is a schematic figure.
+same description writes the three benches that signoff runs on it. Every figure below is a schematic figure.
+The layout, drawn from the same description, is in the layout notes (``doc/vco_layout.rst``); its extraction
+is the next step.
 
 Circuit
 -------
@@ -116,8 +117,10 @@ must fail.
 Schematic-level figures
 -----------------------
 
-``signoff run signoff/vco.toml`` on the schematic of ``designs/vco38.toml`` (signoff 1.6c, kit 0.3.0, each
-bench at tt, slow_hot and fast_cold, zin and op at both tune ends) gave:
+``signoff run signoff/vco_schematic.toml`` on the schematic of ``designs/vco38.toml`` (signoff 1.6c, kit 0.3.0,
+each bench at tt, slow_hot and fast_cold, zin and op at both tune ends) gave the figures below. They were first
+taken when that configuration was ``signoff/vco.toml``, before the layout; the same benches on the same schematic
+give the same figures under the new name.
 
 =====================================  ==============  ==============  ==============  ===============
 row (figure)                           tt              slow_hot        fast_cold       limit
@@ -214,7 +217,7 @@ Faults
 Each patch in ``tests/faults`` changes ``designs/vco38.toml`` only. signoff applies it to a copy of the
 project, rebuilds the copy with ``make build`` and simulates the entry's row alone on the new schematic. The
 figures below are the schematic item of each row at its deciding corner, from one ``signoff run
-signoff/vco.toml`` (signoff 1.6c, kit 0.3.0) on the current description.
+signoff/vco_schematic.toml`` (signoff 1.6c, kit 0.3.0, then named ``signoff/vco.toml``) on the current description.
 
 ==========================  ========================  ================  ====================  ==========
 fault                       entry                     row               with fault            result
@@ -283,7 +286,7 @@ fast_cold   0 / 2.0     36.98 /    4.19 /    0.22 /      1.04 /       -0.13 /   
                         42.46      4.39      0.32        0.76         -0.03        -0.12
 ==========  ==========  =========  ========  ==========  ===========  ===========  ============  =========
 
-The run that we compare with is the ``signoff run signoff/vco.toml`` of the figures above. At tt the hand DC
+The run that we compare with is the ``signoff run signoff/vco_schematic.toml`` of the figures above. At tt the hand DC
 point puts the tank at 0.218 V and the supply at 13.2 mA, against 0.216 V and 15.0 mA from the op bench, and
 the hand zero at 35.23 GHz with a start-up ratio of 3.51, against 35.77 GHz and 4.31 from the zin bench. The
 hand PTAT current (0.192 mA) reads about 13 % under ngspice's, because the table holds no PMOS and the

@@ -53,10 +53,14 @@ MACRO varactor_128x8 ;
             RECT 32.420 30.000 36.900 31.200 ; 
         LAYER Metal2 ;
             RECT 46.090 8.140 47.290 11.940 ; 
+        LAYER Metal2 ;
+            RECT 35.700 13.300 36.900 31.200 ; 
+        LAYER Metal2 ;
+            RECT 46.090 10.740 47.290 29.580 ; 
         LAYER Metal3 ;
-            RECT 35.700 30.000 36.900 31.200 ; 
+            RECT 35.700 13.300 36.900 31.200 ; 
         LAYER Metal4 ;
-            RECT 35.700 30.000 36.900 31.200 ; 
+            RECT 35.700 13.300 36.900 31.200 ; 
         LAYER Metal5 ;
             RECT 0.000 0.000 36.900 31.200 ; 
     END 

@@ -53,12 +53,16 @@ MACRO varactor_256x16_w10 ;
             RECT 77.420 201.460 91.400 202.660 ; 
         LAYER Metal2 ;
             RECT 114.510 15.440 115.710 19.240 ; 
+        LAYER Metal2 ;
+            RECT 90.200 29.600 91.400 202.660 ; 
+        LAYER Metal2 ;
+            RECT 114.510 18.040 115.710 192.040 ; 
         LAYER Metal3 ;
-            RECT 90.200 201.460 91.400 202.660 ; 
+            RECT 90.200 29.600 91.400 202.660 ; 
         LAYER Metal4 ;
-            RECT 90.200 201.460 91.400 202.660 ; 
+            RECT 90.200 29.600 91.400 202.660 ; 
         LAYER Metal5 ;
-            RECT 0.000 126.460 91.400 202.660 ; 
+            RECT 0.000 29.600 91.400 202.660 ; 
     END 
 END varactor_256x16_w10 
 END LIBRARY 

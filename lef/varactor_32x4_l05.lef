@@ -53,10 +53,14 @@ MACRO varactor_32x4_l05 ;
             RECT 12.420 51.460 18.400 52.660 ; 
         LAYER Metal2 ;
             RECT 26.470 35.680 27.670 39.480 ; 
+        LAYER Metal2 ;
+            RECT 17.200 41.840 18.400 52.660 ; 
+        LAYER Metal2 ;
+            RECT 26.470 38.280 27.670 50.040 ; 
         LAYER Metal3 ;
-            RECT 17.200 51.460 18.400 52.660 ; 
+            RECT 17.200 41.840 18.400 52.660 ; 
         LAYER Metal4 ;
-            RECT 17.200 51.460 18.400 52.660 ; 
+            RECT 17.200 41.840 18.400 52.660 ; 
         LAYER Metal5 ;
             RECT 0.000 41.460 18.400 52.660 ; 
     END 

@@ -53,6 +53,10 @@ MACRO varactor_4x1_w015 ;
             RECT 4.920 4.625 9.400 5.825 ; 
         LAYER Metal2 ;
             RECT 12.710 1.200 13.910 5.000 ; 
+        LAYER Metal2 ;
+            RECT 8.200 4.625 9.400 5.825 ; 
+        LAYER Metal2 ;
+            RECT 12.710 3.800 13.910 5.000 ; 
         LAYER Metal3 ;
             RECT 8.200 4.625 9.400 5.825 ; 
         LAYER Metal4 ;

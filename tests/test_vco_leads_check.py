@@ -109,7 +109,7 @@ class VcoLeadsCheck(unittest.TestCase):
                  "-rd", f"out={devices}"], env=environment)
             run([SPIRELAY, "build", DESIGN, "--out", cls.work, "--devices", devices])
             cls.rows = vco_leads.read_leads(cls.work / "layout" / "vco_leads.csv")
-            cls.limits = vco_leads.read_limits(DESIGN)
+            cls.limits, cls.shared = vco_leads.read_limits(DESIGN)
             cls.strap_end = cls.free_strap_end()
             cls.build_error = None
         except (RuntimeError, OSError, vco_leads.InputError) as error:
@@ -217,14 +217,16 @@ class VcoLeadsCheck(unittest.TestCase):
 
     def test_real_block_passes_nets_drawn_counted(self):
         items, notes = self.check(self.case())
-        nets = vco_leads.rf_nets(self.limits)
-        self.assertEqual(len(nets), 16)
+        nets = vco_leads.rf_nets(self.limits, self.shared)
+        self.assertEqual(len(nets), 19)
+        self.assertIn("VTUNE", nets)
+        self.assertIn("g1p", nets)
         self.assertItem(items, "nets", "PASS")
         self.assertItem(items, "drawn", "PASS")
         for net in nets:
             self.assertItem(items, f"counted/{net}", "PASS", "leftover 0.00 um2")
             self.assertIn(f"{CELL}/limit/{net}", items)
-        lines = {row.carried_by for row in self.rows if row.carried_by != "-"}
+        lines = {row.carried_by for row in self.rows if row.carried_by not in ("-", vco_leads.BIAS)}
         self.assertEqual({name for status, name, _ in notes if status == "INFO"},
                          {f"{CELL}/lead/{line}" for line in lines})
 
@@ -324,6 +326,54 @@ class VcoLeadsCheck(unittest.TestCase):
                         extra=[synthetic])
         items, _ = self.check(folder)
         self.assertItem(items, "limit/e1p", "PASS", "0.00 pH uncounted")
+
+    def test_shared_net_limit_holds_both_halves_together(self):
+        limit = self.limits["VTUNE"]
+        for excess, status in ((0.02, "FAIL"), (-0.02, "PASS")):
+            with self.subTest(excess=excess):
+                folder = self.case()
+                # Two equal halves far apart, so that they are never grouped, summing to the limit and a little
+                length = length_for((limit + excess) / 2, 1.0, "Metal2")
+                halves = [strap(998, 10.0, 10.0, round(length, 3), 1.0, metal="Metal2", net="VTUNE"),
+                          strap(999, 10.0, 300.0, round(length, 3), 1.0, metal="Metal2", net="VTUNE")]
+                self.edit_leads(folder, keep=lambda record: record["net"] != "VTUNE" or record["carried_by"] != "-",
+                                extra=halves)
+                items, _ = self.check(folder)
+                self.assertItem(items, "limit/VTUNE", status, "(VTUNE)")
+                self.assertNotIn(f"{CELL}/limit/VTUNEP", items)
+
+    def test_bias_rows_are_recorded_but_not_limited(self):
+        folder = self.case()
+        length = length_for(self.limits["VTUNE"] * 10, 1.0, "Metal2")
+        synthetic = strap(999, 10.0, 10.0, round(length, 3), 1.0, metal="Metal2", net="VTUNE", carried_by=vco_leads.BIAS)
+        self.edit_leads(folder, keep=lambda record: record["net"] != "VTUNE" or record["carried_by"] != "-",
+                        extra=[synthetic])
+        items, notes = self.check(folder)
+        self.assertItem(items, "limit/VTUNE", "PASS", "0.00 pH uncounted")
+        self.assertNotIn(f"{CELL}/lead/{vco_leads.BIAS}", {name for _, name, _ in notes})
+
+    def test_bias_rows_removed_leave_the_fan_uncounted(self):
+        folder = self.case()
+        self.edit_leads(folder, keep=lambda record: record["carried_by"] != vco_leads.BIAS)
+        self.assertFails(folder, "counted/VTUNE", "metal that no row records")
+
+    def test_garbled_shared_limits_fail(self):
+        text = DESIGN.read_text()
+        cases = {
+            "not a number": text.replace("VTUNE = 3.6", 'VTUNE = "3.6"'),
+            "negative": text.replace("VTUNE = 3.6", "VTUNE = -0.1"),
+            "in both tables": text.replace("g1 = 1.8", "g1 = 1.8\nVTUNE = 3.6"),
+        }
+        for name, changed in cases.items():
+            with self.subTest(case=name):
+                folder = self.case()
+                (folder / "design.toml").write_text(changed)
+                self.assertNotEqual(changed, text)
+                self.assertFails(folder, "design", "VTUNE")
+
+    def test_shared_key_is_not_split_into_sides(self):
+        self.assertEqual(vco_leads.rf_nets({"VTUNE": 1.0, "g1": 1.0, "OUT1": 1.0}, {"VTUNE"}),
+                         {"VTUNE": "VTUNE", "g1p": "g1", "g1n": "g1", "OUT1P": "OUT1", "OUT1N": "OUT1"})
 
     def test_inductance_disagreeing_with_geometry_fails(self):
         folder = self.case()

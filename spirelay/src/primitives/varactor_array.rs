@@ -4,7 +4,7 @@ use crate::primitives::guard_ring::{GuardRing, RING_PORT};
 use crate::primitives::pcell::{self, micro, tag, DeviceCell, Orientation, Placement, Request};
 use crate::primitives::{self, Primitive};
 use crate::technology::{self, Layer};
-use crate::views::gds::{Drawing, Pin, Rect};
+use crate::views::gds::{Drawing, Flow, InnerLead, Pin, Rect};
 use crate::views::spice::si;
 use serde::Deserialize;
 use std::path::Path;
@@ -151,6 +151,26 @@ impl Floorplan {
             gate_stack,
             ring: GuardRing { inner, width_um: RING_WIDTH_UM },
         }
+    }
+
+    /// Each row's Metal1 gate bar and tune bar, where they meet their spines.
+    fn bars(&self, row: i64) -> (Rect, Rect) {
+        let (_, dy) = self.at(0, row);
+        let enclosure = technology::dbu(technology::GATPOLY_CONT_ENCLOSURE_UM);
+        let endcap = technology::dbu(technology::METAL1_CONT_ENDCAP_UM);
+        let contact = technology::dbu(technology::CONT_SIZE_UM);
+        let contact_y0 = dy + self.poly_bar_y0 + enclosure;
+        let last = self.at(self.per_row - 1, row).0 + self.finger.gate_centre() + contact / 2 + endcap;
+        let gate = Rect { x0: self.gate_spine.x0, y0: contact_y0 - endcap, x1: last, y1: contact_y0 + contact + endcap };
+        let tune = Rect { x0: self.finger.source.x0, y0: dy + self.tune_bar_y0, x1: self.tune_spine.x1, y1: dy + self.tune_bar_y1 };
+        (gate, tune)
+    }
+
+    /// A spine's via window at a bar: the spine's width, centred on the bar, inside the spine.
+    fn window(spine: Rect, bar: Rect) -> Rect {
+        let centre = (bar.y0 + bar.y1) / 2;
+        let half = spine.width() / 2;
+        Rect { y0: (centre - half).max(spine.y0), y1: (centre + half).min(spine.y1), ..spine }
     }
 
     fn at(&self, index: i64, row: i64) -> (i64, i64) {
@@ -309,8 +329,36 @@ impl Primitive for VaractorArray {
         plan.ring.draw(&mut drawing);
         let outer = plan.ring.outer();
 
-        // TUNE PORT
+        // SPINE STRAPS
+        // Metal2 to Metal4 over the gate spine and Metal2 over the tune spine, joined to them at every row, so that
+        // the series capacitor feeds each row's gate bar straight down and the tune current leaves on both metals.
+        let space = technology::dbu(technology::VIA_SPACE_UM);
+        let clear_of = |window: &Rect, other: &Rect| window.y1 + space <= other.y0 || other.y1 + space <= window.y0;
+        for layer in [technology::METAL2, technology::METAL3, technology::METAL4] {
+            drawing.rect(layer, plan.gate_spine);
+        }
+        drawing.rect(technology::METAL2, plan.tune_spine);
         let tune_via = Rect { y1: plan.tune_spine.y0 + spine, ..plan.tune_spine };
+        for row in 0..plan.rows {
+            let (gate_bar, tune_bar) = plan.bars(row);
+            let gate_window = Floorplan::window(plan.gate_spine, gate_bar);
+            if clear_of(&gate_window, &stack) {
+                for layer in [technology::VIA1, technology::VIA2, technology::VIA3, technology::VIA4] {
+                    fill(&mut drawing, layer, gate_window);
+                }
+            }
+            let tune_window = Floorplan::window(plan.tune_spine, tune_bar);
+            if clear_of(&tune_window, &tune_via) {
+                fill(&mut drawing, technology::VIA1, tune_window);
+            }
+            drawing.inner_leads.push(InnerLead { node: "G".to_string(), metal: technology::LEF_METAL1, rect: gate_bar, flow: Flow::Collected });
+            drawing.inner_leads.push(InnerLead { node: "VTUNE".to_string(), metal: technology::LEF_METAL1, rect: tune_bar, flow: Flow::Collected });
+        }
+        for metal in [technology::LEF_METAL1, technology::LEF_METAL2] {
+            drawing.inner_leads.push(InnerLead { node: "VTUNE".to_string(), metal, rect: plan.tune_spine, flow: Flow::Collected });
+        }
+
+        // TUNE PORT
         fill(&mut drawing, technology::VIA1, tune_via);
         let tune_pin = Rect { y0: outer.y0 - clearance - port, y1: outer.y0 - clearance, ..tune_via };
         let tune_strap = Rect { y0: tune_pin.y1, ..tune_via };
@@ -346,7 +394,11 @@ impl Primitive for VaractorArray {
         drawing.place(&cmim, placement);
         let plate = placement.rect(&plate);
         let margin = technology::dbu(0.3);
-        drawing.rect(technology::METAL5, Rect { x0: plate.x1 - margin, y0: stack.y0, x1: stack.x1, y1: stack.y1 });
+        // The bottom plate reaches the gate spine along its whole length.
+        let sheet = Rect { x0: plate.x1 - margin, y0: plan.gate_spine.y0.max(plate.y0), x1: stack.x1, y1: stack.y1 };
+        drawing.rect(technology::METAL5, sheet);
+        drawing.rect(technology::METAL5, plan.gate_spine);
+        drawing.inner_leads.push(InnerLead { node: "G".to_string(), metal: technology::LEF_METAL5, rect: Rect { x0: plate.x1, ..sheet }, flow: Flow::Across });
         let top_plate = cmim.shapes(technology::TOPMETAL1, &placement).into_iter().reduce(|a, b| a.union(&b)).ok_or_else(|| format!("{}: no TopMetal1 plate", cmim.name))?;
         port_on(&mut drawing, "TANK", technology::TOPMETAL1_PIN, technology::TOPMETAL1_TEXT, technology::LEF_TOPMETAL1, top_plate);
 
@@ -362,9 +414,11 @@ impl Primitive for VaractorArray {
         drawing.obstructions.push((technology::LEF_METAL1, gate_pad));
         drawing.obstructions.push((technology::LEF_METAL2, gate_strap));
         drawing.obstructions.push((technology::LEF_METAL2, tune_strap));
-        drawing.obstructions.push((technology::LEF_METAL3, stack));
-        drawing.obstructions.push((technology::LEF_METAL4, stack));
-        drawing.obstructions.push((technology::LEF_METAL5, plate.union(&stack)));
+        drawing.obstructions.push((technology::LEF_METAL2, plan.gate_spine));
+        drawing.obstructions.push((technology::LEF_METAL2, plan.tune_spine));
+        drawing.obstructions.push((technology::LEF_METAL3, plan.gate_spine));
+        drawing.obstructions.push((technology::LEF_METAL4, plan.gate_spine));
+        drawing.obstructions.push((technology::LEF_METAL5, plate.union(&sheet).union(&plan.gate_spine)));
 
         drawing.to_origin();
         Ok(drawing)
@@ -594,6 +648,44 @@ bias_length_um = 20.0
         assert!(drawing.polygons.iter().all(|(layer, _)| layer.1 != technology::PIN_DATATYPE));
         assert_eq!(drawing.polygons.iter().filter(|(layer, _)| *layer == technology::GATPOLY).count(), 9);
         assert!(crate::views::lef::write(&drawing).is_ok());
+    }
+
+    #[test]
+    fn every_row_meets_both_spines_through_vias_and_the_plate_reaches_the_gate_spine() {
+        let cell = VaractorArray { fingers: 16, rows: 4, ..bank() };
+        let folder = std::env::temp_dir().join(format!("spirelay_varactor_spines_{}", std::process::id()));
+        devices(&cell, &folder);
+        let drawing = cell.draw(&folder).unwrap();
+        std::fs::remove_dir_all(&folder).unwrap();
+        let leads = |node: &str, metal: &str, flow: Flow| drawing.inner_leads.iter().filter(|lead| lead.node == node && lead.metal == metal && lead.flow == flow).map(|lead| lead.rect).collect::<Vec<_>>();
+        let (gate_bars, tune_bars) = (leads("G", technology::LEF_METAL1, Flow::Collected), leads("VTUNE", technology::LEF_METAL1, Flow::Collected));
+        let spines: Vec<Rect> = leads("VTUNE", technology::LEF_METAL2, Flow::Collected);
+        let sheets = leads("G", technology::LEF_METAL5, Flow::Across);
+        assert_eq!((gate_bars.len(), tune_bars.len() - spines.len(), spines.len(), sheets.len()), (4, 4, 1, 1));
+        assert_eq!(drawing.inner_leads.len(), 4 + 4 + 2 + 1);
+        let tune_spine = spines[0];
+        let vias = |layer| drawing.on(layer).copied().collect::<Vec<Rect>>();
+        let inside = |via: &Rect, area: &Rect| via.x0 >= area.x0 && via.x1 <= area.x1 && via.y0 >= area.y0 && via.y1 <= area.y1;
+        // Each tune bar has Via1 on the spine within a row pitch of it; the spine's foot holds the lowest row's.
+        for bar in &tune_bars {
+            let near = Rect { x0: tune_spine.x0, x1: tune_spine.x1, y0: bar.y0 - 700, y1: bar.y1 + 700 };
+            assert!(vias(technology::VIA1).iter().any(|via| inside(via, &near)), "no Via1 by the tune bar {bar:?}");
+        }
+        // Each gate bar has a full stack up to Metal5 beside it on the gate spine.
+        let gate_spine = Rect { x0: gate_bars[0].x0, x1: gate_bars[0].x0 + technology::dbu(SPINE_UM), y0: i64::MIN, y1: i64::MAX };
+        for bar in &gate_bars {
+            let near = Rect { y0: bar.y0 - 700, y1: bar.y1 + 700, ..gate_spine };
+            for layer in [technology::VIA1, technology::VIA2, technology::VIA3, technology::VIA4] {
+                assert!(vias(layer).iter().any(|via| inside(via, &near)), "no {layer:?} by the gate bar {bar:?}");
+            }
+        }
+        // The Metal5 sheet spans every gate bar and joins the plate to the spine.
+        let sheet = sheets[0];
+        assert!(gate_bars.iter().all(|bar| bar.y0 >= sheet.y0 && bar.y1 <= sheet.y1), "{sheet:?}");
+        assert!(sheet.x1 >= gate_spine.x1 && sheet.width() < sheet.height());
+        let plate = drawing.pins.iter().find(|pin| pin.net == "TANK").unwrap().rect;
+        assert!(sheet.x0 > plate.x0 && sheet.x0 < plate.x1 + technology::dbu(1.5), "{sheet:?} {plate:?}");
+        assert!(drawing.on(technology::METAL5).any(|metal| metal.x0 < sheet.x0 && metal.x1 >= gate_spine.x1 && metal.y0 <= sheet.y0 && metal.y1 >= sheet.y1));
     }
 
     #[test]

@@ -14,7 +14,7 @@ use crate::primitives::Primitive;
 use crate::technology;
 use crate::vco::Vco;
 use crate::views::assembly::{self, CUTS, M1, M3, M4, M5, METALS, TEXT_LAYERS, TM1, TM2};
-use crate::views::gds::{Drawing, Orientation, Pin, Placement, Rect};
+use crate::views::gds::{Drawing, Flow, Orientation, Pin, Placement, Rect};
 use serde::Deserialize;
 use std::path::Path;
 
@@ -36,6 +36,8 @@ const FOOT_UM: f64 = 3.0;
 const AXIS_FAN_UM: f64 = 10.0;             // under the lead ends of L_E
 const BIAS_GAP_UM: f64 = 2.0;
 const RING_CLEARANCE_UM: f64 = 8.0; // under the lower channel: the VCC feed, then the tune and ground pins
+/// What the lead table gives as carrying a piece of a bias net that no tank current runs through.
+pub const BIAS: &str = "bias";
 const TAIL_TAP_INSET_UM: f64 = 25.0; // clear of the corner capacitors' stubs
 const RING_TIE_UM: f64 = 6.0;  // up the pair's ring side from its lower edge
 const ROW: [&str; 3] = ["LC1", "LC2", "LC3"]; // L_C1 nearest the collector tap: its lane costs the most output power
@@ -50,6 +52,7 @@ pub struct Floorplan {
     pub ring_width_um: f64,    // the block's ptap ring
     pub pin_width_um: f64,     // pins on TopMetal2
     pub lead_limits_ph: std::collections::BTreeMap<String, f64>, // held by checks/vco_leads.py
+    pub shared_lead_limits_ph: std::collections::BTreeMap<String, f64>, // the same, for a net of both halves
 }
 
 /// One piece of RF wiring outside an IND marker, as drawn.
@@ -703,6 +706,31 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
         // Turned so that the varactors sit under the plate, whose top right corner meets the emitter stack.
         let bank = half.put(&bank_cell, Placement { at: bank_at, orientation: Orientation::R0 });
         let plate = pin_of(&bank, "TANK")?;
+        // The bank's own metal that carries the tank current goes into the lead table: the gate side as the
+        // side's g1 net, the tune side as VTUNE.
+        let g1 = half.net("g1");
+        let mut tune_strip = None;
+        for inner in &bank.inner_leads {
+            let net = match inner.node.as_str() {
+                "G" => g1.clone(),
+                "VTUNE" => "VTUNE".to_string(),
+                other => return Err(format!("the bank names an inner lead on {other}, which the block does not wire")),
+            };
+            let level = assembly::metal(inner.metal)?;
+            let origin = match inner.flow {
+                Flow::Collected => Origin::Cell,
+                Flow::Across => Origin::Pad,
+            };
+            if inner.flow == Flow::Across {
+                half.label(&g1, level, inner.rect);
+            }
+            if net == "VTUNE" && level == 1 {
+                tune_strip = Some(inner.rect);
+            }
+            let lead = Lead { net, metal: level, rect: half.at(inner.rect), line: None };
+            half.block.others.push((lead, origin));
+        }
+        let tune_strip = tune_strip.ok_or("the bank gives no Metal2 strip over its tune spine")?;
 
         // BANK BIAS
         // VVAR and VTUNE run to the axis, each on a layer that the bank leaves free at that height.
@@ -711,9 +739,9 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
         assembly::climb(&mut half.block.drawing, side.rect(vvar_foot), M1, M3)?;
         vvar_route = Rect { x0: vvar_foot.x0, x1: 0, y0: vvar_pin.y0 - um(0.1), y1: vvar_pin.y1 + um(0.1) };
         half.metal(M3, vvar_route);
-        let vtune_pin = pin_of(&bank, "VTUNE")?;
-        vtune_route = Rect { x0: vtune_pin.x1 - um(0.5), x1: 0, ..vtune_pin };
-        half.metal(1, vtune_route);
+        // VTUNE leaves the tune strip at its end nearest the axis, where the two banks' tank currents meet.
+        vtune_route = Rect { x0: tune_strip.x1 - um(1.0), x1: 0, ..tune_strip };
+        half.lead("VTUNE", 1, vtune_route, None);
         let tie = pin_of(&bank, "SUB")?;
         bank_ties.push(side.rect(tie));
 
@@ -895,17 +923,25 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
     }
     // The axis nets drop into the upper channel where no stub of the row rises.
     let rising: Vec<i64> = taps.iter().filter(|tap| tap.up).map(|tap| tap.area.centre().0).collect();
+    // VTUNE's metal from the axis, where the banks' tank currents meet, to its pin carries the tune voltage and no
+    // tank current; it goes into the lead table carried by "bias".
+    let mut bias_leads: Vec<(usize, Rect)> = Vec::new();
     let mut free = (4..=18).flat_map(|x| [um(x as f64), -um(x as f64)]).filter(|x| rising.iter().all(|other| (x - other).abs() >= um(1.5)));
     let mut chosen: Vec<i64> = Vec::new();
     for (net, (layer, run)) in axis {
         let x = free.by_ref().find(|x| chosen.iter().all(|other| (x - other).abs() >= um(2.0))).ok_or("no free column for the axis nets")?;
         chosen.push(x);
-        block.metal(layer, run);
         let jog = Rect { x0: x.min(0) - um(0.5), x1: x.max(0) + um(0.5), y0: fan_y, y1: fan_y + um(1.0) };
-        block.metal(layer, jog);
         let turn = Rect { x0: x - um(0.5), x1: x + um(0.5), y0: fan_y, y1: fan_y + um(1.0) };
+        let mut drawn = vec![(layer, run), (layer, jog)];
+        for (level, area) in &drawn {
+            block.metal(*level, *area);
+        }
         if layer != M4 {
-            assembly::climb(&mut block.drawing, turn, layer, M4)?;
+            drawn.extend(assembly::climb_pieces(&mut block.drawing, turn, layer, M4)?);
+        }
+        if net == "VTUNE" {
+            bias_leads.extend(drawn);
         }
         taps.push(Tap { net: net.to_string(), metal: M4, area: Rect { x0: x - um(0.5), x1: x + um(0.5), y0: fan_y - um(1.0), y1: fan_y + um(1.0) }, up: true });
         block.label(net, layer, run);
@@ -976,6 +1012,7 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
     let links_x = taps.iter().map(|tap| tap.area.x1).max().unwrap_or(0) + um(2.0);
     let channels = Channels { lower_top, upper_bottom, links_x };
     let routed = channels.route(&mut block.drawing, &taps)?;
+    bias_leads.extend(routed.iter().filter(|net| net.net == "VTUNE").flat_map(|net| net.pieces.iter().copied()));
     for net in &routed {
         if let Some(track) = net.lower.or(net.upper) {
             block.label(&net.net, M5, track);
@@ -1000,6 +1037,10 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
     }
     let vtune_pin = Rect { y0: outer.y0, ..vtune_foot };
     block.pin("VTUNE", vtune_pin);
+    bias_leads.push((TM2, vtune_pin));
+    for (level, area) in bias_leads {
+        block.leads.push(Lead { net: "VTUNE".to_string(), metal: level, rect: area, line: Some(BIAS.to_string()) });
+    }
     assembly::climb(&mut block.drawing, ground_foot, M1, TM2)?;
     block.pin("GND", ground_foot);
 

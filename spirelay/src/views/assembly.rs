@@ -1,7 +1,7 @@
 //! Placing primitive drawings in a block and joining them with straps and via stacks.
 
 use crate::technology::{self, Layer};
-use crate::views::gds::{Drawing, Label, Orientation, Pin, Placement, Rect};
+use crate::views::gds::{Drawing, InnerLead, Label, Orientation, Pin, Placement, Rect};
 
 pub const METALS: [Layer; 7] = [technology::METAL1, technology::METAL2, technology::METAL3, technology::METAL4, technology::METAL5, technology::TOPMETAL1, technology::TOPMETAL2];
 pub const LEF_METALS: [&str; 7] = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"];
@@ -133,6 +133,7 @@ impl Drawing {
             .collect();
         moved.pins = self.pins.iter().map(|pin| Pin { rect: placement.rect(&pin.rect), ..pin.clone() }).collect();
         moved.obstructions = self.obstructions.iter().map(|(metal, rect)| (*metal, placement.rect(rect))).collect();
+        moved.inner_leads = self.inner_leads.iter().map(|lead| InnerLead { rect: placement.rect(&lead.rect), ..lead.clone() }).collect();
         moved
     }
 
@@ -176,6 +177,7 @@ pub struct Routed {
     pub net: String,
     pub lower: Option<Rect>,
     pub upper: Option<Rect>,
+    pub pieces: Vec<(usize, Rect)>, // every metal drawn for the net, by level
 }
 
 impl Channels {
@@ -224,11 +226,15 @@ impl Channels {
             }
         }
         let mut spans: Vec<(String, bool, i64, i64)> = Vec::new();
+        let mut pieces: Vec<(String, usize, Rect)> = Vec::new();
         for (x, tap, run, track_y) in &runs {
             // A tap above Metal4 climbs down through its whole box, which its top vias need.
             let pad = if tap.metal > M4 { tap.area } else { Rect { y0: tap.area.y0, y1: tap.area.y1, ..*run } };
-            climb(drawing, pad, tap.metal, M4)?;
+            for (level, rect) in climb_pieces(drawing, pad, tap.metal, M4)? {
+                pieces.push((tap.net.clone(), level, rect));
+            }
             drawing.rect(METALS[M4], *run);
+            pieces.push((tap.net.clone(), M4, *run));
             let landing = Rect { y0: *track_y, y1: track_y + track, ..*run };
             for cut in cut_array(&landing, &CUTS[M4]) {
                 drawing.rect(CUTS[M4].layer, cut);
@@ -242,6 +248,7 @@ impl Channels {
             let (low, high) = (lower_y(net).expect("lower track"), upper_y(net).expect("upper track"));
             let column = Rect { x0: x - stub / 2, x1: x - stub / 2 + stub, y0: low, y1: high + track };
             drawing.rect(METALS[M4], column);
+            pieces.push((net.to_string(), M4, column));
             for y in [low, high] {
                 for cut in cut_array(&Rect { y0: y, y1: y + track, ..column }, &CUTS[M4]) {
                     drawing.rect(CUTS[M4].layer, cut);
@@ -258,12 +265,14 @@ impl Channels {
                 let xs: Vec<i64> = spans.iter().filter(|(name, side, _, _)| name == net && *side == up).map(|(_, _, x, _)| *x).collect();
                 (xs.iter().min().copied(), xs.iter().max().copied())
             };
-            let mut result = Routed { net: net.to_string(), lower: None, upper: None };
+            let own = pieces.iter().filter(|(name, _, _)| name == net).map(|(_, level, rect)| (*level, *rect)).collect();
+            let mut result = Routed { net: net.to_string(), lower: None, upper: None, pieces: own };
             for up in [false, true] {
                 let y = if up { upper_y(net) } else { lower_y(net) };
                 if let (Some(y), (Some(x0), Some(x1))) = (y, extent(up)) {
                     let area = Rect { x0: x0 - stub / 2 - GRID * 20, x1: x1 - stub / 2 + stub + GRID * 20, y0: y, y1: y + track };
                     drawing.rect(METALS[M5], area);
+                    result.pieces.push((M5, area));
                     if up {
                         result.upper = Some(area);
                     } else {
@@ -296,7 +305,13 @@ fn landing(area: Rect, level: usize) -> Rect {
 
 /// Cuts and metal from `from` to `to` over `area`; the metals in between cover the area, or their least area.
 pub fn climb(drawing: &mut Drawing, area: Rect, from: usize, to: usize) -> Result<(), String> {
+    climb_pieces(drawing, area, from, to).map(|_| ())
+}
+
+/// As `climb`, giving back each metal it drew, by level.
+pub fn climb_pieces(drawing: &mut Drawing, area: Rect, from: usize, to: usize) -> Result<Vec<(usize, Rect)>, String> {
     let (low, high) = (from.min(to), from.max(to));
+    let mut pieces = vec![(low, area)];
     drawing.rect(METALS[low], area);
     for level in low..high {
         let cuts = cut_array(&area, &CUTS[level]);
@@ -307,11 +322,16 @@ pub fn climb(drawing: &mut Drawing, area: Rect, from: usize, to: usize) -> Resul
             drawing.rect(CUTS[level].layer, cut);
         }
         if level > low {
-            drawing.rect(METALS[level], landing(area, level));
+            let pad = landing(area, level);
+            drawing.rect(METALS[level], pad);
+            pieces.push((level, pad));
         }
     }
     drawing.rect(METALS[high], area);
-    Ok(())
+    if high > low {
+        pieces.push((high, area));
+    }
+    Ok(pieces)
 }
 
 #[cfg(test)]

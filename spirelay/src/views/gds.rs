@@ -103,6 +103,24 @@ pub struct Pin {
     pub rect: Rect,
 }
 
+/// A piece of a cell's own metal that carries the tank current, so that a block can count its inductance: the
+/// cell's port or node it belongs to, its metal, its box, and how its current runs.
+#[derive(Debug, Clone, PartialEq)]
+pub struct InnerLead {
+    pub node: String,
+    pub metal: &'static str,
+    pub rect: Rect,
+    pub flow: Flow,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Flow {
+    /// Collected (or fed) evenly along its length and carried out at one end.
+    Collected,
+    /// Crossed along its short side, the whole current.
+    Across,
+}
+
 #[derive(Debug, Clone, Default, PartialEq)]
 pub struct Drawing {
     pub name: String,
@@ -111,6 +129,7 @@ pub struct Drawing {
     pub labels: Vec<Label>,
     pub pins: Vec<Pin>,
     pub obstructions: Vec<(&'static str, Rect)>,
+    pub inner_leads: Vec<InnerLead>,
 }
 
 impl Drawing {
@@ -163,6 +182,9 @@ impl Drawing {
         }
         for (_, rect) in self.obstructions.iter_mut() {
             *rect = rect.moved(dx, dy);
+        }
+        for lead in self.inner_leads.iter_mut() {
+            lead.rect = lead.rect.moved(dx, dy);
         }
     }
 
