@@ -90,7 +90,7 @@ check-vco-layout: build
 # Lead inductance that no line's lead= carries is invisible to the post-layout simulation, so it is bounded here.
 check-vco-leads: build
 	$(PYTHON_EXE) checks/vco_leads.py --gds build/gds/vco.gds --cell vco --leads build/layout/vco_leads.csv \
-		--cells build/layout/vco_cells.csv --design $(DESIGN) --listed tests/misses
+		--cell-metal build/layout/vco_cells.gds --design $(DESIGN) --listed tests/misses
 
 # Magic's capacitance stands in for signoff's pex item, which can't judge the inductor cells.
 check-capacitance: build

@@ -3,7 +3,9 @@
 Run after `make build`: python3 benches/vco_lead_sensitivity.py [--inductance 10p]. Each case puts the inductor on
 both halves of the schematic in build/spice/vco.spice, runs `signoff sim` on the zin bench (and on tran for the
 limiter case) at tt, and restores the schematic. With --counted layout/vco_leads.csv it gives every line the lead
-that the layout counts for it instead, and runs tran at the three corners.
+that the layout counts for it instead, and runs tran at the three corners; --add CASE=L adds L on a path to that
+run (repeatable), for the leads that the layout leaves uncounted. With --port L it puts L between each coupling MIM and its port and runs tran at the three
+corners for the port power.
 """
 import argparse
 import re
@@ -15,16 +17,19 @@ SCHEMATIC = Path("build/spice/vco.spice")
 CONFIG = "signoff/vco_schematic.toml"
 
 # PATHS
-# Each edit moves one terminal of an instance onto a new node, and the inductor joins the new node to the old.
+# Each edit moves one terminal of an instance (its place among the line's words, the name being 0) onto a node of
+# its own, and the inductor joins that node to the old one; edits of one instance on several terminals compose.
 CASES = {
-    "emitter": ("XQ1{S} c1{s} b1{s} e1{s} ", "XQ1{S} c1{s} b1{s} e1x{s} ", "e1x{s} e1{s}"),
-    "varactor": ("XCS{S} e1{s} g1{s}", "XCS{S} e1x{s} g1{s}", "e1x{s} e1{s}"),
-    "base_emitter": ("XCBE{S} b1{s} e1{s}", "XCBE{S} b1{s} e1x{s}", "e1x{s} e1{s}"),
-    "base": ("XQ1{S} c1{s} b1{s} e1{s} ", "XQ1{S} c1{s} b1x{s} e1{s} ", "b1x{s} b1{s}"),
-    "collector": ("XQ1{S} c1{s} b1{s} e1{s} ", "XQ1{S} c1x{s} b1{s} e1{s} ", "c1x{s} c1{s}"),
-    "buffer_collector": ("XQ3{S} c3{s} vb2 c1{s}", "XQ3{S} c3x{s} vb2 c1{s}", "c3x{s} c3{s}"),
+    "emitter": ("XQ1{S}", 3, "e1{s}"),
+    "varactor": ("XCS{S}", 1, "e1{s}"),
+    "base_emitter": ("XCBE{S}", 2, "e1{s}"),
+    "base": ("XQ1{S}", 2, "b1{s}"),
+    "collector": ("XQ1{S}", 1, "c1{s}"),
+    "buffer_collector": ("XQ3{S}", 1, "c3{s}"),
 }
 LIMITER = [("XDLP b1p b1p b1n", "XDLP b1lp b1lp b1ln"), ("XDLN b1n b1n b1p", "XDLN b1ln b1ln b1lp")]
+# Each coupling MIM's port end moves onto a new node, and the inductor joins it to the port.
+PORTS = [(f"XCD{index}{side} o{index}{side.lower()} OUT{index}{side} ", f"OUT{index}{side}") for index in (1, 2) for side in ("P", "N")]
 
 
 class InputError(Exception):
@@ -32,14 +37,19 @@ class InputError(Exception):
 
 
 def with_inductor(netlist, case, inductance):
-    old, new, nodes = CASES[case]
+    instance, place, node = CASES[case]
     added = []
     for lower, upper in (("p", "P"), ("n", "N")):
-        line, moved = old.format(s=lower, S=upper), new.format(s=lower, S=upper)
-        if line not in netlist:
-            raise InputError(f"the schematic has no '{line.strip()}' for the {case} case")
-        netlist = netlist.replace(line, moved)
-        added.append(f"LS{case.upper()}{upper} {nodes.format(s=lower)} {inductance}")
+        name, old = instance.format(S=upper), node.format(s=lower)
+        new = f"{old}_{case}"
+        pattern = re.compile(rf"^{re.escape(name)} .*$", re.M)
+        found = pattern.search(netlist)
+        words = found.group(0).split() if found else []
+        if len(words) <= place or words[place] != old:
+            raise InputError(f"the schematic has no {name} with {old} as terminal {place} for the {case} case")
+        words[place] = new
+        netlist = netlist[:found.start()] + " ".join(words) + netlist[found.end():]
+        added.append(f"LS{case.upper()}{upper} {new} {old} {inductance}")
     return add_before_end(netlist, added)
 
 
@@ -49,6 +59,31 @@ def with_limiter_inductor(netlist, inductance):
             raise InputError(f"the schematic has no '{line}'")
         netlist = netlist.replace(line, moved)
     return add_before_end(netlist, [f"LSLIMP b1lp b1p {inductance}", f"LSLIMN b1ln b1n {inductance}"])
+
+
+def with_port_inductor(netlist, inductance):
+    added = []
+    for line, port in PORTS:
+        if line not in netlist:
+            raise InputError(f"the schematic has no '{line.strip()}'")
+        netlist = netlist.replace(line, line.replace(f" {port} ", f" {port}x "))
+        added.append(f"LSPORT{port} {port}x {port} {inductance}")
+    return add_before_end(netlist, added)
+
+
+# --add CASE=L pairs, each case once
+def parse_added(pairs):
+    added = []
+    for pair in pairs:
+        case, _, inductance = pair.partition("=")
+        if case not in CASES and case != "port":
+            raise InputError(f"--add {pair}: {case!r} is none of {', '.join([*CASES, 'port'])}")
+        if not re.fullmatch(r"[0-9.]+(e-?[0-9]+)?[pn]?", inductance) or not re.search(r"[0-9]", inductance):
+            raise InputError(f"--add {pair}: {inductance!r} is not an inductance such as 13.5p")
+        if case in (done for done, _ in added):
+            raise InputError(f"--add names {case} twice")
+        added.append((case, inductance))
+    return added
 
 
 def add_before_end(netlist, lines):
@@ -68,7 +103,8 @@ def counted_leads(text):
         fields = dict(zip(header, line.split(",")))
         if len(fields) != len(header) or "carried_by" not in fields:
             raise InputError(f"lead table row '{line}' does not fit its header")
-        if fields["carried_by"] == "-" or fields["origin"] not in ("block", "line"):
+        # "-" is carried by nothing, "bias" by no tank current (VTUNE from the axis to its pin).
+        if fields["carried_by"] in ("-", "bias") or fields["origin"] not in ("block", "line"):
             continue
         try:
             leads[fields["carried_by"]] = leads.get(fields["carried_by"], 0.0) + float(fields["length_um"])
@@ -101,11 +137,30 @@ def figures(text, names):
     return found
 
 
-def simulate(bench, names, corner="tt"):
+# The rows that a run missed, from signoff sim's `row NAME, missed ...` lines
+def missed_rows(text):
+    return re.findall(r"^row (\w+), missed", text, re.M)
+
+
+# signoff sim exits non-zero when a row misses; the figures of such a run still stand, and the missed rows are
+# printed beside them. A run that printed no figures fails.
+def simulate(bench, names, corner="tt", missed=None):
     result = subprocess.run(["signoff", "sim", CONFIG, bench, "--schematic", "--corner", corner], capture_output=True, text=True)
-    if result.returncode != 0:
+    rows = missed_rows(result.stdout)
+    if result.returncode != 0 and not rows:
         raise InputError(f"signoff sim {bench} failed: {result.stdout[-400:]}{result.stderr[-400:]}")
-    return figures(result.stdout, names)
+    try:
+        found = figures(result.stdout, names)
+    except InputError as error:
+        raise InputError(f"signoff sim {bench} at {corner}: {error}: {result.stdout[-400:]}{result.stderr[-400:]}") from None
+    if missed is not None:
+        missed.extend(rows)
+    return found
+
+
+def missing_note(plain, changed):
+    new = [row for row in changed if row not in plain]
+    return f"  (rows newly missed: {', '.join(new)})" if new else ""
 
 
 def main():
@@ -113,24 +168,47 @@ def main():
     parser.add_argument("--inductance", default="10p")
     parser.add_argument("--limiter", default="40p")
     parser.add_argument("--counted", type=Path, help="the layout's lead table: run the schematic with its counted leads")
+    parser.add_argument("--add", action="append", default=[], metavar="CASE=L",
+                        help="with --counted: L in series on that path too (a case above, or port), for a lead that the "
+                             "layout leaves uncounted there; repeat for more paths")
+    parser.add_argument("--port", help="run tran at three corners with this inductance between each coupling MIM and "
+                                       "its port, and print the port power")
     args = parser.parse_args()
     if not SCHEMATIC.is_file():
         print(f"{SCHEMATIC} is missing: run make build first")
         return 1
     original = SCHEMATIC.read_text()
     try:
+        added = parse_added(args.add)
+        if added and not args.counted:
+            raise InputError("--add goes with --counted")
+        if args.port:
+            for corner in ("tt", "slow_hot", "fast_cold"):
+                before, after = [], []
+                SCHEMATIC.write_text(original)
+                plain = simulate("tran", ["pout_dbm", "buffer_vbc_max_v"], corner, before)
+                SCHEMATIC.write_text(with_port_inductor(original, args.port))
+                led = simulate("tran", ["pout_dbm", "buffer_vbc_max_v"], corner, after)
+                print(f"{corner:<10} port {args.port}: " + "  ".join(f"{name} {plain[name][0]:.3f} -> {led[name][0]:.3f}"
+                                                                     for name in plain) + missing_note(before, after))
+            return 0
         if args.counted:
             leads = counted_leads(args.counted.read_text())
             print("line      counted lead")
             for instance, length in sorted(leads.items()):
                 print(f"{instance:<9} {length:.1f} um")
-            names = ["fcenter_ghz", "tuning_pct", "pout_dbm"]
+            names = ["fcenter_ghz", "tuning_pct", "pout_dbm", "vox_max_v", "buffer_vbc_max_v"]
             for corner in ("tt", "slow_hot", "fast_cold"):
+                before, after = [], []
                 SCHEMATIC.write_text(original)
-                plain = simulate("tran", names, corner)
-                SCHEMATIC.write_text(with_leads(original, leads))
-                counted = simulate("tran", names, corner)
-                print(f"{corner:<10} " + "  ".join(f"{name} {plain[name][0]:.2f} -> {counted[name][0]:.2f}" for name in names))
+                plain = simulate("tran", names, corner, before)
+                changed = with_leads(original, leads)
+                for case, inductance in added:
+                    changed = with_port_inductor(changed, inductance) if case == "port" else with_inductor(changed, case, inductance)
+                SCHEMATIC.write_text(changed)
+                counted = simulate("tran", names, corner, after)
+                print(f"{corner:<10} " + "  ".join(f"{name} {plain[name][0]:.2f} -> {counted[name][0]:.2f}" for name in names)
+                      + missing_note(before, after))
             return 0
         base = simulate("zin", ["f_zero_ghz"])["f_zero_ghz"]
         print(f"case                 L       f_zero shift at Vtune 0 and 2 (zin, tt)")

@@ -29,7 +29,6 @@ TEXT_DATATYPE = 25
 
 LEAD_COLUMNS = ("net", "metal", "x0_um", "y0_um", "x1_um", "y1_um", "width_um", "length_um", "origin",
                 "carried_by", "inductance_ph")
-CELL_COLUMNS = ("cell", "x0_um", "y0_um", "x1_um", "y1_um")
 ORIGINS = ("block", "pad", "line", "cell")
 
 # carried_by of a piece of a bias net that no tank current runs through (VTUNE from the axis to its pin): it is
@@ -176,10 +175,6 @@ def read_leads(path):
                              f"are not the sides of its box {box}" + (" (a pad's length is its short side)" if record["origin"] == "pad" else ""))
         rows.append(row)
     return rows
-
-
-def read_cells(path):
-    return [(record["cell"], corners(path, line, record)) for line, record in read_table(path, CELL_COLUMNS)]
 
 
 # The limits of the nets of one half, and those of nets of both halves (shared_lead_limits_ph, which may be absent):
@@ -332,11 +327,29 @@ def sliver_of(layout, leftover, rows):
     return None
 
 
-def check_counted(report, name, layout, block, rows, nets, outlines):
-    cells = db.Region()
-    for _, box in outlines:
-        cells.insert(to_box(layout, box))
-    cells.merge()
+# The cells' own metal, level by level, from the GDS that the build writes of the placed cells alone, in the block's
+# coordinates: the block's metal is what is left, over a cell's outline too.
+def cell_metal(path):
+    if not path.is_file():
+        raise InputError(f"missing {path}")
+    cells = db.Layout()
+    try:
+        cells.read(str(path))
+    except RuntimeError as error:
+        raise InputError(f"cannot read {path}: {error}") from None
+    tops = cells.top_cells()
+    if len(tops) != 1:
+        raise InputError(f"{path} holds {len(tops)} top cells, not one")
+    regions = []
+    for _, (layer, datatype), _ in METALS:
+        index = cells.find_layer(layer, datatype)
+        regions.append(db.Region() if index is None else db.Region(tops[0].begin_shapes_rec(index)).merged())
+    if all(region.is_empty() for region in regions):
+        raise InputError(f"{path} holds no metal")
+    return cells.dbu, regions
+
+
+def check_counted(report, name, layout, block, rows, nets, cells):
     um2 = layout.dbu ** 2
     for net in nets:
         if not block.anchors(net):
@@ -348,7 +361,7 @@ def check_counted(report, name, layout, block, rows, nets, outlines):
         problems, notes = [], []
         for level, metal in enumerate(traced):
             metal_name = METALS[level][0]
-            outside = (metal - cells - block.marker).merged()
+            outside = (metal - cells[level] - block.marker).merged()
             pieces = [row for row in rows if row.net == net and row.metal == metal_name]
             written = db.Region()
             for row in pieces:
@@ -367,7 +380,7 @@ def check_counted(report, name, layout, block, rows, nets, outlines):
                     problems.append(f"{metal_name} {describe(layout, polygon.bbox())}")
         for note in notes:
             print(f"NOTE  {name}/counted/{net}  {note}")
-        detail = f"drawn {drawn:.2f} um2 outside the cells, recorded {recorded:.2f} um2, leftover {left:.2f} um2"
+        detail = f"drawn {drawn:.2f} um2 of the block's own, recorded {recorded:.2f} um2, leftover {left:.2f} um2"
         if problems:
             report.item(False, name, f"counted/{net}",
                         f"{detail}; metal that no row records: " + "; ".join(problems))
@@ -476,7 +489,7 @@ def main():
     parser.add_argument("--gds", type=Path, required=True)
     parser.add_argument("--cell", required=True)
     parser.add_argument("--leads", type=Path, required=True)
-    parser.add_argument("--cells", type=Path, required=True)
+    parser.add_argument("--cell-metal", type=Path, required=True, help="GDS of the placed cells alone")
     parser.add_argument("--design", type=Path, required=True)
     parser.add_argument("--listed", type=Path, help="own expectations that stay in as listed misses; a line `lead NET`")
     args = parser.parse_args()
@@ -488,7 +501,7 @@ def main():
     readers = {
         "gds": lambda: read_cell(args.gds, name),
         "leads": lambda: read_leads(args.leads),
-        "cells": lambda: read_cells(args.cells),
+        "cells": lambda: cell_metal(args.cell_metal),
         "design": lambda: read_limits(args.design),
     }
     if args.listed:
@@ -506,7 +519,11 @@ def main():
         block = Block(layout, cell)
         check_nets(report, name, block, rows, nets)
         check_drawn(report, name, layout, block, rows)
-        check_counted(report, name, layout, block, rows, nets, inputs["cells"])
+        dbu, cells = inputs["cells"]
+        if abs(dbu - layout.dbu) > 1e-12:
+            report.item(False, name, "cells", f"{args.cell_metal} has a database unit of {dbu} um, the block {layout.dbu} um")
+        else:
+            check_counted(report, name, layout, block, rows, nets, cells)
         check_limits(report, name, rows, nets, limits, inputs.get("listed", ()))
         print_counted_leads(name, rows)
 

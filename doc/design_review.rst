@@ -372,12 +372,12 @@ names a run or a change, it was done here afterwards.
    * - W3
      - high
      - The margins are spent before extraction: the counted leads alone lower the centre by about 8 % and the slow_hot port power to -5.47 dBm against -6 dBm; the OUT limit of 150 pH has no run behind it.
-     - The extraction issue retunes L_B and the varactor. The OUT limit comes from the port line's impedance (about 60 ohm, 15 degrees), by hand; a run with a series inductor between C_D and the port is not done.
-     - ``python3 benches/vco_lead_sensitivity.py --counted layout/vco_leads.csv`` (figures in ``doc/vco_layout.rst``); rows wait in ``vco:spec:*``.
+     - The bench now adds the uncounted leads too (``--add``) and puts an inductor between C_D and the port (``--port``). With every lead the centre falls to 31.9 to 33.6 GHz (under 34 GHz at every corner) and the buffer's Vbc reaches 0.44 to 0.50 V at tt and fast_cold. The port lead raises the buffer's Vbc: 40 pH misses buffer_vbc at fast_cold (0.312 V), so the OUT limit went from 150 pH (set by hand) to 20 pH (0.292 V), and the drawn 128.6 pH is a listed miss on each output. The extraction issue retunes L_B, the varactor and C_D with these leads in its netlist.
+     - ``python3 benches/vco_lead_sensitivity.py --counted layout/vco_leads.csv --add ...`` and ``--port`` (figures in ``doc/vco_layout.rst``); ``make check-vco-leads`` (limit/OUT* listed misses); rows wait in ``vco:spec:*``.
    * - W4
      - high
      - The varactor banks' own wiring was not counted: the gate current ran along the gate spine from one stack, the tune current along the tune spine to the bank's far end and back over it on the block's Metal2 route, about 20 pH a side by estimate. 10 pH there lowers the zero by 5.7 %.
-     - The bank now feeds its gate spine from C_S along its whole length (a Metal5 sheet and a stack at every row) and straps its tune spine on Metal2 at every row; VTUNE leaves at the end nearest the axis. The bank's own metal goes into the lead table (``cell`` and ``pad`` rows) with limits g1 = 1.8 pH and VTUNE = 3.6 pH (both banks), and VTUNE's route to its pin as ``bias``. g1 passes at 0 pH. VTUNE misses at 26.95 pH (13.5 pH a side, about -7.4 % of frequency at tt). Turning the banks so that their tune spines face each other along the axis is the fix left.
+     - The bank now feeds its gate spine from C_S along its whole length (a Metal5 sheet and a stack at every row) and straps its tune spine on Metal2 at every row; VTUNE leaves at the end nearest the axis. The bank's own metal goes into the lead table (``cell`` and ``pad`` rows) with limits g1 = 1.8 pH and VTUNE = 3.6 pH (both banks), and VTUNE's route to its pin as ``bias``. g1 passes at 0 pH. VTUNE misses at 26.95 pH (13.5 pH a side, about -7.4 % of frequency at tt). Turning the banks so that their tune spines face the axis would only move the run into C_S's plate, whose spreading current nothing counts; a C_S drawn over the array is the fix left, not done.
      - ``make check-vco-leads`` (limit/g1p, limit/g1n pass; limit/VTUNE a listed miss in ``tests/misses``); Python tests of the shared limit and the bias rows in ``tests/test_vco_leads_check.py``; Rust test ``every_row_meets_both_spines_through_vias_and_the_plate_reaches_the_gate_spine``; ``signoff run signoff/primitives.toml`` (DRC of the four varactor cells) and ``signoff/vco.toml`` (DRC, LVS).
    * - W5
      - high
@@ -409,3 +409,8 @@ names a run or a change, it was done here afterwards.
      - Both layout faults must be seen caught in CI, and the plan still shows L_M, which the saturation repair removed.
      - Both are caught in ``signoff run signoff/vco.toml`` (faults 2 of 2). The plan is a shared document that this project does not edit; the VCO notes say L_M is a wire.
      - ``signoff run signoff/vco.toml`` faults group.
+   * - W11
+     - medium
+     - Found while mending W4: the lead check took all metal inside a cell's outline as the cell's own, so a block strap drawn over a cell went unrecorded. The block's old VTUNE route ran 40 um over the bank that way.
+     - The build writes the placed cells alone (``build/layout/vco_cells.gds``), and the check takes the block's metal as all metal less that. With it every RF net's block metal grew (e1p from 239 to 382 um2) and all of it was already recorded.
+     - Python test ``test_unrecorded_strap_over_a_cell_outline_fails`` (a TopMetal2 stub from the L_E climb into the bank's outline fails counted/e1p), with missing, garbled and wrong-unit cell metal; ``make check-vco-leads``.

@@ -135,7 +135,7 @@ e1     2.5 pH  0.7 pH                                       1 % of frequency on 
 c1     20 pH   9.7 pH                                       0.5 % of frequency
 c3     20 pH   3.7 pH                                       no frequency shift
 o1/o2  20 pH   0                                            output branch
-OUT    150 pH  128.6 pH                                     the port's line over the plane
+OUT    20 pH   128.6 pH (listed miss)                       the buffer's Vbc at fast_cold (below)
 g1     1.8 pH  0                                            1 % of frequency on the varactor branch
 VTUNE  3.6 pH  26.95 pH, both banks (listed miss)           1.8 pH a side, as g1
 =====  ======  ===========================================  ======================================
@@ -144,13 +144,34 @@ VTUNE is one net of both halves, so its limit (``shared_lead_limits_ph`` in the 
 tune sides together. It misses: each bank's tank current runs 39 um along its tune spine (a third of that
 counted, since the rows feed it along its length) and 5.6 um of Metal2 to the axis, 13.5 pH a side. That lowers
 the zero by about 7.4 % at Vtune 0 (the 13.5 pH run above). The miss is listed in ``tests/misses``, so
-``make check-vco-leads`` prints it as MISS without failing. The banks lie along the block's width, so each
-row's current has to cross to the axis. Turning the banks so that their tune spines face each other along the
-axis, joined across it, would leave the tune side with the row bars alone. That is a new floorplan of the core
-region and is not done here (design review, W4).
+``make check-vco-leads`` prints it as MISS without failing. C_S and the array lie side by side, each about
+40 um long, so each row's current runs out along the plate and back along the tune spine, about 17 um under
+it. Turning the bank so that its tune spine faces the axis would move that run into the plate. The plate's
+own spreading current is counted nowhere, so the check would pass and the inductance would stay. A C_S drawn over
+the array, feeding every row from above, is the change to try; it is not done here (design review, W4).
 
-The output run is a 5 um TopMetal2 strip over the plane, about 60 ohm and 15 degrees long at 38 GHz. Its mismatch
-to 50 ohm changes the delivered power by a few hundredths of a dB. On the first floorplan the base limit failed
+The output run is a 5 um TopMetal2 strip over the plane from C_D to the pin on the top edge, about 60 ohm and 15
+degrees long at 38 GHz. The OUT limit was first set at 150 pH from that by hand. A run with an inductor between each
+C_D and its 50 ohm port (``python3 benches/vco_lead_sensitivity.py --port L``, tran at three corners) shows that
+the port lead tunes out part of C_D's reactance: the power rises, and so does the buffer's Vbc:
+
+=======  ===========================  ==========================================
+L        least port power, dBm        buffer Vbc, V (tt, slow_hot, fast_cold)
+         (tt, slow_hot, fast_cold)
+=======  ===========================  ==========================================
+none     -3.93, -4.67, -3.85          0.237, 0.166, 0.269
+20 pH    -3.68, -4.42, -3.62          0.254, 0.177, 0.292
+40 pH    -3.43, -4.16, -3.38          0.268, 0.186, 0.312
+60 pH    -3.18, -3.90, -3.13          0.277, 0.193, 0.326
+90 pH    -2.78, -3.50, -2.76          0.284, 0.199, 0.335
+128.6    -2.26, -2.96, -2.26          0.276, 0.197, 0.328
+=======  ===========================  ==========================================
+
+The buffer_vbc row (at most 0.3 V) misses from 40 pH at fast_cold, so the OUT limit is now 20 pH, and the drawn
+128.6 pH is a listed miss on each of the four outputs. C_D retuned with the port lead in the netlist, or pins
+nearer the buffer, is the change to try; the extraction issue carries the lead into its netlist.
+
+On the first floorplan the base limit failed
 (51 and 54 pH with the limiter over the buffer, its base columns 52 um long), and the emitter limit failed on the
 C_BE bridge. Moving the limiter between core and buffer and C_BE beside the emitter stack brought both under.
 
@@ -181,6 +202,26 @@ This run was made on the lead table of commit 52d9ca1. The later changes inside 
 counted leads as they were (``make check-vco-leads`` prints the same lengths). It holds no uncounted lead, so
 the VTUNE miss above comes on top: about 7 % more.
 
+With every lead of the layout in the schematic, the counted leads on the lines and each path's uncounted figure
+from ``make check-vco-leads`` as a series inductor, ``python3 benches/vco_lead_sensitivity.py --counted
+layout/vco_leads.csv --add varactor=13.5p --add port=128.6p --add base=18.8p --add collector=9.7p --add
+buffer_collector=3.7p --add emitter=0.7p`` gives:
+
+==========  ==============  ==============  ==============  ============  ============  ================================
+corner      centre, GHz     tuning, %       port power,     varactor      buffer Vbc,   rows newly missed
+                                            dBm             oxide, V      V
+==========  ==============  ==============  ==============  ============  ============  ================================
+tt          38.36 to 32.73  15.54 to 15.12  -3.93 to -1.18  1.25 to 1.33  0.24 to 0.44  centre_frequency, buffer_vbc
+slow_hot    37.21 to 31.93  16.14 to 16.33  -4.67 to -1.88  1.14 to 1.21  0.17 to 0.29  centre_frequency
+fast_cold   39.63 to 33.63  14.39 to 12.97  -3.85 to -1.21  1.34 to 1.43  0.27 to 0.50  centre_frequency, core_vbc,
+                                                                                        buffer_vbc
+==========  ==============  ==============  ==============  ============  ============  ================================
+
+So the block as drawn, with nothing but its leads added, would miss the centre frequency at every corner (under
+34 GHz) and the Vbc rows. Wiring capacitance and coupling are not in this run, and the capacitance lowers the
+frequency further. It is a scratch forecast on the schematic, not a sign-off: the rows are signed on the extracted
+netlist (``vco:spec:*``).
+
 With the counted leads alone the centre falls by about 8 %, mostly from L_B and L_E. The extraction issue retunes it with L_B and the
 varactor, as the plan says. The output power falls by about 0.8 dB at slow_hot. With L_C1 outermost, as in the
 first floorplan, its 383 um lead alone cost 1.1 dB there, from a scratch run of the same tran bench. So L_C1 now
@@ -202,8 +243,11 @@ Checks
   whose Metal1 reaches GND through the metal stack. This covers the gate resistor inside each varactor bank. The
   VCO's tail mirror holds no rppd.
 - ``make check-vco-leads`` (``checks/vco_leads.py``) checks every RF net's lead rows and label, and every
-  recorded piece drawn. Every piece of RF metal outside the cells must be recorded, within 1 % of a piece's
-  length, and the limits above must hold.
+  recorded piece drawn. Every piece of RF metal that is not a cell's own must be recorded, within 1 % of a
+  piece's length, and the limits above must hold. A cell's own metal is read from ``build/layout/vco_cells.gds``,
+  which the build writes with the placed cells alone, so block metal drawn over a cell's outline is the block's.
+  (The check first took everything inside a cell's outline as the cell's, which let the old VTUNE route over the
+  bank go unrecorded.)
 - Faults, in ``signoff run signoff/vco.toml``: ``tank_short`` (``tests/faults/vco_tank_short.patch``, the emitter
   strap runs past the axis and shorts e1p to e1n) fails LVS. ``base_plane_removed``
   (``tests/faults/vco_plane_removed.patch``, no plane under XLBP) fails the plane item of ``make
@@ -212,7 +256,8 @@ Checks
 The tests of the two checks build the block once and mutate copies: the plane under XLBP removed, a slit across a
 strip or an L_B lead, the ring cut, the bank's tie removed or cut off from GND, a body under NWell, a strap drawn
 1 % past its recorded length (fails) or 0.5 % short of it (passes), an unrecorded strap, a net's rows or label
-missing, and missing or garbled GDS, tables and design file.
+missing, a strap drawn over the bank's outline where the bank has no metal of its layer, the shared VTUNE limit
+just past and within, the bias rows removed, and missing or garbled GDS, tables, cell metal and design file.
 
 What signoff gave
 -----------------

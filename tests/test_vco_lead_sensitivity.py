@@ -12,6 +12,7 @@ b1p,TopMetal1,0,0,25.6,20,20,25.6,block,XLBP,3.1
 b1p,TopMetal2,0,0,20,20,20,20,line,XLBP,2.0
 b1p,TopMetal1,0,0,4,4,4,4,pad,-,0.0
 c1p,Metal4,0,0,2,20,2,20,block,-,9.0
+VTUNE,Metal4,0,0,0.4,127.8,0.4,127.8,block,bias,157.49
 """
 
 NETLIST = """.subckt vco VCC GND VTUNE OUT1P OUT1N OUT2P OUT2N
@@ -20,6 +21,10 @@ XQ1P c1p b1p e1p GND npn13G2 Nx=10
 XQ1N c1n b1n e1n GND npn13G2 Nx=10
 XDLP b1p b1p b1n GND npn13G2 Nx=4
 XDLN b1n b1n b1p GND npn13G2 Nx=4
+XCD1P o1p OUT1P cap_cmim w=9u l=9u
+XCD2P o2p OUT2P cap_cmim w=9u l=9u
+XCD1N o1n OUT1N cap_cmim w=9u l=9u
+XCD2N o2n OUT2N cap_cmim w=9u l=9u
 .ends vco
 """
 
@@ -27,11 +32,21 @@ XDLN b1n b1n b1p GND npn13G2 Nx=4
 class LeadSensitivity(unittest.TestCase):
     def test_inductor_joins_the_moved_terminal_on_both_halves(self):
         text = sensitivity.with_inductor(NETLIST, "emitter", "10p")
-        self.assertIn("XQ1P c1p b1p e1xp ", text)
-        self.assertIn("XQ1N c1n b1n e1xn ", text)
-        self.assertIn("LSEMITTERP e1xp e1p 10p", text)
-        self.assertIn("LSEMITTERN e1xn e1n 10p", text)
+        self.assertIn("XQ1P c1p b1p e1p_emitter GND npn13G2 Nx=10\n", text)
+        self.assertIn("XQ1N c1n b1n e1n_emitter GND npn13G2 Nx=10\n", text)
+        self.assertIn("LSEMITTERP e1p_emitter e1p 10p", text)
+        self.assertIn("LSEMITTERN e1n_emitter e1n 10p", text)
         self.assertLess(text.index("LSEMITTERN"), text.index(".ends vco"))
+
+    def test_edits_of_one_instance_compose_in_either_order(self):
+        one = sensitivity.with_inductor(sensitivity.with_inductor(NETLIST, "base", "18p"), "collector", "9p")
+        other = sensitivity.with_inductor(sensitivity.with_inductor(NETLIST, "collector", "9p"), "base", "18p")
+        for text in (one, other):
+            self.assertIn("XQ1P c1p_collector b1p_base e1p GND npn13G2 Nx=10\n", text)
+            self.assertIn("LSBASEP b1p_base b1p 18p", text)
+            self.assertIn("LSCOLLECTORN c1n_collector c1n 9p", text)
+        with self.assertRaises(sensitivity.InputError):
+            sensitivity.with_inductor(one, "base", "18p")
 
     def test_limiter_inductors_feed_both_diodes(self):
         text = sensitivity.with_limiter_inductor(NETLIST, "40p")
@@ -56,6 +71,34 @@ class LeadSensitivity(unittest.TestCase):
             sensitivity.counted_leads(TABLE.replace("25.6,block", "long,block"))
         with self.assertRaises(sensitivity.InputError):
             sensitivity.counted_leads("")
+
+    def test_port_inductors_sit_between_each_coupling_mim_and_its_port(self):
+        text = sensitivity.with_port_inductor(NETLIST, "130p")
+        for index in (1, 2):
+            for side in ("P", "N"):
+                self.assertIn(f"XCD{index}{side} o{index}{side.lower()} OUT{index}{side}x cap_cmim", text)
+                self.assertIn(f"LSPORTOUT{index}{side} OUT{index}{side}x OUT{index}{side} 130p", text)
+        self.assertIn(".subckt vco VCC GND VTUNE OUT1P OUT1N OUT2P OUT2N\n", text)
+        with self.assertRaises(sensitivity.InputError):
+            sensitivity.with_port_inductor(NETLIST.replace("XCD2N o2n OUT2N", "XCD2N o2n OUT2X"), "130p")
+
+    def test_added_paths_are_read_once_each_and_bad_ones_fail(self):
+        self.assertEqual(sensitivity.parse_added(["varactor=13.5p", "port=128.6p"]),
+                         [("varactor", "13.5p"), ("port", "128.6p")])
+        for bad in (["nopath=1p"], ["varactor"], ["varactor=ten"], ["varactor=1p", "varactor=2p"], ["varactor=p"]):
+            with self.subTest(bad=bad):
+                with self.assertRaises(sensitivity.InputError):
+                    sensitivity.parse_added(bad)
+
+    def test_missed_rows_are_read_and_only_new_ones_noted(self):
+        text = ("tran tt: pout_dbm=-3.9\nrow output_power, met on the schematic: -3.9 dBm (at least -6) at tt\n"
+                "row harmonic_2, missed on the schematic: -4.2 dBc (at most -30) at tt\n"
+                "row varactor_oxide, missed on the schematic: 1.7 V (at most 1.65) at tt\n")
+        self.assertEqual(sensitivity.missed_rows(text), ["harmonic_2", "varactor_oxide"])
+        self.assertEqual(sensitivity.missed_rows("row core_vbc, met on the schematic\n"), [])
+        self.assertEqual(sensitivity.missing_note(["harmonic_2"], ["harmonic_2", "varactor_oxide"]),
+                         "  (rows newly missed: varactor_oxide)")
+        self.assertEqual(sensitivity.missing_note(["harmonic_2", "varactor_oxide"], ["harmonic_2"]), "")
 
     def test_figures_are_read_by_whole_name_and_a_missing_one_fails(self):
         text = "tran tt: vbc_max_v=0.2587, buffer_vbc_max_v=0.23679\n"

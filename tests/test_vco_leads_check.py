@@ -95,6 +95,17 @@ def um(layout, box):
     return [f"{value * layout.dbu:.3f}" for value in (box.left, box.bottom, box.right, box.top)]
 
 
+# The cell outlines that the build writes beside the lead table, by name
+def cells_of(path):
+    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    rows = list(csv.DictReader(lines))
+    return [(row["cell"], tuple(float(row[key]) for key in ("x0_um", "y0_um", "x1_um", "y1_um"))) for row in rows]
+
+
+def outlines_of(path):
+    return [box for _, box in cells_of(path)]
+
+
 class VcoLeadsCheck(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
@@ -129,7 +140,7 @@ class VcoLeadsCheck(unittest.TestCase):
         metal = block.metals[vco_leads.LEVEL["TopMetal1"]]
         cuts = block.cuts[vco_leads.LEVEL["Metal5"]] + block.cuts[vco_leads.LEVEL["TopMetal1"]]
         outlines = db.Region()
-        for _, box in vco_leads.read_cells(cls.work / "layout" / "vco_cells.csv"):
+        for box in outlines_of(cls.work / "layout" / "vco_cells.csv"):
             outlines.insert(vco_leads.to_box(layout, box))
         margin = round(CLEARANCE_UM / layout.dbu)
         for net in TANK_NETS:
@@ -157,7 +168,7 @@ class VcoLeadsCheck(unittest.TestCase):
         folder = Path(tempfile.mkdtemp(dir=self.work))
         shutil.copy(self.work / "gds" / f"{CELL}.gds", folder / "vco.gds")
         shutil.copy(self.work / "layout" / "vco_leads.csv", folder / "leads.csv")
-        shutil.copy(self.work / "layout" / "vco_cells.csv", folder / "cells.csv")
+        shutil.copy(self.work / "layout" / "vco_cells.gds", folder / "cells.gds")
         shutil.copy(DESIGN, folder / "design.toml")
         return folder
 
@@ -180,7 +191,7 @@ class VcoLeadsCheck(unittest.TestCase):
 
     def check(self, folder, **overrides):
         paths = {"gds": folder / "vco.gds", "cell": CELL, "leads": folder / "leads.csv",
-                 "cells": folder / "cells.csv", "design": folder / "design.toml", **overrides}
+                 "cell-metal": folder / "cells.gds", "design": folder / "design.toml", **overrides}
         command = [sys.executable, CHECK]
         for option, value in paths.items():
             command += [f"--{option}", str(value)]
@@ -476,10 +487,10 @@ class VcoLeadsCheck(unittest.TestCase):
     # BAD INPUT
 
     def test_missing_inputs_fail(self):
-        for item in ("gds", "leads", "cells", "design"):
+        for item, option in (("gds", "gds"), ("leads", "leads"), ("cells", "cell-metal"), ("design", "design")):
             with self.subTest(item=item):
                 folder = self.case()
-                self.assertFails(folder, item, "missing", **{item: folder / "absent"})
+                self.assertFails(folder, item, "missing", **{option: folder / "absent"})
 
     def test_garbled_gds_fails(self):
         folder = self.case()
@@ -507,18 +518,39 @@ class VcoLeadsCheck(unittest.TestCase):
                 path.write_text(edit(path.read_text()))
                 self.assertFails(folder, "leads", words)
 
-    def test_garbled_cells_fail(self):
-        edits = {
-            "word for a number": (lambda text: re.sub(r"(\nvco_core,)[^,]+", r"\1left", text), "'left'"),
-            "missing column": (lambda text: text.replace(",y1_um", "", 1), "lacks the column y1_um"),
-            "empty table": (lambda text: "\n".join(text.splitlines()[:2]) + "\n", "no rows"),
-        }
-        for name, (edit, words) in edits.items():
-            with self.subTest(case=name):
-                folder = self.case()
-                path = folder / "cells.csv"
-                path.write_text(edit(path.read_text()))
-                self.assertFails(folder, "cells", words)
+    def test_garbled_cell_metal_fails(self):
+        folder = self.case()
+        (folder / "cells.gds").write_bytes(random.Random(31).randbytes(4096))
+        self.assertFails(folder, "cells", "cannot read")
+        empty = db.Layout()
+        empty.dbu = 0.001
+        empty.create_cell("vco_cells")
+        empty.write(str(folder / "cells.gds"))
+        self.assertFails(folder, "cells", "holds no metal")
+
+    def test_cell_metal_in_another_unit_fails(self):
+        folder = self.case()
+        cells = db.Layout()
+        cells.read(str(folder / "cells.gds"))
+        cells.dbu = 0.0005
+        cells.write(str(folder / "cells.gds"))
+        self.assertFails(folder, "cells", "database unit")
+
+    # A strap of the block drawn inside a cell's outline, where the cell has no metal of its layer, is the block's
+    # and must be recorded: the bank's outline holds no TopMetal2.
+    def test_unrecorded_strap_over_a_cell_outline_fails(self):
+        layout = db.Layout()
+        layout.read(str(self.work / "gds" / f"{CELL}.gds"))
+        bank = next(box for name, box in cells_of(self.work / "layout" / "vco_cells.csv") if name == "vco_bank_p")
+        climb = next(row for row in self.rows if row.net == "e1p" and row.metal == "TopMetal2" and row.carried_by == "XLEP"
+                     and row.origin == "block")
+        # From the climb's top end, 10 um into the bank's outline along its lower edge
+        x0, y0 = climb.box[2], max(climb.box[1], bank[1]) + 1.0
+        stub = (x0 - 1.0, y0, x0 + 10.0, y0 + 2.0)
+        self.assertTrue(bank[0] < stub[2] < bank[2] and bank[1] < stub[1] < bank[3], (stub, bank))
+        folder = self.case()
+        self.mutate(folder, "add", "134/0", *(f"{value:.3f}" for value in stub))
+        self.assertFails(folder, "counted/e1p", "TopMetal2")
 
     def test_garbled_design_fails(self):
         edits = {

@@ -391,6 +391,7 @@ fn build_vco(description: &Path, out: &Path, devices: &Path) -> Result<(), Strin
     drawn.drawing.write_gds(&gds)?;
     write(&out.join("layout").join(format!("{}_leads.csv", vco.name)), &drawn.lead_table(&source))?;
     write(&out.join("layout").join(format!("{}_cells.csv", vco.name)), &drawn.cell_table(&source))?;
+    drawn.cell_metal.write_gds(&out.join("layout").join(format!("{}_cells.gds", vco.name)))?;
     write(&out.join("lef").join(format!("{}.lef", vco.name)), &lef::write(&drawn.drawing)?)?;
     let wiring = out.join("magic").join(format!("{}_wiring", vco.name));
     std::fs::create_dir_all(&wiring).map_err(|error| format!("{}: {error}", wiring.display()))?;

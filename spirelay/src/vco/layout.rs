@@ -107,6 +107,7 @@ pub struct Layout {
     pub leads: Vec<(Lead, Origin)>,
     pub line_metal: Vec<Rect>,
     pub cells: Vec<(String, Rect)>, // every placed primitive, whose own metal is not the block's
+    pub cell_metal: Drawing,        // that metal, as placed
 }
 
 impl Layout {
@@ -323,6 +324,7 @@ struct Block {
     strips: Vec<(Rect, bool)>,
     others: Vec<(Lead, Origin)>, // line leads and the strips inside the pairs
     cells: Vec<(String, Rect)>,
+    cell_metal: Drawing, // the placed cells' own geometry, apart from the block's
     pads: Vec<usize>, // indices into leads of pieces that the current crosses along their short side
 }
 
@@ -330,6 +332,7 @@ impl Block {
     fn put(&mut self, cell: &Drawing, placement: Placement) -> Drawing {
         let placed = cell.transformed(placement);
         self.drawing.absorb(&placed);
+        self.cell_metal.absorb(&placed);
         if let Some(bounds) = placed.bounding_box() {
             self.cells.push((placed.name.clone(), bounds));
         }
@@ -444,6 +447,7 @@ impl Half<'_> {
         let placed = cell.transformed(placement);
         let drawn = self.side.drawing(&placed);
         self.block.drawing.absorb(&drawn);
+        self.block.cell_metal.absorb(&drawn);
         if let Some(bounds) = drawn.bounding_box() {
             self.block.cells.push((format!("{}_{}", drawn.name, self.side.lower), bounds));
         }
@@ -565,7 +569,7 @@ fn between_x(left: &Rect, right: &Rect, span: &Rect) -> Rect {
 pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, String> {
     let cells = Cells::of(vco);
     cells.validate()?;
-    let mut block = Block { drawing: Drawing::new(&vco.name), leads: Vec::new(), strips: Vec::new(), others: Vec::new(), cells: Vec::new(), pads: Vec::new() };
+    let mut block = Block { drawing: Drawing::new(&vco.name), leads: Vec::new(), strips: Vec::new(), others: Vec::new(), cells: Vec::new(), cell_metal: Drawing::new(&format!("{}_cells", vco.name)), pads: Vec::new() };
     let spacing = um(floorplan.line_spacing_um);
     let strap = um(floorplan.strap_width_um);
     let lines = vco.lines();
@@ -968,6 +972,7 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
         let drop = Rect { x0: outline.x1 - um(3.0), x1: outline.x1 + um(0.5), ..minus };
         let drawn = side.drawing(&placed);
         block.drawing.absorb(&drawn);
+        block.cell_metal.absorb(&drawn);
         block.cells.push((format!("{}_{node}", bypass_cell.name), drawn.bounding_box().ok_or("empty bypass")?));
         block.metal(TM1, side.rect(Rect { x0: plus.x1 - um(1.0), ..tab }));
         taps.push(Tap { net: node.to_string(), metal: TM1, area: side.rect(tab), up: true });
@@ -1117,7 +1122,8 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
         let name = if repeats == 0 { name } else { format!("{name}_{repeats}") };
         cells.push((name, bounds.moved(dx, dy)));
     }
-    Ok(Layout { drawing: block.drawing, leads, line_metal, cells })
+    let cell_metal = block.cell_metal.transformed(Placement { at: (dx, dy), orientation: Orientation::R0 });
+    Ok(Layout { drawing: block.drawing, leads, line_metal, cells, cell_metal })
 }
 
 
@@ -1173,7 +1179,7 @@ mod tests {
         drawing.label(technology::IND_TEXT, "LA", (1000, 1000));
         let strap = Lead { net: "b1p".to_string(), metal: TM1, rect: Rect::um(0.0, 10.0, 30.0, 13.0), line: Some("XLBP".to_string()) };
         let pad = Lead { net: "e1p".to_string(), metal: TM1, rect: Rect::um(0.0, 20.0, 20.0, 24.0), line: None };
-        Layout { drawing, leads: vec![(strap, Origin::Block), (pad, Origin::Pad)], line_metal: vec![line], cells: vec![("vco_core".to_string(), Rect::um(-1.0, -1.0, 1.0, 1.0))] }
+        Layout { drawing, leads: vec![(strap, Origin::Block), (pad, Origin::Pad)], line_metal: vec![line], cells: vec![("vco_core".to_string(), Rect::um(-1.0, -1.0, 1.0, 1.0))], cell_metal: Drawing::new("block_cells") }
     }
 
     #[test]

@@ -50,7 +50,7 @@ The crates come from the Rust package registry: gds21 0.2, lef21 3.0.0-pre.2 (wi
 | `checks/tfmsl.py` | own layout check: plane and slits under the line, closed guard ring, loop length against the model, leads, straight line |
 | `checks/guard_ring.py`, `checks/rppd_bias.py` | own checks of the lone guard rings (closed ptap ring) and of the rppd cells' substrate tie, which signoff's LVS does not compare |
 | `checks/vco_layout.py` | own check of the VCO block: the plane under every line and its own leads, slits along the strips, the ptap ring around every cell, and every rppd's substrate tie reaching GND |
-| `checks/vco_leads.py` | own check of the VCO's RF leads: every row of `layout/vco_leads.csv` drawn, every piece of RF metal outside the cells and lines recorded in it, and the lead inductance that no line's `lead=` carries held to `[vco.layout.lead_limits_ph]` (a net of one half) and `[vco.layout.shared_lead_limits_ph]` (VTUNE, both banks); rows carried by `bias` (VTUNE from the axis to its pin) are recorded and not counted |
+| `checks/vco_leads.py` | own check of the VCO's RF leads: every row of `layout/vco_leads.csv` drawn, every piece of RF metal that is neither a cell's own (`build/layout/vco_cells.gds`, the placed cells alone) nor a line's recorded in it, and the lead inductance that no line's `lead=` carries held to `[vco.layout.lead_limits_ph]` (a net of one half) and `[vco.layout.shared_lead_limits_ph]` (VTUNE, both banks); rows carried by `bias` (VTUNE from the axis to its pin) are recorded and not counted |
 | `checks/vco_zero.py` | the VCO's X1 + X2 zero against its transient frequency at tt, within 5 %, after `signoff run signoff/vco_schematic.toml` |
 | `extract/magic_cap.tcl` | Magic extraction of a cell's capacitance, for the own capacitance check |
 | `extract/tfmsl_field.py` | 2D field solution of the line's cross-section from the kit's typical stack, against the closed form |
