@@ -372,7 +372,7 @@ names a run or a change, it was done here afterwards.
    * - W3
      - high
      - The margins are spent before extraction: the counted leads alone lower the centre by about 8 % and the slow_hot port power to -5.47 dBm against -6 dBm; the OUT limit of 150 pH has no run behind it.
-     - The bench now adds the uncounted leads too (``--add``) and puts an inductor between C_D and the port (``--port``). With every lead the centre falls to 31.9 to 33.6 GHz (under 34 GHz at every corner) and the buffer's Vbc reaches 0.44 to 0.50 V at tt and fast_cold. The port lead raises the buffer's Vbc: 40 pH misses buffer_vbc at fast_cold (0.312 V), so the OUT limit went from 150 pH (set by hand) to 20 pH (0.292 V), and the drawn 128.6 pH is a listed miss on each output. The extraction issue retunes L_B, the varactor and C_D with these leads in its netlist.
+     - The bench now adds the uncounted leads too (``--add``) and puts an inductor between C_D and the port (``--port``). With every lead the centre falls to 31.9 to 33.6 GHz (under 34 GHz at every corner) and the buffer's Vbc reaches 0.44 to 0.50 V at tt and fast_cold. The port lead raises the buffer's Vbc: 40 pH misses buffer_vbc at fast_cold (0.312 V), so the OUT limit went from 150 pH (set from the port line's impedance, with no run) to 20 pH (0.292 V), and the drawn 128.6 pH is a listed miss on each output. The extraction issue retunes L_B, the varactor and C_D with these leads in its netlist.
      - ``python3 benches/vco_lead_sensitivity.py --counted layout/vco_leads.csv --add ...`` and ``--port`` (figures in ``doc/vco_layout.rst``); ``make check-vco-leads`` (limit/OUT* listed misses); rows wait in ``vco:spec:*``.
    * - W4
      - high

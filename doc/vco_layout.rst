@@ -71,7 +71,7 @@ first floorplan   2283 fF         2085 fF            91.3 %
 finished          2019 fF         1842 fF            91.2 %
 ================  ==============  =================  =======
 
-On the first floorplan both sums came from Magic run by hand with the same script (the make target came after).
+On the first floorplan both sums came from Magic with the same script, run before the make target existed.
 signoff's own count, read from probe runs whose extracted netlist held no capacitor, was 2283 fF and 2019 fF. The
 lines' plate capacitance is only about 200 fF of the whole. The rest is the bias routing, the pairs' and the
 mirrors' wiring, the channels and the straps, which the project's extraction holds too. So the count does not
@@ -151,7 +151,7 @@ own spreading current is counted nowhere, so the check would pass and the induct
 the array, feeding every row from above, is the change to try; it is not done here (design review, W4).
 
 The output run is a 5 um TopMetal2 strip over the plane from C_D to the pin on the top edge, about 60 ohm and 15
-degrees long at 38 GHz. The OUT limit was first set at 150 pH from that by hand. A run with an inductor between each
+degrees long at 38 GHz. The OUT limit was first set at 150 pH from that impedance, with no run. A run with an inductor between each
 C_D and its 50 ohm port (``python3 benches/vco_lead_sensitivity.py --port L``, tran at three corners) shows that
 the port lead tunes out part of C_D's reactance: the power rises, and so does the buffer's Vbc:
 
