@@ -101,7 +101,7 @@ def read_instance(path):
 
 # GDS INPUT
 
-def read_cell(path, name):
+def read_layout(path):
     if not path.is_file():
         raise InputError(f"missing {path}")
     layout = db.Layout()
@@ -109,6 +109,11 @@ def read_cell(path, name):
         layout.read(str(path))
     except RuntimeError as error:
         raise InputError(f"cannot read {path}: {error}") from None
+    return layout
+
+
+def read_cell(path, name):
+    layout = read_layout(path)
     if not layout.has_cell(name):
         raise InputError(f"{path} has no cell {name}")
     return layout, layout.cell(name)

@@ -10,7 +10,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from tfmsl import IND_MARKER, InputError, Report, labels, read_cell  # noqa: E402
+from tfmsl import IND_MARKER, InputError, Report, labels, read_cell, read_layout  # noqa: E402
 
 # Metal stack from Metal1 up: LEF name, drawing layer, typical thickness in um
 METALS = [
@@ -330,13 +330,7 @@ def sliver_of(layout, leftover, rows):
 # The cells' own metal, level by level, from the GDS that the build writes of the placed cells alone, in the block's
 # coordinates: the block's metal is what is left, over a cell's outline too.
 def cell_metal(path):
-    if not path.is_file():
-        raise InputError(f"missing {path}")
-    cells = db.Layout()
-    try:
-        cells.read(str(path))
-    except RuntimeError as error:
-        raise InputError(f"cannot read {path}: {error}") from None
+    cells = read_layout(path)
     tops = cells.top_cells()
     if len(tops) != 1:
         raise InputError(f"{path} holds {len(tops)} top cells, not one")

@@ -1,5 +1,3 @@
-import csv
-import os
 import random
 import re
 import shutil
@@ -11,11 +9,14 @@ from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import vco_block  # noqa: E402
+from vco_block import corners, read_rows, run  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 CHECK = ROOT / "checks" / "vco_layout.py"
 MUTATE = ROOT / "tests" / "mutate_gds.py"
-SPIRELAY = ROOT / "target" / "release" / "spirelay"
-DESIGN = "designs/vco38.toml"
 CELL = "vco"
 LINES = ("XLBP", "XLBN", "XLEP", "XLEN", "XLC1P", "XLC1N", "XLC2P", "XLC2N", "XLC3P", "XLC3N")
 BANK = "vco_bank_p"
@@ -24,33 +25,12 @@ PLANE_MARGIN = 2.0  # um
 RING_LAYERS = ("1/0", "14/0", "6/0", "8/0")
 
 
-def run(command, **options):
-    result = subprocess.run([str(word) for word in command], cwd=ROOT, capture_output=True, text=True, **options)
-    if result.returncode != 0:
-        raise RuntimeError(f"{' '.join(map(str, command))} failed:\n{result.stdout}{result.stderr}")
-
-
-def read_rows(path):
-    return list(csv.DictReader(line for line in path.read_text().splitlines() if not line.startswith("#")))
-
-
-def corners(row):
-    return tuple(float(row[key]) for key in ("x0_um", "y0_um", "x1_um", "y1_um"))
-
-
 class VcoLayoutCheck(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         cls.work = Path(tempfile.mkdtemp(prefix="vco_layout_check_"))
-        devices = cls.work / "pcells"
-        (cls.work / "tmp").mkdir()
-        environment = dict(os.environ, TMPDIR=str(cls.work / "tmp"),
-                           KLAYOUT_PATH=f"{os.environ.get('PDK_ROOT', '')}/ihp-sg13g2/libs.tech/klayout")
         try:
-            run([SPIRELAY, "pcells", DESIGN, "--out", devices / "list.txt"])
-            run(["klayout", "-zz", "-r", "pcells/devices.py", "-rd", f"list={devices / 'list.txt'}",
-                 "-rd", f"out={devices}"], env=environment)
-            run([SPIRELAY, "build", DESIGN, "--out", cls.work, "--devices", devices])
+            vco_block.build(cls.work)
             cls.build_error = None
         except (RuntimeError, OSError) as error:
             cls.build_error = str(error)

@@ -2,7 +2,6 @@ import csv
 import io
 import itertools
 import math
-import os
 import random
 import re
 import shutil
@@ -17,8 +16,6 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parent.parent
 CHECK = ROOT / "checks" / "vco_leads.py"
 MUTATE = ROOT / "tests" / "mutate_gds.py"
-SPIRELAY = ROOT / "target" / "release" / "spirelay"
-DESIGN = ROOT / "designs" / "vco38.toml"
 CELL = "vco"
 TANK_NETS = ("b1p", "e1p", "c1p", "c3p")
 TOP_METAL1 = "126/0"
@@ -29,11 +26,10 @@ sys.path.insert(0, str(ROOT / "checks"))
 
 import vco_leads  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "tests"))
 
-def run(command, **options):
-    result = subprocess.run([str(word) for word in command], cwd=ROOT, capture_output=True, text=True, **options)
-    if result.returncode != 0:
-        raise RuntimeError(f"{' '.join(map(str, command))} failed:\n{result.stdout}{result.stderr}")
+import vco_block  # noqa: E402
+from vco_block import DESIGN, corners, read_rows, run  # noqa: E402
 
 
 def strap(line, x0, y0, length, width, along_x=True, metal="TopMetal1", origin="block", net="e1p", carried_by="-"):
@@ -97,9 +93,7 @@ def um(layout, box):
 
 # The cell outlines that the build writes beside the lead table, by name
 def cells_of(path):
-    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
-    rows = list(csv.DictReader(lines))
-    return [(row["cell"], tuple(float(row[key]) for key in ("x0_um", "y0_um", "x1_um", "y1_um"))) for row in rows]
+    return [(row["cell"], corners(row)) for row in read_rows(path)]
 
 
 def outlines_of(path):
@@ -110,15 +104,8 @@ class VcoLeadsCheck(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         cls.work = Path(tempfile.mkdtemp(prefix="vco_leads_check_"))
-        devices = cls.work / "pcells"
-        (cls.work / "tmp").mkdir()
-        environment = dict(os.environ, TMPDIR=str(cls.work / "tmp"),
-                           KLAYOUT_PATH=f"{os.environ.get('PDK_ROOT', '')}/ihp-sg13g2/libs.tech/klayout")
         try:
-            run([SPIRELAY, "pcells", DESIGN, "--out", devices / "list.txt"])
-            run(["klayout", "-zz", "-r", "pcells/devices.py", "-rd", f"list={devices / 'list.txt'}",
-                 "-rd", f"out={devices}"], env=environment)
-            run([SPIRELAY, "build", DESIGN, "--out", cls.work, "--devices", devices])
+            vco_block.build(cls.work)
             cls.rows = vco_leads.read_leads(cls.work / "layout" / "vco_leads.csv")
             cls.limits, cls.shared = vco_leads.read_limits(DESIGN)
             cls.strap_end = cls.free_strap_end()
