@@ -4,8 +4,8 @@ Run after `make build`: python3 benches/vco_lead_sensitivity.py [--inductance 10
 both halves of the schematic in build/spice/vco.spice, runs `signoff sim` on the zin bench (and on tran for the
 limiter case) at tt, and restores the schematic. With --counted layout/vco_leads.csv it gives every line the lead
 that the layout counts for it instead, and runs tran at the three corners; --add CASE=L adds L on a path to that
-run (repeatable), for the leads that the layout leaves uncounted. With --port L it puts L between each coupling MIM and its port and runs tran at the three
-corners for the port power.
+run (repeatable), for the leads that the layout leaves uncounted. With --port L it puts L between each coupling MIM and
+its port line and runs tran at the three corners for the port power.
 """
 import argparse
 import re
@@ -28,8 +28,8 @@ CASES = {
     "buffer_collector": ("XQ3{S}", 1, "c3{s}"),
 }
 LIMITER = [("XDLP b1p b1p b1n", "XDLP b1lp b1lp b1ln"), ("XDLN b1n b1n b1p", "XDLN b1ln b1ln b1lp")]
-# Each coupling MIM's port end moves onto a new node, and the inductor joins it to the port.
-PORTS = [(f"XCD{index}{side} o{index}{side.lower()} OUT{index}{side} ", f"OUT{index}{side}") for index in (1, 2) for side in ("P", "N")]
+# Each coupling MIM's port end moves onto a new node, and the inductor joins it to the port line (d1p and so on).
+PORTS = [(f"XCD{index}{side} o{index}{side.lower()} d{index}{side.lower()} ", f"d{index}{side.lower()}") for index in (1, 2) for side in ("P", "N")]
 
 
 class InputError(Exception):
@@ -172,7 +172,7 @@ def main():
                         help="with --counted: L in series on that path too (a case above, or port), for a lead that the "
                              "layout leaves uncounted there; repeat for more paths")
     parser.add_argument("--port", help="run tran at three corners with this inductance between each coupling MIM and "
-                                       "its port, and print the port power")
+                                       "its port line, and print the port power")
     args = parser.parse_args()
     if not SCHEMATIC.is_file():
         print(f"{SCHEMATIC} is missing: run make build first")

@@ -5,7 +5,7 @@ END UNITS
 MACRO vco ; 
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 644.200 BY 502.180 ;
+    SIZE 644.200 BY 553.180 ;
     PIN VCC 
         DIRECTION INOUT ; 
         USE ANALOG ; 
@@ -27,7 +27,7 @@ MACRO vco ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 109.600 492.080 114.600 502.080 ; 
+                RECT 105.100 543.080 119.100 553.080 ; 
         END 
     END OUT1P 
     PIN OUT2P 
@@ -35,7 +35,7 @@ MACRO vco ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 19.600 492.080 24.600 502.080 ; 
+                RECT 15.100 543.080 29.100 553.080 ; 
         END 
     END OUT2P 
     PIN OUT1N 
@@ -43,7 +43,7 @@ MACRO vco ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 529.600 492.080 534.600 502.080 ; 
+                RECT 525.100 543.080 539.100 553.080 ; 
         END 
     END OUT1N 
     PIN OUT2N 
@@ -51,7 +51,7 @@ MACRO vco ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 619.600 492.080 624.600 502.080 ; 
+                RECT 615.100 543.080 629.100 553.080 ; 
         END 
     END OUT2N 
     PIN VTUNE 
@@ -72,17 +72,17 @@ MACRO vco ;
     END GND 
     OBS 
         LAYER Metal1 ;
-            RECT 0.000 0.000 644.200 502.180 ; 
+            RECT 0.000 0.000 644.200 553.180 ; 
         LAYER Metal2 ;
-            RECT 0.000 0.000 644.200 502.180 ; 
+            RECT 0.000 0.000 644.200 553.180 ; 
         LAYER Metal3 ;
-            RECT 0.000 0.000 644.200 502.180 ; 
+            RECT 0.000 0.000 644.200 553.180 ; 
         LAYER Metal4 ;
-            RECT 0.000 0.000 644.200 502.180 ; 
+            RECT 0.000 0.000 644.200 553.180 ; 
         LAYER Metal5 ;
-            RECT 0.000 0.000 644.200 502.180 ; 
+            RECT 0.000 0.000 644.200 553.180 ; 
         LAYER TopMetal1 ;
-            RECT 0.000 0.000 644.200 502.180 ; 
+            RECT 0.000 0.000 644.200 553.180 ; 
         LAYER TopMetal2 ;
             RECT 231.100 288.600 251.100 336.100 ; 
         LAYER TopMetal2 ;
@@ -150,7 +150,23 @@ MACRO vco ;
         LAYER TopMetal2 ;
             RECT 129.700 362.080 132.700 365.080 ; 
         LAYER TopMetal2 ;
-            RECT 109.600 362.080 132.700 367.080 ; 
+            RECT 125.100 450.080 139.100 478.080 ; 
+        LAYER TopMetal2 ;
+            RECT 125.100 483.080 139.100 511.080 ; 
+        LAYER TopMetal2 ;
+            RECT 172.100 450.080 186.100 511.080 ; 
+        LAYER TopMetal2 ;
+            RECT 125.100 450.080 186.100 464.080 ; 
+        LAYER TopMetal2 ;
+            RECT 125.100 497.080 186.100 511.080 ; 
+        LAYER TopMetal2 ;
+            RECT 105.100 464.080 125.100 478.080 ; 
+        LAYER TopMetal2 ;
+            RECT 105.100 483.080 125.100 497.080 ; 
+        LAYER TopMetal2 ;
+            RECT 105.100 362.080 132.700 376.080 ; 
+        LAYER TopMetal2 ;
+            RECT 105.100 376.080 119.100 464.080 ; 
         LAYER TopMetal2 ;
             RECT 69.600 380.080 92.100 385.080 ; 
         LAYER TopMetal2 ;
@@ -168,7 +184,23 @@ MACRO vco ;
         LAYER TopMetal2 ;
             RECT 39.700 362.080 42.700 365.080 ; 
         LAYER TopMetal2 ;
-            RECT 19.600 362.080 42.700 367.080 ; 
+            RECT 35.100 450.080 49.100 478.080 ; 
+        LAYER TopMetal2 ;
+            RECT 35.100 483.080 49.100 511.080 ; 
+        LAYER TopMetal2 ;
+            RECT 82.100 450.080 96.100 511.080 ; 
+        LAYER TopMetal2 ;
+            RECT 35.100 450.080 96.100 464.080 ; 
+        LAYER TopMetal2 ;
+            RECT 35.100 497.080 96.100 511.080 ; 
+        LAYER TopMetal2 ;
+            RECT 15.100 464.080 35.100 478.080 ; 
+        LAYER TopMetal2 ;
+            RECT 15.100 483.080 35.100 497.080 ; 
+        LAYER TopMetal2 ;
+            RECT 15.100 362.080 42.700 376.080 ; 
+        LAYER TopMetal2 ;
+            RECT 15.100 376.080 29.100 464.080 ; 
         LAYER TopMetal2 ;
             RECT 393.100 288.600 413.100 336.100 ; 
         LAYER TopMetal2 ;
@@ -236,7 +268,23 @@ MACRO vco ;
         LAYER TopMetal2 ;
             RECT 511.500 362.080 514.500 365.080 ; 
         LAYER TopMetal2 ;
-            RECT 511.500 362.080 534.600 367.080 ; 
+            RECT 505.100 450.080 519.100 478.080 ; 
+        LAYER TopMetal2 ;
+            RECT 505.100 483.080 519.100 511.080 ; 
+        LAYER TopMetal2 ;
+            RECT 458.100 450.080 472.100 511.080 ; 
+        LAYER TopMetal2 ;
+            RECT 458.100 450.080 519.100 464.080 ; 
+        LAYER TopMetal2 ;
+            RECT 458.100 497.080 519.100 511.080 ; 
+        LAYER TopMetal2 ;
+            RECT 519.100 464.080 539.100 478.080 ; 
+        LAYER TopMetal2 ;
+            RECT 519.100 483.080 539.100 497.080 ; 
+        LAYER TopMetal2 ;
+            RECT 511.500 362.080 539.100 376.080 ; 
+        LAYER TopMetal2 ;
+            RECT 525.100 376.080 539.100 464.080 ; 
         LAYER TopMetal2 ;
             RECT 552.100 380.080 574.600 385.080 ; 
         LAYER TopMetal2 ;
@@ -254,7 +302,23 @@ MACRO vco ;
         LAYER TopMetal2 ;
             RECT 601.500 362.080 604.500 365.080 ; 
         LAYER TopMetal2 ;
-            RECT 601.500 362.080 624.600 367.080 ; 
+            RECT 595.100 450.080 609.100 478.080 ; 
+        LAYER TopMetal2 ;
+            RECT 595.100 483.080 609.100 511.080 ; 
+        LAYER TopMetal2 ;
+            RECT 548.100 450.080 562.100 511.080 ; 
+        LAYER TopMetal2 ;
+            RECT 548.100 450.080 609.100 464.080 ; 
+        LAYER TopMetal2 ;
+            RECT 548.100 497.080 609.100 511.080 ; 
+        LAYER TopMetal2 ;
+            RECT 609.100 464.080 629.100 478.080 ; 
+        LAYER TopMetal2 ;
+            RECT 609.100 483.080 629.100 497.080 ; 
+        LAYER TopMetal2 ;
+            RECT 601.500 362.080 629.100 376.080 ; 
+        LAYER TopMetal2 ;
+            RECT 615.100 376.080 629.100 464.080 ; 
         LAYER TopMetal2 ;
             RECT 321.100 265.600 323.100 281.600 ; 
         LAYER TopMetal2 ;
@@ -276,13 +340,13 @@ MACRO vco ;
         LAYER TopMetal2 ;
             RECT 320.600 2.100 323.600 5.100 ; 
         LAYER TopMetal2 ;
-            RECT 109.600 362.080 114.600 502.080 ; 
+            RECT 105.100 497.080 119.100 553.080 ; 
         LAYER TopMetal2 ;
-            RECT 19.600 362.080 24.600 502.080 ; 
+            RECT 15.100 497.080 29.100 553.080 ; 
         LAYER TopMetal2 ;
-            RECT 529.600 362.080 534.600 502.080 ; 
+            RECT 525.100 497.080 539.100 553.080 ; 
         LAYER TopMetal2 ;
-            RECT 619.600 362.080 624.600 502.080 ; 
+            RECT 615.100 497.080 629.100 553.080 ; 
     END 
 END vco 
 END LIBRARY 

@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CHECK = ROOT / "checks" / "vco_layout.py"
 MUTATE = ROOT / "tests" / "mutate_gds.py"
 CELL = "vco"
-LINES = ("XLBP", "XLBN", "XLEP", "XLEN", "XLC1P", "XLC1N", "XLC2P", "XLC2N", "XLC3P", "XLC3N")
+LINES = ("XLBP", "XLBN", "XLEP", "XLEN", "XLC1P", "XLC1N", "XLC2P", "XLC2N", "XLC3P", "XLC3N", "XLO1P", "XLO1N", "XLO2P", "XLO2N")
 BANK = "vco_bank_p"
 SLIT_WIDTH = 2.8  # Slt.a, um
 PLANE_MARGIN = 2.0  # um
@@ -117,6 +117,28 @@ class VcoLayoutCheck(unittest.TestCase):
         for name in ("vco_bank_p", "vco_bank_n", "vco_rsu"):
             self.assertItem(items, f"{CELL}/{name}/rppd", "PASS", "reaching GND")
         self.assertTrue(all(status == "PASS" for found in items.values() for status, _ in found), items)
+
+    # PORT LINES
+    # A port line of 14 um strip overhangs the 50 um output loop under it; its side may reach 65 um before its
+    # marker comes within the wide TopMetal2 space (5 um) of the next output column.
+
+    def build_with_port_side(self, side):
+        design = self.folder / "vco_port.toml"
+        text = vco_block.DESIGN.read_text()
+        old = "port = { width_um = 14.0, outer_um = 61.0,"
+        self.assertIn(old, text)
+        design.write_text(text.replace(old, f"port = {{ width_um = 14.0, outer_um = {side},"))
+        return subprocess.run([str(vco_block.SPIRELAY), "build", str(design), "--out", str(self.folder / "build"),
+                               "--devices", str(self.work / "pcells")], capture_output=True, text=True, timeout=120)
+
+    def test_port_line_at_the_widest_side_builds(self):
+        result = self.build_with_port_side(65.0)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+
+    def test_port_line_just_too_wide_is_refused(self):
+        result = self.build_with_port_side(65.5)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("LO2 of 65.5 um side reaches within 5 um of the loop or output column to its right", result.stdout + result.stderr)
 
     # PLANE
 

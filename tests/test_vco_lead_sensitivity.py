@@ -21,10 +21,14 @@ XQ1P c1p b1p e1p GND npn13G2 Nx=10
 XQ1N c1n b1n e1n GND npn13G2 Nx=10
 XDLP b1p b1p b1n GND npn13G2 Nx=4
 XDLN b1n b1n b1p GND npn13G2 Nx=4
-XCD1P o1p OUT1P cap_cmim w=9u l=9u
-XCD2P o2p OUT2P cap_cmim w=9u l=9u
-XCD1N o1n OUT1N cap_cmim w=9u l=9u
-XCD2N o2n OUT2N cap_cmim w=9u l=9u
+XCD1P o1p d1p cap_cmim w=9u l=9u
+XLO1P d1p OUT1P GND inductor2 w=14u s=5u d=33u nr_r=1 lead=40u freq=38g
+XCD2P o2p d2p cap_cmim w=9u l=9u
+XLO2P d2p OUT2P GND inductor2 w=14u s=5u d=33u nr_r=1 lead=40u freq=38g
+XCD1N o1n d1n cap_cmim w=9u l=9u
+XLO1N d1n OUT1N GND inductor2 w=14u s=5u d=33u nr_r=1 lead=40u freq=38g
+XCD2N o2n d2n cap_cmim w=9u l=9u
+XLO2N d2n OUT2N GND inductor2 w=14u s=5u d=33u nr_r=1 lead=40u freq=38g
 .ends vco
 """
 
@@ -76,11 +80,13 @@ class LeadSensitivity(unittest.TestCase):
         text = sensitivity.with_port_inductor(NETLIST, "130p")
         for index in (1, 2):
             for side in ("P", "N"):
-                self.assertIn(f"XCD{index}{side} o{index}{side.lower()} OUT{index}{side}x cap_cmim", text)
-                self.assertIn(f"LSPORTOUT{index}{side} OUT{index}{side}x OUT{index}{side} 130p", text)
+                node = f"d{index}{side.lower()}"
+                self.assertIn(f"XCD{index}{side} o{index}{side.lower()} {node}x cap_cmim", text)
+                self.assertIn(f"LSPORT{node} {node}x {node} 130p", text)
+                self.assertIn(f"XLO{index}{side} {node} OUT{index}{side} GND inductor2", text)
         self.assertIn(".subckt vco VCC GND VTUNE OUT1P OUT1N OUT2P OUT2N\n", text)
         with self.assertRaises(sensitivity.InputError):
-            sensitivity.with_port_inductor(NETLIST.replace("XCD2N o2n OUT2N", "XCD2N o2n OUT2X"), "130p")
+            sensitivity.with_port_inductor(NETLIST.replace("XCD2N o2n d2n", "XCD2N o2n d2x"), "130p")
 
     def test_added_paths_are_read_once_each_and_bad_ones_fail(self):
         self.assertEqual(sensitivity.parse_added(["varactor=13.5p", "port=128.6p"]),

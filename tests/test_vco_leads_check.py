@@ -216,9 +216,9 @@ class VcoLeadsCheck(unittest.TestCase):
     def test_real_block_passes_nets_drawn_counted(self):
         items, notes = self.check(self.case())
         nets = vco_leads.rf_nets(self.limits, self.shared)
-        self.assertEqual(len(nets), 19)
-        self.assertIn("VTUNE", nets)
-        self.assertIn("g1p", nets)
+        self.assertEqual(len(nets), 23)
+        for net in ("VTUNE", "g1p", "d1p", "d2n", "OUT1P"):
+            self.assertIn(net, nets)
         self.assertItem(items, "nets", "PASS")
         self.assertItem(items, "drawn", "PASS")
         for net in nets:

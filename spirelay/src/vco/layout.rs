@@ -627,6 +627,7 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
     let lowest_lead_end = vcc_floor + strap + um(2.0) + lanes_band + um(2.0);
     let row_bottom = (base_marker.y1 + spacing).max(buffer_box.y1 + um(4.0) + um(line("LC2").lead_um)).max(lowest_lead_end + um(line("LC2").lead_um));
     let row_lead_end = row_bottom - um(line("LC2").lead_um);
+    let port_floor = row_bottom + um(line("LC2").outer_width_um.unwrap_or(0.0).max(line("LC3").outer_width_um.unwrap_or(0.0))) + spacing / 2;
     let plane_row = row_lead_end - um(2.0);
     let base_plane = Rect { x0: base_marker.x0 - spacing, y0: base_marker.y0 - spacing, x1: um(BASE_LEAD_END_UM) + um(2.0), y1: plane_row };
 
@@ -635,9 +636,10 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
     let mut vvar_route = vb1f_strap;
     let mut vtune_route = vb1f_strap;
     let mut tail_joint = 0;
-    let mut outputs: Vec<(String, Rect)> = Vec::new();
+    let mut outputs: Vec<(String, String, Rect)> = Vec::new();
     let mut bank_ties: Vec<Rect> = Vec::new();
     let mut row_top = 0;
+    let mut port_top = 0;
     let mut supply_pins = Vec::new();
 
     for side in SIDES {
@@ -800,6 +802,7 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
         // OUTPUT ROW
         // Leads down toward the buffer; A on the inner side. Each A has a lane of its own from the collector tap.
         let mut x_right = -spacing / 2;
+        let mut beside = 0; // what stands right of the next port line: a loop or the last output column
         for (index, prefix) in ROW.iter().enumerate() {
             let output = line(prefix);
             let turned = [Orientation::MirrorX];
@@ -828,6 +831,7 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
             half.cuts(overlap(&rise, &probe.a).ok_or("lane misses its line")?, TM1)?;
 
             if *prefix == "LC1" {
+                beside = probe.marker.x0;
                 // The supply end drops to the VCC strap, which joins the halves on the axis, where the two L_C1
                 // currents meet, and reaches the pins at the block's sides.
                 let drop = Rect { y0: vcc_floor, ..probe.b };
@@ -836,8 +840,8 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
                 supply_pins.push((side, Rect { y0: vcc_floor, y1: vcc_floor + strap, ..probe.b }));
                 continue;
             }
-            let (port, net) = if *prefix == "LC2" { ("OUT1", "o1") } else { ("OUT2", "o2") };
-            let (port, net) = (side.port(port), half.net(net));
+            let branch = if *prefix == "LC2" { 1 } else { 2 };
+            let (port, net, coupled) = (side.port(&format!("OUT{branch}")), half.net(&format!("o{branch}")), half.net(&format!("d{branch}")));
             let cap_box = coupling_cell.bounding_box().ok_or("empty coupling cap")?;
             let cap_at = (probe.b.x0 - um(3.0) - cap_box.x1, row_lead_end + um(2.0) - cap_box.y0);
             let cap = half.put(&coupling_cell, Placement { at: cap_at, orientation: Orientation::R0 });
@@ -849,12 +853,35 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
             half.label(&net, TM1, bridge);
             // Out of the capacitor on Metal5 first, so that the stack stays clear of its top plate.
             let foot = Rect { x0: cap_minus.x0 - um(FOOT_UM), x1: cap_minus.x0, y0: cap_minus.y0, y1: cap_minus.y0 + um(FOOT_UM) };
-            half.lead(&port, M5, Rect { x0: foot.x0, ..cap_minus }, None);
-            half.stack_lead(&port, foot, M5, TM2)?;
+            half.lead(&coupled, M5, Rect { x0: foot.x0, ..cap_minus }, None);
+            half.stack_lead(&coupled, foot, M5, TM2)?;
+
+            // PORT LINE
+            // Above the row, leads facing the column between the loops: A takes the run up from C_D, B goes on up
+            // to the pin. Both runs are drawn at the line's width and carried by its lead=.
+            let port_prefix = format!("LO{branch}");
+            let port_line = line(&port_prefix);
+            let port_name = half.line_name(&port_prefix);
+            let width = um(port_line.width_um);
             let out_x = probe.marker.x0 - spacing / 2;
-            let run = Rect { x0: out_x - strap / 2, x1: foot.x1, y0: foot.y0, y1: foot.y0 + strap };
-            half.lead(&port, TM2, run, None);
-            outputs.push((port.clone(), side.rect(Rect { x0: out_x - strap / 2, x1: out_x + strap / 2, y0: foot.y0, y1: foot.y0 + strap })));
+            let column = (out_x - width / 2, out_x + width / 2);
+            let port_turn = [Orientation::R270, Orientation::MirrorY];
+            let port_shape = probe_of(&turn(&port_line, &port_turn));
+            let port_at = (column.0 - port_shape.a.x0, port_floor - port_shape.marker.y0);
+            let port_probe = half.line(&port_line, &port_prefix, (&coupled, &port), &port_turn, port_at);
+            if port_probe.marker.x1 + um(technology::TOPMETAL2_WIDE_SPACE_UM) > beside {
+                return Err(format!("{port_prefix} of {} um side reaches within {} um of the loop or output column to its right (TM2.bR)", port_line.outer_width_um.unwrap_or(0.0), technology::TOPMETAL2_WIDE_SPACE_UM));
+            }
+            beside = column.0;
+            port_top = port_top.max(port_probe.marker.y1);
+            let run = Rect { x0: column.0, x1: foot.x1, y0: foot.y0, y1: foot.y0 + width };
+            let rise = Rect { x0: column.0, x1: column.1, y0: run.y1, y1: port_probe.a.y0 };
+            for (piece, along_x) in [(run, true), (rise, false)] {
+                half.lead(&coupled, TM2, piece, Some(&port_name));
+                half.block.strips.push((side.rect(piece), along_x));
+            }
+            half.label(&coupled, TM2, run);
+            outputs.push((port.clone(), port_name, side.rect(Rect { x0: column.0, x1: column.1, y0: port_probe.b.y1, y1: port_probe.b.y1 + width })));
         }
     }
 
@@ -1025,10 +1052,12 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
     }
 
     // RING AND PINS
-    // The outputs climb to the top edge between the loops; the ring closes around everything drawn.
-    let top_edge = row_top + spacing;
-    for (port, run) in &outputs {
-        block.lead(port, TM2, Rect { y1: top_edge + um(floorplan.ring_width_um), ..*run }, None);
+    // The port lines' B leads climb to the top edge; the ring closes around everything drawn.
+    let top_edge = row_top.max(port_top) + spacing;
+    for (port, line_name, run) in &outputs {
+        let climb = Rect { y1: top_edge + um(floorplan.ring_width_um), ..*run };
+        block.lead(port, TM2, climb, Some(line_name));
+        block.strips.push((climb, false));
     }
     let bounds = block.drawing.bounding_box().ok_or("empty block")?;
     let inner = Rect { y0: ring_floor, y1: top_edge, x0: bounds.x0.min(edge), x1: bounds.x1.max(-edge) };
@@ -1037,7 +1066,7 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
     ring.draw(&mut block.drawing);
     let outer = ring.outer();
     let pin = um(floorplan.pin_width_um);
-    for (port, run) in &outputs {
+    for (port, _, run) in &outputs {
         block.pin(port, Rect { y0: outer.y1 - pin, y1: outer.y1, ..*run });
     }
     let vtune_pin = Rect { y0: outer.y0, ..vtune_foot };
@@ -1051,7 +1080,7 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
 
     // PLANES
     let planes = [
-        Rect { x0: row_extent - spacing, y0: plane_row, x1: -row_extent + spacing, y1: row_top + spacing },
+        Rect { x0: row_extent - spacing, y0: plane_row, x1: -row_extent + spacing, y1: top_edge },
         base_plane,
         SIDES[1].rect(base_plane),
         Rect { x0: -emitter_marker.x0.abs().max(emitter_marker.x1.abs()) - spacing, y0: emitter_marker.y0 - spacing, x1: emitter_marker.x0.abs().max(emitter_marker.x1.abs()) + spacing, y1: base_plane.y0 },

@@ -35,6 +35,7 @@ pub struct Lines {
     pub collector: LineSize, // L_C1
     pub output1: LineSize,   // L_C2
     pub output2: LineSize,   // L_C3
+    pub port: LineSize,      // L_O1 and L_O2, from each coupling MIM to its port
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Deserialize)]
@@ -244,7 +245,7 @@ impl Vco {
     /// The five lines as TFMSL loops, named after the cell, with their schematic instance prefix.
     pub fn lines(&self) -> Vec<(Tfmsl, &'static str)> {
         let lines = self.lines;
-        [(lines.base, "LB"), (lines.emitter, "LE"), (lines.collector, "LC1"), (lines.output1, "LC2"), (lines.output2, "LC3")]
+        [(lines.base, "LB"), (lines.emitter, "LE"), (lines.collector, "LC1"), (lines.output1, "LC2"), (lines.output2, "LC3"), (lines.port, "LO1"), (lines.port, "LO2")]
             .into_iter()
             .map(|(size, prefix)| {
                 let line = Tfmsl {
@@ -317,8 +318,11 @@ impl Vco {
             text.push_str(&(mim(&format!("CC{out}"), &format!("c3{side}"), "GND", capacitors.collector_shunt_um) + "\n"));
             text.push_str(&(line("LC2", side, &format!("c3{side}"), &format!("o1{side}")) + "\n"));
             text.push_str(&(line("LC3", side, &format!("c3{side}"), &format!("o2{side}")) + "\n"));
-            text.push_str(&(mim(&format!("CD1{out}"), &format!("o1{side}"), &format!("OUT1{out}"), capacitors.coupling_um) + "\n"));
-            text.push_str(&(mim(&format!("CD2{out}"), &format!("o2{side}"), &format!("OUT2{out}"), capacitors.coupling_um) + "\n"));
+            // Each port's 50 ohm path starts at its coupling MIM, so the run to the pin is a line and not a lead.
+            for branch in [1, 2] {
+                text.push_str(&(mim(&format!("CD{branch}{out}"), &format!("o{branch}{side}"), &format!("d{branch}{side}"), capacitors.coupling_um) + "\n"));
+                text.push_str(&(line(&format!("LO{branch}"), side, &format!("d{branch}{side}"), &format!("OUT{branch}{out}")) + "\n"));
+            }
         }
 
         // The limiter conducts at about one Vbe between the bases, so the swing stops short of the core's collector.
@@ -511,7 +515,7 @@ mod tests {
     #[test]
     fn design_reads() {
         let vco = good();
-        assert_eq!(vco.lines().len(), 5);
+        assert_eq!(vco.lines().len(), 7);
         assert!(vco.varactor.fingers > 0);
     }
 
@@ -525,7 +529,7 @@ mod tests {
             assert!(model.is_some(), "not a kit device or line: {line}");
             assert!(!line.contains(" m=") || line.contains("sg13_lv_nmos"), "m= on an own subcircuit: {line}");
         }
-        assert_eq!(text.matches("inductor2").count(), 10);
+        assert_eq!(text.matches("inductor2").count(), 14);
         assert!(text.contains(".subckt vco VCC GND VTUNE OUT1P OUT1N OUT2P OUT2N"));
     }
 
@@ -551,7 +555,7 @@ mod tests {
         let text = good().schematic("test");
         let half = |side: &str| -> Vec<String> {
             let upper = side.to_uppercase();
-            let nodes = ["c1", "b1", "e1", "g1", "c3", "o1", "o2"];
+            let nodes = ["c1", "b1", "e1", "g1", "c3", "o1", "o2", "d1", "d2"];
             let start = text.find(&format!("* HALF {upper}\n")).expect("half section");
             let section = &text[start..];
             let end = section[1..].find("\n* ").map_or(section.len(), |at| at + 1);
@@ -570,7 +574,7 @@ mod tests {
                 .collect()
         };
         assert_eq!(half("p"), half("n"));
-        assert_eq!(half("p").len(), 14);
+        assert_eq!(half("p").len(), 16);
     }
 
     #[test]

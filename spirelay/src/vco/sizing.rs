@@ -606,7 +606,7 @@ pub fn swing(half: &Half, operating: &Operating, clamp: f64, gate_dc: f64, vtune
 
 /// The output side at the oscillation frequency: the core current's fundamental into the buffer's emitter,
 /// and the same current, passed on by the common-base buffer, into L_C1, the collector shunt and the two
-/// port branches.
+/// port branches, each a line, its coupling MIM and the port line into 50 ohm.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Output {
     pub core_collector_v: f64,
@@ -628,11 +628,13 @@ pub fn output(vco: &Vco, devices: &CornerDevices, operating: &Operating, frequen
     let (feed, _) = line_into(&collector.values, collector.length, frequency, None);
     let mut load = inverse(feed) + shunt;
     let mut transfers = Vec::new();
-    for prefix in ["LC2", "LC3"] {
+    for (prefix, port_line) in [("LC2", "LO1"), ("LC3", "LO2")] {
+        let to_port = line(port_line)?;
+        let (port_input, port_transfer) = line_into(&to_port.values, to_port.length, frequency, Some(port));
         let branch = line(prefix)?;
-        let (input, transfer) = line_into(&branch.values, branch.length, frequency, Some(coupling + port));
+        let (input, transfer) = line_into(&branch.values, branch.length, frequency, Some(coupling + port_input));
         load = load + inverse(input);
-        transfers.push(transfer * port / (coupling + port));
+        transfers.push(transfer * port_input / (coupling + port_input) * port_transfer);
     }
     let buffer_v = current * inverse(load).abs();
     let weakest = transfers.iter().map(|transfer| transfer.abs()).fold(f64::INFINITY, f64::min);
