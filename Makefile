@@ -128,7 +128,7 @@ field: $(SPIRELAY) $(SOLVER_PYTHON)
 
 # The measurement scripts of the VCO benches, on generated and planted inputs
 test-benches:
-	python3 -m unittest -v tests/test_vco_zin_post.py tests/test_vco_tran_post.py tests/test_vco_zero.py tests/test_vco_lead_sensitivity.py
+	python3 -m unittest -v tests/test_vco_zin_post.py tests/test_vco_tran_post.py tests/test_vco_zero.py tests/test_vco_lead_sensitivity.py tests/test_vco_matching_line.py
 
 test-field: $(SOLVER_PYTHON)
 	$(SOLVER_PYTHON) -m unittest -v tests/test_tfmsl_field.py

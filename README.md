@@ -45,6 +45,7 @@ The crates come from the Rust package registry: gds21 0.2, lef21 3.0.0-pre.2 (wi
 | `benches/devices/`, `extract/device_table.py`, `models/devices.toml` | decks that measure the kit's devices at three corners, the script that tabulates them, and the table (generated; `make views-devices` after a change) |
 | `benches/vco_*.sp`, `benches/vco_*_post.py` | the VCO benches (generated) and the scripts that measure their runs |
 | `benches/vco_lead_sensitivity.py` | the schematic's frequency and clamp shift from a series inductor on each RF path, or with the leads that the layout counts (`--counted layout/vco_leads.csv`) |
+| `benches/vco_matching_line.py` | the schematic with a matching line L_M drawn between the core collector and the buffer emitter, tran, zin and op at three corners, and the rows that it misses |
 | `models/inductor2.spice` | the line model that the kit's `inductor2` device maps to (generated) |
 | `benches/tfmsl.sp` | the ladder bench (generated) |
 | `checks/tfmsl.py` | own layout check: plane and slits under the line, closed guard ring, loop length against the model, leads, straight line |
