@@ -8,6 +8,7 @@ pub mod rppd_bias;
 pub mod tail_mirror;
 pub mod tfmsl;
 pub mod varactor_array;
+pub mod varactor_pair;
 
 use crate::primitives::pcell::Request;
 use crate::views::gds::Drawing;

@@ -9,6 +9,7 @@ use crate::primitives::rppd_bias::RppdBias;
 use crate::primitives::tail_mirror::TailMirror;
 use crate::primitives::tfmsl::Tfmsl;
 use crate::primitives::varactor_array::VaractorArray;
+use crate::primitives::varactor_pair::VaractorPair;
 use crate::primitives::pmos_mirror::PmosMirror;
 use serde::Deserialize;
 use std::collections::BTreeSet;
@@ -27,6 +28,8 @@ pub struct Primitives {
     pub pmos_mirror: Vec<PmosMirror>,
     #[serde(default)]
     pub varactor_array: Vec<VaractorArray>,
+    #[serde(default)]
+    pub varactor_pair: Vec<VaractorPair>,
     #[serde(default)]
     pub hbt_pair: Vec<HbtPair>,
     #[serde(default)]
@@ -72,6 +75,7 @@ impl Primitives {
         cells.extend(self.tail_mirror.iter().map(|cell| cell as &dyn Primitive));
         cells.extend(self.pmos_mirror.iter().map(|cell| cell as &dyn Primitive));
         cells.extend(self.varactor_array.iter().map(|cell| cell as &dyn Primitive));
+        cells.extend(self.varactor_pair.iter().map(|cell| cell as &dyn Primitive));
         cells.extend(self.hbt_pair.iter().map(|cell| cell as &dyn Primitive));
         cells.extend(self.mim_bypass.iter().map(|cell| cell as &dyn Primitive));
         cells.extend(self.rppd_bias.iter().map(|cell| cell as &dyn Primitive));

@@ -9,8 +9,8 @@ use crate::views::spice::si;
 use serde::Deserialize;
 use std::path::Path;
 
-const GRID: i64 = 5;
-const MAX_FINGERS: u32 = 256;
+pub(crate) const GRID: i64 = 5;
+pub(crate) const MAX_FINGERS: u32 = 256;
 const FINGER_WIDTH_UM: (f64, f64) = (0.15, 10.0);
 const FINGER_LENGTH_UM: (f64, f64) = (0.13, 1.0);
 // Under 2.5 um the cmim PCell's top plate holds one TopVia1 and is 1.26 um wide, under TM1.a; 75 um is MIM.g.
@@ -19,14 +19,14 @@ const BIAS_WIDTH_UM: (f64, f64) = (technology::RPPD_MIN_WIDTH_UM, 10.0);
 const BIAS_LENGTH_UM: (f64, f64) = (technology::RPPD_MIN_LENGTH_UM, 200.0);
 
 // DRAWN SIZES
-const TUNE_BAR_UM: f64 = 0.6;
-const SPINE_UM: f64 = 1.2;
-const SPINE_GAP_UM: f64 = 0.4;
-const ROW_SPACE_UM: f64 = 0.3;
-const RING_MARGIN_UM: f64 = 0.6;
-const RING_WIDTH_UM: f64 = 1.0;
-const CLEARANCE_UM: f64 = 1.0;
-const PORT_UM: f64 = 1.2;
+pub(crate) const TUNE_BAR_UM: f64 = 0.6;
+pub(crate) const SPINE_UM: f64 = 1.2;
+pub(crate) const SPINE_GAP_UM: f64 = 0.4;
+pub(crate) const ROW_SPACE_UM: f64 = 0.3;
+pub(crate) const RING_MARGIN_UM: f64 = 0.6;
+pub(crate) const RING_WIDTH_UM: f64 = 1.0;
+pub(crate) const CLEARANCE_UM: f64 = 1.0;
+pub(crate) const PORT_UM: f64 = 1.2;
 
 pub const PORTS: [&str; 4] = ["TANK", "VVAR", "VTUNE", RING_PORT];
 
@@ -45,16 +45,16 @@ pub struct VaractorArray {
 
 /// One finger as the nmos PCell draws it: its Activ, its gate and the Metal1 of source and drain.
 #[derive(Debug, Clone, Copy, PartialEq)]
-struct Finger {
-    activ: Rect,
-    gate: Rect,
-    source: Rect,
-    drain: Rect,
+pub(crate) struct Finger {
+    pub(crate) activ: Rect,
+    pub(crate) gate: Rect,
+    pub(crate) source: Rect,
+    pub(crate) drain: Rect,
 }
 
 impl Finger {
     /// The kit's PCell at these sizes; fingers under 0.3 um get wider Activ under their contacts.
-    fn nominal(width_um: f64, length_um: f64) -> Finger {
+    pub(crate) fn nominal(width_um: f64, length_um: f64) -> Finger {
         let (w, l) = (technology::dbu(width_um), technology::dbu(length_um));
         let rect = |x0, y0, x1, y1| Rect { x0, y0, x1, y1 };
         if w >= 300 {
@@ -70,7 +70,7 @@ impl Finger {
         }
     }
 
-    fn measure(device: &DeviceCell) -> Result<Finger, String> {
+    pub(crate) fn measure(device: &DeviceCell) -> Result<Finger, String> {
         let at = Placement { at: (0, 0), orientation: Orientation::R0 };
         let activ = device.shapes(technology::ACTIV, &at).into_iter().reduce(|a, b| a.union(&b));
         let gates = device.shapes(technology::GATPOLY, &at);
@@ -82,25 +82,103 @@ impl Finger {
         }
     }
 
-    fn pitch(&self) -> i64 {
+    pub(crate) fn pitch(&self) -> i64 {
         self.drain.x0 - self.source.x0
     }
 
-    fn gate_centre(&self) -> i64 {
+    pub(crate) fn gate_centre(&self) -> i64 {
         (self.gate.x0 + self.gate.x1) / 2
+    }
+}
+
+/// One row of fingers in the frame of its first finger: the gate bar above the Activ, the tune bar below it.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub(crate) struct Row {
+    pub(crate) finger: Finger,
+    pub(crate) per_row: i64,
+    pub(crate) poly_bar_y0: i64,
+    pub(crate) tune_bar_y0: i64,
+    pub(crate) tune_bar_y1: i64,
+}
+
+impl Row {
+    pub(crate) fn new(finger: Finger, per_row: i64) -> Row {
+        let endcap = technology::dbu(technology::METAL1_CONT_ENDCAP_UM);
+        let enclosure = technology::dbu(technology::GATPOLY_CONT_ENCLOSURE_UM);
+
+        // Gate bar above the Activ, its Metal1 clear of the source and drain strips
+        let poly_bar_y0 = snap_up(
+            (finger.activ.y1 + technology::dbu(technology::CONT_GATPOLY_ACTIV_SPACE_UM) - enclosure)
+                .max(finger.source.y1 + technology::dbu(technology::METAL1_MIN_SPACE_UM) - (enclosure - endcap)),
+        );
+        let tune_bar_y1 = finger.gate.y0.min(finger.source.y0);
+        Row { finger, per_row, poly_bar_y0, tune_bar_y0: tune_bar_y1 - technology::dbu(TUNE_BAR_UM), tune_bar_y1 }
+    }
+
+    pub(crate) fn x(&self, index: i64) -> i64 {
+        index * self.finger.pitch()
+    }
+
+    /// The top of the gate bar's Metal1.
+    pub(crate) fn gate_bar_top(&self) -> i64 {
+        self.contacts(0).y1
+    }
+
+    /// The top of the poly bar.
+    pub(crate) fn poly_top(&self) -> i64 {
+        self.poly_bar_y0 + 2 * technology::dbu(technology::GATPOLY_CONT_ENCLOSURE_UM) + technology::dbu(technology::CONT_SIZE_UM)
+    }
+
+    /// The Metal1 over the gate contacts of the row at `dy`, from the first contact to the last.
+    pub(crate) fn contacts(&self, dy: i64) -> Rect {
+        let endcap = technology::dbu(technology::METAL1_CONT_ENDCAP_UM);
+        let contact = technology::dbu(technology::CONT_SIZE_UM);
+        let y0 = dy + self.poly_bar_y0 + technology::dbu(technology::GATPOLY_CONT_ENCLOSURE_UM);
+        let centre = self.finger.gate_centre();
+        Rect { x0: centre - contact / 2 - endcap, y0: y0 - endcap, x1: self.x(self.per_row - 1) + centre + contact / 2 + endcap, y1: y0 + contact + endcap }
+    }
+
+    pub(crate) fn tune_bar(&self, dy: i64, x1: i64) -> Rect {
+        Rect { x0: self.finger.source.x0, y0: dy + self.tune_bar_y0, x1, y1: dy + self.tune_bar_y1 }
+    }
+
+    /// The right edge of the last source or drain strip.
+    pub(crate) fn strips_x1(&self) -> i64 {
+        self.x(self.per_row) + self.finger.source.x1
+    }
+
+    /// Gates to the poly bar, its contacts, and the source and drain strips down to the tune bar; the Metal1 bars
+    /// are the caller's.
+    pub(crate) fn draw(&self, drawing: &mut Drawing, dy: i64) {
+        let finger = self.finger;
+        let enclosure = technology::dbu(technology::GATPOLY_CONT_ENCLOSURE_UM);
+        let half = technology::dbu(technology::CONT_SIZE_UM) / 2;
+        let bar_y0 = dy + self.poly_bar_y0;
+        let contact_y0 = bar_y0 + enclosure;
+        let contact_y1 = contact_y0 + 2 * half;
+        let first = finger.gate_centre();
+        let last = self.x(self.per_row - 1) + finger.gate_centre();
+
+        drawing.rect(technology::GATPOLY, Rect { x0: first - half - enclosure, y0: bar_y0, x1: last + half + enclosure, y1: contact_y1 + enclosure });
+        for index in 0..self.per_row {
+            let dx = self.x(index);
+            let centre = dx + finger.gate_centre();
+            drawing.rect(technology::GATPOLY, Rect { x0: dx + finger.gate.x0, y0: dy + finger.gate.y1.min(self.poly_bar_y0), x1: dx + finger.gate.x1, y1: bar_y0 });
+            drawing.rect(technology::CONT, Rect { x0: centre - half, y0: contact_y0, x1: centre + half, y1: contact_y1 });
+        }
+        for index in 0..=self.per_row {
+            let dx = self.x(index);
+            drawing.rect(technology::METAL1, Rect { x0: dx + finger.source.x0, y0: dy + self.tune_bar_y1, x1: dx + finger.source.x1, y1: dy + finger.source.y0 });
+        }
     }
 }
 
 /// Where the rows, bars, spines and the ring go, from one finger's geometry.
 #[derive(Debug, Clone, Copy, PartialEq)]
 struct Floorplan {
-    finger: Finger,
-    per_row: i64,
+    row: Row,
     rows: i64,
     row_pitch: i64,
-    poly_bar_y0: i64,
-    tune_bar_y0: i64,
-    tune_bar_y1: i64,
     gate_spine: Rect,
     tune_spine: Rect,
     gate_stack: Rect,
@@ -109,118 +187,163 @@ struct Floorplan {
 
 impl Floorplan {
     fn new(finger: Finger, per_row: i64, rows: i64) -> Floorplan {
-        let pitch = finger.pitch();
-        let last = (per_row - 1) * pitch;
-        let endcap = technology::dbu(technology::METAL1_CONT_ENDCAP_UM);
-        let enclosure = technology::dbu(technology::GATPOLY_CONT_ENCLOSURE_UM);
-        let contact = technology::dbu(technology::CONT_SIZE_UM);
-
-        // Gate bar above the Activ, its Metal1 clear of the source and drain strips
-        let poly_bar_y0 = snap_up(
-            (finger.activ.y1 + technology::dbu(technology::CONT_GATPOLY_ACTIV_SPACE_UM) - enclosure)
-                .max(finger.source.y1 + technology::dbu(technology::METAL1_MIN_SPACE_UM) - (enclosure - endcap)),
-        );
-        let gate_bar_top = poly_bar_y0 + 2 * enclosure + contact - (enclosure - endcap);
-        let tune_bar_y1 = finger.gate.y0.min(finger.source.y0);
-        let tune_bar_y0 = tune_bar_y1 - technology::dbu(TUNE_BAR_UM);
-        let row_pitch = snap_up(gate_bar_top + technology::dbu(ROW_SPACE_UM) - tune_bar_y0);
+        let row = Row::new(finger, per_row);
+        let last = row.x(per_row - 1);
+        let row_pitch = snap_up(row.gate_bar_top() + technology::dbu(ROW_SPACE_UM) - row.tune_bar_y0);
         let top_row = (rows - 1) * row_pitch;
 
         // Spines: gate on the left, tune on the right, each with a via pad
         let spine = technology::dbu(SPINE_UM);
         let gap = technology::dbu(SPINE_GAP_UM);
         let gate_x1 = finger.source.x0 - gap;
-        let gate_top = top_row + gate_bar_top;
-        let gate_spine = Rect { x0: gate_x1 - spine, y0: (poly_bar_y0 + enclosure - endcap).min(gate_top - spine), x1: gate_x1, y1: gate_top };
+        let gate_top = top_row + row.gate_bar_top();
+        let gate_spine = Rect { x0: gate_x1 - spine, y0: row.contacts(0).y0.min(gate_top - spine), x1: gate_x1, y1: gate_top };
         let gate_stack = Rect { y0: gate_top - spine, ..gate_spine };
         let tune_x0 = last + finger.activ.x1 + gap;
-        let tune_spine = Rect { x0: tune_x0, y0: tune_bar_y1 - spine, x1: tune_x0 + spine, y1: top_row + tune_bar_y1 };
+        let tune_spine = Rect { x0: tune_x0, y0: row.tune_bar_y1 - spine, x1: tune_x0 + spine, y1: top_row + row.tune_bar_y1 };
 
-        let array = Rect { x0: finger.activ.x0, y0: tune_bar_y0, x1: last + finger.activ.x1, y1: top_row + poly_bar_y0 + 2 * enclosure + contact };
+        let array = Rect { x0: finger.activ.x0, y0: row.tune_bar_y0, x1: last + finger.activ.x1, y1: top_row + row.poly_top() };
         let inner = array.union(&gate_spine).union(&tune_spine).grown(technology::dbu(RING_MARGIN_UM));
-        Floorplan {
-            finger,
-            per_row,
-            rows,
-            row_pitch,
-            poly_bar_y0,
-            tune_bar_y0,
-            tune_bar_y1,
-            gate_spine,
-            tune_spine,
-            gate_stack,
-            ring: GuardRing { inner, width_um: RING_WIDTH_UM },
-        }
+        Floorplan { row, rows, row_pitch, gate_spine, tune_spine, gate_stack, ring: GuardRing { inner, width_um: RING_WIDTH_UM } }
     }
 
     /// Each row's Metal1 gate bar and tune bar, where they meet their spines.
     fn bars(&self, row: i64) -> (Rect, Rect) {
-        let (_, dy) = self.at(0, row);
-        let enclosure = technology::dbu(technology::GATPOLY_CONT_ENCLOSURE_UM);
-        let endcap = technology::dbu(technology::METAL1_CONT_ENDCAP_UM);
-        let contact = technology::dbu(technology::CONT_SIZE_UM);
-        let contact_y0 = dy + self.poly_bar_y0 + enclosure;
-        let last = self.at(self.per_row - 1, row).0 + self.finger.gate_centre() + contact / 2 + endcap;
-        let gate = Rect { x0: self.gate_spine.x0, y0: contact_y0 - endcap, x1: last, y1: contact_y0 + contact + endcap };
-        let tune = Rect { x0: self.finger.source.x0, y0: dy + self.tune_bar_y0, x1: self.tune_spine.x1, y1: dy + self.tune_bar_y1 };
-        (gate, tune)
-    }
-
-    /// A spine's via window at a bar: the spine's width, centred on the bar, inside the spine.
-    fn window(spine: Rect, bar: Rect) -> Rect {
-        let centre = (bar.y0 + bar.y1) / 2;
-        let half = spine.width() / 2;
-        Rect { y0: (centre - half).max(spine.y0), y1: (centre + half).min(spine.y1), ..spine }
-    }
-
-    fn at(&self, index: i64, row: i64) -> (i64, i64) {
-        (index * self.finger.pitch(), row * self.row_pitch)
+        let dy = row * self.row_pitch;
+        (Rect { x0: self.gate_spine.x0, ..self.row.contacts(dy) }, self.row.tune_bar(dy, self.tune_spine.x1))
     }
 
     fn activ(&self) -> Rect {
-        let (x, y) = self.at(self.per_row - 1, self.rows - 1);
-        Rect { x1: x + self.finger.activ.x1, y1: y + self.finger.activ.y1, ..self.finger.activ }
-    }
-
-    /// The farthest any Activ of the array lies from the ring's Activ.
-    fn reach(&self) -> i64 {
-        let (activ, ring) = (self.activ(), self.ring.inner);
-        let (cx, cy) = ring.centre();
-        let x = cx.clamp(activ.x0, activ.x1);
-        let y = cy.clamp(activ.y0, activ.y1);
-        (x - ring.x0).min(ring.x1 - x).min(y - ring.y0).min(ring.y1 - y)
+        let finger = self.row.finger;
+        Rect { x1: self.row.x(self.row.per_row - 1) + finger.activ.x1, y1: (self.rows - 1) * self.row_pitch + finger.activ.y1, ..finger.activ }
     }
 
     fn draw_row(&self, drawing: &mut Drawing, row: i64) {
-        let finger = self.finger;
-        let (_, dy) = self.at(0, row);
-        let enclosure = technology::dbu(technology::GATPOLY_CONT_ENCLOSURE_UM);
-        let endcap = technology::dbu(technology::METAL1_CONT_ENDCAP_UM);
-        let half = technology::dbu(technology::CONT_SIZE_UM) / 2;
-        let bar_y0 = dy + self.poly_bar_y0;
-        let contact_y0 = bar_y0 + enclosure;
-        let contact_y1 = contact_y0 + 2 * half;
-        let first = finger.gate_centre();
-        let last = self.at(self.per_row - 1, row).0 + finger.gate_centre();
-
-        // Gates to the gate bar
-        drawing.rect(technology::GATPOLY, Rect { x0: first - half - enclosure, y0: bar_y0, x1: last + half + enclosure, y1: contact_y1 + enclosure });
-        for index in 0..self.per_row {
-            let (dx, _) = self.at(index, row);
-            let centre = dx + finger.gate_centre();
-            drawing.rect(technology::GATPOLY, Rect { x0: dx + finger.gate.x0, y0: dy + finger.gate.y1.min(self.poly_bar_y0), x1: dx + finger.gate.x1, y1: bar_y0 });
-            drawing.rect(technology::CONT, Rect { x0: centre - half, y0: contact_y0, x1: centre + half, y1: contact_y1 });
-        }
-        drawing.rect(technology::METAL1, Rect { x0: self.gate_spine.x0, y0: contact_y0 - endcap, x1: last + half + endcap, y1: contact_y1 + endcap });
-
-        // Sources and drains to the tune bar
-        let strip_y1 = dy + finger.source.y0;
-        for index in 0..=self.per_row {
-            let (dx, _) = self.at(index, row);
-            drawing.rect(technology::METAL1, Rect { x0: dx + finger.source.x0, y0: dy + self.tune_bar_y1, x1: dx + finger.source.x1, y1: strip_y1 });
-        }
-        drawing.rect(technology::METAL1, Rect { x0: finger.source.x0, y0: dy + self.tune_bar_y0, x1: self.tune_spine.x1, y1: dy + self.tune_bar_y1 });
+        self.row.draw(drawing, row * self.row_pitch);
+        let (gate, tune) = self.bars(row);
+        drawing.rect(technology::METAL1, gate);
+        drawing.rect(technology::METAL1, tune);
     }
+}
+
+/// A spine's via window at a bar: the spine's width, centred on the bar, inside the spine.
+pub(crate) fn window(spine: Rect, bar: Rect) -> Rect {
+    let centre = (bar.y0 + bar.y1) / 2;
+    let half = spine.width() / 2;
+    Rect { y0: (centre - half).max(spine.y0), y1: (centre + half).min(spine.y1), ..spine }
+}
+
+/// The farthest any Activ inside a ring lies from the ring's Activ.
+pub(crate) fn reach(activ: Rect, ring: Rect) -> i64 {
+    let (cx, cy) = ring.centre();
+    let x = cx.clamp(activ.x0, activ.x1);
+    let y = cy.clamp(activ.y0, activ.y1);
+    (x - ring.x0).min(ring.x1 - x).min(y - ring.y0).min(ring.y1 - y)
+}
+
+pub(crate) fn latch_up(name: &str, fingers: u32, rows: u32, reach: i64) -> Result<(), String> {
+    if reach > technology::dbu(technology::LATCH_UP_REACH_UM) {
+        return Err(format!(
+            "{name}: {fingers} fingers in {rows} rows leave Activ {:.2} um from the ptap ring, over the {} um of LU.b; choose rows that make the array narrower in one direction",
+            reach as f64 / technology::DBU_PER_UM,
+            technology::LATCH_UP_REACH_UM
+        ));
+    }
+    Ok(())
+}
+
+/// The checks that a bank's description shares with a differential pair's, `sizes` in the order finger width,
+/// finger length, series cap, bias width, bias length.
+pub(crate) fn check_description(name: &str, fingers: u32, rows: u32, sizes: [f64; 5]) -> Result<(), String> {
+    primitives::check_name(name)?;
+    if !(1..=MAX_FINGERS).contains(&fingers) {
+        return Err(format!("{name}: fingers = {fingers} must be from 1 to {MAX_FINGERS}"));
+    }
+    if !(1..=fingers).contains(&rows) || fingers % rows != 0 {
+        return Err(format!("{name}: rows = {rows} must divide the {fingers} fingers evenly"));
+    }
+    // The PCell draws a finger under 0.3 um without contacts when it is off the 10 nm grid.
+    let fields = [
+        ("finger_width_um", FINGER_WIDTH_UM, 0.01),
+        ("finger_length_um", FINGER_LENGTH_UM, 0.01),
+        ("series_cap_um", SERIES_CAP_UM, 0.005),
+        ("bias_width_um", BIAS_WIDTH_UM, 0.005),
+        ("bias_length_um", BIAS_LENGTH_UM, 0.005),
+    ];
+    for ((field, (low, high), grid), value) in fields.into_iter().zip(sizes) {
+        if !(value.is_finite() && value >= low - 1e-9 && value <= high + 1e-9) {
+            return Err(format!("{name}: {field} = {value} must be a number of um from {low} to {high}"));
+        }
+        if ((value / grid).round() * grid - value).abs() > 1e-9 {
+            return Err(format!("{name}: {field} = {value} must be a multiple of {grid} um"));
+        }
+    }
+    let series_cap = sizes[2];
+    if series_cap * series_cap > technology::MIM_MAX_AREA_UM2 + 1e-9 {
+        return Err(format!("{name}: series_cap_um = {series_cap} is over the {} um2 of one MIM (MIM.g)", technology::MIM_MAX_AREA_UM2));
+    }
+    Ok(())
+}
+
+/// The nmos finger, C_S and the gate resistor of a bank, `sizes` in the order of `check_description`.
+pub(crate) fn requests(sizes: [f64; 5]) -> [Request; 3] {
+    let [width, length, series_cap, bias_width, bias_length] = sizes;
+    let cell = format!("varactor_nmos_w{}_l{}", tag(width), tag(length));
+    let nmos = Request::new(&cell, "nmos", &[("w", micro(width)), ("l", micro(length)), ("ng", "1".to_string())]);
+    [nmos, pcell::cmim(series_cap), pcell::rppd(bias_width, bias_length)]
+}
+
+/// Those device cells as pcells/devices.py wrote them.
+pub(crate) fn read_devices(folder: &Path, sizes: [f64; 5]) -> Result<[DeviceCell; 3], String> {
+    let [nmos, cmim, rppd] = requests(sizes);
+    Ok([DeviceCell::read(folder, &nmos.cell)?.without_pins(), DeviceCell::read(folder, &cmim.cell)?.without_pins(), DeviceCell::read(folder, &rppd.cell)?.without_pins()])
+}
+
+/// What `feed` drew left of the ring: the gate resistor's two ends and its strap to the gate stack, and C_S with
+/// the Metal5 sheet from its bottom plate to the gate spine.
+pub(crate) struct Feed {
+    pub(crate) gate_pad: Rect,
+    pub(crate) gate_strap: Rect,
+    pub(crate) bias_end: Rect,
+    pub(crate) plate: Rect,
+    pub(crate) sheet: Rect,
+    pub(crate) top_plate: Rect,
+}
+
+/// The gate resistor and C_S left of `ring_x0`, feeding the gate spine and its stack.
+pub(crate) fn feed(drawing: &mut Drawing, rppd: &DeviceCell, cmim: &DeviceCell, ring_x0: i64, stack: Rect, spine: Rect) -> Result<Feed, String> {
+    let clearance = technology::dbu(CLEARANCE_UM);
+
+    // BIAS RESISTOR
+    // Outside the ring, so that the ring stays tight around the fingers for LU.b.
+    let bounds = rppd.bounds();
+    let mut ends = rppd.shapes(technology::METAL1, &Placement { at: (0, 0), orientation: Orientation::R0 });
+    ends.sort_by_key(|rect| rect.y0);
+    let [bottom, top] = ends.as_slice() else {
+        return Err(format!("{}: expected the two Metal1 ends of a straight rppd", rppd.name));
+    };
+    let resistor_at = (ring_x0 - clearance - bounds.x1, stack.y0 - top.y0);
+    drawing.place(rppd, Placement { at: resistor_at, orientation: Orientation::R0 });
+    let gate_pad = Rect { x0: top.x0 + resistor_at.0, y0: stack.y0, x1: top.x1 + resistor_at.0, y1: stack.y1 };
+    drawing.rect(technology::METAL1, gate_pad);
+    fill(drawing, technology::VIA1, gate_pad);
+    let gate_strap = Rect { x1: stack.x1, ..gate_pad };
+    drawing.rect(technology::METAL2, gate_strap);
+
+    // SERIES CAPACITOR
+    let origin = Placement { at: (0, 0), orientation: Orientation::R0 };
+    let plate = cmim.shapes(technology::METAL5, &origin).into_iter().reduce(|a, b| a.union(&b)).ok_or_else(|| format!("{}: no Metal5 plate", cmim.name))?;
+    let at = (resistor_at.0 + bounds.x0 - clearance - plate.x1, stack.y1 - plate.y1);
+    let placement = Placement { at, orientation: Orientation::R0 };
+    drawing.place(cmim, placement);
+    let plate = placement.rect(&plate);
+    let margin = technology::dbu(0.3);
+    // The bottom plate reaches the gate spine along its whole length.
+    let sheet = Rect { x0: plate.x1 - margin, y0: spine.y0.max(plate.y0), x1: stack.x1, y1: stack.y1 };
+    drawing.rect(technology::METAL5, sheet);
+    drawing.rect(technology::METAL5, spine);
+    let top_plate = cmim.shapes(technology::TOPMETAL1, &placement).into_iter().reduce(|a, b| a.union(&b)).ok_or_else(|| format!("{}: no TopMetal1 plate", cmim.name))?;
+    Ok(Feed { gate_pad, gate_strap, bias_end: bottom.moved(resistor_at.0, resistor_at.1), plate, sheet, top_plate })
 }
 
 impl VaractorArray {
@@ -228,17 +351,8 @@ impl VaractorArray {
         self.fingers / self.rows.max(1)
     }
 
-    fn nmos(&self) -> Request {
-        let cell = format!("varactor_nmos_w{}_l{}", tag(self.finger_width_um), tag(self.finger_length_um));
-        Request::new(&cell, "nmos", &[("w", micro(self.finger_width_um)), ("l", micro(self.finger_length_um)), ("ng", "1".to_string())])
-    }
-
-    fn cmim(&self) -> Request {
-        pcell::cmim(self.series_cap_um)
-    }
-
-    fn rppd(&self) -> Request {
-        pcell::rppd(self.bias_width_um, self.bias_length_um)
+    fn sizes(&self) -> [f64; 5] {
+        [self.finger_width_um, self.finger_length_um, self.series_cap_um, self.bias_width_um, self.bias_length_um]
     }
 
     fn floorplan(&self, finger: Finger) -> Floorplan {
@@ -246,18 +360,7 @@ impl VaractorArray {
     }
 
     fn latch_up(&self, plan: &Floorplan) -> Result<(), String> {
-        let reach = plan.reach();
-        if reach > technology::dbu(technology::LATCH_UP_REACH_UM) {
-            return Err(format!(
-                "{}: {} fingers in {} rows leave Activ {:.2} um from the ptap ring, over the {} um of LU.b; choose rows that make the array narrower in one direction",
-                self.name,
-                self.fingers,
-                self.rows,
-                reach as f64 / technology::DBU_PER_UM,
-                technology::LATCH_UP_REACH_UM
-            ));
-        }
-        Ok(())
+        latch_up(&self.name, self.fingers, self.rows, reach(plan.activ(), plan.ring.inner))
     }
 }
 
@@ -267,44 +370,16 @@ impl Primitive for VaractorArray {
     }
 
     fn validate(&self) -> Result<(), String> {
-        let name = &self.name;
-        primitives::check_name(name)?;
-        if !(1..=MAX_FINGERS).contains(&self.fingers) {
-            return Err(format!("{name}: fingers = {} must be from 1 to {MAX_FINGERS}", self.fingers));
-        }
-        if !(1..=self.fingers).contains(&self.rows) || self.fingers % self.rows != 0 {
-            return Err(format!("{name}: rows = {} must divide the {} fingers evenly", self.rows, self.fingers));
-        }
-        // The PCell draws a finger under 0.3 um without contacts when it is off the 10 nm grid.
-        let sizes = [
-            ("finger_width_um", self.finger_width_um, FINGER_WIDTH_UM, 0.01),
-            ("finger_length_um", self.finger_length_um, FINGER_LENGTH_UM, 0.01),
-            ("series_cap_um", self.series_cap_um, SERIES_CAP_UM, 0.005),
-            ("bias_width_um", self.bias_width_um, BIAS_WIDTH_UM, 0.005),
-            ("bias_length_um", self.bias_length_um, BIAS_LENGTH_UM, 0.005),
-        ];
-        for (field, value, (low, high), grid) in sizes {
-            if !(value.is_finite() && value >= low - 1e-9 && value <= high + 1e-9) {
-                return Err(format!("{name}: {field} = {value} must be a number of um from {low} to {high}"));
-            }
-            if ((value / grid).round() * grid - value).abs() > 1e-9 {
-                return Err(format!("{name}: {field} = {value} must be a multiple of {grid} um"));
-            }
-        }
-        if self.series_cap_um * self.series_cap_um > technology::MIM_MAX_AREA_UM2 + 1e-9 {
-            return Err(format!("{name}: series_cap_um = {} is over the {} um2 of one MIM (MIM.g)", self.series_cap_um, technology::MIM_MAX_AREA_UM2));
-        }
+        check_description(&self.name, self.fingers, self.rows, self.sizes())?;
         self.latch_up(&self.floorplan(Finger::nominal(self.finger_width_um, self.finger_length_um)))
     }
 
     fn devices(&self) -> Vec<Request> {
-        vec![self.nmos(), self.cmim(), self.rppd()]
+        requests(self.sizes()).to_vec()
     }
 
     fn draw(&self, devices: &Path) -> Result<Drawing, String> {
-        let nmos = DeviceCell::read(devices, &self.nmos().cell)?.without_pins();
-        let cmim = DeviceCell::read(devices, &self.cmim().cell)?.without_pins();
-        let rppd = DeviceCell::read(devices, &self.rppd().cell)?.without_pins();
+        let [nmos, cmim, rppd] = read_devices(devices, self.sizes())?;
         let plan = self.floorplan(Finger::measure(&nmos)?);
         self.latch_up(&plan)?;
         let mut drawing = Drawing::new(&self.name);
@@ -314,8 +389,8 @@ impl Primitive for VaractorArray {
 
         // FINGERS
         for row in 0..plan.rows {
-            for index in 0..plan.per_row {
-                drawing.place(&nmos, Placement { at: plan.at(index, row), orientation: Orientation::R0 });
+            for index in 0..plan.row.per_row {
+                drawing.place(&nmos, Placement { at: (plan.row.x(index), row * plan.row_pitch), orientation: Orientation::R0 });
             }
             plan.draw_row(&mut drawing, row);
         }
@@ -341,13 +416,13 @@ impl Primitive for VaractorArray {
         let tune_via = Rect { y1: plan.tune_spine.y0 + spine, ..plan.tune_spine };
         for row in 0..plan.rows {
             let (gate_bar, tune_bar) = plan.bars(row);
-            let gate_window = Floorplan::window(plan.gate_spine, gate_bar);
+            let gate_window = window(plan.gate_spine, gate_bar);
             if clear_of(&gate_window, &stack) {
                 for layer in [technology::VIA1, technology::VIA2, technology::VIA3, technology::VIA4] {
                     fill(&mut drawing, layer, gate_window);
                 }
             }
-            let tune_window = Floorplan::window(plan.tune_spine, tune_bar);
+            let tune_window = window(plan.tune_spine, tune_bar);
             if clear_of(&tune_window, &tune_via) {
                 fill(&mut drawing, technology::VIA1, tune_window);
             }
@@ -366,41 +441,13 @@ impl Primitive for VaractorArray {
         drawing.rect(technology::METAL2, tune_pin);
         port_on(&mut drawing, "VTUNE", technology::METAL2_PIN, technology::METAL2_TEXT, technology::LEF_METAL2, tune_pin);
 
-        // BIAS RESISTOR
-        // Outside the ring, so that the ring stays tight around the fingers for LU.b.
-        let bounds = rppd.bounds();
-        let mut ends = rppd.shapes(technology::METAL1, &Placement { at: (0, 0), orientation: Orientation::R0 });
-        ends.sort_by_key(|rect| rect.y0);
-        let [bottom, top] = ends.as_slice() else {
-            return Err(format!("{}: expected the two Metal1 ends of a straight rppd", rppd.name));
-        };
-        let at = (outer.x0 - clearance - bounds.x1, stack.y0 - top.y0);
-        drawing.place(&rppd, Placement { at, orientation: Orientation::R0 });
-        let gate_pad = Rect { x0: top.x0 + at.0, y0: stack.y0, x1: top.x1 + at.0, y1: stack.y1 };
-        drawing.rect(technology::METAL1, gate_pad);
-        fill(&mut drawing, technology::VIA1, gate_pad);
-        let gate_strap = Rect { x1: stack.x1, ..gate_pad };
-        drawing.rect(technology::METAL2, gate_strap);
-        let bias_end = bottom.moved(at.0, at.1);
-        let bias_pin = Rect { y0: bias_end.y1 - port, ..bias_end };
+        // BIAS AND SERIES CAPACITOR
+        let feed = feed(&mut drawing, &rppd, &cmim, outer.x0, stack, plan.gate_spine)?;
+        let bias_pin = Rect { y0: feed.bias_end.y1 - port, ..feed.bias_end };
         drawing.rect(technology::METAL1, bias_pin);
         port_on(&mut drawing, "VVAR", technology::METAL1_PIN, technology::METAL1_TEXT, technology::LEF_METAL1, bias_pin);
-
-        // SERIES CAPACITOR
-        let origin = Placement { at: (0, 0), orientation: Orientation::R0 };
-        let plate = cmim.shapes(technology::METAL5, &origin).into_iter().reduce(|a, b| a.union(&b)).ok_or_else(|| format!("{}: no Metal5 plate", cmim.name))?;
-        let at = (at.0 + bounds.x0 - clearance - plate.x1, stack.y1 - plate.y1);
-        let placement = Placement { at, orientation: Orientation::R0 };
-        drawing.place(&cmim, placement);
-        let plate = placement.rect(&plate);
-        let margin = technology::dbu(0.3);
-        // The bottom plate reaches the gate spine along its whole length.
-        let sheet = Rect { x0: plate.x1 - margin, y0: plan.gate_spine.y0.max(plate.y0), x1: stack.x1, y1: stack.y1 };
-        drawing.rect(technology::METAL5, sheet);
-        drawing.rect(technology::METAL5, plan.gate_spine);
-        drawing.inner_leads.push(InnerLead { node: "G".to_string(), metal: technology::LEF_METAL5, rect: Rect { x0: plate.x1, ..sheet }, flow: Flow::Across });
-        let top_plate = cmim.shapes(technology::TOPMETAL1, &placement).into_iter().reduce(|a, b| a.union(&b)).ok_or_else(|| format!("{}: no TopMetal1 plate", cmim.name))?;
-        port_on(&mut drawing, "TANK", technology::TOPMETAL1_PIN, technology::TOPMETAL1_TEXT, technology::LEF_TOPMETAL1, top_plate);
+        drawing.inner_leads.push(InnerLead { node: "G".to_string(), metal: technology::LEF_METAL5, rect: Rect { x0: feed.plate.x1, ..feed.sheet }, flow: Flow::Across });
+        port_on(&mut drawing, "TANK", technology::TOPMETAL1_PIN, technology::TOPMETAL1_TEXT, technology::LEF_TOPMETAL1, feed.top_plate);
 
         // SUBSTRATE PORT
         let sides = plan.ring.sides();
@@ -411,14 +458,14 @@ impl Primitive for VaractorArray {
             drawing.obstructions.push((technology::LEF_METAL1, side));
         }
         drawing.obstructions.push((technology::LEF_METAL1, plan.ring.inner));
-        drawing.obstructions.push((technology::LEF_METAL1, gate_pad));
-        drawing.obstructions.push((technology::LEF_METAL2, gate_strap));
+        drawing.obstructions.push((technology::LEF_METAL1, feed.gate_pad));
+        drawing.obstructions.push((technology::LEF_METAL2, feed.gate_strap));
         drawing.obstructions.push((technology::LEF_METAL2, tune_strap));
         drawing.obstructions.push((technology::LEF_METAL2, plan.gate_spine));
         drawing.obstructions.push((technology::LEF_METAL2, plan.tune_spine));
         drawing.obstructions.push((technology::LEF_METAL3, plan.gate_spine));
         drawing.obstructions.push((technology::LEF_METAL4, plan.gate_spine));
-        drawing.obstructions.push((technology::LEF_METAL5, plate.union(&sheet).union(&plan.gate_spine)));
+        drawing.obstructions.push((technology::LEF_METAL5, feed.plate.union(&feed.sheet).union(&plan.gate_spine)));
 
         drawing.to_origin();
         Ok(drawing)
@@ -449,7 +496,7 @@ impl Primitive for VaractorArray {
 }
 
 /// Vias of one layer across a pad, at most three rows deep, kept an endcap inside it.
-fn fill(drawing: &mut Drawing, layer: Layer, pad: Rect) {
+pub(crate) fn fill(drawing: &mut Drawing, layer: Layer, pad: Rect) {
     if !matches!(layer, technology::VIA1 | technology::VIA2 | technology::VIA3 | technology::VIA4) {
         drawing.rect(layer, pad);
         return;
@@ -470,22 +517,22 @@ fn fill(drawing: &mut Drawing, layer: Layer, pad: Rect) {
     }
 }
 
-fn port_on(drawing: &mut Drawing, net: &str, pin: Layer, text: Layer, metal: &'static str, rect: Rect) {
+pub(crate) fn port_on(drawing: &mut Drawing, net: &str, pin: Layer, text: Layer, metal: &'static str, rect: Rect) {
     drawing.rect(pin, rect);
     drawing.label(text, net, rect.centre());
     drawing.pins.push(Pin { net: net.to_string(), metal, rect });
 }
 
-fn snap_up(value: i64) -> i64 {
+pub(crate) fn snap_up(value: i64) -> i64 {
     -(-value).div_euclid(GRID) * GRID
 }
 
-fn snap_down(value: i64) -> i64 {
+pub(crate) fn snap_down(value: i64) -> i64 {
     value.div_euclid(GRID) * GRID
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use crate::primitives::registry::Primitives;
 
@@ -608,22 +655,29 @@ bias_length_um = 20.0
     }
 
     fn devices(cell: &VaractorArray, folder: &Path) {
+        stand_ins(folder, cell.sizes());
+    }
+
+    /// The nmos finger, C_S and the gate resistor, `sizes` in the order of `check_description`.
+    pub(crate) fn stand_ins(folder: &Path, sizes: [f64; 5]) {
+        let [finger_width, finger_length, series_cap, bias_width, bias_length] = sizes;
+        let [nmos, cmim, rppd] = requests(sizes);
         std::fs::create_dir_all(folder).unwrap();
-        let finger = Finger::nominal(cell.finger_width_um, cell.finger_length_um);
-        device(folder, &cell.nmos().cell, &[
+        let finger = Finger::nominal(finger_width, finger_length);
+        device(folder, &nmos.cell, &[
             (technology::ACTIV, finger.activ),
             (technology::GATPOLY, finger.gate),
             (technology::METAL1, finger.source),
             (technology::METAL1, finger.drain),
             (technology::METAL1_PIN, finger.source),
         ]);
-        let side = technology::dbu(cell.series_cap_um);
-        device(folder, &cell.cmim().cell, &[
+        let side = technology::dbu(series_cap);
+        device(folder, &cmim.cell, &[
             (technology::METAL5, Rect { x0: -600, y0: -600, x1: side + 600, y1: side + 600 }),
             (technology::TOPMETAL1, Rect { x0: 500, y0: 500, x1: side - 500, y1: side - 500 }),
         ]);
-        let (w, l) = (technology::dbu(cell.bias_width_um), technology::dbu(cell.bias_length_um));
-        device(folder, &cell.rppd().cell, &[
+        let (w, l) = (technology::dbu(bias_width), technology::dbu(bias_length));
+        device(folder, &rppd.cell, &[
             (technology::GATPOLY, Rect { x0: 0, y0: -430, x1: w, y1: l + 430 }),
             (technology::METAL1, Rect { x0: 20, y0: -430, x1: w - 20, y1: -130 }),
             (technology::METAL1, Rect { x0: 20, y0: l + 130, x1: w - 20, y1: l + 430 }),
