@@ -19,7 +19,7 @@ CHECK = ROOT / "checks" / "vco_layout.py"
 MUTATE = ROOT / "tests" / "mutate_gds.py"
 CELL = "vco"
 LINES = ("XLBP", "XLBN", "XLEP", "XLEN", "XLC1P", "XLC1N", "XLC2P", "XLC2N", "XLC3P", "XLC3N")
-BANK = "vco_bank_p"
+BANK = "vco_bank"
 SLIT_WIDTH = 2.8  # Slt.a, um
 PLANE_MARGIN = 2.0  # um
 RING_LAYERS = ("1/0", "14/0", "6/0", "8/0")
@@ -50,8 +50,8 @@ class VcoLayoutCheck(unittest.TestCase):
             touched = db.Region([db.DBox(*corners(row)).to_itype(layout.dbu) for row in rows]).sized(1)
             cls.markers[name] = markers.interacting(touched).bbox().to_dtype(layout.dbu)
         bank = db.DBox(*cls.outlines[BANK]).to_itype(layout.dbu)
-        bodies = db.Region(top.begin_shapes_rec(layout.layer(128, 0))) & db.Region(bank)
-        cls.bank_body = bodies.bbox().to_dtype(layout.dbu)
+        bodies = (db.Region(top.begin_shapes_rec(layout.layer(128, 0))) & db.Region(bank)).merged()
+        cls.bank_body = min((body.bbox() for body in bodies.each()), key=lambda box: box.left).to_dtype(layout.dbu)
         taps = (db.Region(top.begin_shapes_rec(layout.layer(1, 0)))
                 & db.Region(top.begin_shapes_rec(layout.layer(14, 0))) & db.Region(bank)).merged()
         cls.bank_tap = next(taps.each()).bbox().to_dtype(layout.dbu)
@@ -114,7 +114,7 @@ class VcoLayoutCheck(unittest.TestCase):
         for name in LINES:
             self.assertItem(items, f"{CELL}/{name}/plane", "PASS", "lie over Metal1")
         self.assertItem(items, f"{CELL}/ring", "PASS", "ptap ring closed")
-        for name in ("vco_bank_p", "vco_bank_n", "vco_rsu"):
+        for name in (BANK, "vco_rsu"):
             self.assertItem(items, f"{CELL}/{name}/rppd", "PASS", "reaching GND")
         self.assertTrue(all(status == "PASS" for found in items.values() for status, _ in found), items)
 
@@ -188,7 +188,7 @@ class VcoLayoutCheck(unittest.TestCase):
         self.mutate("erase", "14/0", "--box", *self.outlines[BANK])
         items = self.check()
         self.assertItem(items, f"{CELL}/{BANK}/rppd", "FAIL", "no ptap tie")
-        self.assertItem(items, f"{CELL}/vco_bank_n/rppd", "PASS")
+        self.assertItem(items, f"{CELL}/vco_rsu/rppd", "PASS")
 
     def test_bank_tie_cut_from_ground_fails(self):
         tap = self.bank_tap
@@ -196,7 +196,7 @@ class VcoLayoutCheck(unittest.TestCase):
                     "--width", 1, "--clear", "19/0")
         items = self.check()
         self.assertItem(items, f"{CELL}/{BANK}/rppd", "FAIL", "does not reach GND")
-        self.assertItem(items, f"{CELL}/vco_bank_n/rppd", "PASS")
+        self.assertItem(items, f"{CELL}/vco_rsu/rppd", "PASS")
 
     def test_body_over_nwell_fails(self):
         body = self.bank_body

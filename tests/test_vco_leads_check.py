@@ -528,7 +528,7 @@ class VcoLeadsCheck(unittest.TestCase):
     def test_unrecorded_strap_over_a_cell_outline_fails(self):
         layout = db.Layout()
         layout.read(str(self.work / "gds" / f"{CELL}.gds"))
-        bank = next(box for name, box in cells_of(self.work / "layout" / "vco_cells.csv") if name == "vco_bank_p")
+        bank = next(box for name, box in cells_of(self.work / "layout" / "vco_cells.csv") if name == "vco_bank")
         climb = next(row for row in self.rows if row.net == "e1p" and row.metal == "TopMetal2" and row.carried_by == "XLEP"
                      and row.origin == "block")
         # From the climb's top end, 10 um into the bank's outline along its lower edge

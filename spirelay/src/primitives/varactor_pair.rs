@@ -222,11 +222,12 @@ impl Primitive for VaractorPair {
         port_on(&mut drawing, "TANKN", technology::TOPMETAL1_PIN, technology::TOPMETAL1_TEXT, technology::LEF_TOPMETAL1, mirrored(feed.top_plate, plan.axis_x2));
 
         // SUBSTRATE PORT
+        // On the ring's lower side, which a block's ground spine up the axis meets.
         let sides = plan.ring.sides();
-        port_on(&mut drawing, RING_PORT, technology::METAL1_PIN, technology::METAL1_TEXT, technology::LEF_METAL1, sides[1]);
+        port_on(&mut drawing, RING_PORT, technology::METAL1_PIN, technology::METAL1_TEXT, technology::LEF_METAL1, sides[0]);
 
         // OBSTRUCTIONS
-        for side in [sides[0], sides[2], sides[3]] {
+        for side in [sides[1], sides[2], sides[3]] {
             drawing.obstructions.push((technology::LEF_METAL1, side));
         }
         drawing.obstructions.push((technology::LEF_METAL1, plan.ring.inner));

@@ -9,7 +9,7 @@ use crate::primitives::rppd_bias::RppdBias;
 use crate::views::assembly::{Channels, Tap};
 use crate::primitives::tail_mirror::TailMirror;
 use crate::primitives::tfmsl::{draw_slits, Tfmsl};
-use crate::primitives::varactor_array::VaractorArray;
+use crate::primitives::varactor_pair::VaractorPair;
 use crate::primitives::Primitive;
 use crate::technology;
 use crate::vco::Vco;
@@ -18,14 +18,14 @@ use crate::views::gds::{Drawing, Flow, Orientation, Pin, Placement, Rect};
 use serde::Deserialize;
 use std::path::Path;
 
-const VARACTOR_ROWS: u32 = 16;
+const VARACTOR_ROWS: u32 = 8; // a side: the array about as high as C_S, its gate bars short
 const PAIR_DUMMIES: i64 = 1;
 const SOURCES: u32 = 6; // MP1, MP2, MP3, MP4, MP50, MP51
 const MAX_SEGMENT_UM: f64 = 25.0;
 const PAIR_GAP_UM: f64 = 2.0;
 const COLUMNS_UM: [f64; 4] = [-19.0, -14.5, -10.0, -5.5];
 const LIMITER_COLUMNS_UM: [(f64, f64); 2] = [(-7.45, -5.95), (-3.0, -1.2)]; // between the collector columns
-const PLATE_INSET_UM: f64 = 4.0;         // the bank plate's top right corner, below and beside the core
+const PLATE_INSET_UM: f64 = 4.0;         // the bank plates' top edges, below the core
 const BASE_LEAD_END_UM: f64 = -51.0;
 const BASE_LEAD_BOTTOM_UM: f64 = -2.0;   // clears the plate's TopMetal1 under the base reach
 const EMITTER_LEAD_X_UM: f64 = -47.5;
@@ -173,7 +173,7 @@ pub struct Cells {
     pub core: HbtPair,
     pub buffer: HbtPair,
     pub limiter: HbtPair,
-    pub bank: VaractorArray,
+    pub bank: VaractorPair,
     pub base_emitter: MimBypass,
     pub collector_shunt: MimBypass,
     pub coupling: MimBypass,
@@ -195,7 +195,7 @@ impl Cells {
             core: pair("core", vco.transistors.core_emitters),
             buffer: pair("buffer", vco.transistors.buffer_emitters),
             limiter: pair("limiter", vco.transistors.limiter_emitters),
-            bank: VaractorArray {
+            bank: VaractorPair {
                 name: format!("{}_bank", vco.name),
                 fingers: varactor.fingers as u32,
                 finger_width_um: varactor.finger_width_um,
@@ -601,7 +601,7 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
             strip_rows.push((net.to_string(), rect, active));
         }
     }
-    let bank_cell = cells.bank.draw(devices)?.transformed(Placement { at: (0, 0), orientation: Orientation::R270 });
+    let bank_cell = cells.bank.draw(devices)?;
     let base_emitter_cell = cells.base_emitter.draw(devices)?;
     let shunt_cell = cells.collector_shunt.draw(devices)?;
     let coupling_cell = cells.coupling.draw(devices)?.transformed(Placement { at: (0, 0), orientation: Orientation::R270 });
@@ -613,8 +613,8 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
     let base_probe = probe_of(&turn(&base, &base_turn));
     let base_at = (um(BASE_LEAD_END_UM) - base_probe.a.x1, um(BASE_LEAD_BOTTOM_UM) - base_probe.a.y0);
     let base_marker = base_probe.marker.moved(base_at.0, base_at.1);
-    let tank_plate = pin_of(&bank_cell, "TANK")?;
-    let bank_at = (um(-PLATE_INSET_UM) - tank_plate.x1, um(-PLATE_INSET_UM) - tank_plate.y1);
+    let tank_plate = pin_of(&bank_cell, "TANKP")?;
+    let bank_at = (-pin_of(&bank_cell, "VTUNE")?.centre().0, um(-PLATE_INSET_UM) - tank_plate.y1);
     let bank_box = bank_cell.bounding_box().ok_or("empty bank")?.moved(bank_at.0, bank_at.1);
     let emitter_turn = [Orientation::R180];
     let emitter_probe = probe_of(&turn(&emitter, &emitter_turn));
@@ -630,13 +630,32 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
     let plane_row = row_lead_end - um(2.0);
     let base_plane = Rect { x0: base_marker.x0 - spacing, y0: base_marker.y0 - spacing, x1: um(BASE_LEAD_END_UM) + um(2.0), y1: plane_row };
 
+    // BANK
+    // On the axis under the core pair, each half's plate under its emitter stack. The bank's own metal that carries
+    // the tank current goes into the lead table: each gate side as its half's g1 net, the tune bars as VTUNE.
+    let bank = block.put(&bank_cell, Placement { at: bank_at, orientation: Orientation::R0 });
+    for inner in &bank.inner_leads {
+        let net = match inner.node.as_str() {
+            "GP" => "g1p",
+            "GN" => "g1n",
+            "VTUNE" => "VTUNE",
+            other => return Err(format!("the bank names an inner lead on {other}, which the block does not wire")),
+        };
+        let level = assembly::metal(inner.metal)?;
+        let origin = match inner.flow {
+            Flow::Collected => Origin::Cell,
+            Flow::Across => Origin::Pad,
+        };
+        if level == M5 {
+            block.label(net, level, inner.rect);
+        }
+        block.others.push((Lead { net: net.to_string(), metal: level, rect: inner.rect, line: None }, origin));
+    }
+
     let mut row_extent = 0;
     let mut vb1f_strap = Rect { x0: 0, y0: 0, x1: 0, y1: 0 };
-    let mut vvar_route = vb1f_strap;
-    let mut vtune_route = vb1f_strap;
     let mut tail_joint = 0;
     let mut outputs: Vec<(String, Rect)> = Vec::new();
-    let mut bank_ties: Vec<Rect> = Vec::new();
     let mut row_top = 0;
     let mut supply_pins = Vec::new();
 
@@ -706,48 +725,9 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
         half.lead(&e1, M5, between_x(&minus, &e1_stack, &minus), None);
         half.pad(&b1, TM1, between_x(&plus, &landing, &plus));
 
-        // BANK
-        // Turned so that the varactors sit under the plate, whose top right corner meets the emitter stack.
-        let bank = half.put(&bank_cell, Placement { at: bank_at, orientation: Orientation::R0 });
-        let plate = pin_of(&bank, "TANK")?;
-        // The bank's own metal that carries the tank current goes into the lead table: the gate side as the
-        // side's g1 net, the tune side as VTUNE.
-        let g1 = half.net("g1");
-        let mut tune_strip = None;
-        for inner in &bank.inner_leads {
-            let net = match inner.node.as_str() {
-                "G" => g1.clone(),
-                "VTUNE" => "VTUNE".to_string(),
-                other => return Err(format!("the bank names an inner lead on {other}, which the block does not wire")),
-            };
-            let level = assembly::metal(inner.metal)?;
-            let origin = match inner.flow {
-                Flow::Collected => Origin::Cell,
-                Flow::Across => Origin::Pad,
-            };
-            if inner.flow == Flow::Across {
-                half.label(&g1, level, inner.rect);
-            }
-            if net == "VTUNE" && level == 1 {
-                tune_strip = Some(inner.rect);
-            }
-            let lead = Lead { net, metal: level, rect: half.at(inner.rect), line: None };
-            half.block.others.push((lead, origin));
-        }
-        let tune_strip = tune_strip.ok_or("the bank gives no Metal2 strip over its tune spine")?;
-
-        // BANK BIAS
-        // VVAR and VTUNE run to the axis, each on a layer that the bank leaves free at that height.
-        let vvar_pin = pin_of(&bank, "VVAR")?;
-        let vvar_foot = Rect { x0: vvar_pin.x0 + um(0.4), x1: vvar_pin.x0 + um(0.8), ..vvar_pin };
-        assembly::climb(&mut half.block.drawing, side.rect(vvar_foot), M1, M3)?;
-        vvar_route = Rect { x0: vvar_foot.x0, x1: 0, y0: vvar_pin.y0 - um(0.1), y1: vvar_pin.y1 + um(0.1) };
-        half.metal(M3, vvar_route);
-        // VTUNE leaves the tune strip at its end nearest the axis, where the two banks' tank currents meet.
-        vtune_route = Rect { x0: tune_strip.x1 - um(1.0), x1: 0, ..tune_strip };
-        half.lead("VTUNE", 1, vtune_route, None);
-        let tie = pin_of(&bank, "SUB")?;
-        bank_ties.push(side.rect(tie));
+        // BANK PLATE
+        let plate = side.rect(pin_of(&bank, &side.port("TANK"))?);
+        overlap(&e1_plate, &plate).ok_or("the emitter landing misses the bank's plate")?;
 
         // BASE LINE
         // Leads toward the axis, A above B; A lands on the base, B runs to the axis as vb1f.
@@ -859,16 +839,16 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
     }
 
     // GROUND SPINE
-    // Metal1 on the axis joins the rings of the three pairs, the banks' ties and the planes above and below.
+    // Metal1 on the axis joins the rings of the three pairs and the bank's and the planes above and below. It stops
+    // at the bank's ring, inside which the axis holds the varactors' bars.
     let centre_plane_top = emitter_end + um(2.0);
-    block.metal(M1, Rect { x0: -um(0.25), x1: um(0.25), y0: centre_plane_top - um(1.0), y1: plane_row + um(1.0) });
-    if let [left, right] = bank_ties.as_slice() {
-        block.metal(M1, Rect { x0: left.x0, x1: right.x1, y0: left.y0, y1: left.y0 + um(1.0) });
-        block.metal(M1, Rect { x0: left.x0, x1: right.x1, y0: centre_plane_top - um(1.0), y1: left.y0 + um(1.0) });
-    }
+    let bank_tie = pin_of(&bank, "SUB")?;
+    block.metal(M1, Rect { x0: -um(0.25), x1: um(0.25), y0: centre_plane_top - um(1.0), y1: bank_tie.y1 });
+    block.metal(M1, Rect { x0: -um(0.25), x1: um(0.25), y0: bank_box.y1 - um(0.5), y1: plane_row + um(1.0) });
 
     // AXIS
-    // Between the banks each bias net takes a layer of its own; under them they fan out onto Metal4.
+    // Over the bank each bias net takes a metal that the bank leaves free on the axis; under it they fan out onto
+    // Metal4.
     let fan_y = emitter_end - um(AXIS_FAN_UM);
     let buffer_b = [pin_of(&buffer, "B1")?, pin_of(&buffer, "B2")?];
     let vb2_pad = Rect { x0: -um(1.5), x1: um(1.5), y0: buffer_b[0].y0.min(buffer_b[1].y0) - um(0.3), y1: buffer_b[0].y1.max(buffer_b[1].y1) + um(0.3) };
@@ -879,7 +859,7 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
     let spine = |layer: usize, top: i64| (layer, Rect { x0: -um(0.5), x1: um(0.5), y0: fan_y, y1: top });
     let vb1f_stack = Rect { x0: -um(1.0), x1: um(1.0), y0: vb1f_strap.y0 + um(2.0), y1: vb1f_strap.y1 - um(2.0) };
     block.stack(vb1f_stack, M5, TM2)?;
-    let axis = [("vb2", spine(M4, vb2_pad.y0)), ("vb1f", spine(M5, vb1f_stack.y1)), ("vvar", spine(M3, vvar_route.y1)), ("VTUNE", spine(1, vtune_route.y1))];
+    let axis = [("vb2", spine(M4, vb2_pad.y0)), ("vb1f", spine(M5, vb1f_stack.y1)), ("vvar", spine(M3, pin_of(&bank, "VVAR")?.y1)), ("VTUNE", spine(1, pin_of(&bank, "VTUNE")?.y1))];
     // TAIL MIRROR
     // Turned over, so that its ground strip meets the plane above and its reference strip faces the bias row.
     let tail_cell = cells.tail.draw(devices)?.transformed(Placement { at: (0, 0), orientation: Orientation::R180 });
@@ -927,8 +907,8 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
     }
     // The axis nets drop into the upper channel where no stub of the row rises.
     let rising: Vec<i64> = taps.iter().filter(|tap| tap.up).map(|tap| tap.area.centre().0).collect();
-    // VTUNE's metal from the axis, where the banks' tank currents meet, to its pin carries the tune voltage and no
-    // tank current; it goes into the lead table carried by "bias".
+    // VTUNE's metal from the bank's tune strap to its pin carries the tune voltage and no tank current, since the
+    // halves' currents meet across the bank's tune bars; it goes into the lead table carried by "bias".
     let mut bias_leads: Vec<(usize, Rect)> = Vec::new();
     let mut free = (4..=18).flat_map(|x| [um(x as f64), -um(x as f64)]).filter(|x| rising.iter().all(|other| (x - other).abs() >= um(1.5)));
     let mut chosen: Vec<i64> = Vec::new();
