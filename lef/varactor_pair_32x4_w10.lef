@@ -27,7 +27,7 @@ MACRO varactor_pair_32x4_w10 ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal1 ;
-                RECT 0.930 127.390 75.270 201.730 ; 
+                RECT 0.930 129.010 75.270 203.350 ; 
         END 
     END TANKP 
     PIN TANKN 
@@ -35,7 +35,7 @@ MACRO varactor_pair_32x4_w10 ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal1 ;
-                RECT 119.530 127.390 193.870 201.730 ; 
+                RECT 119.530 129.010 193.870 203.350 ; 
         END 
     END TANKN 
     PIN SUB 
@@ -43,12 +43,12 @@ MACRO varactor_pair_32x4_w10 ;
         USE ANALOG ; 
         PORT 
             LAYER Metal1 ;
-                RECT 88.600 203.280 106.200 204.280 ; 
+                RECT 88.600 112.660 106.200 113.660 ; 
         END 
     END SUB 
     OBS 
         LAYER Metal1 ;
-            RECT 88.600 112.660 106.200 113.660 ; 
+            RECT 88.600 203.280 106.200 204.280 ; 
         LAYER Metal1 ;
             RECT 88.600 113.660 89.600 203.280 ; 
         LAYER Metal1 ;
@@ -94,9 +94,9 @@ MACRO varactor_pair_32x4_w10 ;
         LAYER Metal4 ;
             RECT 103.400 114.280 104.600 202.660 ; 
         LAYER Metal5 ;
-            RECT 0.000 114.280 91.400 202.660 ; 
+            RECT 0.000 114.280 91.400 204.280 ; 
         LAYER Metal5 ;
-            RECT 103.400 114.280 194.800 202.660 ; 
+            RECT 103.400 114.280 194.800 204.280 ; 
     END 
 END varactor_pair_32x4_w10 
 END LIBRARY 

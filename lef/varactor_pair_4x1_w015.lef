@@ -27,7 +27,7 @@ MACRO varactor_pair_4x1_w015 ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal1 ;
-                RECT 0.590 5.160 3.110 7.680 ; 
+                RECT 0.590 6.780 3.110 9.300 ; 
         END 
     END TANKP 
     PIN TANKN 
@@ -35,7 +35,7 @@ MACRO varactor_pair_4x1_w015 ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal1 ;
-                RECT 18.930 5.160 21.450 7.680 ; 
+                RECT 18.930 6.780 21.450 9.300 ; 
         END 
     END TANKN 
     PIN SUB 
@@ -43,12 +43,12 @@ MACRO varactor_pair_4x1_w015 ;
         USE ANALOG ; 
         PORT 
             LAYER Metal1 ;
-                RECT 6.600 8.890 15.440 9.890 ; 
+                RECT 6.600 4.400 15.440 5.400 ; 
         END 
     END SUB 
     OBS 
         LAYER Metal1 ;
-            RECT 6.600 4.400 15.440 5.400 ; 
+            RECT 6.600 8.890 15.440 9.890 ; 
         LAYER Metal1 ;
             RECT 6.600 5.400 7.600 8.890 ; 
         LAYER Metal1 ;
@@ -94,9 +94,9 @@ MACRO varactor_pair_4x1_w015 ;
         LAYER Metal4 ;
             RECT 12.640 6.020 13.840 8.270 ; 
         LAYER Metal5 ;
-            RECT 0.000 4.570 9.400 8.270 ; 
+            RECT 0.000 6.020 9.400 9.890 ; 
         LAYER Metal5 ;
-            RECT 12.640 4.570 22.040 8.270 ; 
+            RECT 12.640 6.020 22.040 9.890 ; 
     END 
 END varactor_pair_4x1_w015 
 END LIBRARY 

@@ -5,13 +5,13 @@ END UNITS
 MACRO vco ; 
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 644.200 BY 502.180 ;
+    SIZE 644.200 BY 485.590 ;
     PIN VCC 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 4.100 338.800 14.100 343.800 ; 
+                RECT 4.100 322.210 14.100 327.210 ; 
         END 
     END VCC 
     PIN VCC 
@@ -19,7 +19,7 @@ MACRO vco ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 630.100 338.800 640.100 343.800 ; 
+                RECT 630.100 322.210 640.100 327.210 ; 
         END 
     END VCC 
     PIN OUT1P 
@@ -27,7 +27,7 @@ MACRO vco ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 109.600 492.080 114.600 502.080 ; 
+                RECT 109.600 475.490 114.600 485.490 ; 
         END 
     END OUT1P 
     PIN OUT2P 
@@ -35,7 +35,7 @@ MACRO vco ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 19.600 492.080 24.600 502.080 ; 
+                RECT 19.600 475.490 24.600 485.490 ; 
         END 
     END OUT2P 
     PIN OUT1N 
@@ -43,7 +43,7 @@ MACRO vco ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 529.600 492.080 534.600 502.080 ; 
+                RECT 529.600 475.490 534.600 485.490 ; 
         END 
     END OUT1N 
     PIN OUT2N 
@@ -51,7 +51,7 @@ MACRO vco ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 619.600 492.080 624.600 502.080 ; 
+                RECT 619.600 475.490 624.600 485.490 ; 
         END 
     END OUT2N 
     PIN VTUNE 
@@ -72,33 +72,33 @@ MACRO vco ;
     END GND 
     OBS 
         LAYER Metal1 ;
-            RECT 0.000 0.000 644.200 502.180 ; 
+            RECT 0.000 0.000 644.200 485.590 ; 
         LAYER Metal2 ;
-            RECT 0.000 0.000 644.200 502.180 ; 
+            RECT 0.000 0.000 644.200 485.590 ; 
         LAYER Metal3 ;
-            RECT 0.000 0.000 644.200 502.180 ; 
+            RECT 0.000 0.000 644.200 485.590 ; 
         LAYER Metal4 ;
-            RECT 0.000 0.000 644.200 502.180 ; 
+            RECT 0.000 0.000 644.200 485.590 ; 
         LAYER Metal5 ;
-            RECT 0.000 0.000 644.200 502.180 ; 
+            RECT 0.000 0.000 644.200 485.590 ; 
         LAYER TopMetal1 ;
-            RECT 0.000 0.000 644.200 502.180 ; 
+            RECT 0.000 0.000 644.200 485.590 ; 
         LAYER TopMetal2 ;
-            RECT 231.100 288.600 251.100 336.100 ; 
+            RECT 231.100 272.010 251.100 319.510 ; 
         LAYER TopMetal2 ;
-            RECT 231.100 236.100 251.100 283.600 ; 
+            RECT 231.100 219.510 251.100 267.010 ; 
         LAYER TopMetal2 ;
-            RECT 151.100 236.100 171.100 336.100 ; 
+            RECT 151.100 219.510 171.100 319.510 ; 
         LAYER TopMetal2 ;
-            RECT 151.100 316.100 251.100 336.100 ; 
+            RECT 151.100 299.510 251.100 319.510 ; 
         LAYER TopMetal2 ;
-            RECT 151.100 236.100 251.100 256.100 ; 
+            RECT 151.100 219.510 251.100 239.510 ; 
         LAYER TopMetal2 ;
-            RECT 251.100 288.600 271.100 308.600 ; 
+            RECT 251.100 272.010 271.100 292.010 ; 
         LAYER TopMetal2 ;
-            RECT 251.100 263.600 271.100 283.600 ; 
+            RECT 251.100 247.010 271.100 267.010 ; 
         LAYER TopMetal2 ;
-            RECT 271.100 263.600 322.100 283.600 ; 
+            RECT 271.100 247.010 322.100 267.010 ; 
         LAYER TopMetal2 ;
             RECT 274.600 198.520 302.100 203.520 ; 
         LAYER TopMetal2 ;
@@ -114,77 +114,77 @@ MACRO vco ;
         LAYER TopMetal2 ;
             RECT 264.600 203.520 269.600 223.520 ; 
         LAYER TopMetal2 ;
-            RECT 274.600 223.520 279.600 247.520 ; 
+            RECT 274.600 223.520 279.600 229.730 ; 
         LAYER TopMetal2 ;
-            RECT 264.600 380.080 302.100 385.080 ; 
+            RECT 264.600 363.490 302.100 368.490 ; 
         LAYER TopMetal2 ;
-            RECT 222.100 380.080 259.600 385.080 ; 
+            RECT 222.100 363.490 259.600 368.490 ; 
         LAYER TopMetal2 ;
-            RECT 222.100 455.080 302.100 460.080 ; 
+            RECT 222.100 438.490 302.100 443.490 ; 
         LAYER TopMetal2 ;
-            RECT 297.100 380.080 302.100 460.080 ; 
+            RECT 297.100 363.490 302.100 443.490 ; 
         LAYER TopMetal2 ;
-            RECT 222.100 380.080 227.100 460.080 ; 
+            RECT 222.100 363.490 227.100 443.490 ; 
         LAYER TopMetal2 ;
-            RECT 264.600 360.080 269.600 380.080 ; 
+            RECT 264.600 343.490 269.600 363.490 ; 
         LAYER TopMetal2 ;
-            RECT 254.600 360.080 259.600 380.080 ; 
+            RECT 254.600 343.490 259.600 363.490 ; 
         LAYER TopMetal2 ;
-            RECT 254.600 338.800 259.600 380.080 ; 
+            RECT 254.600 322.210 259.600 363.490 ; 
         LAYER TopMetal2 ;
-            RECT 259.600 338.800 322.100 343.800 ; 
+            RECT 259.600 322.210 322.100 327.210 ; 
         LAYER TopMetal2 ;
-            RECT 159.600 380.080 182.100 385.080 ; 
+            RECT 159.600 363.490 182.100 368.490 ; 
         LAYER TopMetal2 ;
-            RECT 132.100 380.080 154.600 385.080 ; 
+            RECT 132.100 363.490 154.600 368.490 ; 
         LAYER TopMetal2 ;
-            RECT 132.100 425.080 182.100 430.080 ; 
+            RECT 132.100 408.490 182.100 413.490 ; 
         LAYER TopMetal2 ;
-            RECT 177.100 380.080 182.100 430.080 ; 
+            RECT 177.100 363.490 182.100 413.490 ; 
         LAYER TopMetal2 ;
-            RECT 132.100 380.080 137.100 430.080 ; 
+            RECT 132.100 363.490 137.100 413.490 ; 
         LAYER TopMetal2 ;
-            RECT 159.600 360.080 164.600 380.080 ; 
+            RECT 159.600 343.490 164.600 363.490 ; 
         LAYER TopMetal2 ;
-            RECT 149.600 360.080 154.600 380.080 ; 
+            RECT 149.600 343.490 154.600 363.490 ; 
         LAYER TopMetal2 ;
-            RECT 129.700 362.080 132.700 365.080 ; 
+            RECT 129.700 345.490 132.700 348.490 ; 
         LAYER TopMetal2 ;
-            RECT 109.600 362.080 132.700 367.080 ; 
+            RECT 109.600 345.490 132.700 350.490 ; 
         LAYER TopMetal2 ;
-            RECT 69.600 380.080 92.100 385.080 ; 
+            RECT 69.600 363.490 92.100 368.490 ; 
         LAYER TopMetal2 ;
-            RECT 42.100 380.080 64.600 385.080 ; 
+            RECT 42.100 363.490 64.600 368.490 ; 
         LAYER TopMetal2 ;
-            RECT 42.100 425.080 92.100 430.080 ; 
+            RECT 42.100 408.490 92.100 413.490 ; 
         LAYER TopMetal2 ;
-            RECT 87.100 380.080 92.100 430.080 ; 
+            RECT 87.100 363.490 92.100 413.490 ; 
         LAYER TopMetal2 ;
-            RECT 42.100 380.080 47.100 430.080 ; 
+            RECT 42.100 363.490 47.100 413.490 ; 
         LAYER TopMetal2 ;
-            RECT 69.600 360.080 74.600 380.080 ; 
+            RECT 69.600 343.490 74.600 363.490 ; 
         LAYER TopMetal2 ;
-            RECT 59.600 360.080 64.600 380.080 ; 
+            RECT 59.600 343.490 64.600 363.490 ; 
         LAYER TopMetal2 ;
-            RECT 39.700 362.080 42.700 365.080 ; 
+            RECT 39.700 345.490 42.700 348.490 ; 
         LAYER TopMetal2 ;
-            RECT 19.600 362.080 42.700 367.080 ; 
+            RECT 19.600 345.490 42.700 350.490 ; 
         LAYER TopMetal2 ;
-            RECT 393.100 288.600 413.100 336.100 ; 
+            RECT 393.100 272.010 413.100 319.510 ; 
         LAYER TopMetal2 ;
-            RECT 393.100 236.100 413.100 283.600 ; 
+            RECT 393.100 219.510 413.100 267.010 ; 
         LAYER TopMetal2 ;
-            RECT 473.100 236.100 493.100 336.100 ; 
+            RECT 473.100 219.510 493.100 319.510 ; 
         LAYER TopMetal2 ;
-            RECT 393.100 316.100 493.100 336.100 ; 
+            RECT 393.100 299.510 493.100 319.510 ; 
         LAYER TopMetal2 ;
-            RECT 393.100 236.100 493.100 256.100 ; 
+            RECT 393.100 219.510 493.100 239.510 ; 
         LAYER TopMetal2 ;
-            RECT 373.100 288.600 393.100 308.600 ; 
+            RECT 373.100 272.010 393.100 292.010 ; 
         LAYER TopMetal2 ;
-            RECT 373.100 263.600 393.100 283.600 ; 
+            RECT 373.100 247.010 393.100 267.010 ; 
         LAYER TopMetal2 ;
-            RECT 322.100 263.600 373.100 283.600 ; 
+            RECT 322.100 247.010 373.100 267.010 ; 
         LAYER TopMetal2 ;
             RECT 342.100 198.520 369.600 203.520 ; 
         LAYER TopMetal2 ;
@@ -200,73 +200,73 @@ MACRO vco ;
         LAYER TopMetal2 ;
             RECT 374.600 203.520 379.600 223.520 ; 
         LAYER TopMetal2 ;
-            RECT 364.600 223.520 369.600 247.520 ; 
+            RECT 364.600 223.520 369.600 229.730 ; 
         LAYER TopMetal2 ;
-            RECT 342.100 380.080 379.600 385.080 ; 
+            RECT 342.100 363.490 379.600 368.490 ; 
         LAYER TopMetal2 ;
-            RECT 384.600 380.080 422.100 385.080 ; 
+            RECT 384.600 363.490 422.100 368.490 ; 
         LAYER TopMetal2 ;
-            RECT 342.100 455.080 422.100 460.080 ; 
+            RECT 342.100 438.490 422.100 443.490 ; 
         LAYER TopMetal2 ;
-            RECT 342.100 380.080 347.100 460.080 ; 
+            RECT 342.100 363.490 347.100 443.490 ; 
         LAYER TopMetal2 ;
-            RECT 417.100 380.080 422.100 460.080 ; 
+            RECT 417.100 363.490 422.100 443.490 ; 
         LAYER TopMetal2 ;
-            RECT 374.600 360.080 379.600 380.080 ; 
+            RECT 374.600 343.490 379.600 363.490 ; 
         LAYER TopMetal2 ;
-            RECT 384.600 360.080 389.600 380.080 ; 
+            RECT 384.600 343.490 389.600 363.490 ; 
         LAYER TopMetal2 ;
-            RECT 384.600 338.800 389.600 380.080 ; 
+            RECT 384.600 322.210 389.600 363.490 ; 
         LAYER TopMetal2 ;
-            RECT 322.100 338.800 384.600 343.800 ; 
+            RECT 322.100 322.210 384.600 327.210 ; 
         LAYER TopMetal2 ;
-            RECT 462.100 380.080 484.600 385.080 ; 
+            RECT 462.100 363.490 484.600 368.490 ; 
         LAYER TopMetal2 ;
-            RECT 489.600 380.080 512.100 385.080 ; 
+            RECT 489.600 363.490 512.100 368.490 ; 
         LAYER TopMetal2 ;
-            RECT 462.100 425.080 512.100 430.080 ; 
+            RECT 462.100 408.490 512.100 413.490 ; 
         LAYER TopMetal2 ;
-            RECT 462.100 380.080 467.100 430.080 ; 
+            RECT 462.100 363.490 467.100 413.490 ; 
         LAYER TopMetal2 ;
-            RECT 507.100 380.080 512.100 430.080 ; 
+            RECT 507.100 363.490 512.100 413.490 ; 
         LAYER TopMetal2 ;
-            RECT 479.600 360.080 484.600 380.080 ; 
+            RECT 479.600 343.490 484.600 363.490 ; 
         LAYER TopMetal2 ;
-            RECT 489.600 360.080 494.600 380.080 ; 
+            RECT 489.600 343.490 494.600 363.490 ; 
         LAYER TopMetal2 ;
-            RECT 511.500 362.080 514.500 365.080 ; 
+            RECT 511.500 345.490 514.500 348.490 ; 
         LAYER TopMetal2 ;
-            RECT 511.500 362.080 534.600 367.080 ; 
+            RECT 511.500 345.490 534.600 350.490 ; 
         LAYER TopMetal2 ;
-            RECT 552.100 380.080 574.600 385.080 ; 
+            RECT 552.100 363.490 574.600 368.490 ; 
         LAYER TopMetal2 ;
-            RECT 579.600 380.080 602.100 385.080 ; 
+            RECT 579.600 363.490 602.100 368.490 ; 
         LAYER TopMetal2 ;
-            RECT 552.100 425.080 602.100 430.080 ; 
+            RECT 552.100 408.490 602.100 413.490 ; 
         LAYER TopMetal2 ;
-            RECT 552.100 380.080 557.100 430.080 ; 
+            RECT 552.100 363.490 557.100 413.490 ; 
         LAYER TopMetal2 ;
-            RECT 597.100 380.080 602.100 430.080 ; 
+            RECT 597.100 363.490 602.100 413.490 ; 
         LAYER TopMetal2 ;
-            RECT 569.600 360.080 574.600 380.080 ; 
+            RECT 569.600 343.490 574.600 363.490 ; 
         LAYER TopMetal2 ;
-            RECT 579.600 360.080 584.600 380.080 ; 
+            RECT 579.600 343.490 584.600 363.490 ; 
         LAYER TopMetal2 ;
-            RECT 601.500 362.080 604.500 365.080 ; 
+            RECT 601.500 345.490 604.500 348.490 ; 
         LAYER TopMetal2 ;
-            RECT 601.500 362.080 624.600 367.080 ; 
+            RECT 601.500 345.490 624.600 350.490 ; 
         LAYER TopMetal2 ;
-            RECT 321.100 265.600 323.100 281.600 ; 
+            RECT 321.100 249.010 323.100 265.010 ; 
         LAYER TopMetal2 ;
-            RECT 4.100 338.800 259.600 343.800 ; 
+            RECT 4.100 322.210 259.600 327.210 ; 
         LAYER TopMetal2 ;
-            RECT 4.100 5.100 9.100 343.800 ; 
+            RECT 4.100 5.100 9.100 327.210 ; 
         LAYER TopMetal2 ;
             RECT 4.100 5.100 227.180 8.100 ; 
         LAYER TopMetal2 ;
-            RECT 384.600 338.800 640.100 343.800 ; 
+            RECT 384.600 322.210 640.100 327.210 ; 
         LAYER TopMetal2 ;
-            RECT 635.100 5.100 640.100 343.800 ; 
+            RECT 635.100 5.100 640.100 327.210 ; 
         LAYER TopMetal2 ;
             RECT 417.020 5.100 640.100 8.100 ; 
         LAYER TopMetal2 ;
@@ -276,13 +276,13 @@ MACRO vco ;
         LAYER TopMetal2 ;
             RECT 320.600 2.100 323.600 5.100 ; 
         LAYER TopMetal2 ;
-            RECT 109.600 362.080 114.600 502.080 ; 
+            RECT 109.600 345.490 114.600 485.490 ; 
         LAYER TopMetal2 ;
-            RECT 19.600 362.080 24.600 502.080 ; 
+            RECT 19.600 345.490 24.600 485.490 ; 
         LAYER TopMetal2 ;
-            RECT 529.600 362.080 534.600 502.080 ; 
+            RECT 529.600 345.490 534.600 485.490 ; 
         LAYER TopMetal2 ;
-            RECT 619.600 362.080 624.600 502.080 ; 
+            RECT 619.600 345.490 624.600 485.490 ; 
     END 
 END vco 
 END LIBRARY 

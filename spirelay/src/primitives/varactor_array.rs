@@ -310,8 +310,8 @@ pub(crate) struct Feed {
     pub(crate) top_plate: Rect,
 }
 
-/// The gate resistor and C_S left of `ring_x0`, feeding the gate spine and its stack.
-pub(crate) fn feed(drawing: &mut Drawing, rppd: &DeviceCell, cmim: &DeviceCell, ring_x0: i64, stack: Rect, spine: Rect) -> Result<Feed, String> {
+/// The gate resistor and C_S left of `ring_x0`, the plate's top at `plate_top`, feeding the gate spine and its stack.
+pub(crate) fn feed(drawing: &mut Drawing, rppd: &DeviceCell, cmim: &DeviceCell, ring_x0: i64, plate_top: i64, stack: Rect, spine: Rect) -> Result<Feed, String> {
     let clearance = technology::dbu(CLEARANCE_UM);
 
     // BIAS RESISTOR
@@ -333,7 +333,7 @@ pub(crate) fn feed(drawing: &mut Drawing, rppd: &DeviceCell, cmim: &DeviceCell, 
     // SERIES CAPACITOR
     let origin = Placement { at: (0, 0), orientation: Orientation::R0 };
     let plate = cmim.shapes(technology::METAL5, &origin).into_iter().reduce(|a, b| a.union(&b)).ok_or_else(|| format!("{}: no Metal5 plate", cmim.name))?;
-    let at = (resistor_at.0 + bounds.x0 - clearance - plate.x1, stack.y1 - plate.y1);
+    let at = (resistor_at.0 + bounds.x0 - clearance - plate.x1, plate_top - plate.y1);
     let placement = Placement { at, orientation: Orientation::R0 };
     drawing.place(cmim, placement);
     let plate = placement.rect(&plate);
@@ -442,7 +442,7 @@ impl Primitive for VaractorArray {
         port_on(&mut drawing, "VTUNE", technology::METAL2_PIN, technology::METAL2_TEXT, technology::LEF_METAL2, tune_pin);
 
         // BIAS AND SERIES CAPACITOR
-        let feed = feed(&mut drawing, &rppd, &cmim, outer.x0, stack, plan.gate_spine)?;
+        let feed = feed(&mut drawing, &rppd, &cmim, outer.x0, stack.y1, stack, plan.gate_spine)?;
         let bias_pin = Rect { y0: feed.bias_end.y1 - port, ..feed.bias_end };
         drawing.rect(technology::METAL1, bias_pin);
         port_on(&mut drawing, "VVAR", technology::METAL1_PIN, technology::METAL1_TEXT, technology::LEF_METAL1, bias_pin);

@@ -182,7 +182,8 @@ impl Primitive for VaractorPair {
         for layer in [technology::VIA1, technology::VIA2, technology::VIA3, technology::VIA4] {
             fill(&mut side, layer, stack_p);
         }
-        let feed = feed(&mut side, &rppd, &cmim, outer.x0, stack_p, spine_p)?;
+        // The plate's top is level with the ring's, so that nothing of the cell stands above its plates.
+        let feed = feed(&mut side, &rppd, &cmim, outer.x0, outer.y1, stack_p, spine_p)?;
 
         // BIAS FEED
         // From the resistor's lower end down past the ring on Metal3, and across under it to the other side's.
