@@ -26,6 +26,9 @@ hbt_pair        C1 B1 E1 C2 B2 E2 SUB           two npn13G2, mirrored about the 
 varactor_array  TANK VTUNE VVAR SUB             single-finger sg13_lv_nmos in rows, gates through C_S
                                                 (cap_cmim, TANK on its top plate) and a gate-bias rppd, S/D on
                                                 VTUNE, inside a ptap ring within the LU.b reach of 20 um
+varactor_pair   TANKP TANKN VVAR VTUNE SUB      the differential bank: both halves' fingers in row pairs about
+                                                one shared tune bar, each half's gates through its own C_S
+                                                and gate-bias rppd, inside one ptap ring
 tail_mirror     REF OUT GND                     diode-connected reference in the middle of its copies, each
                                                 with its own optional rppd degeneration, in a ptap ring
 pmos_mirror     G S D1 .. Dn SUB                sg13_hv_pmos devices in one row on a common gate and source,
@@ -74,6 +77,9 @@ varactor_4x1_w015             clean     6 devices and 4 ports match             
 varactor_32x4_l05             clean     34 devices and 4 ports match             44.03
 varactor_128x8                clean     130 devices and 4 ports match            62.88
 varactor_256x16_w10           clean     258 devices and 4 ports match            875.9
+varactor_pair_4x1_w015        clean     12 devices and 5 ports match             11.44
+varactor_pair_256x8           clean     516 devices and 5 ports match            198.3
+varactor_pair_32x4_w10        clean     68 devices and 5 ports match             748.1
 tail_r1_min                   clean     4 devices and 3 ports match              2.61
 tail_r80_vco                  clean     81 devices and 3 ports match             310.6
 tail_r8_w100_ng20             clean     18 devices match                         290.8
@@ -109,6 +115,16 @@ over the gate spine with a via stack at every row, a Metal5 sheet from C_S's bot
 spine, and Metal2 over the tune spine with Via1 at every row. The cell gives the pieces that carry the tank
 current (each row's gate and tune bar, the tune spine, the sheet) to the block that places it, which counts
 them in its lead table (``doc/vco_layout.rst``, Leads).
+
+The varactor pair is the VCO's bank (varactor_pair_256x8 at its size). Each row pair holds the P row over a
+Metal1 tune bar and the N row, the P row's mirror image, under it, so P finger k sits over N finger k and
+every source and drain strip of the P row meets the tune bar where the matching N strip does. In the
+differential mode the tank current crosses each tune bar along its 0.6 um side from the P fingers into the N
+fingers, and no tank current runs along VTUNE metal. The P gate bars reach the P gate spine at the left end, the
+N gate bars the N gate spine at the right end; each spine carries the same straps, stacks and Metal5 sheet
+from its own C_S as the single bank's gate spine. A Metal2 strap on the centre line takes the tune voltage to
+every tune bar through Via1 and carries no tank current, so it is not given to the block. The pair rows of the
+sweep table come from ``signoff run signoff/primitives.toml`` on commit 8912dac.
 
 PMOS mirror
 -----------
