@@ -5,7 +5,8 @@ both halves of the schematic in build/spice/vco.spice, runs `signoff sim` on the
 limiter case) at tt, and restores the schematic. With --counted layout/vco_leads.csv it gives every line the lead
 that the layout counts for it instead, and runs tran at the three corners; --add CASE=L adds L on a path to that
 run (repeatable), for the leads that the layout leaves uncounted. With --port L it puts L between each coupling MIM and
-its port line and runs tran at the three corners for the port power.
+its port line and runs tran at the three corners for the port power; --tran CASE=L does the same for any one path and
+prints both saturation figures too.
 """
 import argparse
 import re
@@ -17,15 +18,16 @@ SCHEMATIC = Path("build/spice/vco.spice")
 CONFIG = "signoff/vco_schematic.toml"
 
 # PATHS
-# Each edit moves one terminal of an instance (its place among the line's words, the name being 0) onto a node of
-# its own, and the inductor joins that node to the old one; edits of one instance on several terminals compose.
+# Each edit moves terminals of instances (their place among the line's words, the name being 0) onto a node of its
+# own, and the inductor joins that node to the old one; edits of one instance on several terminals compose.
+# On the collector paths the HBT keeps its node and the far side moves, because the tran bench reads Vbc there.
 CASES = {
-    "emitter": ("XQ1{S}", 3, "e1{s}"),
-    "varactor": ("XCS{S}", 1, "e1{s}"),
-    "base_emitter": ("XCBE{S}", 2, "e1{s}"),
-    "base": ("XQ1{S}", 2, "b1{s}"),
-    "collector": ("XQ1{S}", 1, "c1{s}"),
-    "buffer_collector": ("XQ3{S}", 1, "c3{s}"),
+    "emitter": [("XQ1{S}", 3, "e1{s}")],
+    "varactor": [("XCS{S}", 1, "e1{s}")],
+    "base_emitter": [("XCBE{S}", 2, "e1{s}")],
+    "base": [("XQ1{S}", 2, "b1{s}")],
+    "collector": [("XQ3{S}", 3, "c1{s}")],
+    "buffer_collector": [("XLC1{S}", 1, "c3{s}"), ("XCC{S}", 1, "c3{s}"), ("XLC2{S}", 1, "c3{s}"), ("XLC3{S}", 1, "c3{s}")],
 }
 LIMITER = [("XDLP b1p b1p b1n", "XDLP b1lp b1lp b1ln"), ("XDLN b1n b1n b1p", "XDLN b1ln b1ln b1lp")]
 # Each coupling MIM's port end moves onto a new node, and the inductor joins it to the port line (d1p and so on).
@@ -37,18 +39,18 @@ class InputError(Exception):
 
 
 def with_inductor(netlist, case, inductance):
-    instance, place, node = CASES[case]
     added = []
     for lower, upper in (("p", "P"), ("n", "N")):
-        name, old = instance.format(S=upper), node.format(s=lower)
-        new = f"{old}_{case}"
-        pattern = re.compile(rf"^{re.escape(name)} .*$", re.M)
-        found = pattern.search(netlist)
-        words = found.group(0).split() if found else []
-        if len(words) <= place or words[place] != old:
-            raise InputError(f"the schematic has no {name} with {old} as terminal {place} for the {case} case")
-        words[place] = new
-        netlist = netlist[:found.start()] + " ".join(words) + netlist[found.end():]
+        for instance, place, node in CASES[case]:
+            name, old = instance.format(S=upper), node.format(s=lower)
+            new = f"{old}_{case}"
+            pattern = re.compile(rf"^{re.escape(name)} .*$", re.M)
+            found = pattern.search(netlist)
+            words = found.group(0).split() if found else []
+            if len(words) <= place or words[place] != old:
+                raise InputError(f"the schematic has no {name} with {old} as terminal {place} for the {case} case")
+            words[place] = new
+            netlist = netlist[:found.start()] + " ".join(words) + netlist[found.end():]
         added.append(f"LS{case.upper()}{upper} {new} {old} {inductance}")
     return add_before_end(netlist, added)
 
@@ -173,6 +175,8 @@ def main():
                              "layout leaves uncounted there; repeat for more paths")
     parser.add_argument("--port", help="run tran at three corners with this inductance between each coupling MIM and "
                                        "its port line, and print the port power")
+    parser.add_argument("--tran", metavar="CASE=L", help="run tran at three corners with L on that path alone, and print "
+                                                         "the port power and both saturation figures")
     args = parser.parse_args()
     if not SCHEMATIC.is_file():
         print(f"{SCHEMATIC} is missing: run make build first")
@@ -182,6 +186,19 @@ def main():
         added = parse_added(args.add)
         if added and not args.counted:
             raise InputError("--add goes with --counted")
+        if args.tran:
+            [(case, inductance)] = parse_added([args.tran])
+            names = ["pout_dbm", "vbc_max_v", "buffer_vbc_max_v"]
+            for corner in ("tt", "slow_hot", "fast_cold"):
+                before, after = [], []
+                SCHEMATIC.write_text(original)
+                plain = simulate("tran", names, corner, before)
+                changed = with_port_inductor(original, inductance) if case == "port" else with_inductor(original, case, inductance)
+                SCHEMATIC.write_text(changed)
+                led = simulate("tran", names, corner, after)
+                print(f"{corner:<10} {case} {inductance}: " + "  ".join(f"{name} {plain[name][0]:.3f} -> {led[name][0]:.3f}"
+                                                                        for name in names) + missing_note(before, after))
+            return 0
         if args.port:
             for corner in ("tt", "slow_hot", "fast_cold"):
                 before, after = [], []

@@ -23,16 +23,19 @@ the axis: the core pair at the bottom, the limiter pair over it and the buffer p
 Metal4 columns a side take the core collector through the limiter to the buffer emitter, and two Metal5
 columns a side take the base to the limiter's strips.
 
-- The varactor banks sit under the core pair, turned so that the C_S plate is on top. The plate's top right
-  corner meets the emitter stack, which collects the core emitter strip through four Metal4 columns.
+- One differential varactor bank sits on the axis under the core pair, its array of both halves' fingers on
+  the axis, C_S of the P half on its left and C_S of the N half on its right. Each half's emitter stack, which
+  collects the core emitter strip through four Metal4 columns, lands on its plate's top edge on TopMetal1.
 - C_BE sits left of the core, its bottom plate 2 um from the emitter stack and its top plate under the L_B reach.
 - L_B (left and right) has its leads toward the axis: A lands on the base, B runs on TopMetal2 to the axis as
   vb1f, where the two halves' currents meet.
-- L_E sits under its bank with its leads up. A climbs over the varactors to the plate's lower edge, and B joins
-  the tail strap on TopMetal1.
+- L_E sits under its plate with its leads up. A climbs to the plate's lower edge, and B joins the tail strap on
+  TopMetal1.
 - The collector lines lie in a row at the top, leads down: L_C1 nearest the axis, then L_C2 and L_C3. Each A has
-  a TopMetal1 lane of its own from the collector tap. Each output's B drives its coupling MIM, and the port climbs
-  on TopMetal2 between the loops to the top edge.
+  a TopMetal1 lane of its own from the collector tap. Each output's B drives its coupling MIM beside it.
+- The port lines L_O1 and L_O2 lie above L_C2 and L_C3, leads facing the column outside the loop below. From
+  each coupling MIM a 14 um TopMetal2 run goes out to that column and up to lead A; from lead B the same column
+  goes on up to the pin on the top edge.
 - VCC crosses the block on TopMetal2 just over the L_B loops. It joins both L_C1 supply ends on the axis and ends
   in a pin on each side.
 - The tail mirror lies under the emitter lines' plane, with its ground strip on the plane. Under it the bias row
@@ -44,16 +47,52 @@ columns a side take the base to the limiter's strips.
 ========  ================  ===================================================
 pin       edge              metal
 ========  ================  ===================================================
-OUT1P/N   top               TopMetal2, between L_C1 and L_C2 of each side
-OUT2P/N   top               TopMetal2, between L_C2 and L_C3
+OUT1P/N   top               TopMetal2, over L_O1's lead B, between L_C2 and L_C3 of each side
+OUT2P/N   top               TopMetal2, over L_O2's lead B, outside L_C3
 VCC       left and right    TopMetal2, the two ends of the VCC strap
 VTUNE     bottom            TopMetal2, on the axis
 GND       bottom            TopMetal2 over the ring
 ========  ================  ===================================================
 
-The block is 644.2 um by 502.2 um, 0.324 mm2 (``spirelay build``). The reference VCO's chip is 893 um by 530 um
+The block is 644.2 um by 536.6 um, 0.346 mm2 (``spirelay build``). The reference VCO's chip is 893 um by 530 um
 with its pads, 0.473 mm2 ("Fully Integrated Millimeter-Wave VCO with 32% Tuning Range", section V, Fig. 6), so the
-block takes 68 % of that without pads. The first floorplan that passed DRC and LVS was 655.5 um by 535.1 um.
+block takes 73 % of that without pads. With two single-sided banks and no port lines it was 644.2 um by
+502.2 um; the one bank saves 16.6 um of height and the port lines add 51 um. The first floorplan that passed
+DRC and LVS was 655.5 um by 535.1 um.
+
+Varactor bank
+-------------
+
+Both halves' varactors are in one cell, ``vco_bank`` (the varactor_pair primitive, ``doc/primitives.rst``), 115.9
+um by 43.7 um. It holds 256 single-finger sg13_lv_nmos a side in 8 rows of 32, C_S of each half (42.4 um) and
+each half's gate-bias rppd. The rows come in pairs about one Metal1 tune bar:
+
+- the P gate bar, the P row, the tune bar, the N row (the P row's mirror image) and the N gate bar, top to
+  bottom;
+- P finger k sits over N finger k, so every source and drain strip of the P row meets the tune bar at the same
+  x as the matching N strip;
+- the P gate bars reach the P gate spine at the left end and the N gate bars the N gate spine at the right end.
+  Each spine carries Metal2 to Metal4 with a via stack at every gate bar, and a Metal5 sheet feeds it from its
+  own C_S along its whole length.
+
+In the differential mode the tank current of each half comes down its plate and sheet, spreads along the gate
+bars and crosses each tune bar along its 0.6 um side from the P strips into the N strips, so it never runs along
+VTUNE metal. The tune bars take the tune voltage through Via1 from one 1.2 um Metal2 strap on the axis, which
+carries DC only in the differential mode and goes on down the axis to the VTUNE pin. The common mode does run
+along the strap to the pin, as it ran to the old banks' tune spines.
+
+We took this form because a bank of one half has to collect its tank current toward the axis along its length.
+With two banks of about 40 um each, the tune spines and their routes to the axis came to 13.5 pH a side against
+the 1.8 pH that the varactor branch allows (``VTUNE`` below). Turning such a bank so that its tune spine faces the
+axis only moves that run into C_S's plate, and a C_S drawn over the array still leaves the run along the tune
+side. With both halves in one array the two currents meet at every strip, so the run is gone rather than moved.
+The schematic is unchanged: it already gives each half its own 256 fingers between its gate node and VTUNE.
+
+Each gate resistor lies outside the ring between its plate and the ring, so that the ring stays tight around
+the fingers for LU.b. VVAR joins both resistors on Metal3 under the ring and has its pin on the axis. The ring's
+lower side is the bank's SUB pin, which the ground spine up the axis meets. The axis spines cross the bank on
+metals it leaves free there: vb2 on Metal4 and vb1f on Metal5. vvar (Metal3) and VTUNE (Metal2) end at the
+bank's pins under the ring.
 
 Wiring capacitance
 ------------------
@@ -92,17 +131,25 @@ the box, the width and the length, and what carries the piece:
 - ``block`` or ``pad`` with ``-``: a connection that no line carries. A pad's current crosses it along its short
   side.
 - ``cell``: a cell's own metal that collects its current along its length: the longest stretch of a pair's
-  Metal3 strip that one tap of the block feeds, and in each varactor bank every row's gate and tune bar and the
-  tune spine (Metal1 with the Metal2 strap over it).
-- ``pad`` inside a bank: the Metal5 sheet that joins C_S's bottom plate to the gate spine along its whole length.
-- ``bias``: VTUNE's metal from the axis to its pin, which carries the tune voltage and no tank current. It is
-  recorded so that the whole net is accounted for, and it is left out of the sum.
+  Metal3 strip that one tap of the block feeds, and in the bank every gate bar (GP as g1p, GN as g1n).
+- ``pad`` inside the bank: each tune bar (VTUNE), whose current crosses it, and each Metal5 sheet from C_S to its
+  gate spine (g1p, g1n).
+- ``bias``: all of VTUNE's block metal, from the bank's tune strap down the axis to its pin, which carries the tune
+  voltage and no differential tank current. It is recorded so that the whole net is accounted for, and it is
+  left out of the sum.
 
-Inside each bank the gate spine carries Metal2 to Metal5 with a via stack at every row, and the Metal5 sheet
-feeds it from the plate, so that no row's current runs along the gate spine. The tune spine carries a Metal2
-strap joined to it at every row, and VTUNE leaves it at the end nearest the axis. Before this, the tank current
-ran along the gate spine from one stack, along the tune spine to the bank's far end, and back over it on the
-block's Metal2 route to the axis.
+=====================  ============================  ==============  ======================================
+bank piece             size                          inductance      as the check counts it
+=====================  ============================  ==============  ======================================
+tune bar, 8            16.48 um by 0.6 um, Metal1    none            crossed along 0.6 um
+gate bar, 8 a side     17.875 um by 0.26 um, Metal1  15.98 pH each   collected; the eight are parallel
+                                                                     within 10 um, so one bar 17.9 um long
+                                                                     and about 29 um wide, none
+Metal5 sheet, 1 a side 33.1 um by 5.7 um             none            crossed along 5.7 um
+=====================  ============================  ==============  ======================================
+
+Taken one by one, a third of each gate bar's 15.98 pH with eight in parallel is 0.67 pH a side. That estimate
+leaves out the bars' mutual inductance, which adds to it, and stays under g1's 1.8 pH.
 
 signoff's pex refuses L elements, and a lead written as a subcircuit would be a device that the schematic lacks.
 So only the carried pieces reach the simulation. The rest is held to a limit per net by ``checks/vco_leads.py``
@@ -132,28 +179,37 @@ net    limit   finished layout (``make check-vco-leads``)    reason for the limi
 =====  ======  ===========================================  ======================================
 b1     25 pH   16.7 pH (P), 18.8 pH (N)                     the limiter's clamp, about 0.01 V of core Vbc
 e1     2.5 pH  0.7 pH                                       1 % of frequency on the emitter path
-c1     20 pH   9.7 pH                                       0.5 % of frequency
+c1     10 pH   9.7 pH                                       the saturation rows (below)
 c3     20 pH   3.7 pH                                       no frequency shift
 o1/o2  20 pH   0                                            output branch
-OUT    20 pH   128.6 pH (listed miss)                       the buffer's Vbc at fast_cold (below)
+d1/d2  20 pH   3.9 pH                                       the buffer's Vbc at fast_cold (below)
+OUT    20 pH   0                                            the same path, after the port line
 g1     1.8 pH  0                                            1 % of frequency on the varactor branch
-VTUNE  3.6 pH  26.95 pH, both banks (listed miss)           1.8 pH a side, as g1
+VTUNE  3.6 pH  0 (26.95 pH with two banks)                  1.8 pH a side, as g1
 =====  ======  ===========================================  ======================================
 
-VTUNE is one net of both halves, so its limit (``shared_lead_limits_ph`` in the description) holds both banks'
-tune sides together. It misses: each bank's tank current runs 39 um along its tune spine (a third of that
-counted, since the rows feed it along its length) and 5.6 um of Metal2 to the axis, 13.5 pH a side. That lowers
-the zero by about 7.4 % at Vtune 0 (the 13.5 pH run above). The miss is listed in ``tests/misses``, so
-``make check-vco-leads`` prints it as MISS without failing. C_S and the array lie side by side, each about
-40 um long, so each row's current runs out along the plate and back along the tune spine, about 17 um under
-it. Turning the bank so that its tune spine faces the axis would move that run into the plate. The plate's
-own spreading current is counted nowhere, so the check would pass and the inductance would stay. A C_S drawn over
-the array, feeding every row from above, is the change to try; it is not done here (design review, W4).
+VTUNE is one net of both halves, so its limit (``shared_lead_limits_ph`` in the description) holds both halves'
+tune sides together. With two banks it missed: each bank's tank current ran 39 um along its tune spine (a third
+of that counted, since the rows fed it along its length) and 5.6 um of Metal2 to the axis, 13.5 pH a side,
+26.95 pH in all. 13.5 pH on the varactor branch lowers the zero by 7.4 % at Vtune 0 (the run above). With the
+differential bank the current crosses the tune bars and the figure is 0.
 
-The output run is a 5 um TopMetal2 strip over the plane from C_D to the pin on the top edge, about 60 ohm and 15
-degrees long at 38 GHz. The OUT limit was first set at 150 pH from that impedance, with no run. A run with an inductor between each
-C_D and its 50 ohm port (``python3 benches/vco_lead_sensitivity.py --port L``, tran at three corners) shows that
-the port lead tunes out part of C_D's reactance: the power rises, and so does the buffer's Vbc:
+The c1 limit was first 20 pH, set from the frequency alone (0.5 %). The L_M runs of the VCO notes showed that an
+inductance between the core collector and the buffer emitter raises both saturation figures, so the path was run
+for them (``python3 benches/vco_lead_sensitivity.py --tran collector=10p`` and ``=20p``, tran at three corners,
+on the schematic of 24a1e25): 10 pH gives core Vbc 0.274, 0.163 and 0.259 V and buffer Vbc 0.260, 0.182 and 0.297 V
+at tt, slow_hot and fast_cold, and holds every row; 20 pH gives 0.308, 0.184, 0.353 V and 0.277, 0.195, 0.322 V
+and misses core_vbc at tt and fast_cold and buffer_vbc at fast_cold. The limit is now 10 pH, and the drawn
+9.7 pH is under it by little. The script's collector case now puts the inductor on the buffer's side of c1, and its
+buffer collector case on the loads' side of c3, so that each HBT keeps the node on which the tran bench reads
+its Vbc.
+
+The output run was first a 5 um TopMetal2 strip over the plane from C_D to the pin on the top edge, 75 ohm
+and about 13 degrees long at 38 GHz (163 um), and nothing carried it: 128.6 pH by the bar formula. The OUT limit was
+first set at 150 pH from that impedance, with no run. A run with an inductor between each C_D and its 50 ohm
+port (``python3 benches/vco_lead_sensitivity.py --port L`` on the schematic of 5a1d210, before the port lines,
+tran at three corners) shows that the port lead tunes out part of C_D's reactance: the power rises, and so
+does the buffer's Vbc:
 
 =======  ===========================  ==========================================
 L        least port power, dBm        buffer Vbc, V (tt, slow_hot, fast_cold)
@@ -167,9 +223,21 @@ none     -3.93, -4.67, -3.85          0.237, 0.166, 0.269
 128.6    -2.26, -2.96, -2.26          0.276, 0.197, 0.328
 =======  ===========================  ==========================================
 
-The buffer_vbc row (at most 0.3 V) misses from 40 pH at fast_cold, so the OUT limit is now 20 pH, and the drawn
-128.6 pH is a listed miss on each of the four outputs. C_D retuned with the port lead in the netlist, or pins
-nearer the buffer, is the change to try; the extraction issue carries the lead into its netlist.
+The buffer_vbc row (at most 0.3 V) misses from 40 pH at fast_cold, so the limit between C_D and the port is
+20 pH. The run is the first stretch of the 50 ohm path that a receiver chip continues, so we draw it as one:
+each output now has a port line of the TFMSL primitive, 14 um wide (52 ohm by the closed form), as a 61 um loop
+in the schematic and the layout. The runs from C_D to lead A and from lead B to the pin are drawn 14 um wide,
+over the plane with the slits along them, and are the line's counted lead (211.6 um, lead table). A line near
+50 ohm into the 50 ohm port hands C_D nearly the port's own impedance whatever its length, so the inductance
+that tuned out C_D in the table above is not there. What is left uncounted is the Metal5 foot out of each C_D
+(3.9 pH on d1 and d2) and nothing on OUT. The schematic with the port lines
+(``signoff run signoff/vco_schematic.toml`` at eaaf4af) gives the least port power as -4.01, -4.76 and -3.93 dBm
+and the buffer's Vbc as 0.242, 0.170 and 0.274 V at tt, slow_hot and fast_cold, against -3.93, -4.67, -3.85 dBm
+and 0.237, 0.166, 0.269 V without them: the line's loss and its 4 % mismatch cost 0.1 dB.
+
+The port line's side is held by the build: it overhangs the 50 um loop under it by 7 um on the column side and 4 um on the other at 61 um,
+and a side over 65 um would bring L_O2 within the wide TopMetal2 space (TM2.bR, 5 um) of the OUT1 column, which
+``spirelay build`` refuses with a message (Python tests at 65 and 65.5 um).
 
 On the first floorplan the base limit failed
 (51 and 54 pH with the limiter over the buffer, its base columns 52 um long), and the emitter limit failed on the

@@ -19,6 +19,16 @@ NETLIST = """.subckt vco VCC GND VTUNE OUT1P OUT1N OUT2P OUT2N
 XLBP b1p vb1f GND inductor2 w=20u s=5u d=60u nr_r=1 lead=40u freq=38g
 XQ1P c1p b1p e1p GND npn13G2 Nx=10
 XQ1N c1n b1n e1n GND npn13G2 Nx=10
+XQ3P c3p vb2 c1p GND npn13G2 Nx=10
+XLC1P c3p VCC GND inductor2 w=5u s=5u d=70u nr_r=1 lead=40u freq=38g
+XCCP c3p GND cap_cmim w=8u l=8u
+XLC2P c3p o1p GND inductor2 w=5u s=5u d=40u nr_r=1 lead=40u freq=38g
+XLC3P c3p o2p GND inductor2 w=5u s=5u d=40u nr_r=1 lead=40u freq=38g
+XQ3N c3n vb2 c1n GND npn13G2 Nx=10
+XLC1N c3n VCC GND inductor2 w=5u s=5u d=70u nr_r=1 lead=40u freq=38g
+XCCN c3n GND cap_cmim w=8u l=8u
+XLC2N c3n o1n GND inductor2 w=5u s=5u d=40u nr_r=1 lead=40u freq=38g
+XLC3N c3n o2n GND inductor2 w=5u s=5u d=40u nr_r=1 lead=40u freq=38g
 XDLP b1p b1p b1n GND npn13G2 Nx=4
 XDLN b1n b1n b1p GND npn13G2 Nx=4
 XCD1P o1p d1p cap_cmim w=9u l=9u
@@ -43,14 +53,28 @@ class LeadSensitivity(unittest.TestCase):
         self.assertLess(text.index("LSEMITTERN"), text.index(".ends vco"))
 
     def test_edits_of_one_instance_compose_in_either_order(self):
-        one = sensitivity.with_inductor(sensitivity.with_inductor(NETLIST, "base", "18p"), "collector", "9p")
-        other = sensitivity.with_inductor(sensitivity.with_inductor(NETLIST, "collector", "9p"), "base", "18p")
+        one = sensitivity.with_inductor(sensitivity.with_inductor(NETLIST, "base", "18p"), "emitter", "9p")
+        other = sensitivity.with_inductor(sensitivity.with_inductor(NETLIST, "emitter", "9p"), "base", "18p")
         for text in (one, other):
-            self.assertIn("XQ1P c1p_collector b1p_base e1p GND npn13G2 Nx=10\n", text)
+            self.assertIn("XQ1P c1p b1p_base e1p_emitter GND npn13G2 Nx=10\n", text)
             self.assertIn("LSBASEP b1p_base b1p 18p", text)
-            self.assertIn("LSCOLLECTORN c1n_collector c1n 9p", text)
+            self.assertIn("LSEMITTERN e1n_emitter e1n 9p", text)
         with self.assertRaises(sensitivity.InputError):
             sensitivity.with_inductor(one, "base", "18p")
+
+    # The tran bench reads each HBT's Vbc on its own collector node, so the collector paths move the far side.
+    def test_collector_paths_keep_the_hbt_on_its_node(self):
+        text = sensitivity.with_inductor(NETLIST, "collector", "9p")
+        self.assertIn("XQ1P c1p b1p e1p GND", text)
+        self.assertIn("XQ3P c3p vb2 c1p_collector GND", text)
+        self.assertIn("LSCOLLECTORP c1p_collector c1p 9p", text)
+        text = sensitivity.with_inductor(NETLIST, "buffer_collector", "4p")
+        self.assertIn("XQ3N c3n vb2 c1n GND", text)
+        for instance in ("XLC1N", "XCCN", "XLC2N", "XLC3N"):
+            self.assertIn(f"{instance} c3n_buffer_collector ", text)
+        self.assertEqual(text.count("LSBUFFER_COLLECTORN c3n_buffer_collector c3n 4p"), 1)
+        with self.assertRaises(sensitivity.InputError):
+            sensitivity.with_inductor(NETLIST.replace("XCCN c3n GND", "XCCN c3x GND"), "buffer_collector", "4p")
 
     def test_limiter_inductors_feed_both_diodes(self):
         text = sensitivity.with_limiter_inductor(NETLIST, "40p")
