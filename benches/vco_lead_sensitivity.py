@@ -73,13 +73,21 @@ def with_port_inductor(netlist, inductance):
     return add_before_end(netlist, added)
 
 
+def with_path_inductor(netlist, case, inductance):
+    if case == "port":
+        return with_port_inductor(netlist, inductance)
+    if case == "limiter":
+        return with_limiter_inductor(netlist, inductance)
+    return with_inductor(netlist, case, inductance)
+
+
 # --add CASE=L pairs, each case once
 def parse_added(pairs):
     added = []
     for pair in pairs:
         case, _, inductance = pair.partition("=")
-        if case not in CASES and case != "port":
-            raise InputError(f"--add {pair}: {case!r} is none of {', '.join([*CASES, 'port'])}")
+        if case not in CASES and case not in ("port", "limiter"):
+            raise InputError(f"--add {pair}: {case!r} is none of {', '.join([*CASES, 'port', 'limiter'])}")
         if not re.fullmatch(r"[0-9.]+(e-?[0-9]+)?[pn]?", inductance) or not re.search(r"[0-9]", inductance):
             raise InputError(f"--add {pair}: {inductance!r} is not an inductance such as 13.5p")
         if case in (done for done, _ in added):
@@ -171,8 +179,8 @@ def main():
     parser.add_argument("--limiter", default="40p")
     parser.add_argument("--counted", type=Path, help="the layout's lead table: run the schematic with its counted leads")
     parser.add_argument("--add", action="append", default=[], metavar="CASE=L",
-                        help="with --counted: L in series on that path too (a case above, or port), for a lead that the "
-                             "layout leaves uncounted there; repeat for more paths")
+                        help="with --counted: L in series on that path too (a case above, port or limiter), for a lead "
+                             "that the layout leaves uncounted there; repeat for more paths")
     parser.add_argument("--port", help="run tran at three corners with this inductance between each coupling MIM and "
                                        "its port line, and print the port power")
     parser.add_argument("--tran", metavar="CASE=L", help="run tran at three corners with L on that path alone, and print "
@@ -193,7 +201,7 @@ def main():
                 before, after = [], []
                 SCHEMATIC.write_text(original)
                 plain = simulate("tran", names, corner, before)
-                changed = with_port_inductor(original, inductance) if case == "port" else with_inductor(original, case, inductance)
+                changed = with_path_inductor(original, case, inductance)
                 SCHEMATIC.write_text(changed)
                 led = simulate("tran", names, corner, after)
                 print(f"{corner:<10} {case} {inductance}: " + "  ".join(f"{name} {plain[name][0]:.3f} -> {led[name][0]:.3f}"
@@ -214,17 +222,17 @@ def main():
             print("line      counted lead")
             for instance, length in sorted(leads.items()):
                 print(f"{instance:<9} {length:.1f} um")
-            names = ["fcenter_ghz", "tuning_pct", "pout_dbm", "vox_max_v", "buffer_vbc_max_v"]
+            names = ["fcenter_ghz", "tuning_pct", "pout_dbm", "vox_max_v", "vbc_max_v", "buffer_vbc_max_v"]
             for corner in ("tt", "slow_hot", "fast_cold"):
                 before, after = [], []
                 SCHEMATIC.write_text(original)
                 plain = simulate("tran", names, corner, before)
                 changed = with_leads(original, leads)
                 for case, inductance in added:
-                    changed = with_port_inductor(changed, inductance) if case == "port" else with_inductor(changed, case, inductance)
+                    changed = with_path_inductor(changed, case, inductance)
                 SCHEMATIC.write_text(changed)
                 counted = simulate("tran", names, corner, after)
-                print(f"{corner:<10} " + "  ".join(f"{name} {plain[name][0]:.2f} -> {counted[name][0]:.2f}" for name in names)
+                print(f"{corner:<10} " + "  ".join(f"{name} {plain[name][0]:.3f} -> {counted[name][0]:.3f}" for name in names)
                       + missing_note(before, after))
             return 0
         base = simulate("zin", ["f_zero_ghz"])["f_zero_ghz"]

@@ -213,6 +213,42 @@ put the current where the output power is weakest. Vb2 was then set by the divid
 that the two saturation rows share the stack at fast_cold. The PTAT mirror then moved to thick-oxide PMOS,
 whose drains sit up to 2.1 V under VCC, and the divider was rebalanced on that run.
 
+Matching line
+~~~~~~~~~~~~~
+
+The specification places a matching line L_M between the core collector and the buffer emitter. On the present
+design it stays a wire. ``python3 benches/vco_matching_line.py --width W --outer S`` draws it as an inductor2
+loop on both halves of the schematic and runs tran, zin and op at three corners through ``signoff sim``. The
+runs below were made on the schematic of 24a1e25, which the later commits of this work leave unchanged. Each
+cell gives the core Vbc, the buffer Vbc and the least port power, at fast_cold, which binds every attempt.
+
+==============================================  ===============  =========  =========  ==========  ===========
+loop (strip, outer side, leads)                 line with leads  L          core Vbc   buffer Vbc  least Pout
+==============================================  ===============  =========  =========  ==========  ===========
+none (the wire)                                                             0.250 V    0.274 V     -3.93 dBm
+5 um, 25 um, 20 um                              115 um           39.8 pH    0.603 V    0.371 V     -3.06 dBm
+20 um, 85 um, 20 um                             295 um           73.9 pH    0.701 V    0.378 V     -2.29 dBm
+5 um, 60 um, 20 um                              255 um           104.8 pH   0.767 V    0.323 V     -2.10 dBm
+2 um, 14 um, 20 um (the least the cell allows)  83 um            30.7 pH    0.513 V    0.344 V     -3.41 dBm
+2 um, 14 um, 5 um (a bound, shorter leads)      53 um            21.5 pH    0.398 V    0.322 V     -3.59 dBm
+==============================================  ===============  =========  =========  ==========  ===========
+
+L is the closed form of ``spirelay size`` with the loop's own mutual inductance. Every other binding and own
+row holds in every attempt, and every loop raises the port power, because the line passes more of the core's
+current into the buffer. The common-base buffer's emitter gives the core collector about 1/gm, some 3 ohm at
+8 mA a side, and L_M adds its reactance in series: 7.3 ohm at 38 GHz and 14.8 ohm at 76 GHz for the least loop.
+The core's collector current is a pulse, and its second harmonic, common-mode on the two collectors, now has
+to pass through the line. At fast_cold and Vtune 0 the 25 um loop took the collector's second harmonic from
+0.092 to 0.235 V while the limiter held the base near 0.46 V, and the forward Vbc peak followed the collector
+(a scratch ngspice run of the tran deck on the schematic before the port lines, its netlist not kept).
+
+An inductor in the same place, run by ``python3 benches/vco_lead_sensitivity.py --tran collector=10p`` and
+``=20p``, holds both saturation rows at 10 pH (core 0.259 V and buffer 0.297 V at fast_cold) and misses both at
+20 pH (0.353 V and 0.322 V), which is less than the least loop that can be drawn. Vb2 only moves the stack's
+room between the core and the buffer, and with the least loop their excesses over 0.3 V add up to 0.26 V at
+fast_cold. So L_M stays a wire, and ``vco:topology:matching_line`` in ``signoff/pending`` holds these figures.
+The layout's lead limit on that path (c1) is 10 pH for the same reason.
+
 Faults
 ~~~~~~
 

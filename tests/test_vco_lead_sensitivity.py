@@ -113,8 +113,11 @@ class LeadSensitivity(unittest.TestCase):
             sensitivity.with_port_inductor(NETLIST.replace("XCD2N o2n d2n", "XCD2N o2n d2x"), "130p")
 
     def test_added_paths_are_read_once_each_and_bad_ones_fail(self):
-        self.assertEqual(sensitivity.parse_added(["varactor=13.5p", "port=128.6p"]),
-                         [("varactor", "13.5p"), ("port", "128.6p")])
+        self.assertEqual(sensitivity.parse_added(["varactor=13.5p", "port=128.6p", "limiter=15p"]),
+                         [("varactor", "13.5p"), ("port", "128.6p"), ("limiter", "15p")])
+        text = sensitivity.with_path_inductor(NETLIST, "limiter", "15p")
+        self.assertIn("LSLIMP b1lp b1p 15p", text)
+        self.assertIn("XQ1P c1p b1p e1p GND", text)
         for bad in (["nopath=1p"], ["varactor"], ["varactor=ten"], ["varactor=1p", "varactor=2p"], ["varactor=p"]):
             with self.subTest(bad=bad):
                 with self.assertRaises(sensitivity.InputError):

@@ -1,6 +1,6 @@
 # spirelay
 
-spirelay is a Rust library of RF layout primitives for IHP SG13G2 and the millimetre-wave VCO built from them. One typed description of each primitive gives its SPICE subcircuit, its GDS and its LEF. The first primitive is the thin-film microstrip line (TFMSL): a TopMetal2 strip over a slotted Metal1 plane, drawn as a square one-turn loop or a straight strip inside the kit's IND marker, with a ptap ring and the no-fill layers. The device primitives (guard ring, HBT pair, varactor array, differential varactor pair, tail mirror, PMOS mirror, MIM bypass and rppd bias) place the kit's PCells and draw their own wiring. The VCO (`designs/vco38.toml`) has a schematic with its zin, op and tran benches, and a layout drawn from the same description through the primitives' writers, DRC clean and LVS matched (`doc/vco_layout.rst`); its extraction is not built yet.
+spirelay is a Rust library of RF layout primitives for IHP SG13G2 and the millimetre-wave VCO built from them. One typed description of each primitive gives its SPICE subcircuit, its GDS and its LEF. The first primitive is the thin-film microstrip line (TFMSL): a TopMetal2 strip over a slotted Metal1 plane, drawn as a square one-turn loop or a straight strip inside the kit's IND marker, with a ptap ring and the no-fill layers. The device primitives (guard ring, HBT pair, varactor array, differential varactor pair, tail mirror, PMOS mirror, MIM bypass and rppd bias) place the kit's PCells and draw their own wiring. The VCO (`designs/vco38.toml`) has a schematic with its zin, op and tran benches, and a layout drawn from the same description through the primitives' writers, DRC clean and LVS matched (`doc/vco_layout.rst`). Each output reaches its pin through a 50 ohm port line, and both halves' varactors share one differential bank on the axis. The extraction is not built yet.
 
 ## Set-up
 
@@ -44,7 +44,7 @@ The crates come from the Rust package registry: gds21 0.2, lef21 3.0.0-pre.2 (wi
 | `layout/picture.py` | the floorplan picture of a block from its GDS, for `klayout -zz` |
 | `benches/devices/`, `extract/device_table.py`, `models/devices.toml` | decks that measure the kit's devices at three corners, the script that tabulates them, and the table (generated; `make views-devices` after a change) |
 | `benches/vco_*.sp`, `benches/vco_*_post.py` | the VCO benches (generated) and the scripts that measure their runs |
-| `benches/vco_lead_sensitivity.py` | the schematic's frequency and clamp shift from a series inductor on each RF path, or with the leads that the layout counts (`--counted layout/vco_leads.csv`) |
+| `benches/vco_lead_sensitivity.py` | the schematic's frequency and clamp shift from a series inductor on each RF path, the port power and both saturation figures at three corners with one path's inductor (`--tran CASE=L`), or with the leads that the layout counts (`--counted layout/vco_leads.csv`, and `--add CASE=L` for the uncounted ones) |
 | `benches/vco_matching_line.py` | the schematic with a matching line L_M drawn between the core collector and the buffer emitter, tran, zin and op at three corners, and the rows that it misses |
 | `models/inductor2.spice` | the line model that the kit's `inductor2` device maps to (generated) |
 | `benches/tfmsl.sp` | the ladder bench (generated) |
