@@ -75,12 +75,16 @@ class Row:
         return f"line {self.line} ({self.net} {self.metal} {self.length:.3f} um)"
 
 
-# Self-inductance of a straight rectangular bar (Grover, "Inductance Calculations", the rectangular bar), pH
+# Partial self-inductance of a piece, pH: a uniform current sheet as long as the piece and as wide as its width and
+# thickness together, in closed form, so that it holds for a pad wider than it is long as well as for a strip.
+# Long and thin, it tends to Grover's rectangular bar ("Inductance Calculations"), 2e-7 l (ln(2l/(w+t)) + 1/2).
 def bar_inductance_ph(length_um, width_um, thickness_um):
-    length, side = length_um * 1e-6, (width_um + thickness_um) * 1e-6
-    if length <= side:
-        return 0.0
-    return max(0.0, 2e-7 * length * (math.log(2 * length / side) + 0.5 + 0.2235 * side / length) * 1e12)
+    a, b = length_um, width_um + thickness_um
+    if not (math.isfinite(a) and math.isfinite(b) and a > 0 and b > 0):
+        raise ValueError(f"a piece of {length_um} by {width_um} um and {thickness_um} um thick has no inductance")
+    r = math.hypot(a, b)
+    sheet = (a ** 3 + b ** 3 - (a * a + b * b) * r) / 6 + a * a * b * math.asinh(b / a) / 2 + a * b * b * math.asinh(a / b) / 2
+    return 0.4 * sheet / (b * b)
 
 
 def thickness(metal):

@@ -400,10 +400,34 @@ class VcoLeadsCheck(unittest.TestCase):
                             vco_leads.bar_inductance_ph(4.0, 20.0, 2.0))
         strap_row = vco_leads.Row(2, "e1p", "TopMetal1", (0.0, 10.0, 20.0, 14.0), 4.0, 20.0, "block", "-",
                                   vco_leads.bar_inductance_ph(20.0, 4.0, 2.0))
-        self.assertEqual(vco_leads.uncounted_ph([pad]), 0.0)
+        self.assertGreater(vco_leads.uncounted_ph([pad]), 0.0)
+        self.assertLess(vco_leads.uncounted_ph([pad]), 1.0)
         self.assertGreater(vco_leads.uncounted_ph([strap_row]), 5.0)
         self.assertFalse(pad.along_x)
         self.assertTrue(strap_row.along_x)
+
+    # The closed form against a second calculation: Grover's bar for a long strip, and a midpoint sum of the sheet's
+    # double integral for a sheet wider than it is long and for a square.
+    def test_sheet_formula_against_grover_and_a_numerical_sum(self):
+        grover = 2e-7 * 100e-6 * (math.log(200 / 7) + 0.5 + 0.2235 * 7 / 100) * 1e12
+        self.assertAlmostEqual(vco_leads.bar_inductance_ph(100.0, 5.0, 2.0) / grover, 1.0, delta=0.005)
+        for length, width in ((17.875, 29.42), (3.6, 3.6), (40.0, 2.0)):
+            steps = 400
+            du, dv = length / steps, width / steps
+            total = 0.0
+            for i in range(steps):
+                u = (i + 0.5) * du
+                for j in range(steps):
+                    v = (j + 0.5) * dv
+                    total += (length - u) * (width - v) / math.hypot(u, v)
+            numerical = 0.4 * total * du * dv / (width * width)
+            with self.subTest(length=length, width=width):
+                self.assertAlmostEqual(vco_leads.bar_inductance_ph(length, width, 0.0) / numerical, 1.0, delta=0.01)
+
+    def test_sheet_formula_refuses_an_empty_or_garbled_piece(self):
+        for sizes in ((0.0, 5.0, 2.0), (10.0, -7.0, 2.0), (float("nan"), 5.0, 2.0), (float("inf"), 5.0, 2.0)):
+            with self.subTest(sizes=sizes), self.assertRaises(ValueError):
+                vco_leads.bar_inductance_ph(*sizes)
 
     def test_stacked_metals_count_once_in_either_order(self):
         low = vco_leads.Row(1, "c3p", "Metal4", (0.0, 0.0, 10.0, 1.0), 1.0, 10.0, "block", "-",
