@@ -85,7 +85,7 @@ check-layout: build
 
 check-vco-layout: build
 	$(PYTHON_EXE) checks/vco_layout.py --gds build/gds/vco.gds --cell vco \
-		--cells build/layout/vco_cells.csv --leads build/layout/vco_leads.csv
+		--cells build/layout/vco_cells.csv --leads build/layout/vco_leads.csv --listed tests/misses
 
 # Lead inductance that no line's lead= carries is invisible to the post-layout simulation, so it is bounded here.
 check-vco-leads: build

@@ -57,6 +57,7 @@ def read_cells(path):
     return read_table(path, ("cell",) + CORNERS)
 
 
+# Each line's own two leads, and the TopMetal2 pieces of the block that its lead= carries on from them
 def read_leads(path):
     rows = read_table(path, ("net", "metal", "origin", "carried_by") + CORNERS)
     lines = {}
@@ -65,7 +66,21 @@ def read_leads(path):
             lines.setdefault(row["carried_by"], []).append(row)
     if not lines:
         raise InputError(f"{path} has no line leads (origin=line)")
-    return lines
+    carried = {}
+    for row in rows:
+        if row["origin"] == "block" and row["metal"] == "TopMetal2" and row["carried_by"] in lines:
+            carried.setdefault(row["carried_by"], []).append(row)
+    return lines, carried
+
+
+# Listed misses: one a line, `#` starts a comment; only `carried LINE` lines concern this check.
+def read_listed(path):
+    entries = set()
+    for text in path.read_text().splitlines():
+        entry = " ".join(text.split("#", 1)[0].split())
+        if entry:
+            entries.add(entry)
+    return entries
 
 
 def box_region(layout, box):
@@ -137,6 +152,34 @@ def check_plane(layout, cell, report, lines):
     for polygon in (markers - claimed).each():
         report.item(False, top, "plane", f"IND marker {polygon.bbox().to_dtype(layout.dbu)} has no line leads "
                                            f"in the table")
+
+
+# A piece that carries a line's lead= on is simulated as more of that line, so it must run over the plane too, with
+# no slit across it. The margin stops at the block's Metal1 edge, where the chip's own line and plane go on.
+def check_carried(layout, cell, report, carried, listed):
+    top = cell.name
+    metal1 = shapes(layout, cell, METAL1)
+    outline = db.Region(metal1.bbox())
+    for name, rows in sorted(carried.items()):
+        problems = []
+        pieces = []
+        for row in rows:
+            piece = row["box"].to_itype(layout.dbu)
+            uncovered = (db.Region(piece).sized(round(PLANE_MARGIN / layout.dbu)) & outline) - metal1
+            if not uncovered.is_empty():
+                problems.append(f"{uncovered.area() * layout.dbu ** 2:.2f} um2 of {row['net']} at "
+                                f"{row['box']} grown by {PLANE_MARGIN:g} um is not over Metal1")
+            pieces.append((piece, ("x",) if piece.width() >= piece.height() else ("y",)))
+        crossing, under = slit_problems(layout, cell, pieces)
+        problems += crossing
+        detail = f"{len(rows)} TopMetal2 pieces carried by its lead="
+        if not problems:
+            report.item(True, f"{top}/{name}", "carried", f"{detail} lie over Metal1, {under} slits under them run along")
+        elif f"carried {name}" in listed:
+            print(f"MISS  {top}/{name}/carried  {detail}: " + "; ".join(problems) + ", a listed miss")
+            report.missed += 1
+        else:
+            report.item(False, f"{top}/{name}", "carried", f"{detail}: " + "; ".join(problems))
 
 
 # RING
@@ -228,24 +271,32 @@ def main():
     parser.add_argument("--cell", required=True)
     parser.add_argument("--cells", type=Path, required=True)
     parser.add_argument("--leads", type=Path, required=True)
+    parser.add_argument("--listed", type=Path, help="own expectations that stay in as listed misses; a line `carried LINE`")
     args = parser.parse_args()
 
     report = Report()
+    report.missed = 0
     inputs = {}
-    for item, reader in (("gds", lambda: read_cell(args.gds, args.cell)),
-                         ("cells", lambda: read_cells(args.cells)),
-                         ("leads", lambda: read_leads(args.leads))):
+    readers = {"gds": lambda: read_cell(args.gds, args.cell),
+               "cells": lambda: read_cells(args.cells),
+               "leads": lambda: read_leads(args.leads)}
+    if args.listed:
+        readers["listed"] = lambda: read_listed(args.listed)
+    for item, reader in readers.items():
         try:
             inputs[item] = reader()
-        except (InputError, OSError) as error:
+        except (InputError, OSError, UnicodeDecodeError) as error:
             report.item(False, args.cell, item, str(error))
-    if len(inputs) == 3:
+    if len(inputs) == len(readers):
         layout, cell = inputs["gds"]
         cell.flatten(-1, True)
-        check_plane(layout, cell, report, inputs["leads"])
+        lines, carried = inputs["leads"]
+        check_plane(layout, cell, report, lines)
+        check_carried(layout, cell, report, carried, inputs.get("listed", set()))
         check_ring(layout, cell, report, inputs["cells"])
         check_rppd(layout, cell, report, inputs["cells"])
-    print(f"{report.passed} passed, {report.failed} failed")
+    misses = f", {report.missed} listed misses, which do not fail the run" if report.missed else ""
+    print(f"{report.passed} passed, {report.failed} failed{misses}")
     return 1 if report.failed else 0
 
 

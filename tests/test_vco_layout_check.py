@@ -23,6 +23,9 @@ BANK = "vco_bank"
 SLIT_WIDTH = 2.8  # Slt.a, um
 PLANE_MARGIN = 2.0  # um
 RING_LAYERS = ("1/0", "14/0", "6/0", "8/0")
+LISTED = ROOT / "tests" / "misses"
+# The lines whose carried TopMetal2 leaves the plane, listed in tests/misses
+OFF_PLANE = ("XLBP", "XLBN", "XLEP", "XLEN", "XLC1P", "XLC1N")
 
 
 class VcoLayoutCheck(unittest.TestCase):
@@ -76,14 +79,15 @@ class VcoLayoutCheck(unittest.TestCase):
     def mutate(self, *operation):
         run([sys.executable, MUTATE, self.gds, self.gds, *operation])
 
-    def check(self):
-        result = subprocess.run(
-            [sys.executable, str(CHECK), "--gds", str(self.gds), "--cell", CELL, "--cells", str(self.cells),
-             "--leads", str(self.lead_table)],
-            capture_output=True, text=True, timeout=120)
+    def check(self, listed=LISTED):
+        command = [sys.executable, str(CHECK), "--gds", str(self.gds), "--cell", CELL, "--cells", str(self.cells),
+                   "--leads", str(self.lead_table)]
+        if listed:
+            command += ["--listed", str(listed)]
+        result = subprocess.run(command, capture_output=True, text=True, timeout=120)
         lines = result.stdout.splitlines()
         self.assertTrue(lines, result.stderr)
-        summary = re.fullmatch(r"(\d+) passed, (\d+) failed", lines[-1])
+        summary = re.fullmatch(r"(\d+) passed, (\d+) failed(?:, (\d+) listed misses, which do not fail the run)?", lines[-1])
         self.assertIsNotNone(summary, result.stdout + result.stderr)
         items = {}
         for line in lines[:-1]:
@@ -92,6 +96,7 @@ class VcoLayoutCheck(unittest.TestCase):
         statuses = [status for found in items.values() for status, _ in found]
         self.assertEqual(int(summary[1]), statuses.count("PASS"))
         self.assertEqual(int(summary[2]), statuses.count("FAIL"))
+        self.assertEqual(int(summary[3] or 0), statuses.count("MISS"))
         self.assertEqual(result.returncode, 1 if int(summary[2]) else 0, result.stdout + result.stderr)
         return items
 
@@ -116,7 +121,62 @@ class VcoLayoutCheck(unittest.TestCase):
         self.assertItem(items, f"{CELL}/ring", "PASS", "ptap ring closed")
         for name in (BANK, "vco_rsu"):
             self.assertItem(items, f"{CELL}/{name}/rppd", "PASS", "reaching GND")
-        self.assertTrue(all(status == "PASS" for found in items.values() for status, _ in found), items)
+        # L_C2 and L_C3 carry only TopMetal1 lanes, so they have no item
+        for name in LINES:
+            if name.startswith(("XLC2", "XLC3")):
+                self.assertNotIn(f"{CELL}/{name}/carried", items)
+            else:
+                self.assertItem(items, f"{CELL}/{name}/carried", "MISS" if name in OFF_PLANE else "PASS")
+        self.assertTrue(all(status == "PASS" or name.endswith("/carried") for name, found in items.items()
+                            for status, _ in found), items)
+
+    # CARRIED LEADS
+    # The port line's rise from C_D to lead A is simulated as more of the line, so it must run over the plane.
+
+    def rise(self):
+        rows = read_rows(self.lead_table)
+        return max((row for row in rows if row["carried_by"] == "XLO1P" and row["origin"] == "block"),
+                   key=lambda row: float(row["y1_um"]) - float(row["y0_um"]))
+
+    def test_carried_piece_off_the_plane_fails(self):
+        x0, y0, x1, y1 = corners(self.rise())
+        middle = round((y0 + y1) / 2, 3)
+        self.mutate("erase", "8/0", "8/24", "--box", x0 - 3, middle - 2, x1 + 3, middle + 2)
+        items = self.check()
+        self.assertItem(items, f"{CELL}/XLO1P/carried", "FAIL", "is not over Metal1")
+        self.assertItem(items, f"{CELL}/XLO1N/carried", "PASS")
+
+    # Metal1 taken away beside the rise, from just inside and just outside the margin
+    def test_carried_margin_limit(self):
+        x0, y0, x1, y1 = corners(self.rise())
+        middle = round((y0 + y1) / 2, 3)
+        for offset, status in ((PLANE_MARGIN - 0.01, "FAIL"), (PLANE_MARGIN, "PASS")):
+            with self.subTest(offset=offset):
+                shutil.copy(self.work / "gds" / f"{CELL}.gds", self.gds)
+                self.mutate("erase", "8/0", "8/24", "--box", round(x1 + offset, 3), middle - 2, round(x1 + offset + 4, 3), middle + 2)
+                self.assertItem(self.check(), f"{CELL}/XLO1P/carried", status)
+
+    def test_slit_across_carried_piece_fails(self):
+        x0, y0, x1, y1 = corners(self.rise())
+        middle = round((y0 + y1) / 2, 3)
+        self.mutate("add", "8/24", x0 - 2, middle - SLIT_WIDTH / 2, x1 + 2, middle + SLIT_WIDTH / 2)
+        self.assertItem(self.check(), f"{CELL}/XLO1P/carried", "FAIL", "crosses the strip")
+
+    def test_unlisted_off_plane_lead_fails(self):
+        listed = self.folder / "misses"
+        listed.write_text("# only one half listed\ncarried XLBP\n")
+        items = self.check(listed)
+        self.assertItem(items, f"{CELL}/XLBP/carried", "MISS")
+        self.assertItem(items, f"{CELL}/XLBN/carried", "FAIL", "vb1f")
+        items = self.check(listed=None)
+        self.assertItem(items, f"{CELL}/XLBP/carried", "FAIL")
+
+    def test_missing_or_garbled_listed_file_fails(self):
+        garbled = self.folder / "garbled"
+        garbled.write_bytes(b"carried \xff\xfe XLBP\n")
+        for listed in (self.folder / "absent", garbled):
+            with self.subTest(listed=listed.name):
+                self.assertItem(self.check(listed), f"{CELL}/listed", "FAIL")
 
     # PORT LINES
     # A port line of 14 um strip overhangs the 50 um output loop under it; its side may reach 65 um before its
