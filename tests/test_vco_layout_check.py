@@ -140,6 +140,28 @@ class VcoLayoutCheck(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("LO2 of 65.5 um side reaches within 5 um of the loop or output column to its right", result.stdout + result.stderr)
 
+    # TUNE BYPASS
+    # Nine 10 um units a side fill the axis from under the tail strap's bus to 2 um over the tail mirror; ten do not.
+
+    def build_with_tune_units(self, units):
+        design = self.folder / "vco_tune.toml"
+        text = vco_block.DESIGN.read_text()
+        old = "tune_bypass_units = 18"
+        self.assertIn(old, text)
+        design.write_text(text.replace(old, f"tune_bypass_units = {units}"))
+        return subprocess.run([str(vco_block.SPIRELAY), "build", str(design), "--out", str(self.folder / "build"),
+                               "--devices", str(self.work / "pcells")], capture_output=True, text=True, timeout=120)
+
+    def test_tune_bypass_of_eighteen_units_builds(self):
+        result = self.build_with_tune_units(18)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+
+    def test_tune_bypass_one_row_too_tall_is_refused(self):
+        result = self.build_with_tune_units(20)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("the tune bypass, 10 units of 10 um a side, reaches", result.stdout + result.stderr)
+        self.assertIn("give fewer units", result.stdout + result.stderr)
+
     # PLANE
 
     def test_base_plane_removed_fails(self):

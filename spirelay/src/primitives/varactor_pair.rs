@@ -28,14 +28,15 @@ pub struct VaractorPair {
     pub bias_length_um: f64,
 }
 
-/// Where the row pairs, bars, spines and the ring go. Pair k holds the P row over its tune bar and, under it, the
-/// N row as the P row's mirror image, so that every P strip meets the tune bar where its N strip does.
+/// Where the row pairs, bars, spines and the ring go. Each pair holds two rows about its tune bar, the lower the
+/// upper's mirror image, so that every P strip meets the tune bar where its N strip does. Even pairs hold the P row
+/// above the tune bar and odd pairs the N row, so that across each row space a gate bar faces a bar of its own side.
 #[derive(Debug, Clone, Copy, PartialEq)]
 struct Floorplan {
     row: Row,
     pairs: i64,
     pitch: i64,
-    mirror_y: i64, // the N row of pair 0 holds at mirror_y - y what the P row holds at y
+    mirror_y: i64, // the lower row of pair 0 holds at mirror_y - y what the upper row holds at y
     axis_x2: i64,  // twice the array's centre line; the N side's furniture mirrors the P side's about it
     spine_p: Rect,
     stack_p: Rect,
@@ -50,19 +51,23 @@ impl Floorplan {
         let last = row.x(per_row - 1);
         let axis_x2 = finger.activ.x0 + last + finger.activ.x1;
 
-        // Gate spines: P on the left, N its mirror image on the right, each from the lowest gate bar to the highest
+        // Gate spines: P on the left, N its mirror image on the right, each from the lowest gate bar of either side
+        // to the highest
         let spine = technology::dbu(SPINE_UM);
         let x1 = finger.source.x0 - technology::dbu(SPINE_GAP_UM);
         let top = (pairs - 1) * pitch + row.gate_bar_top();
         let spine_p = Rect { x0: x1 - spine, y0: mirror_y - row.gate_bar_top(), x1, y1: top };
         let stack_p = Rect { y0: top - spine, ..spine_p };
 
+        // The ring is the bank's only ptap tie, 0.6 um outside the fingers and spines. The farthest Activ from it lies
+        // across the array's short side, so the middle rows are no farther out than the end rows: 10.44 um in the
+        // VCO's bank of 8 rows of 32 one-micron fingers a side, against the 20 um of LU.b, which `latch_up` holds.
         let array = Rect { x0: finger.activ.x0, y0: mirror_y - row.poly_top(), x1: last + finger.activ.x1, y1: (pairs - 1) * pitch + row.poly_top() };
         let inner = array.union(&spine_p).union(&mirrored(spine_p, axis_x2)).grown(technology::dbu(RING_MARGIN_UM));
         Floorplan { row, pairs, pitch, mirror_y, axis_x2, spine_p, stack_p, ring: GuardRing { inner, width_um: RING_WIDTH_UM } }
     }
 
-    /// The N row's image of a box of the P row of a pair.
+    /// The lower row's image of a box of the upper row of a pair.
     fn flip(&self, rect: Rect, pair: i64) -> Rect {
         let line = self.mirror_y + 2 * pair * self.pitch;
         Rect { y0: line - rect.y1, y1: line - rect.y0, ..rect }
@@ -75,9 +80,11 @@ impl Floorplan {
     /// A pair's P gate bar to the P spine, its tune bar, and its N gate bar to the N spine.
     fn bars(&self, pair: i64) -> (Rect, Rect, Rect) {
         let dy = pair * self.pitch;
-        let contacts = self.row.contacts(dy);
-        let gate_p = Rect { x0: self.spine_p.x0, ..contacts };
-        let gate_n = Rect { x1: self.spine_n().x1, ..self.flip(contacts, pair) };
+        let upper = self.row.contacts(dy);
+        let lower = self.flip(upper, pair);
+        let (p, n) = if pair % 2 == 0 { (upper, lower) } else { (lower, upper) };
+        let gate_p = Rect { x0: self.spine_p.x0, ..p };
+        let gate_n = Rect { x1: self.spine_n().x1, ..n };
         (gate_p, self.row.tune_bar(dy, self.row.strips_x1()), gate_n)
     }
 
@@ -90,6 +97,24 @@ impl Floorplan {
 
 fn mirrored(rect: Rect, axis_x2: i64) -> Rect {
     Rect { x0: axis_x2 - rect.x1, x1: axis_x2 - rect.x0, ..rect }
+}
+
+/// The via windows on a spine, one a gate bar, `bars` from the lowest up. Two bars that face each other across a
+/// row space are closer than one window, so their windows are pushed apart about the space between the bars, far
+/// enough that the two via arrays stay separate arrays (V1.b1).
+fn windows(spine: Rect, bars: &[Rect], space: i64) -> Vec<Rect> {
+    let mut windows: Vec<Rect> = bars.iter().map(|bar| window(spine, *bar)).collect();
+    for index in 1..windows.len() {
+        let (below, above) = (windows[index - 1], windows[index]);
+        if below.y1 + space <= above.y0 {
+            continue;
+        }
+        let middle = (bars[index - 1].y1 + bars[index].y0) / 2;
+        let half = space / 2;
+        windows[index - 1] = Rect { y0: middle - half - below.height(), y1: middle - half, ..below };
+        windows[index] = Rect { y0: middle + half, y1: middle + half + above.height(), ..above };
+    }
+    windows
 }
 
 impl VaractorPair {
@@ -140,6 +165,7 @@ impl Primitive for VaractorPair {
 
         // FINGERS
         let mut tune_bars = Vec::new();
+        let mut gate_bars: [Vec<Rect>; 2] = [Vec::new(), Vec::new()];
         for pair in 0..plan.pairs {
             let dy = pair * plan.pitch;
             let line = plan.mirror_y + 2 * dy;
@@ -153,19 +179,27 @@ impl Primitive for VaractorPair {
             drawing.absorb(&row.transformed(Placement { at: (0, line), orientation: Orientation::MirrorY }));
 
             let (gate_p, tune, gate_n) = plan.bars(pair);
-            for (bar, spine, stack, node) in [(gate_p, spine_p, stack_p, "GP"), (gate_n, spine_n, stack_n, "GN")] {
+            for (side, (bar, node)) in [(gate_p, "GP"), (gate_n, "GN")].into_iter().enumerate() {
                 drawing.rect(technology::METAL1, bar);
-                let window = window(spine, bar);
+                drawing.inner_leads.push(InnerLead { node: node.to_string(), metal: technology::LEF_METAL1, rect: bar, flow: Flow::Collected });
+                gate_bars[side].push(bar);
+            }
+            drawing.rect(technology::METAL1, tune);
+            drawing.inner_leads.push(InnerLead { node: "VTUNE".to_string(), metal: technology::LEF_METAL1, rect: tune, flow: Flow::Across });
+            tune_bars.push(tune);
+        }
+
+        // GATE STACKS
+        let [bars_p, bars_n] = gate_bars;
+        for (mut bars, spine, stack) in [(bars_p, spine_p, stack_p), (bars_n, spine_n, stack_n)] {
+            bars.sort_by_key(|bar| bar.y0);
+            for window in windows(spine, &bars, space) {
                 if clear_of(&window, &stack) {
                     for layer in [technology::VIA1, technology::VIA2, technology::VIA3, technology::VIA4] {
                         fill(&mut drawing, layer, window);
                     }
                 }
-                drawing.inner_leads.push(InnerLead { node: node.to_string(), metal: technology::LEF_METAL1, rect: bar, flow: Flow::Collected });
             }
-            drawing.rect(technology::METAL1, tune);
-            drawing.inner_leads.push(InnerLead { node: "VTUNE".to_string(), metal: technology::LEF_METAL1, rect: tune, flow: Flow::Across });
-            tune_bars.push(tune);
         }
         plan.ring.draw(&mut drawing);
         let outer = plan.ring.outer();
@@ -479,6 +513,55 @@ bias_length_um = 20.0
             assert!(sheet.x0.min(sheet.x1) < plate.x1 + technology::dbu(1.5) && sheet.x1 > plate.x0 - technology::dbu(1.5), "{sheet:?} {plate:?}");
             assert!(drawing.on(technology::METAL5).any(|metal| metal.x0 <= sheet.x0.min(spine.x0) && metal.x1 >= sheet.x1.max(spine.x1) && metal.y0 <= sheet.y0 && metal.y1 >= sheet.y1));
         }
+    }
+
+    #[test]
+    fn neighbouring_gate_bars_of_adjacent_pairs_belong_to_the_same_side() {
+        for rows in [2, 3, 4, 8] {
+            let drawing = drawn(&VaractorPair { fingers: 8 * rows, rows, series_cap_um: 30.0, ..pair() }, &format!("facing{rows}"));
+            let mut bars: Vec<(Rect, &str)> = Vec::new();
+            for node in ["GP", "GN"] {
+                bars.extend(leads(&drawing, node, technology::LEF_METAL1, Flow::Collected).into_iter().map(|bar| (bar, node)));
+            }
+            let tunes = leads(&drawing, "VTUNE", technology::LEF_METAL1, Flow::Across);
+            bars.sort_by_key(|(bar, _)| bar.y0);
+            assert_eq!(bars.len(), 2 * rows as usize);
+            let mut facing = 0;
+            for couple in bars.windows(2) {
+                let ((below, lower), (above, upper)) = (couple[0], couple[1]);
+                let across_tune = tunes.iter().any(|tune| tune.y0 >= below.y1 && tune.y1 <= above.y0);
+                if across_tune {
+                    assert_ne!(lower, upper, "a pair's two bars {below:?} {above:?}");
+                } else {
+                    assert_eq!(lower, upper, "facing bars {below:?} {above:?}");
+                    facing += 1;
+                }
+            }
+            assert_eq!(facing, rows - 1, "{rows} rows");
+
+            // The facing bars' via arrays stay apart by V1.b1, so no array on a spine is over three rows deep.
+            let v1b1 = technology::dbu(0.29);
+            for node in ["GP", "GN"] {
+                let bars = leads(&drawing, node, technology::LEF_METAL1, Flow::Collected);
+                let spine = *drawing.on(technology::METAL1).filter(|rect| rect.height() > rect.width() && bars.iter().all(|bar| touches(rect, bar))).max_by_key(|rect| rect.height()).unwrap();
+                let mut rows_y: Vec<i64> = drawing.on(technology::VIA1).filter(|via| via.x0 >= spine.x0 && via.x1 <= spine.x1 && via.y0 >= spine.y0 && via.y1 <= spine.y1).map(|via| via.y0).collect();
+                rows_y.sort();
+                rows_y.dedup();
+                let mut depth = 1;
+                for pair in rows_y.windows(2) {
+                    depth = if pair[1] - pair[0] - technology::dbu(technology::VIA_SIZE_UM) < v1b1 { depth + 1 } else { 1 };
+                    assert!(depth <= 3, "{node}: {rows_y:?}");
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn the_vco_bank_keeps_its_middle_rows_within_lu_b() {
+        let bank = pair();
+        let plan = bank.floorplan(Finger::nominal(bank.finger_width_um, bank.finger_length_um));
+        let farthest = reach(plan.activ(), plan.ring.inner);
+        assert_eq!(farthest, technology::dbu(10.44));
     }
 
     #[test]

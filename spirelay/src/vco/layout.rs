@@ -13,7 +13,7 @@ use crate::primitives::varactor_pair::VaractorPair;
 use crate::primitives::Primitive;
 use crate::technology;
 use crate::vco::Vco;
-use crate::views::assembly::{self, CUTS, M1, M3, M4, M5, METALS, TEXT_LAYERS, TM1, TM2};
+use crate::views::assembly::{self, CUTS, M1, M2, M3, M4, M5, METALS, TEXT_LAYERS, TM1, TM2};
 use crate::views::gds::{Drawing, Flow, Orientation, Pin, Placement, Rect};
 use serde::Deserialize;
 use std::path::Path;
@@ -42,6 +42,9 @@ const TAIL_TAP_INSET_UM: f64 = 25.0; // clear of the corner capacitors' stubs
 const RING_TIE_UM: f64 = 6.0;  // up the pair's ring side from its lower edge
 const ROW: [&str; 3] = ["LC1", "LC2", "LC3"]; // L_C1 nearest the collector tap: its lane costs the most output power
 const VCC_CLEARANCE_UM: f64 = 2.7;         // over the L_B loops
+const TUNE_BUS_UM: f64 = 3.0;              // Metal5, three TopVia1 rows deep at each top plate
+const TUNE_TAB_UM: f64 = 3.0;
+const TUNE_CLEARANCE_UM: f64 = 2.0;        // over the tail mirror
 
 /// The layout section of a description: the spacings that place the cells and lines.
 #[derive(Debug, Clone, PartialEq, Deserialize)]
@@ -182,6 +185,7 @@ pub struct Cells {
     pub ptat: HbtPair,     // QP1 and QPD, and QREF with QX
     pub wide: HbtPair,     // QP2 and a device tied to ground
     pub bypass: MimBypass,
+    pub tune_bypass: MimBypass, // one a side
     pub resistors: Vec<(&'static str, &'static str, &'static str, RppdBias)>, // instance, A, B
 }
 
@@ -228,6 +232,7 @@ impl Cells {
             ptat: HbtPair { name: format!("{}_ptat", vco.name), emitters: 1, arrangement: Arrangement::Mirrored, dummies: 0 },
             wide: HbtPair { name: format!("{}_wide", vco.name), emitters: vco.transistors.ptat_emitters as i64, arrangement: Arrangement::Mirrored, dummies: 0 },
             bypass: MimBypass { name: format!("{}_bypass", vco.name), unit_um: vco.capacitors.bypass_um, rows: 1, columns: vco.capacitors.bypass_units },
+            tune_bypass: MimBypass { name: format!("{}_tune_bypass", vco.name), unit_um: vco.capacitors.tune_bypass_um, rows: vco.capacitors.tune_bypass_units / 2, columns: 1 },
             resistors: vco
                 .resistors_by_instance()
                 .into_iter()
@@ -243,7 +248,7 @@ impl Cells {
 
     pub fn all(&self) -> Vec<&dyn Primitive> {
         let mut all: Vec<&dyn Primitive> = vec![&self.core, &self.buffer, &self.limiter, &self.bank, &self.base_emitter, &self.collector_shunt, &self.coupling, &self.tail];
-        all.extend([&self.sources as &dyn Primitive, &self.ptat, &self.wide, &self.bypass]);
+        all.extend([&self.sources as &dyn Primitive, &self.ptat, &self.wide, &self.bypass, &self.tune_bypass]);
         all.extend(self.resistors.iter().map(|(_, _, _, cell)| cell as &dyn Primitive));
         all
     }
@@ -989,6 +994,53 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
         block.metal(M1, side.rect(Rect { x0: foot.x0, x1: emitter_plane_x0 + um(1.0), ..minus }));
     }
 
+    // TUNE BYPASS
+    // Between the emitter lines, half the units either side of the tail drop and clear of it by TM1.b. A Metal5 bus
+    // under the drop joins both top plates to VTUNE's spine, which goes on down the axis from the bank's tune strap.
+    // Each bottom plate is grounded at its outer end, where no axis net's Metal4 column runs.
+    let tune_cell = cells.tune_bypass.draw(devices)?;
+    let tune_plate = tune_cell.on(technology::METAL5).copied().reduce(|a, b| a.union(&b)).ok_or("the tune bypass has no Metal5 plate")?;
+    let tune_plus = pin_of(&tune_cell, "PLUS")?;
+    let (bus_y0, bus_y1) = (fan_y - um(1.0) - um(TUNE_BUS_UM), fan_y - um(1.0));
+    let plate_edge = tail_drop.x0 - um(assembly::MIN_SPACE_UM[TM1]) - um(0.1);
+    let tune_placement = Placement { at: (plate_edge - tune_plus.x1, bus_y0 - um(0.5) - tune_plate.y1), orientation: Orientation::R0 };
+    let tune_placed = tune_cell.transformed(tune_placement);
+    let tune_box = tune_placed.bounding_box().ok_or("empty tune bypass")?;
+    if tune_box.y0 < tail_box.y1 + um(TUNE_CLEARANCE_UM) {
+        return Err(format!(
+            "the tune bypass, {} units of {} um a side, reaches {:.2} um down into the {TUNE_CLEARANCE_UM} um over the tail mirror; give fewer units",
+            cells.tune_bypass.rows,
+            cells.tune_bypass.unit_um,
+            (tail_box.y1 + um(TUNE_CLEARANCE_UM) - tune_box.y0) as f64 / technology::DBU_PER_UM
+        ));
+    }
+    let plus = pin_of(&tune_placed, "PLUS")?;
+    let minus = pin_of(&tune_placed, "MINUS")?;
+    let tab = Rect { x0: plus.x1 - um(TUNE_TAB_UM), x1: plus.x1, y0: plus.y0, y1: bus_y1 };
+    let bus = Rect { x0: tab.x0, y0: bus_y0, x1: -tab.x0, y1: bus_y1 };
+    let foot = Rect { x0: minus.x0, x1: minus.x0 + um(1.5), ..minus };
+    let column_space = um(assembly::MIN_SPACE_UM[M4]) + um(0.5);
+    if let Some(column) = chosen.iter().find(|x| foot.x0 - column_space < -x.abs() && -x.abs() < foot.x1 + column_space) {
+        return Err(format!("the tune bypass's ground foot meets the axis column at {:.1} um", *column as f64 / technology::DBU_PER_UM));
+    }
+    for side in SIDES {
+        let drawn = side.drawing(&tune_placed);
+        block.drawing.absorb(&drawn);
+        block.cell_metal.absorb(&drawn);
+        block.cells.push((format!("{}_{}", tune_cell.name, side.lower), drawn.bounding_box().ok_or("empty tune bypass")?));
+        block.metal(TM1, side.rect(tab));
+        block.cuts(side.rect(overlap(&bus, &tab).ok_or("the tune bypass's tab misses its bus")?), M5)?;
+        assembly::climb(&mut block.drawing, side.rect(foot), M1, M5)?;
+        bias_leads.push((TM1, side.rect(tab)));
+    }
+    block.metal(M5, bus);
+    let tune_spine = Rect { x0: -um(0.5), x1: um(0.5), y0: bus.y0, y1: fan_y };
+    block.metal(M2, tune_spine);
+    let tune_stack = Rect { x0: -um(0.75), x1: um(0.75), ..bus };
+    block.stack(tune_stack, M2, M5)?;
+    bias_leads.extend([(M2, tune_spine), (M5, bus)]);
+    bias_leads.extend((M2..=M5).map(|level| (level, tune_stack)));
+
     // SUPPLY AND TUNE
     // VCC comes down each side from the pin beside L_C1, then in under the lower channel to the row's end.
     let edge = row_extent - spacing;
@@ -1073,6 +1125,18 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
     // No slit under a capacitor (Slt.e1).
     let capacitors: Vec<Rect> = block.drawing.polygons.iter().filter(|(layer, _)| *layer == technology::MIM).map(|(_, points)| bounds_of(points).grown(um(1.0))).collect();
     block.drawing.shapes.retain(|(layer, shape)| *layer != technology::METAL1_SLIT || !capacitors.iter().any(|cap| overlap(cap, shape).is_some()));
+    // That takes the plane's slits between the tune bypass halves too, so a column of slits runs up the axis there
+    // (Slt.c), each kept a grid space from the slits that stay.
+    let (slit_half_width, slit_half_length) = (um(technology::SLIT_WIDTH_UM) / 2, um(technology::SLIT_LENGTH_UM) / 2);
+    let kept: Vec<Rect> = block.drawing.on(technology::METAL1_SLIT).map(|slit| slit.grown(um(technology::SLIT_PITCH_UM - technology::SLIT_LENGTH_UM))).collect();
+    let mut centre = tune_box.y0 + slit_half_length;
+    while centre + slit_half_length <= tune_box.y1 {
+        let slit = Rect { x0: -slit_half_width, y0: centre - slit_half_length, x1: slit_half_width, y1: centre + slit_half_length };
+        if !kept.iter().any(|other| overlap(other, &slit).is_some()) {
+            block.drawing.rect(technology::METAL1_SLIT, slit);
+        }
+        centre += um(technology::SLIT_PITCH_UM);
+    }
     let line_metal: Vec<Rect> = block.strips.iter().map(|(rect, _)| *rect).collect();
     // STRIPS IN THE PAIRS
     // A pair's strip collects its device's current along it; the block taps it at several points, so what is

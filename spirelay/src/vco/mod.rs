@@ -15,6 +15,7 @@ pub const SIDES: [&str; 2] = ["p", "n"];
 const LOOP_GAP_UM: f64 = 5.0;
 const PLANE_MARGIN_UM: f64 = 40.0;
 const MAX_FINGERS: usize = 256;
+const MAX_TUNE_BYPASS_UNITS: usize = 32;
 const MIM_SIDE_UM: (f64, f64) = (5.0, 75.0); // kept inside the kit model's valid range
 const RPPD_MIN_UM: f64 = 0.5;
 
@@ -67,6 +68,8 @@ pub struct Capacitors {
     pub collector_shunt_um: f64,
     pub bypass_um: f64,
     pub bypass_units: usize,
+    pub tune_bypass_um: f64,
+    pub tune_bypass_units: usize, // both halves' together
 }
 
 /// A resistor of the bias network: rppd with b = 0.
@@ -174,11 +177,16 @@ impl Vco {
             ("capacitors.coupling_um", self.capacitors.coupling_um),
             ("capacitors.collector_shunt_um", self.capacitors.collector_shunt_um),
             ("capacitors.bypass_um", self.capacitors.bypass_um),
+            ("capacitors.tune_bypass_um", self.capacitors.tune_bypass_um),
         ] {
             check_size(&mut errors, field, side, MIM_SIDE_UM.0, MIM_SIDE_UM.1);
         }
         if !(1..=16).contains(&self.capacitors.bypass_units) {
             errors.push(format!("capacitors.bypass_units = {}: must be 1 to 16", self.capacitors.bypass_units));
+        }
+        let tune_units = self.capacitors.tune_bypass_units;
+        if !(2..=MAX_TUNE_BYPASS_UNITS).contains(&tune_units) || tune_units % 2 != 0 {
+            errors.push(format!("capacitors.tune_bypass_units = {tune_units}: must be an even number from 2 to {MAX_TUNE_BYPASS_UNITS}, half a side"));
         }
         let bias = self.bias;
         check_size(&mut errors, "bias.mirror_width_um", bias.mirror_width_um, 0.15, 200.0);
@@ -374,6 +382,10 @@ impl Vco {
             for (name, node) in [("CB1", "bref"), ("CT", "tailc"), ("CB2", "vb2"), ("CVV", "vvar")] {
                 text.push_str(&(mim(&format!("{name}{unit}"), node, "GND", capacitors.bypass_um) + "\n"));
             }
+        }
+        // VTUNE is a virtual ground of the differential mode only: the varactors' common-mode and even-harmonic current runs on it.
+        for unit in 0..capacitors.tune_bypass_units {
+            text.push_str(&(mim(&format!("CVT{unit}"), "VTUNE", "GND", capacitors.tune_bypass_um) + "\n"));
         }
         text.push_str(&format!(".ends {}\n", self.name));
         text
@@ -640,6 +652,36 @@ mod tests {
         let mut nan = vco;
         nan.varactor.series_cap_um = f64::NAN;
         assert!(nan.validate().is_err());
+    }
+
+    #[test]
+    fn the_tune_bypass_is_held_to_its_sizes_and_split_between_the_halves() {
+        let vco = good();
+        let text = vco.schematic("test");
+        assert_eq!(text.matches(" VTUNE GND cap_cmim w=10u l=10u\n").count(), vco.capacitors.tune_bypass_units);
+        assert!(text.contains("XCVT0 VTUNE GND cap_cmim") && !text.contains(&format!("XCVT{} ", vco.capacitors.tune_bypass_units)));
+        for (units, good) in [(2, true), (32, true), (0, false), (1, false), (17, false), (34, false)] {
+            let mut cell = vco.clone();
+            cell.capacitors.tune_bypass_units = units;
+            let verdict = cell.validate();
+            assert_eq!(verdict.is_ok(), good, "{units}: {verdict:?}");
+            if !good {
+                assert!(verdict.unwrap_err().contains("capacitors.tune_bypass_units"), "{units}");
+            }
+        }
+        for (side, good) in [(5.0, true), (75.0, true), (4.99, false), (75.01, false), (f64::NAN, false)] {
+            let mut cell = vco.clone();
+            cell.capacitors.tune_bypass_um = side;
+            let verdict = cell.validate();
+            assert_eq!(verdict.is_ok(), good, "{side}: {verdict:?}");
+            if !good {
+                assert!(verdict.unwrap_err().contains("capacitors.tune_bypass_um"), "{side}");
+            }
+        }
+        let text = DESIGN.replace("tune_bypass_units = 18", "tune_bypass_units = \"eighteen\"");
+        assert!(Vco::parse(&text, "text").unwrap_err().contains("tune_bypass_units"));
+        let without: String = DESIGN.lines().filter(|line| !line.starts_with("tune_bypass_units")).map(|line| format!("{line}\n")).collect();
+        assert!(Vco::parse(&without, "missing").unwrap_err().contains("tune_bypass_units"));
     }
 
     #[test]
