@@ -153,8 +153,14 @@ leaves out the bars' mutual inductance, which adds to it, and stays under g1's 1
 
 signoff's pex refuses L elements, and a lead written as a subcircuit would be a device that the schematic lacks.
 So only the carried pieces reach the simulation. The rest is held to a limit per net by ``checks/vco_leads.py``
-(``make check-vco-leads``). The check estimates each piece with Grover's straight-bar formula. It counts parallel
-straps as one bar and the metals of a via stack as one, and a strip inside a pair at a third. The limits come from
+(``make check-vco-leads``). The check takes each piece's partial self-inductance as that of a uniform current
+sheet as long as the piece and as wide as its width and thickness together, in closed form. Long and thin, that is
+Grover's rectangular bar ("Inductance Calculations"), within 0.2 % on 100 um of 5 um strip; short and wide, as a pad
+or a group of parallel bars is, it stays finite where the bar formula fails. Until the review of this work the check
+used the bar formula and counted a piece no longer than it is wide as nothing, which left out every pad and the
+bank's gate bars (review X4); the figures below are from the sheet form. A Python test holds the closed form to a
+numerical sum of the sheet's double integral within 1 % on a square, a wide sheet and a long strip. The check counts
+parallel straps as one sheet and the metals of a via stack as one, and a strip inside a pair at a third. The limits come from
 the schematic with a series inductor on each path, run by ``python3 benches/vco_lead_sensitivity.py`` (tt, zin for
 the frequency, tran for the clamp):
 
@@ -305,10 +311,16 @@ Checks
 - ``make check-vco-layout`` (``checks/vco_layout.py``) checks the plane under every line and its own leads, the
   ring and the rppd ties. The plane item asks for Metal1 under each line's TopMetal2 inside its IND marker and
   under its own two leads, grown by 2 um. No slit under them may run across a strip, and each lead counts as a
-  strip running away from its marker side. Line metal beyond the leads is not held to the plane. The ring item
+  strip running away from its marker side. The carried item asks the same of every TopMetal2 piece of the block
+  that a line's lead= carries on, because the extracted netlist simulates it as more of that line: over Metal1
+  grown by 2 um (up to the block's Metal1 edge) with no slit across it. The port lines' runs pass. Three lines'
+  carried pieces leave the plane and are listed misses in ``tests/misses``: L_B's 20 um strap to the axis (vb1f)
+  runs over the pairs, L_C1's VCC strap to the axis crosses the gap between the base plane and the output row's
+  plane with slits across it, and the last 6 um of L_E's climb reach into the bank. Their lead= is therefore a
+  line's L' and C' where the metal has no plane under it; the extraction work has to model them apart. The ring item
   asks for a closed ptap ring, covered by Metal1 and contacted, whose hole holds every cell outline and IND
   marker. The rppd item asks that every rppd body lie off NWell and have a ptap tie inside its cell's outline
-  whose Metal1 reaches GND through the metal stack. This covers the gate resistor inside each varactor bank. The
+  whose Metal1 reaches GND through the metal stack. This covers both gate resistors inside the bank. The
   VCO's tail mirror holds no rppd.
 - ``make check-vco-leads`` (``checks/vco_leads.py``) checks every RF net's lead rows and label, and every
   recorded piece drawn. Every piece of RF metal that is not a cell's own must be recorded, within 1 % of a

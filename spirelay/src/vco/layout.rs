@@ -18,14 +18,14 @@ use crate::views::gds::{Drawing, Flow, Orientation, Pin, Placement, Rect};
 use serde::Deserialize;
 use std::path::Path;
 
-const VARACTOR_ROWS: u32 = 8; // a side: the array about as high as C_S, its gate bars short
+const VARACTOR_ROWS: u32 = 16; // a side: gate bars of 16 fingers, short enough for the g1 limit
 const PAIR_DUMMIES: i64 = 1;
 const SOURCES: u32 = 6; // MP1, MP2, MP3, MP4, MP50, MP51
 const MAX_SEGMENT_UM: f64 = 25.0;
 const PAIR_GAP_UM: f64 = 2.0;
 const COLUMNS_UM: [f64; 4] = [-19.0, -14.5, -10.0, -5.5];
 const LIMITER_COLUMNS_UM: [(f64, f64); 2] = [(-7.45, -5.95), (-3.0, -1.2)]; // between the collector columns
-const PLATE_INSET_UM: f64 = 5.2;         // the plates' top edges: the bank's outline 2 um under the L_B reach
+const PLATE_INSET_UM: f64 = 4.0;         // the plates' top edges: the bank's outline 2 um under the L_B reach
 const BASE_LEAD_END_UM: f64 = -51.0;
 const BASE_LEAD_BOTTOM_UM: f64 = -2.0;   // clears the plate's TopMetal1 under the base reach
 const EMITTER_LEAD_X_UM: f64 = -47.5;
@@ -693,14 +693,29 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
         let e1_stack = rect(-20.4, -2.3, -3.5, -0.2);
         let core_e = own(&core, "E")?;
         let core_e_p = side.rect(core_e);
+        // Each piece goes into the lead table once: the columns above the stack (a column shorter than it is wide
+        // is crossed), the stack, and the landing less what lies on the stack or on the plate itself. The plate
+        // ends short of the axis, so the current of the inner columns runs along the landing to reach it.
         for x in COLUMNS_UM {
             let column = Rect { y0: e1_stack.y0, y1: core_e_p.y1, ..rect(x, 0.0, x + 2.0, 1.0) };
-            half.lead(&e1, M4, column, None);
+            half.metal(M4, column);
+            let above = Rect { y0: e1_stack.y1, ..column };
+            if above.height() < above.width() {
+                half.pad(&e1, M4, above);
+            } else {
+                half.lead(&e1, M4, above, None);
+            }
             half.cuts_on(column, core_e, M3)?;
         }
         half.stack_lead(&e1, e1_stack, M4, TM1)?;
         let e1_plate = rect(-20.4, -PLATE_INSET_UM - 2.0, -3.5, -0.2);
-        half.pad(&e1, TM1, e1_plate);
+        half.metal(TM1, e1_plate);
+        let plate_x1 = tank_plate.x1 + bank_at.0;
+        let over_plate = Rect { x1: plate_x1.min(e1_plate.x1), y0: um(-PLATE_INSET_UM), y1: e1_stack.y0, ..e1_plate };
+        half.pad(&e1, TM1, over_plate);
+        if plate_x1 < e1_plate.x1 {
+            half.lead(&e1, TM1, Rect { x0: plate_x1, y1: e1_stack.y0, ..e1_plate }, None);
+        }
         half.label(&e1, TM1, e1_plate);
 
         // BASE
