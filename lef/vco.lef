@@ -5,13 +5,13 @@ END UNITS
 MACRO vco ; 
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 644.200 BY 565.970 ;
+    SIZE 644.200 BY 536.590 ;
     PIN VCC 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 4.100 351.590 14.100 356.590 ; 
+                RECT 4.100 322.210 14.100 327.210 ; 
         END 
     END VCC 
     PIN VCC 
@@ -19,7 +19,7 @@ MACRO vco ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 630.100 351.590 640.100 356.590 ; 
+                RECT 630.100 322.210 640.100 327.210 ; 
         END 
     END VCC 
     PIN OUT1P 
@@ -27,7 +27,7 @@ MACRO vco ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 105.100 555.870 119.100 565.870 ; 
+                RECT 105.100 526.490 119.100 536.490 ; 
         END 
     END OUT1P 
     PIN OUT2P 
@@ -35,7 +35,7 @@ MACRO vco ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 15.100 555.870 29.100 565.870 ; 
+                RECT 15.100 526.490 29.100 536.490 ; 
         END 
     END OUT2P 
     PIN OUT1N 
@@ -43,7 +43,7 @@ MACRO vco ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 525.100 555.870 539.100 565.870 ; 
+                RECT 525.100 526.490 539.100 536.490 ; 
         END 
     END OUT1N 
     PIN OUT2N 
@@ -51,7 +51,7 @@ MACRO vco ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal2 ;
-                RECT 615.100 555.870 629.100 565.870 ; 
+                RECT 615.100 526.490 629.100 536.490 ; 
         END 
     END OUT2N 
     PIN VTUNE 
@@ -72,33 +72,33 @@ MACRO vco ;
     END GND 
     OBS 
         LAYER Metal1 ;
-            RECT 0.000 0.000 644.200 565.970 ; 
+            RECT 0.000 0.000 644.200 536.590 ; 
         LAYER Metal2 ;
-            RECT 0.000 0.000 644.200 565.970 ; 
+            RECT 0.000 0.000 644.200 536.590 ; 
         LAYER Metal3 ;
-            RECT 0.000 0.000 644.200 565.970 ; 
+            RECT 0.000 0.000 644.200 536.590 ; 
         LAYER Metal4 ;
-            RECT 0.000 0.000 644.200 565.970 ; 
+            RECT 0.000 0.000 644.200 536.590 ; 
         LAYER Metal5 ;
-            RECT 0.000 0.000 644.200 565.970 ; 
+            RECT 0.000 0.000 644.200 536.590 ; 
         LAYER TopMetal1 ;
-            RECT 0.000 0.000 644.200 565.970 ; 
+            RECT 0.000 0.000 644.200 536.590 ; 
         LAYER TopMetal2 ;
-            RECT 231.100 301.390 251.100 348.890 ; 
+            RECT 231.100 272.010 251.100 319.510 ; 
         LAYER TopMetal2 ;
-            RECT 231.100 248.890 251.100 296.390 ; 
+            RECT 231.100 219.510 251.100 267.010 ; 
         LAYER TopMetal2 ;
-            RECT 151.100 248.890 171.100 348.890 ; 
+            RECT 151.100 219.510 171.100 319.510 ; 
         LAYER TopMetal2 ;
-            RECT 151.100 328.890 251.100 348.890 ; 
+            RECT 151.100 299.510 251.100 319.510 ; 
         LAYER TopMetal2 ;
-            RECT 151.100 248.890 251.100 268.890 ; 
+            RECT 151.100 219.510 251.100 239.510 ; 
         LAYER TopMetal2 ;
-            RECT 251.100 301.390 271.100 321.390 ; 
+            RECT 251.100 272.010 271.100 292.010 ; 
         LAYER TopMetal2 ;
-            RECT 251.100 276.390 271.100 296.390 ; 
+            RECT 251.100 247.010 271.100 267.010 ; 
         LAYER TopMetal2 ;
-            RECT 271.100 276.390 322.100 296.390 ; 
+            RECT 271.100 247.010 322.100 267.010 ; 
         LAYER TopMetal2 ;
             RECT 274.600 198.520 302.100 203.520 ; 
         LAYER TopMetal2 ;
@@ -114,109 +114,109 @@ MACRO vco ;
         LAYER TopMetal2 ;
             RECT 264.600 203.520 269.600 223.520 ; 
         LAYER TopMetal2 ;
-            RECT 274.600 223.520 279.600 260.310 ; 
+            RECT 274.600 223.520 279.600 229.730 ; 
         LAYER TopMetal2 ;
-            RECT 264.600 392.870 302.100 397.870 ; 
+            RECT 264.600 363.490 302.100 368.490 ; 
         LAYER TopMetal2 ;
-            RECT 222.100 392.870 259.600 397.870 ; 
+            RECT 222.100 363.490 259.600 368.490 ; 
         LAYER TopMetal2 ;
-            RECT 222.100 467.870 302.100 472.870 ; 
+            RECT 222.100 438.490 302.100 443.490 ; 
         LAYER TopMetal2 ;
-            RECT 297.100 392.870 302.100 472.870 ; 
+            RECT 297.100 363.490 302.100 443.490 ; 
         LAYER TopMetal2 ;
-            RECT 222.100 392.870 227.100 472.870 ; 
+            RECT 222.100 363.490 227.100 443.490 ; 
         LAYER TopMetal2 ;
-            RECT 264.600 372.870 269.600 392.870 ; 
+            RECT 264.600 343.490 269.600 363.490 ; 
         LAYER TopMetal2 ;
-            RECT 254.600 372.870 259.600 392.870 ; 
+            RECT 254.600 343.490 259.600 363.490 ; 
         LAYER TopMetal2 ;
-            RECT 254.600 351.590 259.600 392.870 ; 
+            RECT 254.600 322.210 259.600 363.490 ; 
         LAYER TopMetal2 ;
-            RECT 259.600 351.590 322.100 356.590 ; 
+            RECT 259.600 322.210 322.100 327.210 ; 
         LAYER TopMetal2 ;
-            RECT 159.600 392.870 182.100 397.870 ; 
+            RECT 159.600 363.490 182.100 368.490 ; 
         LAYER TopMetal2 ;
-            RECT 132.100 392.870 154.600 397.870 ; 
+            RECT 132.100 363.490 154.600 368.490 ; 
         LAYER TopMetal2 ;
-            RECT 132.100 437.870 182.100 442.870 ; 
+            RECT 132.100 408.490 182.100 413.490 ; 
         LAYER TopMetal2 ;
-            RECT 177.100 392.870 182.100 442.870 ; 
+            RECT 177.100 363.490 182.100 413.490 ; 
         LAYER TopMetal2 ;
-            RECT 132.100 392.870 137.100 442.870 ; 
+            RECT 132.100 363.490 137.100 413.490 ; 
         LAYER TopMetal2 ;
-            RECT 159.600 372.870 164.600 392.870 ; 
+            RECT 159.600 343.490 164.600 363.490 ; 
         LAYER TopMetal2 ;
-            RECT 149.600 372.870 154.600 392.870 ; 
+            RECT 149.600 343.490 154.600 363.490 ; 
         LAYER TopMetal2 ;
-            RECT 129.700 374.870 132.700 377.870 ; 
+            RECT 129.700 345.490 132.700 348.490 ; 
         LAYER TopMetal2 ;
-            RECT 125.100 462.870 139.100 490.870 ; 
+            RECT 125.100 433.490 139.100 461.490 ; 
         LAYER TopMetal2 ;
-            RECT 125.100 495.870 139.100 523.870 ; 
+            RECT 125.100 466.490 139.100 494.490 ; 
         LAYER TopMetal2 ;
-            RECT 172.100 462.870 186.100 523.870 ; 
+            RECT 172.100 433.490 186.100 494.490 ; 
         LAYER TopMetal2 ;
-            RECT 125.100 462.870 186.100 476.870 ; 
+            RECT 125.100 433.490 186.100 447.490 ; 
         LAYER TopMetal2 ;
-            RECT 125.100 509.870 186.100 523.870 ; 
+            RECT 125.100 480.490 186.100 494.490 ; 
         LAYER TopMetal2 ;
-            RECT 105.100 476.870 125.100 490.870 ; 
+            RECT 105.100 447.490 125.100 461.490 ; 
         LAYER TopMetal2 ;
-            RECT 105.100 495.870 125.100 509.870 ; 
+            RECT 105.100 466.490 125.100 480.490 ; 
         LAYER TopMetal2 ;
-            RECT 105.100 374.870 132.700 388.870 ; 
+            RECT 105.100 345.490 132.700 359.490 ; 
         LAYER TopMetal2 ;
-            RECT 105.100 388.870 119.100 476.870 ; 
+            RECT 105.100 359.490 119.100 447.490 ; 
         LAYER TopMetal2 ;
-            RECT 69.600 392.870 92.100 397.870 ; 
+            RECT 69.600 363.490 92.100 368.490 ; 
         LAYER TopMetal2 ;
-            RECT 42.100 392.870 64.600 397.870 ; 
+            RECT 42.100 363.490 64.600 368.490 ; 
         LAYER TopMetal2 ;
-            RECT 42.100 437.870 92.100 442.870 ; 
+            RECT 42.100 408.490 92.100 413.490 ; 
         LAYER TopMetal2 ;
-            RECT 87.100 392.870 92.100 442.870 ; 
+            RECT 87.100 363.490 92.100 413.490 ; 
         LAYER TopMetal2 ;
-            RECT 42.100 392.870 47.100 442.870 ; 
+            RECT 42.100 363.490 47.100 413.490 ; 
         LAYER TopMetal2 ;
-            RECT 69.600 372.870 74.600 392.870 ; 
+            RECT 69.600 343.490 74.600 363.490 ; 
         LAYER TopMetal2 ;
-            RECT 59.600 372.870 64.600 392.870 ; 
+            RECT 59.600 343.490 64.600 363.490 ; 
         LAYER TopMetal2 ;
-            RECT 39.700 374.870 42.700 377.870 ; 
+            RECT 39.700 345.490 42.700 348.490 ; 
         LAYER TopMetal2 ;
-            RECT 35.100 462.870 49.100 490.870 ; 
+            RECT 35.100 433.490 49.100 461.490 ; 
         LAYER TopMetal2 ;
-            RECT 35.100 495.870 49.100 523.870 ; 
+            RECT 35.100 466.490 49.100 494.490 ; 
         LAYER TopMetal2 ;
-            RECT 82.100 462.870 96.100 523.870 ; 
+            RECT 82.100 433.490 96.100 494.490 ; 
         LAYER TopMetal2 ;
-            RECT 35.100 462.870 96.100 476.870 ; 
+            RECT 35.100 433.490 96.100 447.490 ; 
         LAYER TopMetal2 ;
-            RECT 35.100 509.870 96.100 523.870 ; 
+            RECT 35.100 480.490 96.100 494.490 ; 
         LAYER TopMetal2 ;
-            RECT 15.100 476.870 35.100 490.870 ; 
+            RECT 15.100 447.490 35.100 461.490 ; 
         LAYER TopMetal2 ;
-            RECT 15.100 495.870 35.100 509.870 ; 
+            RECT 15.100 466.490 35.100 480.490 ; 
         LAYER TopMetal2 ;
-            RECT 15.100 374.870 42.700 388.870 ; 
+            RECT 15.100 345.490 42.700 359.490 ; 
         LAYER TopMetal2 ;
-            RECT 15.100 388.870 29.100 476.870 ; 
+            RECT 15.100 359.490 29.100 447.490 ; 
         LAYER TopMetal2 ;
-            RECT 393.100 301.390 413.100 348.890 ; 
+            RECT 393.100 272.010 413.100 319.510 ; 
         LAYER TopMetal2 ;
-            RECT 393.100 248.890 413.100 296.390 ; 
+            RECT 393.100 219.510 413.100 267.010 ; 
         LAYER TopMetal2 ;
-            RECT 473.100 248.890 493.100 348.890 ; 
+            RECT 473.100 219.510 493.100 319.510 ; 
         LAYER TopMetal2 ;
-            RECT 393.100 328.890 493.100 348.890 ; 
+            RECT 393.100 299.510 493.100 319.510 ; 
         LAYER TopMetal2 ;
-            RECT 393.100 248.890 493.100 268.890 ; 
+            RECT 393.100 219.510 493.100 239.510 ; 
         LAYER TopMetal2 ;
-            RECT 373.100 301.390 393.100 321.390 ; 
+            RECT 373.100 272.010 393.100 292.010 ; 
         LAYER TopMetal2 ;
-            RECT 373.100 276.390 393.100 296.390 ; 
+            RECT 373.100 247.010 393.100 267.010 ; 
         LAYER TopMetal2 ;
-            RECT 322.100 276.390 373.100 296.390 ; 
+            RECT 322.100 247.010 373.100 267.010 ; 
         LAYER TopMetal2 ;
             RECT 342.100 198.520 369.600 203.520 ; 
         LAYER TopMetal2 ;
@@ -232,105 +232,105 @@ MACRO vco ;
         LAYER TopMetal2 ;
             RECT 374.600 203.520 379.600 223.520 ; 
         LAYER TopMetal2 ;
-            RECT 364.600 223.520 369.600 260.310 ; 
+            RECT 364.600 223.520 369.600 229.730 ; 
         LAYER TopMetal2 ;
-            RECT 342.100 392.870 379.600 397.870 ; 
+            RECT 342.100 363.490 379.600 368.490 ; 
         LAYER TopMetal2 ;
-            RECT 384.600 392.870 422.100 397.870 ; 
+            RECT 384.600 363.490 422.100 368.490 ; 
         LAYER TopMetal2 ;
-            RECT 342.100 467.870 422.100 472.870 ; 
+            RECT 342.100 438.490 422.100 443.490 ; 
         LAYER TopMetal2 ;
-            RECT 342.100 392.870 347.100 472.870 ; 
+            RECT 342.100 363.490 347.100 443.490 ; 
         LAYER TopMetal2 ;
-            RECT 417.100 392.870 422.100 472.870 ; 
+            RECT 417.100 363.490 422.100 443.490 ; 
         LAYER TopMetal2 ;
-            RECT 374.600 372.870 379.600 392.870 ; 
+            RECT 374.600 343.490 379.600 363.490 ; 
         LAYER TopMetal2 ;
-            RECT 384.600 372.870 389.600 392.870 ; 
+            RECT 384.600 343.490 389.600 363.490 ; 
         LAYER TopMetal2 ;
-            RECT 384.600 351.590 389.600 392.870 ; 
+            RECT 384.600 322.210 389.600 363.490 ; 
         LAYER TopMetal2 ;
-            RECT 322.100 351.590 384.600 356.590 ; 
+            RECT 322.100 322.210 384.600 327.210 ; 
         LAYER TopMetal2 ;
-            RECT 462.100 392.870 484.600 397.870 ; 
+            RECT 462.100 363.490 484.600 368.490 ; 
         LAYER TopMetal2 ;
-            RECT 489.600 392.870 512.100 397.870 ; 
+            RECT 489.600 363.490 512.100 368.490 ; 
         LAYER TopMetal2 ;
-            RECT 462.100 437.870 512.100 442.870 ; 
+            RECT 462.100 408.490 512.100 413.490 ; 
         LAYER TopMetal2 ;
-            RECT 462.100 392.870 467.100 442.870 ; 
+            RECT 462.100 363.490 467.100 413.490 ; 
         LAYER TopMetal2 ;
-            RECT 507.100 392.870 512.100 442.870 ; 
+            RECT 507.100 363.490 512.100 413.490 ; 
         LAYER TopMetal2 ;
-            RECT 479.600 372.870 484.600 392.870 ; 
+            RECT 479.600 343.490 484.600 363.490 ; 
         LAYER TopMetal2 ;
-            RECT 489.600 372.870 494.600 392.870 ; 
+            RECT 489.600 343.490 494.600 363.490 ; 
         LAYER TopMetal2 ;
-            RECT 511.500 374.870 514.500 377.870 ; 
+            RECT 511.500 345.490 514.500 348.490 ; 
         LAYER TopMetal2 ;
-            RECT 505.100 462.870 519.100 490.870 ; 
+            RECT 505.100 433.490 519.100 461.490 ; 
         LAYER TopMetal2 ;
-            RECT 505.100 495.870 519.100 523.870 ; 
+            RECT 505.100 466.490 519.100 494.490 ; 
         LAYER TopMetal2 ;
-            RECT 458.100 462.870 472.100 523.870 ; 
+            RECT 458.100 433.490 472.100 494.490 ; 
         LAYER TopMetal2 ;
-            RECT 458.100 462.870 519.100 476.870 ; 
+            RECT 458.100 433.490 519.100 447.490 ; 
         LAYER TopMetal2 ;
-            RECT 458.100 509.870 519.100 523.870 ; 
+            RECT 458.100 480.490 519.100 494.490 ; 
         LAYER TopMetal2 ;
-            RECT 519.100 476.870 539.100 490.870 ; 
+            RECT 519.100 447.490 539.100 461.490 ; 
         LAYER TopMetal2 ;
-            RECT 519.100 495.870 539.100 509.870 ; 
+            RECT 519.100 466.490 539.100 480.490 ; 
         LAYER TopMetal2 ;
-            RECT 511.500 374.870 539.100 388.870 ; 
+            RECT 511.500 345.490 539.100 359.490 ; 
         LAYER TopMetal2 ;
-            RECT 525.100 388.870 539.100 476.870 ; 
+            RECT 525.100 359.490 539.100 447.490 ; 
         LAYER TopMetal2 ;
-            RECT 552.100 392.870 574.600 397.870 ; 
+            RECT 552.100 363.490 574.600 368.490 ; 
         LAYER TopMetal2 ;
-            RECT 579.600 392.870 602.100 397.870 ; 
+            RECT 579.600 363.490 602.100 368.490 ; 
         LAYER TopMetal2 ;
-            RECT 552.100 437.870 602.100 442.870 ; 
+            RECT 552.100 408.490 602.100 413.490 ; 
         LAYER TopMetal2 ;
-            RECT 552.100 392.870 557.100 442.870 ; 
+            RECT 552.100 363.490 557.100 413.490 ; 
         LAYER TopMetal2 ;
-            RECT 597.100 392.870 602.100 442.870 ; 
+            RECT 597.100 363.490 602.100 413.490 ; 
         LAYER TopMetal2 ;
-            RECT 569.600 372.870 574.600 392.870 ; 
+            RECT 569.600 343.490 574.600 363.490 ; 
         LAYER TopMetal2 ;
-            RECT 579.600 372.870 584.600 392.870 ; 
+            RECT 579.600 343.490 584.600 363.490 ; 
         LAYER TopMetal2 ;
-            RECT 601.500 374.870 604.500 377.870 ; 
+            RECT 601.500 345.490 604.500 348.490 ; 
         LAYER TopMetal2 ;
-            RECT 595.100 462.870 609.100 490.870 ; 
+            RECT 595.100 433.490 609.100 461.490 ; 
         LAYER TopMetal2 ;
-            RECT 595.100 495.870 609.100 523.870 ; 
+            RECT 595.100 466.490 609.100 494.490 ; 
         LAYER TopMetal2 ;
-            RECT 548.100 462.870 562.100 523.870 ; 
+            RECT 548.100 433.490 562.100 494.490 ; 
         LAYER TopMetal2 ;
-            RECT 548.100 462.870 609.100 476.870 ; 
+            RECT 548.100 433.490 609.100 447.490 ; 
         LAYER TopMetal2 ;
-            RECT 548.100 509.870 609.100 523.870 ; 
+            RECT 548.100 480.490 609.100 494.490 ; 
         LAYER TopMetal2 ;
-            RECT 609.100 476.870 629.100 490.870 ; 
+            RECT 609.100 447.490 629.100 461.490 ; 
         LAYER TopMetal2 ;
-            RECT 609.100 495.870 629.100 509.870 ; 
+            RECT 609.100 466.490 629.100 480.490 ; 
         LAYER TopMetal2 ;
-            RECT 601.500 374.870 629.100 388.870 ; 
+            RECT 601.500 345.490 629.100 359.490 ; 
         LAYER TopMetal2 ;
-            RECT 615.100 388.870 629.100 476.870 ; 
+            RECT 615.100 359.490 629.100 447.490 ; 
         LAYER TopMetal2 ;
-            RECT 321.100 278.390 323.100 294.390 ; 
+            RECT 321.100 249.010 323.100 265.010 ; 
         LAYER TopMetal2 ;
-            RECT 4.100 351.590 259.600 356.590 ; 
+            RECT 4.100 322.210 259.600 327.210 ; 
         LAYER TopMetal2 ;
-            RECT 4.100 5.100 9.100 356.590 ; 
+            RECT 4.100 5.100 9.100 327.210 ; 
         LAYER TopMetal2 ;
             RECT 4.100 5.100 227.180 8.100 ; 
         LAYER TopMetal2 ;
-            RECT 384.600 351.590 640.100 356.590 ; 
+            RECT 384.600 322.210 640.100 327.210 ; 
         LAYER TopMetal2 ;
-            RECT 635.100 5.100 640.100 356.590 ; 
+            RECT 635.100 5.100 640.100 327.210 ; 
         LAYER TopMetal2 ;
             RECT 417.020 5.100 640.100 8.100 ; 
         LAYER TopMetal2 ;
@@ -340,13 +340,13 @@ MACRO vco ;
         LAYER TopMetal2 ;
             RECT 320.600 2.100 323.600 5.100 ; 
         LAYER TopMetal2 ;
-            RECT 105.100 509.870 119.100 565.870 ; 
+            RECT 105.100 480.490 119.100 536.490 ; 
         LAYER TopMetal2 ;
-            RECT 15.100 509.870 29.100 565.870 ; 
+            RECT 15.100 480.490 29.100 536.490 ; 
         LAYER TopMetal2 ;
-            RECT 525.100 509.870 539.100 565.870 ; 
+            RECT 525.100 480.490 539.100 536.490 ; 
         LAYER TopMetal2 ;
-            RECT 615.100 509.870 629.100 565.870 ; 
+            RECT 615.100 480.490 629.100 536.490 ; 
     END 
 END vco 
 END LIBRARY 

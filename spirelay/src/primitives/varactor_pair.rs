@@ -118,6 +118,12 @@ fn windows(spine: Rect, bars: &[Rect], space: i64) -> Vec<Rect> {
 }
 
 impl VaractorPair {
+    /// The length of each gate spine, um: the Metal5 sheet from C_S feeds it only as far as the plate reaches.
+    pub fn spine_um(&self) -> f64 {
+        let plan = self.floorplan(Finger::nominal(self.finger_width_um, self.finger_length_um));
+        plan.spine_p.height() as f64 / technology::DBU_PER_UM
+    }
+
     fn per_row(&self) -> u32 {
         self.fingers / self.rows.max(1)
     }

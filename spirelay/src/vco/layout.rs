@@ -18,14 +18,14 @@ use crate::views::gds::{Drawing, Flow, Orientation, Pin, Placement, Rect};
 use serde::Deserialize;
 use std::path::Path;
 
-const VARACTOR_ROWS: u32 = 16; // a side: gate bars of 16 fingers, short enough for the g1 limit
+const VARACTOR_ROWS: u32 = 8; // a side: the array no taller than C_S, so that the Metal5 sheet feeds every gate bar
 const PAIR_DUMMIES: i64 = 1;
 const SOURCES: u32 = 6; // MP1, MP2, MP3, MP4, MP50, MP51
 const MAX_SEGMENT_UM: f64 = 25.0;
 const PAIR_GAP_UM: f64 = 2.0;
 const COLUMNS_UM: [f64; 4] = [-19.0, -14.5, -10.0, -5.5];
 const LIMITER_COLUMNS_UM: [(f64, f64); 2] = [(-7.45, -5.95), (-3.0, -1.2)]; // between the collector columns
-const PLATE_INSET_UM: f64 = 4.0;         // the plates' top edges: the bank's outline 2 um under the L_B reach
+const PLATE_INSET_UM: f64 = 5.2;         // the plates' top edges: the bank's outline 2 um under the L_B reach
 const BASE_LEAD_END_UM: f64 = -51.0;
 const BASE_LEAD_BOTTOM_UM: f64 = -2.0;   // clears the plate's TopMetal1 under the base reach
 const EMITTER_LEAD_X_UM: f64 = -47.5;
@@ -258,7 +258,14 @@ impl Cells {
     }
 
     pub fn validate(&self) -> Result<(), String> {
-        let errors: Vec<String> = self.all().iter().filter_map(|cell| cell.validate().err()).collect();
+        let mut errors: Vec<String> = self.all().iter().filter_map(|cell| cell.validate().err()).collect();
+        // A spine longer than C_S feeds its lowest rows along itself, a run that nothing in the lead table counts.
+        if self.bank.spine_um() > self.bank.series_cap_um {
+            errors.push(format!(
+                "{}: {} rows a side make each gate spine {:.1} um long against C_S of {} um, so the rows beyond the plate would be fed along the spine; use fewer, longer rows",
+                self.bank.name, self.bank.rows, self.bank.spine_um(), self.bank.series_cap_um
+            ));
+        }
         if errors.is_empty() {
             Ok(())
         } else {
@@ -1299,6 +1306,16 @@ mod tests {
         assert_eq!(wiring.on(technology::TOPMETAL1).count(), 1);
         assert!(wiring.labels.is_empty());
         assert!(layout.cell_table("test").contains("vco_core,-1.000,-1.000,1.000,1.000"));
+    }
+
+    #[test]
+    fn a_bank_taller_than_its_plate_is_refused() {
+        let vco = Vco::parse(include_str!("../../../designs/vco38.toml"), "vco38").unwrap();
+        let mut cells = Cells::of(&vco);
+        assert!(cells.bank.spine_um() <= cells.bank.series_cap_um, "{}", cells.bank.spine_um());
+        cells.bank.rows = 16;
+        let error = cells.validate().unwrap_err();
+        assert!(error.contains("16 rows a side make each gate spine") && error.contains("against C_S of 42.4 um"), "{error}");
     }
 
     #[test]
