@@ -6,8 +6,9 @@ severity, the fix (or the reason for none) and the test or run that covers it. R
 first review of the plan, which was done by reading and hand calculation, with R8 measured on the kit's LVS
 deck. Rows S1 to S6 come from a second review of the plan, also by reading. Rows F1 onwards come from the
 review of the changes made while building the line primitive, and rows T1 to T4 from a review of the landed
-line primitive. Later sections hold the reviews of the saturation repair (U), the topology change (V) and the
-VCO layout (W). A row whose part is not built yet says so and names its row in ``signoff/pending``.
+line primitive. Later sections hold the reviews of the saturation repair (U), the topology change (V), the
+VCO layout (W) and the repair of the leads and the matching line (L and X). A row whose part is not built yet
+says so and names its row in ``signoff/pending``.
 
 First review
 ------------
@@ -414,3 +415,103 @@ names a run or a change, it was done here afterwards.
      - Found while mending W4: the lead check took all metal inside a cell's outline as the cell's own, so a block strap drawn over a cell went unrecorded. The block's old VTUNE route ran 40 um over the bank that way.
      - The build writes the placed cells alone (``build/layout/vco_cells.gds``), and the check takes the block's metal as all metal less that. With it every RF net's block metal grew (e1p from 239 to 382 um2) and all of it was already recorded.
      - Python test ``test_unrecorded_strap_over_a_cell_outline_fails`` (a TopMetal2 stub from the L_E climb into the bank's outline fails counted/e1p), with missing, garbled and wrong-unit cell metal; ``make check-vco-leads``.
+
+Repair of the leads and the matching line
+-----------------------------------------
+
+Rows L1 to L3 are the faults that the repair was for, and L4 to L6 were found by reasoning while it was built.
+Rows X1 to X10 come from one fresh reader given only the requirements, the plan and a note of the changes (port
+lines, the differential bank, L_M as a wire, the forecast), by reading and hand calculation. Where a row names a
+run or a change, it was done here afterwards. The lead figures are from ``make check-vco-leads`` with the sheet
+form of the partial inductance (X4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - L1
+     - high
+     - Each output's run from C_D to its pin, a 5 um TopMetal2 strip of 75 ohm and 163 um, was carried by nothing: 128.6 pH against 20 pH. 40 pH between C_D and the port raises the buffer's Vbc at fast_cold to 0.312 V.
+     - A port line after each C_D (L_O1, L_O2): a 14 um TFMSL loop of 52 ohm, 61 um side, in the schematic and the layout, with the runs from C_D and to the pin drawn at 14 um over the plane as its counted lead (211.6 um). The d nets keep 4.5 pH of Metal5 foot and stack, OUT nothing. On the schematic the least port power is -4.01, -4.76 and -3.93 dBm and the buffer's Vbc 0.242, 0.170 and 0.274 V at tt, slow_hot and fast_cold.
+     - ``make check-vco-leads`` (limit/d1*, d2*, OUT*); ``signoff run signoff/vco_schematic.toml`` at eaaf4af; the carried item of ``make check-vco-layout`` (the runs over the plane); Python tests of the widest port line (65 um builds, 65.5 um refused); LVS in ``signoff run signoff/vco.toml``.
+   * - L2
+     - high
+     - Each varactor bank collected its tank current along its tune spine to the axis: 13.5 pH a side, 26.95 pH against VTUNE's 3.6 pH, about -7.4 % of frequency, which the extracted netlist can't carry.
+     - One differential bank on the axis (the varactor_pair primitive): rows in pairs mirrored about a shared tune bar, so each P finger's current crosses the bar into its N finger, and VTUNE metal carries no differential current. VTUNE counts 0.16 pH. The schematic is unchanged.
+     - ``make check-vco-leads`` (limit/VTUNE); ``signoff run signoff/primitives.toml`` (three varactor_pair cells, DRC and LVS); ``signoff run signoff/vco.toml`` (DRC, LVS of 163 devices, both layout faults); Rust tests of the primitive.
+   * - L3
+     - medium
+     - The specification's L_M is a wire in the design, and the pending list did not say so.
+     - None that holds: five loops drawn on the present schematic, from the least the cell allows (30.7 pH) to 104.8 pH, push the core's Vbc at fast_cold to 0.513 to 0.767 V; an inductor of 10 pH holds both saturation rows and 20 pH misses them. L_M stays a wire, with its figures in ``vco:spec:matching_line``.
+     - ``python3 benches/vco_matching_line.py`` runs in the VCO notes (Matching line); ``tests/test_vco_matching_line.py``; ``benches/vco_lead_sensitivity.py --tran collector=10p`` and ``=20p``.
+   * - L4
+     - medium
+     - The c1 lead limit (20 pH, core collector to buffer emitter) was set from the frequency alone; 20 pH there misses core_vbc at tt and fast_cold and buffer_vbc at fast_cold.
+     - c1 is 10 pH (10 pH holds every row: buffer Vbc 0.297 V at fast_cold). The drawn layout has 9.9 pH on c1.
+     - ``--tran collector=10p`` and ``=20p`` (figures in the layout notes); ``make check-vco-leads`` (limit/c1*).
+   * - L5
+     - low
+     - The lead bench's collector case moved the core's collector terminal, and its buffer collector case the buffer's, so the tran bench read each HBT's Vbc on the far side of the added inductor.
+     - The HBT keeps its node and the far side moves (the buffer's emitter; the loads of c3).
+     - Python test ``test_collector_paths_keep_the_hbt_on_its_node``.
+   * - L6
+     - high
+     - The lead check sums b1 per net, but b1 holds two paths: the limiter columns (about 17 pH, limiter current only) and the base landing, stack and core strip (about 7 pH, in series with the core's base). The every-lead forecast put all of b1 in the base, where 18.8 pH alone raises the buffer's Vbc to 0.348 V at tt and 0.432 V at fast_cold. The b1 limit (25 pH) was set from the limiter path alone.
+     - The forecast now splits the two (``--add base`` and ``--add limiter``). A limit a path rather than a net is not built: the lead table has no path column.
+     - ``--tran base=18.8p`` and the split forecast in the layout notes; open.
+   * - X1
+     - high
+     - Every lead at once (the first forecast, all of b1 in the base) missed both Vbc rows, though each lead held its own limit: the limits were set one path at a time.
+     - The forecast with b1 split (L6) and every drawn lead holds both Vbc rows at three corners. A run with every lead at its limit at once is not done, and the limits are not yet one budget.
+     - The every-lead forecast in the layout notes; open in ``vco:spec:*``.
+   * - X2
+     - high
+     - The extracted netlist sees only counted leads; uncounted ones move the port power by about 1 dB and the Vbc by tens of mV, so signoff can pass a row that the silicon misses or fail one that it meets.
+     - Left to the extraction work, which can fold each uncounted lead into the lead= of the line beside it (base into L_B, emitter into L_E, the C_D foot into L_O). The counted-leads forecast puts slow_hot's port power at -6.02 dBm, at the limit, so the extraction retunes C_D.
+     - ``vco:pex`` and ``vco:spec:*``.
+   * - X3
+     - high
+     - The schematic's lines carry 40 um of lead where the layout draws 104 to 311 um; the forecast printed only centre, tuning, power, oxide and Vbc.
+     - None here: the plan holds the schematic at its own leads and the extracted netlist at the drawn ones. The extraction work runs every row on that netlist and retunes L_B, the varactor and C_D there.
+     - ``vco:spec:*``.
+   * - X4
+     - high
+     - The lead check's bar formula gave nothing for a piece no longer than it is wide, so every pad and the bank's grouped gate bars read 0 pH (a 17.9 um by 29 um sheet is about 4.1 pH).
+     - The check and the lead table use the partial inductance of a uniform current sheet in closed form, valid for any aspect ratio. With it, the emitter path reads 6.8 pH and the gate side 2.0 pH, both over their limits and listed in ``tests/misses``; the old two-bank layout would also have read about 3 pH on e1.
+     - Python tests against Grover's bar and a numerical sum of the sheet's integral, and refusal of empty or garbled pieces; Rust test of the lead table's value; ``make check-vco-leads``.
+   * - X5
+     - medium
+     - VTUNE is a virtual ground only in the differential mode; the common mode and the second harmonic ran to the pin through hundreds of um of strap, and the plan's on-chip VTUNE bypass was not built.
+     - A VTUNE bypass of 18 cap_cmim units of 10 um (2.73 pF at tt) on the axis under the bank, in the description, the schematic and the layout. A series rppd from the pin was not added, because the Vvar divider takes DC current from VTUNE.
+     - LVS of 163 devices in ``signoff run signoff/vco.toml``; Python tests of the bypass at 18 units and refused at 20; Rust tests of the new description fields.
+   * - X6
+     - medium
+     - Every recorded L_M attempt lies above the 20 pH that an ideal inductor already misses, so none could pass.
+     - None: the least loop the cell allows is 30.7 pH (21.5 pH with 5 um leads). Attempts that pair a loop with a lower tail, an amplitude loop or a shunt capacitor at the buffer emitter are not run; the L_M analysis in the VCO notes gives the tail's reach as about 0.6 dB.
+     - ``vco:spec:matching_line``; not run.
+   * - X7
+     - medium
+     - The port line's counted lead was not held to the plane, which its model assumes.
+     - The carried item of ``make check-vco-layout``: every TopMetal2 piece that a line's lead= carries lies over Metal1 with no slit across it. The port lines pass. It found L_B's vb1f strap, L_C1's VCC strap and L_E's climb off the plane; they are listed misses for the extraction work.
+     - Python tests of the carried item (off the plane, the margin just inside and outside, a slit, listed and unlisted, a missing or garbled list).
+   * - X8
+     - low
+     - Part of each C_S plate's Metal5 lies over the base line's plane, a gate-node capacitance of about 4 fF a side that no model holds.
+     - Left to the extraction, which extracts the plate's metal outside the IND markers.
+     - ``vco:pex``.
+   * - X9
+     - low
+     - With every pair in one order, each N gate bar faced the next pair's P gate bar over 17.9 um, about 7.5 fF between g1p and g1n.
+     - Every other pair is turned over, so like bars face.
+     - Rust test ``neighbouring_gate_bars_of_adjacent_pairs_belong_to_the_same_side``.
+   * - X10
+     - low
+     - Where the bank's ptap ties are, and whether middle rows keep LU.b, was not stated; the reason for the form was not given.
+     - The ring around the fingers is the only tie, 10.44 um from the farthest finger at most (a Rust test); the layout notes give the reason for the differential form against a single-sided bank with a bypass on its tune spine.
+     - Rust test ``the_vco_bank_keeps_its_middle_rows_within_lu_b``; the layout notes (Varactor bank).
+

@@ -73,7 +73,11 @@ each half's gate-bias rppd. The rows come in pairs about one Metal1 tune bar:
   x as the matching N strip;
 - the P gate bars reach the P gate spine at the left end and the N gate bars the N gate spine at the right end.
   Each spine carries Metal2 to Metal4 with a via stack at every gate bar, and a Metal5 sheet feeds it from its
-  own C_S along its whole length.
+  own C_S along its whole length;
+- every other pair is turned over, so that across each row space a gate bar faces a bar of its own side (P faces
+  P, N faces N). With all pairs in one order, the P and N bars faced each other over 17.9 um, about 7.5 fF between
+  g1p and g1n. Two facing bars are 0.34 um apart, so their via arrays are pushed apart and kept as separate arrays
+  (V1.b1).
 
 In the differential mode the tank current of each half comes down its plate and sheet, spreads along the gate
 bars and crosses each tune bar along its 0.6 um side from the P strips into the N strips, so it never runs along
@@ -81,12 +85,29 @@ VTUNE metal. The tune bars take the tune voltage through Via1 from one 1.2 um Me
 carries DC only in the differential mode and goes on down the axis to the VTUNE pin. The common mode does run
 along the strap to the pin, as it ran to the old banks' tune spines.
 
+The array is kept no taller than C_S (8 rows of 32 a side), because the Metal5 sheet feeds a spine only as far as
+the plate reaches; 16 shorter rows a side would feed the lowest rows along the spine, a run that no row of the lead
+table would count, and the build refuses such a bank. The ring around the fingers is the bank's only ptap tie, and
+the farthest finger lies 10.44 um from it, within the 20 um of LU.b.
+
 We took this form because a bank of one half has to collect its tank current toward the axis along its length.
 With two banks of about 40 um each, the tune spines and their routes to the axis came to 13.5 pH a side against
 the 1.8 pH that the varactor branch allows (``VTUNE`` below). Turning such a bank so that its tune spine faces the
 axis only moves that run into C_S's plate, and a C_S drawn over the array still leaves the run along the tune
-side. With both halves in one array the two currents meet at every strip, so the run is gone rather than moved.
+side. With both halves in one array the two currents meet at every strip, so the run is gone rather than moved. A
+bypass MIM on each single-sided bank's tune spine would not have served: to take the current from the 13.5 pH route
+(3.2 ohm at 38 GHz) it would need several pF a side in series with the varactor branch, and the run between the
+banks would then lie in the ground between the two bypasses, which nothing counts either.
 The schematic is unchanged: it already gives each half its own 256 fingers between its gate node and VTUNE.
+
+VTUNE is bypassed on the axis under the bank by 18 cap_cmim units of 10 um (``tune_bypass_um``,
+``tune_bypass_units`` in the description), 2.73 pF at tt, 3.00 pF at slow_hot and 2.46 pF at fast_cold by the MIM
+figures of ``models/devices.toml``, because the common mode and the varactors' second harmonic do run along the
+tune strap. They sit between the emitter lines, nine on each side of the tail drop. VTUNE's Metal2 spine goes on
+down the axis to a Metal5 bus under the tail drop, which meets a TopMetal1 tab on each top plate, and each bottom
+plate drops to the emitter lines' plane at its outer end. A column of slits runs up the axis between the two
+columns of capacitors (Slt.c). The benches drive VTUNE from an ideal source, so the schematic figures do not
+change.
 
 Each gate resistor lies outside the ring between its plate and the ring, so that the ring stays tight around
 the fingers for LU.b. VVAR joins both resistors on Metal3 under the ring and has its pin on the axis. The ring's
@@ -305,7 +326,8 @@ Checks
 ------
 
 - DRC: clean in the kit's KLayout deck (``signoff run signoff/vco.toml``).
-- LVS: 141 devices and 7 ports match the schematic ``build/spice/vco.spice``. signoff extracts the block with the
+- LVS: 163 devices and 7 ports match the schematic ``build/spice/vco.spice`` (141 before the port lines and the
+  VTUNE bypass; each half's 256 fingers count as one device after merging). signoff extracts the block with the
   kit's KLayout deck for its inductor2.
 - LEF: size, 7 pins, all metal under a PIN or an OBS.
 - ``make check-vco-layout`` (``checks/vco_layout.py``) checks the plane under every line and its own leads, the
@@ -334,7 +356,8 @@ Checks
   check-vco-layout``.
 
 The tests of the two checks build the block once and mutate copies: the plane under XLBP removed, a slit across a
-strip or an L_B lead, the ring cut, the bank's tie removed or cut off from GND, a body under NWell, a strap drawn
+strip or an L_B lead, the plane taken from under a port line's run (inside and just outside the margin) or a slit
+across it, the ring cut, the bank's tie removed or cut off from GND, a body under NWell, a strap drawn
 1 % past its recorded length (fails) or 0.5 % short of it (passes), an unrecorded strap, a net's rows or label
 missing, a strap drawn over the bank's outline where the bank has no metal of its layer, the shared VTUNE limit
 just past and within, the bias rows removed, and missing or garbled GDS, tables, cell metal and design file.
@@ -358,3 +381,10 @@ Not modelled
   currents do, through route inductance that no extraction holds.
 - The output lanes lengthen L_C2 and L_C3 unequally (226 and 311 um of lead), so OUT1 and OUT2 differ. The
   amplitude_imbalance row (stretch) has no mc bench yet.
+- The outer part of each C_S plate's Metal5 lies over the base line's plane, about 390 um2 a side, a capacitance
+  from the gate node to ground of about 4 fF by hand (design review X8).
+- The bypass plates of VTUNE sit 4.4 um from the inner strips of the L_E loops, and the bias columns of vb2, vvar,
+  VTUNE and vb1f run under their grounded bottom plates.
+- The lead check takes each piece's partial self-inductance with no mutual term, so antiparallel pieces (a plate
+  over its return) read high and parallel ones low; the b1 figure also lumps the limiter's path with the base's
+  (design review L6).
