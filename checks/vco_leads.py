@@ -464,7 +464,7 @@ def check_limits(report, name, rows, nets, limits, listed=()):
         figure = uncounted_ph(own)
         detail = f"{figure:.2f} pH uncounted, limit {limits[key]:g} pH ({key})"
         if mismatch:
-            report.item(False, name, f"limit/{net}", detail + "; inductance_ph disagrees with the bar formula on " +
+            report.item(False, name, f"limit/{net}", detail + "; inductance_ph disagrees with the sheet formula on " +
                         ", ".join(f"{row.name()}: {row.inductance:.2f} against {row_inductance_ph(row):.2f}"
                                   for row in mismatch))
         else:

@@ -11,7 +11,7 @@ make        # builds every layout and netlist from source and prints a table of 
 make test   # passes the tests: Rust, own layout checks, the ladder bench and signoff
 ```
 
-`make test` runs, in order: the Rust tests, the build, the own layout checks of the primitive sweep (`make check-layout`) and of the VCO block (`make check-vco-layout`, plane, ring and rppd ties; `make check-vco-leads`, the RF leads), the Magic capacitance checks (`make check-capacitance` on the lines, `make vco-capacitance` on the VCO whole and without its lines), the tests of the own checks, the tests of the field solver (`make test-field`), the field solution of the line against the closed form (`make field`), the tests of the VCO benches' measurement scripts (`make test-benches`), the tests of the device table's generator (`make test-devices`), the ladder bench on every cell (`make bench`), `signoff run signoff/primitives.toml` and `make signoff-vco`: the device decks (`make devices`), `signoff run signoff/vco_schematic.toml` (the VCO's rows at three corners on its schematic, with the faults planted in the description), the hand sizing held against that run, and `signoff run signoff/vco.toml` (the layout: DRC, LVS, LEF and the two layout faults; its rows wait for the extracted netlist). It prints `signoff/pending` first. `make` writes everything under `build/`. `make views` copies the generated views that are committed (`models/inductor2.spice`, `benches/tfmsl.sp`, `benches/vco_*.sp`, `lef/`, `layout/vco_*.csv`) after a change to the generator.
+`make test` runs, in order: the Rust tests, the build, the own layout checks of the primitive sweep (`make check-layout`) and of the VCO block (`make check-vco-layout`, plane, carried leads, ring and rppd ties; `make check-vco-leads`, the RF leads), the Magic capacitance checks (`make check-capacitance` on the lines, `make vco-capacitance` on the VCO whole and without its lines), the tests of the own checks, the tests of the field solver (`make test-field`), the field solution of the line against the closed form (`make field`), the tests of the VCO benches' measurement scripts (`make test-benches`), the tests of the device table's generator (`make test-devices`), the ladder bench on every cell (`make bench`), `signoff run signoff/primitives.toml` and `make signoff-vco`: the device decks (`make devices`), `signoff run signoff/vco_schematic.toml` (the VCO's rows at three corners on its schematic, with the faults planted in the description), the hand sizing held against that run, and `signoff run signoff/vco.toml` (the layout: DRC, LVS, LEF and the two layout faults; its rows wait for the extracted netlist). It prints `signoff/pending` first. `make` writes everything under `build/`. `make views` copies the generated views that are committed (`models/inductor2.spice`, `benches/tfmsl.sp`, `benches/vco_*.sp`, `lef/`, `layout/vco_*.csv`) after a change to the generator.
 
 ## Tools
 
@@ -50,7 +50,7 @@ The crates come from the Rust package registry: gds21 0.2, lef21 3.0.0-pre.2 (wi
 | `benches/tfmsl.sp` | the ladder bench (generated) |
 | `checks/tfmsl.py` | own layout check: plane and slits under the line, closed guard ring, loop length against the model, leads, straight line |
 | `checks/guard_ring.py`, `checks/rppd_bias.py` | own checks of the lone guard rings (closed ptap ring) and of the rppd cells' substrate tie, which signoff's LVS does not compare |
-| `checks/vco_layout.py` | own check of the VCO block: the plane under every line and its own leads, slits along the strips, the ptap ring around every cell, and every rppd's substrate tie reaching GND |
+| `checks/vco_layout.py` | own check of the VCO block: the plane under every line, its own leads and the TopMetal2 pieces that its lead= carries, slits along the strips, the ptap ring around every cell, and every rppd's substrate tie reaching GND; a `carried LINE` line of `tests/misses` is a known miss |
 | `checks/vco_leads.py` | own check of the VCO's RF leads: every row of `layout/vco_leads.csv` drawn, every piece of RF metal that is neither a cell's own (`build/layout/vco_cells.gds`, the placed cells alone) nor a line's recorded in it, and the lead inductance that no line's `lead=` carries held to `[vco.layout.lead_limits_ph]` (a net of one half) and `[vco.layout.shared_lead_limits_ph]` (VTUNE, both banks); rows carried by `bias` (VTUNE from the axis to its pin) are recorded and not counted |
 | `checks/vco_zero.py` | the VCO's X1 + X2 zero against its transient frequency at tt, within 5 %, after `signoff run signoff/vco_schematic.toml` |
 | `extract/magic_cap.tcl` | Magic extraction of a cell's capacitance, for the own capacitance check |
