@@ -13,12 +13,12 @@ use crate::primitives::varactor_pair::VaractorPair;
 use crate::primitives::Primitive;
 use crate::technology;
 use crate::vco::Vco;
-use crate::views::assembly::{self, CUTS, M1, M3, M4, M5, METALS, TEXT_LAYERS, TM1, TM2};
+use crate::views::assembly::{self, CUTS, M1, M2, M3, M4, M5, METALS, TEXT_LAYERS, TM1, TM2};
 use crate::views::gds::{Drawing, Flow, Orientation, Pin, Placement, Rect};
 use serde::Deserialize;
 use std::path::Path;
 
-const VARACTOR_ROWS: u32 = 8; // a side: the array about as high as C_S, its gate bars short
+const VARACTOR_ROWS: u32 = 8; // a side: the array no taller than C_S, so that the Metal5 sheet feeds every gate bar
 const PAIR_DUMMIES: i64 = 1;
 const SOURCES: u32 = 6; // MP1, MP2, MP3, MP4, MP50, MP51
 const MAX_SEGMENT_UM: f64 = 25.0;
@@ -42,6 +42,9 @@ const TAIL_TAP_INSET_UM: f64 = 25.0; // clear of the corner capacitors' stubs
 const RING_TIE_UM: f64 = 6.0;  // up the pair's ring side from its lower edge
 const ROW: [&str; 3] = ["LC1", "LC2", "LC3"]; // L_C1 nearest the collector tap: its lane costs the most output power
 const VCC_CLEARANCE_UM: f64 = 2.7;         // over the L_B loops
+const TUNE_BUS_UM: f64 = 3.0;              // Metal5, three TopVia1 rows deep at each top plate
+const TUNE_TAB_UM: f64 = 3.0;
+const TUNE_CLEARANCE_UM: f64 = 2.0;        // over the tail mirror
 
 /// The layout section of a description: the spacings that place the cells and lines.
 #[derive(Debug, Clone, PartialEq, Deserialize)]
@@ -186,6 +189,7 @@ pub struct Cells {
     pub ptat: HbtPair,     // QP1 and QPD, and QREF with QX
     pub wide: HbtPair,     // QP2 and a device tied to ground
     pub bypass: MimBypass,
+    pub tune_bypass: MimBypass, // one a side
     pub resistors: Vec<(&'static str, &'static str, &'static str, RppdBias)>, // instance, A, B
 }
 
@@ -232,6 +236,7 @@ impl Cells {
             ptat: HbtPair { name: format!("{}_ptat", vco.name), emitters: 1, arrangement: Arrangement::Mirrored, dummies: 0 },
             wide: HbtPair { name: format!("{}_wide", vco.name), emitters: vco.transistors.ptat_emitters as i64, arrangement: Arrangement::Mirrored, dummies: 0 },
             bypass: MimBypass { name: format!("{}_bypass", vco.name), unit_um: vco.capacitors.bypass_um, rows: 1, columns: vco.capacitors.bypass_units },
+            tune_bypass: MimBypass { name: format!("{}_tune_bypass", vco.name), unit_um: vco.capacitors.tune_bypass_um, rows: vco.capacitors.tune_bypass_units / 2, columns: 1 },
             resistors: vco
                 .resistors_by_instance()
                 .into_iter()
@@ -247,13 +252,20 @@ impl Cells {
 
     pub fn all(&self) -> Vec<&dyn Primitive> {
         let mut all: Vec<&dyn Primitive> = vec![&self.core, &self.buffer, &self.limiter, &self.bank, &self.base_emitter, &self.collector_shunt, &self.coupling, &self.tail];
-        all.extend([&self.sources as &dyn Primitive, &self.ptat, &self.wide, &self.bypass]);
+        all.extend([&self.sources as &dyn Primitive, &self.ptat, &self.wide, &self.bypass, &self.tune_bypass]);
         all.extend(self.resistors.iter().map(|(_, _, _, cell)| cell as &dyn Primitive));
         all
     }
 
     pub fn validate(&self) -> Result<(), String> {
-        let errors: Vec<String> = self.all().iter().filter_map(|cell| cell.validate().err()).collect();
+        let mut errors: Vec<String> = self.all().iter().filter_map(|cell| cell.validate().err()).collect();
+        // A spine longer than C_S feeds its lowest rows along itself, a run that nothing in the lead table counts.
+        if self.bank.spine_um() > self.bank.series_cap_um {
+            errors.push(format!(
+                "{}: {} rows a side make each gate spine {:.1} um long against C_S of {} um, so the rows beyond the plate would be fed along the spine; use fewer, longer rows",
+                self.bank.name, self.bank.rows, self.bank.spine_um(), self.bank.series_cap_um
+            ));
+        }
         if errors.is_empty() {
             Ok(())
         } else {
@@ -688,14 +700,29 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
         let e1_stack = rect(-20.4, -2.3, -3.5, -0.2);
         let core_e = own(&core, "E")?;
         let core_e_p = side.rect(core_e);
+        // Each piece goes into the lead table once: the columns above the stack (a column shorter than it is wide
+        // is crossed), the stack, and the landing less what lies on the stack or on the plate itself. The plate
+        // ends short of the axis, so the current of the inner columns runs along the landing to reach it.
         for x in COLUMNS_UM {
             let column = Rect { y0: e1_stack.y0, y1: core_e_p.y1, ..rect(x, 0.0, x + 2.0, 1.0) };
-            half.lead(&e1, M4, column, None);
+            half.metal(M4, column);
+            let above = Rect { y0: e1_stack.y1, ..column };
+            if above.height() < above.width() {
+                half.pad(&e1, M4, above);
+            } else {
+                half.lead(&e1, M4, above, None);
+            }
             half.cuts_on(column, core_e, M3)?;
         }
         half.stack_lead(&e1, e1_stack, M4, TM1)?;
         let e1_plate = rect(-20.4, -PLATE_INSET_UM - 2.0, -3.5, -0.2);
-        half.pad(&e1, TM1, e1_plate);
+        half.metal(TM1, e1_plate);
+        let plate_x1 = tank_plate.x1 + bank_at.0;
+        let over_plate = Rect { x1: plate_x1.min(e1_plate.x1), y0: um(-PLATE_INSET_UM), y1: e1_stack.y0, ..e1_plate };
+        half.pad(&e1, TM1, over_plate);
+        if plate_x1 < e1_plate.x1 {
+            half.lead(&e1, TM1, Rect { x0: plate_x1, y1: e1_stack.y0, ..e1_plate }, None);
+        }
         half.label(&e1, TM1, e1_plate);
 
         // BASE
@@ -993,6 +1020,53 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
         block.metal(M1, side.rect(Rect { x0: foot.x0, x1: emitter_plane_x0 + um(1.0), ..minus }));
     }
 
+    // TUNE BYPASS
+    // Between the emitter lines, half the units either side of the tail drop and clear of it by TM1.b. A Metal5 bus
+    // under the drop joins both top plates to VTUNE's spine, which goes on down the axis from the bank's tune strap.
+    // Each bottom plate is grounded at its outer end, where no axis net's Metal4 column runs.
+    let tune_cell = cells.tune_bypass.draw(devices)?;
+    let tune_plate = tune_cell.on(technology::METAL5).copied().reduce(|a, b| a.union(&b)).ok_or("the tune bypass has no Metal5 plate")?;
+    let tune_plus = pin_of(&tune_cell, "PLUS")?;
+    let (bus_y0, bus_y1) = (fan_y - um(1.0) - um(TUNE_BUS_UM), fan_y - um(1.0));
+    let plate_edge = tail_drop.x0 - um(assembly::MIN_SPACE_UM[TM1]) - um(0.1);
+    let tune_placement = Placement { at: (plate_edge - tune_plus.x1, bus_y0 - um(0.5) - tune_plate.y1), orientation: Orientation::R0 };
+    let tune_placed = tune_cell.transformed(tune_placement);
+    let tune_box = tune_placed.bounding_box().ok_or("empty tune bypass")?;
+    if tune_box.y0 < tail_box.y1 + um(TUNE_CLEARANCE_UM) {
+        return Err(format!(
+            "the tune bypass, {} units of {} um a side, reaches {:.2} um down into the {TUNE_CLEARANCE_UM} um over the tail mirror; give fewer units",
+            cells.tune_bypass.rows,
+            cells.tune_bypass.unit_um,
+            (tail_box.y1 + um(TUNE_CLEARANCE_UM) - tune_box.y0) as f64 / technology::DBU_PER_UM
+        ));
+    }
+    let plus = pin_of(&tune_placed, "PLUS")?;
+    let minus = pin_of(&tune_placed, "MINUS")?;
+    let tab = Rect { x0: plus.x1 - um(TUNE_TAB_UM), x1: plus.x1, y0: plus.y0, y1: bus_y1 };
+    let bus = Rect { x0: tab.x0, y0: bus_y0, x1: -tab.x0, y1: bus_y1 };
+    let foot = Rect { x0: minus.x0, x1: minus.x0 + um(1.5), ..minus };
+    let column_space = um(assembly::MIN_SPACE_UM[M4]) + um(0.5);
+    if let Some(column) = chosen.iter().find(|x| foot.x0 - column_space < -x.abs() && -x.abs() < foot.x1 + column_space) {
+        return Err(format!("the tune bypass's ground foot meets the axis column at {:.1} um", *column as f64 / technology::DBU_PER_UM));
+    }
+    for side in SIDES {
+        let drawn = side.drawing(&tune_placed);
+        block.drawing.absorb(&drawn);
+        block.cell_metal.absorb(&drawn);
+        block.cells.push((format!("{}_{}", tune_cell.name, side.lower), drawn.bounding_box().ok_or("empty tune bypass")?));
+        block.metal(TM1, side.rect(tab));
+        block.cuts(side.rect(overlap(&bus, &tab).ok_or("the tune bypass's tab misses its bus")?), M5)?;
+        assembly::climb(&mut block.drawing, side.rect(foot), M1, M5)?;
+        bias_leads.push((TM1, side.rect(tab)));
+    }
+    block.metal(M5, bus);
+    let tune_spine = Rect { x0: -um(0.5), x1: um(0.5), y0: bus.y0, y1: fan_y };
+    block.metal(M2, tune_spine);
+    let tune_stack = Rect { x0: -um(0.75), x1: um(0.75), ..bus };
+    block.stack(tune_stack, M2, M5)?;
+    bias_leads.extend([(M2, tune_spine), (M5, bus)]);
+    bias_leads.extend((M2..=M5).map(|level| (level, tune_stack)));
+
     // SUPPLY AND TUNE
     // VCC comes down each side from the pin beside L_C1, then in under the lower channel to the row's end.
     let edge = row_extent - spacing;
@@ -1077,6 +1151,18 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
     // No slit under a capacitor (Slt.e1).
     let capacitors: Vec<Rect> = block.drawing.polygons.iter().filter(|(layer, _)| *layer == technology::MIM).map(|(_, points)| bounds_of(points).grown(um(1.0))).collect();
     block.drawing.shapes.retain(|(layer, shape)| *layer != technology::METAL1_SLIT || !capacitors.iter().any(|cap| overlap(cap, shape).is_some()));
+    // That takes the plane's slits between the tune bypass halves too, so a column of slits runs up the axis there
+    // (Slt.c), each kept a grid space from the slits that stay.
+    let (slit_half_width, slit_half_length) = (um(technology::SLIT_WIDTH_UM) / 2, um(technology::SLIT_LENGTH_UM) / 2);
+    let kept: Vec<Rect> = block.drawing.on(technology::METAL1_SLIT).map(|slit| slit.grown(um(technology::SLIT_PITCH_UM - technology::SLIT_LENGTH_UM))).collect();
+    let mut centre = tune_box.y0 + slit_half_length;
+    while centre + slit_half_length <= tune_box.y1 {
+        let slit = Rect { x0: -slit_half_width, y0: centre - slit_half_length, x1: slit_half_width, y1: centre + slit_half_length };
+        if !kept.iter().any(|other| overlap(other, &slit).is_some()) {
+            block.drawing.rect(technology::METAL1_SLIT, slit);
+        }
+        centre += um(technology::SLIT_PITCH_UM);
+    }
     let line_metal: Vec<Rect> = block.strips.iter().map(|(rect, _)| *rect).collect();
     // STRIPS IN THE PAIRS
     // A pair's strip collects its device's current along it; the block taps it at several points, so what is
@@ -1220,6 +1306,16 @@ mod tests {
         assert_eq!(wiring.on(technology::TOPMETAL1).count(), 1);
         assert!(wiring.labels.is_empty());
         assert!(layout.cell_table("test").contains("vco_core,-1.000,-1.000,1.000,1.000"));
+    }
+
+    #[test]
+    fn a_bank_taller_than_its_plate_is_refused() {
+        let vco = Vco::parse(include_str!("../../../designs/vco38.toml"), "vco38").unwrap();
+        let mut cells = Cells::of(&vco);
+        assert!(cells.bank.spine_um() <= cells.bank.series_cap_um, "{}", cells.bank.spine_um());
+        cells.bank.rows = 16;
+        let error = cells.validate().unwrap_err();
+        assert!(error.contains("16 rows a side make each gate spine") && error.contains("against C_S of 42.4 um"), "{error}");
     }
 
     #[test]
