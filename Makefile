@@ -1,6 +1,7 @@
 SPIRELAY := target/release/spirelay
 PYTHON_EXE ?= python3
 SOLVER_PYTHON ?= build/solver/bin/python
+KPEX := build/kpex/bin/kpex
 CELLS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' primitives/tfmsl.toml)
 PRIMITIVES := $(filter-out primitives/tfmsl.toml,$(wildcard primitives/*.toml))
 RING_CELLS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' primitives/guard_ring.toml)
@@ -11,7 +12,7 @@ LONGEST_LOOP := tfmsl_w5_a200
 DESIGN := designs/vco38.toml
 VCO_BENCHES := zin op tran
 
-.PHONY: all build views size bench field solver check-layout check-vco-layout check-vco-leads check-capacitance vco-capacitance test-rust test-checks test-field test-benches test signoff signoff-vco pending clean
+.PHONY: all build views size bench field solver kpex pex test-pex check-layout check-vco-layout check-vco-leads check-capacitance vco-capacitance test-rust test-checks test-field test-benches test signoff signoff-vco pending clean
 
 all: build size
 
@@ -126,6 +127,33 @@ $(SOLVER_PYTHON): extract/requirements.txt
 field: $(SPIRELAY) $(SOLVER_PYTHON)
 	$(SOLVER_PYTHON) extract/tfmsl_field.py --width 2 5 10 20
 
+# EXTRACTION
+# klayout-pex in a venv of its own, on the Python that it was tried with.
+kpex: $(KPEX)
+
+$(KPEX): extract/requirements-kpex.txt
+	rm -rf build/kpex
+	/root/.pyenv/versions/3.12.1/bin/python -m venv build/kpex
+	build/kpex/bin/pip install --quiet --disable-pip-version-check -r extract/requirements-kpex.txt
+
+# kpex writes its capacitance table and then stops on the kit's inductor class, which its tech has no model for;
+# that one stop is let through, and the writer refuses a missing table or one without capacitors.
+# The device list comes from the kit's deck without simplification, which keeps each varactor finger a device.
+pex: build $(KPEX)
+	mkdir -p build/pex
+	$(KPEX) extract --pdk ihp-sg13g2 --gds build/gds/vco.gds --schematic build/spice/vco.spice --cell vco \
+		--2.5D --blackbox true --threads 1 --out-dir build/pex/kpex > build/pex/kpex.log 2>&1 || \
+		grep -q "inductor ([0-9]* devices): no mapping" build/pex/kpex.log || { tail -20 build/pex/kpex.log; exit 1; }
+	python3 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=build/gds/vco.gds \
+		--netlist=build/spice/vco.spice --topcell=vco --run_mode=flat --no_simplify --net_only --top_lvl_pins \
+		--run_dir=build/pex/lvs > build/pex/lvs.log 2>&1 || { tail -20 build/pex/lvs.log; exit 1; }
+	python3 checks/vco_fingers.py --layout build/pex/lvs/vco_extracted.cir --schematic build/spice/vco.spice
+	python3 extract/vco_pex.py --schematic build/spice/vco.spice --table build/pex/kpex/vco__vco/vco_k25d_pex_netlist.csv \
+		--leads build/layout/vco_leads.csv --out build/pex/vco.spice
+
+test-pex:
+	python3 -m unittest -v tests/test_kpex_wiring.py tests/test_vco_fingers.py tests/test_vco_pex.py
+
 # The measurement scripts of the VCO benches, on generated and planted inputs
 test-benches:
 	python3 -m unittest -v tests/test_vco_zin_post.py tests/test_vco_tran_post.py tests/test_vco_zero.py tests/test_vco_lead_sensitivity.py tests/test_vco_matching_line.py
@@ -172,14 +200,14 @@ pending:
 signoff: build
 	signoff run signoff/primitives.toml
 
-# The VCO: every row at three corners on its schematic, then the layout (DRC, LVS, LEF and its faults).
-signoff-vco: build devices
+# The VCO: every row at three corners on its schematic, then the layout (DRC, LVS, LEF, its faults and the extracted netlist).
+signoff-vco: build devices pex
 	signoff run signoff/vco_schematic.toml
 	python3 checks/vco_zero.py
 	$(SPIRELAY) size $(DESIGN) --against build/signoff/vco-schematic/spec --listed tests/misses
 	signoff run signoff/vco.toml
 
-test: pending test-rust build check-layout check-vco-layout check-vco-leads check-capacitance vco-capacitance test-checks test-field field test-benches test-devices bench signoff signoff-vco
+test: pending test-rust build check-layout check-vco-layout check-vco-leads check-capacitance vco-capacitance test-checks test-field field test-benches test-devices test-pex bench signoff signoff-vco
 
 clean:
 	rm -rf build

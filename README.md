@@ -1,6 +1,6 @@
 # spirelay
 
-spirelay is a Rust library of RF layout primitives for IHP SG13G2 and the millimetre-wave VCO built from them. One typed description of each primitive gives its SPICE subcircuit, its GDS and its LEF. The first primitive is the thin-film microstrip line (TFMSL): a TopMetal2 strip over a slotted Metal1 plane, drawn as a square one-turn loop or a straight strip inside the kit's IND marker, with a ptap ring and the no-fill layers. The device primitives (guard ring, HBT pair, varactor array, differential varactor pair, tail mirror, PMOS mirror, MIM bypass and rppd bias) place the kit's PCells and draw their own wiring. The VCO (`designs/vco38.toml`) has a schematic with its zin, op and tran benches, and a layout drawn from the same description through the primitives' writers, DRC clean and LVS matched (`doc/vco_layout.rst`). Each output reaches its pin through a 50 ohm port line, and both halves' varactors share one differential bank on the axis. The extraction is not built yet.
+spirelay is a Rust library of RF layout primitives for IHP SG13G2 and the millimetre-wave VCO built from them. One typed description of each primitive gives its SPICE subcircuit, its GDS and its LEF. The first primitive is the thin-film microstrip line (TFMSL): a TopMetal2 strip over a slotted Metal1 plane, drawn as a square one-turn loop or a straight strip inside the kit's IND marker, with a ptap ring and the no-fill layers. The device primitives (guard ring, HBT pair, varactor array, differential varactor pair, tail mirror, PMOS mirror, MIM bypass and rppd bias) place the kit's PCells and draw their own wiring. The VCO (`designs/vco38.toml`) has a schematic with its zin, op and tran benches, and a layout drawn from the same description through the primitives' writers, DRC clean and LVS matched (`doc/vco_layout.rst`). Each output reaches its pin through a 50 ohm port line, and both halves' varactors share one differential bank on the axis. `make pex` writes the VCO's extracted netlist `build/pex/vco.spice`: the schematic's devices with the leads that the layout counts, and klayout-pex's wiring capacitance between the schematic's nets. It carries no wire resistance yet.
 
 ## Set-up
 
@@ -11,7 +11,7 @@ make        # builds every layout and netlist from source and prints a table of 
 make test   # passes the tests: Rust, own layout checks, the ladder bench and signoff
 ```
 
-`make test` runs, in order: the Rust tests, the build, the own layout checks of the primitive sweep (`make check-layout`) and of the VCO block (`make check-vco-layout`, plane, ring and rppd ties; `make check-vco-leads`, the RF leads), the Magic capacitance checks (`make check-capacitance` on the lines, `make vco-capacitance` on the VCO whole and without its lines), the tests of the own checks, the tests of the field solver (`make test-field`), the field solution of the line against the closed form (`make field`), the tests of the VCO benches' measurement scripts (`make test-benches`), the tests of the device table's generator (`make test-devices`), the ladder bench on every cell (`make bench`), `signoff run signoff/primitives.toml` and `make signoff-vco`: the device decks (`make devices`), `signoff run signoff/vco_schematic.toml` (the VCO's rows at three corners on its schematic, with the faults planted in the description), the hand sizing held against that run, and `signoff run signoff/vco.toml` (the layout: DRC, LVS, LEF and the two layout faults; its rows wait for the extracted netlist). It prints `signoff/pending` first. `make` writes everything under `build/`. `make views` copies the generated views that are committed (`models/inductor2.spice`, `benches/tfmsl.sp`, `benches/vco_*.sp`, `lef/`, `layout/vco_*.csv`) after a change to the generator.
+`make test` runs, in order: the Rust tests, the build, the own layout checks of the primitive sweep (`make check-layout`) and of the VCO block (`make check-vco-layout`, plane, ring and rppd ties; `make check-vco-leads`, the RF leads), the Magic capacitance checks (`make check-capacitance` on the lines, `make vco-capacitance` on the VCO whole and without its lines), the tests of the own checks, the tests of the field solver (`make test-field`), the field solution of the line against the closed form (`make field`), the tests of the VCO benches' measurement scripts (`make test-benches`), the tests of the device table's generator (`make test-devices`), the tests of the extraction's writer and its own checks (`make test-pex`), the ladder bench on every cell (`make bench`), `signoff run signoff/primitives.toml` and `make signoff-vco`: the device decks (`make devices`), `signoff run signoff/vco_schematic.toml` (the VCO's rows at three corners on its schematic, with the faults planted in the description), the hand sizing held against that run, `make pex` (the extracted netlist, with the varactor finger check and the plain wire against its hand calculation), and `signoff run signoff/vco.toml` (the layout: DRC, LVS, LEF, pex on the extracted netlist and the two layout faults). It prints `signoff/pending` first. `make` writes everything under `build/`. `make views` copies the generated views that are committed (`models/inductor2.spice`, `benches/tfmsl.sp`, `benches/vco_*.sp`, `lef/`, `layout/vco_*.csv`) after a change to the generator.
 
 ## Tools
 
@@ -21,6 +21,7 @@ make test   # passes the tests: Rust, own layout checks, the ladder bench and si
 | ngspice | the ladder bench |
 | KLayout with its Python module (`$PYTHON_EXE`, default `python3`) | the own layout check and its tests |
 | scikit-fem with NumPy and SciPy, from the Python package registry, in `build/solver` (`make solver`, pinned in `extract/requirements.txt`) | the 2D field solution of the line's cross-section |
+| klayout-pex, from the Python package registry, in `build/kpex` (`make kpex`, pinned in `extract/requirements-kpex.txt`) | the VCO's wiring capacitance (its 2.5D engine) |
 | `signoff`, with Magic, Netgen and KLayout | the project's sign-off |
 | the IHP SG13G2 kit under `$PDK_ROOT` | layers, DRC and LVS decks, device models |
 
@@ -53,8 +54,11 @@ The crates come from the Rust package registry: gds21 0.2, lef21 3.0.0-pre.2 (wi
 | `checks/vco_layout.py` | own check of the VCO block: the plane under every line and its own leads, slits along the strips, the ptap ring around every cell, and every rppd's substrate tie reaching GND |
 | `checks/vco_leads.py` | own check of the VCO's RF leads: every row of `layout/vco_leads.csv` drawn, every piece of RF metal that is neither a cell's own (`build/layout/vco_cells.gds`, the placed cells alone) nor a line's recorded in it, and the lead inductance that no line's `lead=` carries held to `[vco.layout.lead_limits_ph]` (a net of one half) and `[vco.layout.shared_lead_limits_ph]` (VTUNE, both banks); rows carried by `bias` (VTUNE from the axis to its pin) are recorded and not counted |
 | `checks/vco_zero.py` | the VCO's X1 + X2 zero against its transient frequency at tt, within 5 %, after `signoff run signoff/vco_schematic.toml` |
+| `checks/vco_fingers.py` | own check that the kit's LVS netlist without simplification holds every varactor finger of XVP and XVN apart, with the schematic's count, width and length |
 | `extract/magic_cap.tcl` | Magic extraction of a cell's capacitance, for the own capacitance check |
 | `extract/tfmsl_field.py` | 2D field solution of the line's cross-section from the kit's typical stack, against the closed form |
+| `extract/kpex_wiring.py` | klayout-pex's capacitance table on the schematic's nets (substrate to GND, the line ports' LA and LB labels dropped, refused when a MIM cap was counted as wiring), and its sum against half of Magic's count of the whole block |
+| `extract/vco_pex.py` | the writer of `build/pex/vco.spice`: the schematic's subcircuit with each line's `lead=` from the lead table, one capacitor per net pair from klayout-pex's table, and one plain wire (OUT1P) held within a factor of 1.4 of a plate and fringe calculation from the kit's typical stack |
 | `lef/` | LEF abstracts (generated) |
 | `signoff/` | configuration (`vco.toml` the layout, `vco_schematic.toml` the schematic, `vco.common.toml` their benches and own rows), the locked limits and the pending list |
 | `tests/` | Python tests of the own check, test inputs in `tests/cases/`, listed misses in `tests/misses`, deliberate test bugs in `tests/faults/` |
