@@ -2,6 +2,7 @@ SPIRELAY := target/release/spirelay
 PYTHON_EXE ?= python3
 SOLVER_PYTHON ?= build/solver/bin/python
 KPEX := build/kpex/bin/kpex
+KPEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
 CELLS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' primitives/tfmsl.toml)
 PRIMITIVES := $(filter-out primitives/tfmsl.toml,$(wildcard primitives/*.toml))
 RING_CELLS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' primitives/guard_ring.toml)
@@ -133,7 +134,7 @@ kpex: $(KPEX)
 
 $(KPEX): extract/requirements-kpex.txt
 	rm -rf build/kpex
-	/root/.pyenv/versions/3.12.1/bin/python -m venv build/kpex
+	$(KPEX_PYTHON) -m venv build/kpex
 	build/kpex/bin/pip install --quiet --disable-pip-version-check -r extract/requirements-kpex.txt
 
 # kpex writes its capacitance table and then stops on the kit's inductor class, which its tech has no model for;
