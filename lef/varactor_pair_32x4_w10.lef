@@ -5,13 +5,13 @@ END UNITS
 MACRO varactor_pair_32x4_w10 ; 
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 194.800 BY 204.380 ;
+    SIZE 155.700 BY 204.380 ;
     PIN VVAR 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 96.800 0.000 98.000 1.200 ; 
+                RECT 77.250 0.000 78.450 1.200 ; 
         END 
     END VVAR 
     PIN VTUNE 
@@ -19,7 +19,7 @@ MACRO varactor_pair_32x4_w10 ;
         USE ANALOG ; 
         PORT 
             LAYER Metal2 ;
-                RECT 96.800 110.460 98.000 111.660 ; 
+                RECT 77.250 110.460 78.450 111.660 ; 
         END 
     END VTUNE 
     PIN TANKP 
@@ -35,7 +35,7 @@ MACRO varactor_pair_32x4_w10 ;
         USE ANALOG ; 
         PORT 
             LAYER TopMetal1 ;
-                RECT 119.530 129.010 193.870 203.350 ; 
+                RECT 80.430 129.010 154.770 203.350 ; 
         END 
     END TANKN 
     PIN SUB 
@@ -43,60 +43,60 @@ MACRO varactor_pair_32x4_w10 ;
         USE ANALOG ; 
         PORT 
             LAYER Metal1 ;
-                RECT 88.600 112.660 106.200 113.660 ; 
+                RECT 69.050 112.660 86.650 113.660 ; 
         END 
     END SUB 
     OBS 
         LAYER Metal1 ;
-            RECT 88.600 203.280 106.200 204.280 ; 
+            RECT 69.050 203.280 86.650 204.280 ; 
         LAYER Metal1 ;
-            RECT 88.600 113.660 89.600 203.280 ; 
+            RECT 69.050 113.660 70.050 203.280 ; 
         LAYER Metal1 ;
-            RECT 105.200 113.660 106.200 203.280 ; 
+            RECT 85.650 113.660 86.650 203.280 ; 
         LAYER Metal1 ;
-            RECT 89.600 113.660 105.200 203.280 ; 
+            RECT 70.050 113.660 85.650 203.280 ; 
         LAYER Metal2 ;
-            RECT 96.800 111.660 98.000 192.040 ; 
+            RECT 77.250 111.660 78.450 192.040 ; 
         LAYER Metal3 ;
-            RECT 77.420 0.000 96.800 1.200 ; 
+            RECT 57.870 0.000 77.250 1.200 ; 
         LAYER Metal3 ;
-            RECT 98.000 0.000 117.380 1.200 ; 
+            RECT 78.450 0.000 97.830 1.200 ; 
         LAYER Metal1 ;
-            RECT 77.420 201.460 87.380 202.660 ; 
+            RECT 57.870 201.460 67.830 202.660 ; 
         LAYER Metal1 ;
-            RECT 107.420 201.460 117.380 202.660 ; 
+            RECT 87.870 201.460 97.830 202.660 ; 
         LAYER Metal1 ;
-            RECT 77.420 0.900 87.380 1.200 ; 
+            RECT 57.870 0.900 67.830 1.200 ; 
         LAYER Metal1 ;
-            RECT 107.420 0.900 117.380 1.200 ; 
+            RECT 87.870 0.900 97.830 1.200 ; 
         LAYER Metal2 ;
-            RECT 77.420 201.460 91.400 202.660 ; 
+            RECT 57.870 201.460 71.850 202.660 ; 
         LAYER Metal2 ;
-            RECT 103.400 201.460 117.380 202.660 ; 
+            RECT 83.850 201.460 97.830 202.660 ; 
         LAYER Metal2 ;
-            RECT 90.200 114.280 91.400 202.660 ; 
+            RECT 70.650 114.280 71.850 202.660 ; 
         LAYER Metal2 ;
-            RECT 103.400 114.280 104.600 202.660 ; 
+            RECT 83.850 114.280 85.050 202.660 ; 
         LAYER Metal2 ;
-            RECT 77.420 0.600 87.380 1.200 ; 
+            RECT 57.870 0.600 67.830 1.200 ; 
         LAYER Metal2 ;
-            RECT 107.420 0.600 117.380 1.200 ; 
+            RECT 87.870 0.600 97.830 1.200 ; 
         LAYER Metal3 ;
-            RECT 90.200 114.280 91.400 202.660 ; 
+            RECT 70.650 114.280 71.850 202.660 ; 
         LAYER Metal3 ;
-            RECT 103.400 114.280 104.600 202.660 ; 
+            RECT 83.850 114.280 85.050 202.660 ; 
         LAYER Metal3 ;
-            RECT 77.420 0.000 87.380 1.200 ; 
+            RECT 57.870 0.000 67.830 1.200 ; 
         LAYER Metal3 ;
-            RECT 107.420 0.000 117.380 1.200 ; 
+            RECT 87.870 0.000 97.830 1.200 ; 
         LAYER Metal4 ;
-            RECT 90.200 114.280 91.400 202.660 ; 
+            RECT 70.650 114.280 71.850 202.660 ; 
         LAYER Metal4 ;
-            RECT 103.400 114.280 104.600 202.660 ; 
+            RECT 83.850 114.280 85.050 202.660 ; 
         LAYER Metal5 ;
-            RECT 0.000 114.280 91.400 204.280 ; 
+            RECT 0.000 114.280 76.200 204.280 ; 
         LAYER Metal5 ;
-            RECT 103.400 114.280 194.800 204.280 ; 
+            RECT 79.500 114.280 155.700 204.280 ; 
     END 
 END varactor_pair_32x4_w10 
 END LIBRARY 

@@ -100,21 +100,21 @@ MACRO vco ;
         LAYER TopMetal2 ;
             RECT 271.100 247.010 322.100 267.010 ; 
         LAYER TopMetal2 ;
-            RECT 274.600 198.520 302.100 203.520 ; 
+            RECT 277.600 198.520 305.100 203.520 ; 
         LAYER TopMetal2 ;
-            RECT 242.100 198.520 269.600 203.520 ; 
+            RECT 245.100 198.520 272.600 203.520 ; 
         LAYER TopMetal2 ;
-            RECT 242.100 143.520 302.100 148.520 ; 
+            RECT 245.100 143.520 305.100 148.520 ; 
         LAYER TopMetal2 ;
-            RECT 297.100 143.520 302.100 203.520 ; 
+            RECT 300.100 143.520 305.100 203.520 ; 
         LAYER TopMetal2 ;
-            RECT 242.100 143.520 247.100 203.520 ; 
+            RECT 245.100 143.520 250.100 203.520 ; 
         LAYER TopMetal2 ;
-            RECT 274.600 203.520 279.600 223.520 ; 
+            RECT 277.600 203.520 282.600 223.520 ; 
         LAYER TopMetal2 ;
-            RECT 264.600 203.520 269.600 223.520 ; 
+            RECT 267.600 203.520 272.600 223.520 ; 
         LAYER TopMetal2 ;
-            RECT 274.600 223.520 279.600 229.730 ; 
+            RECT 277.600 223.520 282.600 229.730 ; 
         LAYER TopMetal2 ;
             RECT 264.600 363.490 302.100 368.490 ; 
         LAYER TopMetal2 ;
@@ -218,21 +218,21 @@ MACRO vco ;
         LAYER TopMetal2 ;
             RECT 322.100 247.010 373.100 267.010 ; 
         LAYER TopMetal2 ;
-            RECT 342.100 198.520 369.600 203.520 ; 
+            RECT 339.100 198.520 366.600 203.520 ; 
         LAYER TopMetal2 ;
-            RECT 374.600 198.520 402.100 203.520 ; 
+            RECT 371.600 198.520 399.100 203.520 ; 
         LAYER TopMetal2 ;
-            RECT 342.100 143.520 402.100 148.520 ; 
+            RECT 339.100 143.520 399.100 148.520 ; 
         LAYER TopMetal2 ;
-            RECT 342.100 143.520 347.100 203.520 ; 
+            RECT 339.100 143.520 344.100 203.520 ; 
         LAYER TopMetal2 ;
-            RECT 397.100 143.520 402.100 203.520 ; 
+            RECT 394.100 143.520 399.100 203.520 ; 
         LAYER TopMetal2 ;
-            RECT 364.600 203.520 369.600 223.520 ; 
+            RECT 361.600 203.520 366.600 223.520 ; 
         LAYER TopMetal2 ;
-            RECT 374.600 203.520 379.600 223.520 ; 
+            RECT 371.600 203.520 376.600 223.520 ; 
         LAYER TopMetal2 ;
-            RECT 364.600 223.520 369.600 229.730 ; 
+            RECT 361.600 223.520 366.600 229.730 ; 
         LAYER TopMetal2 ;
             RECT 342.100 363.490 379.600 368.490 ; 
         LAYER TopMetal2 ;

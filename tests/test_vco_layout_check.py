@@ -242,10 +242,11 @@ class VcoLayoutCheck(unittest.TestCase):
                 self.mutate("erase", "8/0", "--box", round(x1 + offset, 3), y0 - 3, x1 + 10, y1 + 3)
                 self.assertItem(self.check(), f"{CELL}/XLBP/plane", status)
 
+    # The slit stands 8 um above the loop's middle, where the plane's own slits leave the loop's outer strip.
     def test_slit_across_loop_fails(self):
         box = self.markers["XLEP"]
         width = float(self.leads["XLEP"][0]["width_um"])
-        middle = round(box.center().y, 3)
+        middle = round(box.center().y + 8.0, 3)
         self.mutate("add", "8/24", round(box.left - 2, 3), middle - SLIT_WIDTH / 2, round(box.left + width + 2, 3),
                     middle + SLIT_WIDTH / 2)
         items = self.check()

@@ -299,22 +299,19 @@ pub(crate) fn read_devices(folder: &Path, sizes: [f64; 5]) -> Result<[DeviceCell
     Ok([DeviceCell::read(folder, &nmos.cell)?.without_pins(), DeviceCell::read(folder, &cmim.cell)?.without_pins(), DeviceCell::read(folder, &rppd.cell)?.without_pins()])
 }
 
-/// What `feed` drew left of the ring: the gate resistor's two ends and its strap to the gate stack, and C_S with
-/// the Metal5 sheet from its bottom plate to the gate spine.
-pub(crate) struct Feed {
+/// What `bias` drew left of the ring: the gate resistor's two ends, its strap to the gate stack, and the left
+/// edge of the resistor's outline.
+pub(crate) struct Bias {
     pub(crate) gate_pad: Rect,
     pub(crate) gate_strap: Rect,
     pub(crate) bias_end: Rect,
-    pub(crate) plate: Rect,
-    pub(crate) sheet: Rect,
-    pub(crate) top_plate: Rect,
+    pub(crate) x0: i64,
 }
 
-/// The gate resistor and C_S left of `ring_x0`, the plate's top at `plate_top`, feeding the gate spine and its stack.
-pub(crate) fn feed(drawing: &mut Drawing, rppd: &DeviceCell, cmim: &DeviceCell, ring_x0: i64, plate_top: i64, stack: Rect, spine: Rect) -> Result<Feed, String> {
+/// The gate resistor left of `ring_x0`, its upper end strapped on Metal2 to the gate stack.
+pub(crate) fn bias(drawing: &mut Drawing, rppd: &DeviceCell, ring_x0: i64, stack: Rect) -> Result<Bias, String> {
     let clearance = technology::dbu(CLEARANCE_UM);
 
-    // BIAS RESISTOR
     // Outside the ring, so that the ring stays tight around the fingers for LU.b.
     let bounds = rppd.bounds();
     let mut ends = rppd.shapes(technology::METAL1, &Placement { at: (0, 0), orientation: Orientation::R0 });
@@ -329,21 +326,45 @@ pub(crate) fn feed(drawing: &mut Drawing, rppd: &DeviceCell, cmim: &DeviceCell, 
     fill(drawing, technology::VIA1, gate_pad);
     let gate_strap = Rect { x1: stack.x1, ..gate_pad };
     drawing.rect(technology::METAL2, gate_strap);
+    Ok(Bias { gate_pad, gate_strap, bias_end: bottom.moved(resistor_at.0, resistor_at.1), x0: resistor_at.0 + bounds.x0 })
+}
 
-    // SERIES CAPACITOR
+/// C_S's Metal5 bottom plate where the PCell draws it.
+pub(crate) fn bottom_plate(cmim: &DeviceCell) -> Result<Rect, String> {
     let origin = Placement { at: (0, 0), orientation: Orientation::R0 };
-    let plate = cmim.shapes(technology::METAL5, &origin).into_iter().reduce(|a, b| a.union(&b)).ok_or_else(|| format!("{}: no Metal5 plate", cmim.name))?;
-    let at = (resistor_at.0 + bounds.x0 - clearance - plate.x1, plate_top - plate.y1);
-    let placement = Placement { at, orientation: Orientation::R0 };
+    cmim.shapes(technology::METAL5, &origin).into_iter().reduce(|a, b| a.union(&b)).ok_or_else(|| format!("{}: no Metal5 plate", cmim.name))
+}
+
+/// C_S placed so that its Metal5 bottom plate ends at `plate_x1` on the right and at `plate_top` above: the bottom
+/// plate and the TopMetal1 top plate.
+pub(crate) fn series_cap(drawing: &mut Drawing, cmim: &DeviceCell, plate_x1: i64, plate_top: i64) -> Result<(Rect, Rect), String> {
+    let plate = bottom_plate(cmim)?;
+    let placement = Placement { at: (plate_x1 - plate.x1, plate_top - plate.y1), orientation: Orientation::R0 };
     drawing.place(cmim, placement);
-    let plate = placement.rect(&plate);
-    let margin = technology::dbu(0.3);
+    let top_plate = cmim.shapes(technology::TOPMETAL1, &placement).into_iter().reduce(|a, b| a.union(&b)).ok_or_else(|| format!("{}: no TopMetal1 plate", cmim.name))?;
+    Ok((placement.rect(&plate), top_plate))
+}
+
+/// What `feed` drew left of the ring: the gate resistor, and C_S with the Metal5 sheet from its bottom plate to the
+/// gate spine.
+pub(crate) struct Feed {
+    pub(crate) bias: Bias,
+    pub(crate) plate: Rect,
+    pub(crate) sheet: Rect,
+    pub(crate) top_plate: Rect,
+}
+
+/// The gate resistor and C_S left of `ring_x0`, the plate's top at `plate_top`, feeding the gate spine and its stack.
+pub(crate) fn feed(drawing: &mut Drawing, rppd: &DeviceCell, cmim: &DeviceCell, ring_x0: i64, plate_top: i64, stack: Rect, spine: Rect) -> Result<Feed, String> {
+    let bias = bias(drawing, rppd, ring_x0, stack)?;
+    let (plate, top_plate) = series_cap(drawing, cmim, bias.x0 - technology::dbu(CLEARANCE_UM), plate_top)?;
+
     // The bottom plate reaches the gate spine along its whole length.
+    let margin = technology::dbu(0.3);
     let sheet = Rect { x0: plate.x1 - margin, y0: spine.y0.max(plate.y0), x1: stack.x1, y1: stack.y1 };
     drawing.rect(technology::METAL5, sheet);
     drawing.rect(technology::METAL5, spine);
-    let top_plate = cmim.shapes(technology::TOPMETAL1, &placement).into_iter().reduce(|a, b| a.union(&b)).ok_or_else(|| format!("{}: no TopMetal1 plate", cmim.name))?;
-    Ok(Feed { gate_pad, gate_strap, bias_end: bottom.moved(resistor_at.0, resistor_at.1), plate, sheet, top_plate })
+    Ok(Feed { bias, plate, sheet, top_plate })
 }
 
 impl VaractorArray {
@@ -443,7 +464,7 @@ impl Primitive for VaractorArray {
 
         // BIAS AND SERIES CAPACITOR
         let feed = feed(&mut drawing, &rppd, &cmim, outer.x0, stack.y1, stack, plan.gate_spine)?;
-        let bias_pin = Rect { y0: feed.bias_end.y1 - port, ..feed.bias_end };
+        let bias_pin = Rect { y0: feed.bias.bias_end.y1 - port, ..feed.bias.bias_end };
         drawing.rect(technology::METAL1, bias_pin);
         port_on(&mut drawing, "VVAR", technology::METAL1_PIN, technology::METAL1_TEXT, technology::LEF_METAL1, bias_pin);
         drawing.inner_leads.push(InnerLead { node: "G".to_string(), metal: technology::LEF_METAL5, rect: Rect { x0: feed.plate.x1, ..feed.sheet }, flow: Flow::Across });
@@ -458,8 +479,8 @@ impl Primitive for VaractorArray {
             drawing.obstructions.push((technology::LEF_METAL1, side));
         }
         drawing.obstructions.push((technology::LEF_METAL1, plan.ring.inner));
-        drawing.obstructions.push((technology::LEF_METAL1, feed.gate_pad));
-        drawing.obstructions.push((technology::LEF_METAL2, feed.gate_strap));
+        drawing.obstructions.push((technology::LEF_METAL1, feed.bias.gate_pad));
+        drawing.obstructions.push((technology::LEF_METAL2, feed.bias.gate_strap));
         drawing.obstructions.push((technology::LEF_METAL2, tune_strap));
         drawing.obstructions.push((technology::LEF_METAL2, plan.gate_spine));
         drawing.obstructions.push((technology::LEF_METAL2, plan.tune_spine));

@@ -4,7 +4,7 @@
 use crate::primitives::guard_ring::{GuardRing, RING_PORT};
 use crate::primitives::pcell::{Orientation, Placement, Request};
 use crate::primitives::varactor_array::{
-    check_description, feed, fill, latch_up, port_on, read_devices, requests, reach, snap_up, window, Finger, Row, CLEARANCE_UM, PORT_UM, RING_MARGIN_UM, RING_WIDTH_UM, ROW_SPACE_UM, SPINE_GAP_UM, SPINE_UM,
+    bias, bottom_plate, check_description, fill, latch_up, port_on, read_devices, requests, reach, series_cap, snap_down, snap_up, window, Finger, Row, CLEARANCE_UM, PORT_UM, RING_MARGIN_UM, RING_WIDTH_UM, ROW_SPACE_UM, SPINE_GAP_UM, SPINE_UM,
 };
 use crate::primitives::Primitive;
 use crate::technology;
@@ -14,6 +14,10 @@ use serde::Deserialize;
 use std::path::Path;
 
 pub const PORTS: [&str; 5] = ["TANKP", "TANKN", "VVAR", "VTUNE", RING_PORT];
+
+// Metal5 left free on the axis, wide enough for a block's 2 um via stack from Metal5 to TopMetal2 there: the top
+// plates, 1.01 um inside their Metal5, keep TM1.b's 1.64 um from the stack's TopMetal1.
+pub const AXIS_LANE_UM: f64 = 3.3;
 
 #[derive(Debug, Clone, PartialEq, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -118,7 +122,7 @@ fn windows(spine: Rect, bars: &[Rect], space: i64) -> Vec<Rect> {
 }
 
 impl VaractorPair {
-    /// The length of each gate spine, um: the Metal5 sheet from C_S feeds it only as far as the plate reaches.
+    /// The length of each gate spine, um: C_S's bottom plate feeds it only as far as the plate reaches.
     pub fn spine_um(&self) -> f64 {
         let plan = self.floorplan(Finger::nominal(self.finger_width_um, self.finger_length_um));
         plan.spine_p.height() as f64 / technology::DBU_PER_UM
@@ -210,9 +214,9 @@ impl Primitive for VaractorPair {
         plan.ring.draw(&mut drawing);
         let outer = plan.ring.outer();
 
-        // SPINES AND FEEDS
+        // SPINES AND PLATES
         // The P side is drawn alone and mirrored for the N side. Metal2 to Metal4 over each spine, joined to it at
-        // every gate bar, and the Metal5 sheet from C_S along its whole length, so that no bar's current runs
+        // every gate bar, and C_S's bottom plate over it along its whole length, so that no bar's current runs
         // along the spine.
         let mut side = Drawing::new("side");
         side.rect(technology::METAL1, spine_p);
@@ -222,19 +226,26 @@ impl Primitive for VaractorPair {
         for layer in [technology::VIA1, technology::VIA2, technology::VIA3, technology::VIA4] {
             fill(&mut side, layer, stack_p);
         }
-        // The plate's top is level with the ring's, so that nothing of the cell stands above its plates.
-        let feed = feed(&mut side, &rppd, &cmim, outer.x0, outer.y1, stack_p, spine_p)?;
+        let bias = bias(&mut side, &rppd, outer.x0, stack_p)?;
+        // The plate reaches over the ring and the array toward the axis, up to a Metal5 lane that the bank leaves
+        // free there, so that the block can land on its top plate close to the axis. It always covers its spine: a
+        // plate too narrow to reach the lane stops over the spine, and a spine inside the lane takes the plate with
+        // it. Its top is level with the ring's, so that nothing of the cell stands above its plates.
+        let lane_x0 = snap_down((plan.axis_x2 - technology::dbu(AXIS_LANE_UM)) / 2);
+        let plate_x1 = lane_x0.max(spine_p.x1).min(spine_p.x0 + bottom_plate(&cmim)?.width());
+        let (plate, top_plate) = series_cap(&mut side, &cmim, plate_x1, outer.y1)?;
+        side.rect(technology::METAL5, spine_p);
 
         // BIAS FEED
         // From the resistor's lower end down past the ring on Metal3, and across under it to the other side's.
         let tune_pin = Rect { x0: axis - strap_half, y0: outer.y0 - clearance - port, x1: axis + strap_half, y1: outer.y0 - clearance };
-        let strap_top = (tune_pin.y0 - clearance).min(feed.bias_end.y1);
-        let bias_strap = Rect { x0: feed.bias_end.x0, y0: strap_top - port, x1: plan.axis_x2 - feed.bias_end.x0, y1: strap_top };
-        let foot = Rect { y0: feed.bias_end.y1 - technology::dbu(0.6), ..feed.bias_end };
-        fill(&mut side, technology::VIA1, feed.bias_end);
+        let strap_top = (tune_pin.y0 - clearance).min(bias.bias_end.y1);
+        let bias_strap = Rect { x0: bias.bias_end.x0, y0: strap_top - port, x1: plan.axis_x2 - bias.bias_end.x0, y1: strap_top };
+        let foot = Rect { y0: bias.bias_end.y1 - technology::dbu(0.6), ..bias.bias_end };
+        fill(&mut side, technology::VIA1, bias.bias_end);
         side.rect(technology::METAL2, foot);
-        fill(&mut side, technology::VIA2, feed.bias_end);
-        let drop = Rect { y0: bias_strap.y0, ..feed.bias_end };
+        fill(&mut side, technology::VIA2, bias.bias_end);
+        let drop = Rect { y0: bias_strap.y0, ..bias.bias_end };
         side.rect(technology::METAL3, drop);
         drawing.absorb(&side);
         drawing.absorb(&side.transformed(Placement { at: (plan.axis_x2, 0), orientation: Orientation::MirrorX }));
@@ -255,12 +266,8 @@ impl Primitive for VaractorPair {
         port_on(&mut drawing, "VTUNE", technology::METAL2_PIN, technology::METAL2_TEXT, technology::LEF_METAL2, tune_pin);
 
         // PLATES
-        let sheet_p = Rect { x0: feed.plate.x1, ..feed.sheet };
-        let sheet_n = mirrored(sheet_p, plan.axis_x2);
-        drawing.inner_leads.push(InnerLead { node: "GP".to_string(), metal: technology::LEF_METAL5, rect: sheet_p, flow: Flow::Across });
-        drawing.inner_leads.push(InnerLead { node: "GN".to_string(), metal: technology::LEF_METAL5, rect: sheet_n, flow: Flow::Across });
-        port_on(&mut drawing, "TANKP", technology::TOPMETAL1_PIN, technology::TOPMETAL1_TEXT, technology::LEF_TOPMETAL1, feed.top_plate);
-        port_on(&mut drawing, "TANKN", technology::TOPMETAL1_PIN, technology::TOPMETAL1_TEXT, technology::LEF_TOPMETAL1, mirrored(feed.top_plate, plan.axis_x2));
+        port_on(&mut drawing, "TANKP", technology::TOPMETAL1_PIN, technology::TOPMETAL1_TEXT, technology::LEF_TOPMETAL1, top_plate);
+        port_on(&mut drawing, "TANKN", technology::TOPMETAL1_PIN, technology::TOPMETAL1_TEXT, technology::LEF_TOPMETAL1, mirrored(top_plate, plan.axis_x2));
 
         // SUBSTRATE PORT
         // On the ring's lower side, which a block's ground spine up the axis meets.
@@ -276,15 +283,15 @@ impl Primitive for VaractorPair {
         drawing.obstructions.push((technology::LEF_METAL3, Rect { x1: bias_pin.x0, ..bias_strap }));
         drawing.obstructions.push((technology::LEF_METAL3, Rect { x0: bias_pin.x1, ..bias_strap }));
         for (level, area) in [
-            (technology::LEF_METAL1, feed.gate_pad),
-            (technology::LEF_METAL1, feed.bias_end),
-            (technology::LEF_METAL2, feed.gate_strap),
+            (technology::LEF_METAL1, bias.gate_pad),
+            (technology::LEF_METAL1, bias.bias_end),
+            (technology::LEF_METAL2, bias.gate_strap),
             (technology::LEF_METAL2, spine_p),
             (technology::LEF_METAL2, foot),
             (technology::LEF_METAL3, spine_p),
             (technology::LEF_METAL3, drop),
             (technology::LEF_METAL4, spine_p),
-            (technology::LEF_METAL5, feed.plate.union(&feed.sheet).union(&spine_p)),
+            (technology::LEF_METAL5, plate.union(&spine_p)),
         ] {
             drawing.obstructions.push((level, area));
             drawing.obstructions.push((level, mirrored(area, plan.axis_x2)));
@@ -364,6 +371,35 @@ bias_length_um = 20.0
 
     fn leads(drawing: &Drawing, node: &str, metal: &str, flow: Flow) -> Vec<Rect> {
         drawing.inner_leads.iter().filter(|lead| lead.node == node && lead.metal == metal && lead.flow == flow).map(|lead| lead.rect).collect()
+    }
+
+    /// A layer's rectangles, the placed devices' too.
+    fn metal(drawing: &Drawing, layer: technology::Layer) -> Vec<Rect> {
+        let devices = drawing.polygons.iter().filter(|(on, _)| *on == layer).map(|(_, points)| Rect {
+            x0: points.iter().map(|point| point.0).min().unwrap(),
+            y0: points.iter().map(|point| point.1).min().unwrap(),
+            x1: points.iter().map(|point| point.0).max().unwrap(),
+            y1: points.iter().map(|point| point.1).max().unwrap(),
+        });
+        drawing.on(layer).copied().chain(devices).collect()
+    }
+
+    struct Lane {
+        plates: [Rect; 2], // Metal5 under TANKP and TANKN
+        x0: i64,
+        x1: i64,
+    }
+
+    /// Each side's Metal5 plate under its TANK pin, and the lane that the cell leaves free on its axis.
+    fn plates_and_lane(drawing: &Drawing) -> Lane {
+        let pin = |net: &str| drawing.pins.iter().find(|pin| pin.net == net).unwrap().rect;
+        let plate = |net: &str| {
+            let top = pin(net);
+            metal(drawing, technology::METAL5).into_iter().filter(|rect| rect.x0 <= top.x0 && rect.x1 >= top.x1 && rect.y0 <= top.y0 && rect.y1 >= top.y1).max_by_key(|rect| rect.width()).unwrap()
+        };
+        let axis_x2 = pin("VTUNE").x0 + pin("VTUNE").x1;
+        let half = technology::dbu(AXIS_LANE_UM) / 2;
+        Lane { plates: [plate("TANKP"), plate("TANKN")], x0: snap_down(axis_x2 / 2 - half), x1: axis_x2 - snap_down(axis_x2 / 2 - half) }
     }
 
     fn touches(a: &Rect, b: &Rect) -> bool {
@@ -477,14 +513,13 @@ bias_length_um = 20.0
     }
 
     #[test]
-    fn every_gate_bar_meets_its_own_spine_and_the_plates_reach_theirs() {
-        let cell = VaractorPair { fingers: 16, rows: 4, series_cap_um: 30.0, ..pair() };
+    fn every_gate_bar_meets_its_own_spine_and_the_plates_lie_over_theirs() {
+        let cell = VaractorPair { fingers: 32, rows: 4, series_cap_um: 30.0, ..pair() };
         let drawing = drawn(&cell, "spines");
         let gate_p = leads(&drawing, "GP", technology::LEF_METAL1, Flow::Collected);
         let gate_n = leads(&drawing, "GN", technology::LEF_METAL1, Flow::Collected);
-        let sheets = [leads(&drawing, "GP", technology::LEF_METAL5, Flow::Across), leads(&drawing, "GN", technology::LEF_METAL5, Flow::Across)];
-        assert_eq!((gate_p.len(), gate_n.len(), sheets[0].len(), sheets[1].len()), (4, 4, 1, 1));
-        assert_eq!(drawing.inner_leads.len(), 4 + 4 + 4 + 2);
+        assert_eq!((gate_p.len(), gate_n.len()), (4, 4));
+        assert_eq!(drawing.inner_leads.len(), 4 + 4 + 4);
 
         // The spines are the Metal1 columns that every gate bar of one side meets.
         let spine_of = |bars: &[Rect]| *drawing.on(technology::METAL1).filter(|rect| rect.height() > rect.width() && bars.iter().all(|bar| touches(rect, bar))).max_by_key(|rect| rect.height()).unwrap();
@@ -510,14 +545,36 @@ bias_length_um = 20.0
             }
         }
 
-        // Each Metal5 sheet spans its side's gate bars and joins its plate to its spine.
-        for ((sheet, bars), (spine, plate)) in sheets.iter().zip([&gate_p, &gate_n]).zip([(spine_p, "TANKP"), (spine_n, "TANKN")]) {
-            let sheet = sheet[0];
-            let plate = drawing.pins.iter().find(|pin| pin.net == plate).unwrap().rect;
-            assert!(bars.iter().all(|bar| bar.y0 >= sheet.y0 && bar.y1 <= sheet.y1), "{sheet:?}");
-            assert!(sheet.x0 <= spine.x1 && sheet.x1 >= spine.x0, "{sheet:?} {spine:?}");
-            assert!(sheet.x0.min(sheet.x1) < plate.x1 + technology::dbu(1.5) && sheet.x1 > plate.x0 - technology::dbu(1.5), "{sheet:?} {plate:?}");
-            assert!(drawing.on(technology::METAL5).any(|metal| metal.x0 <= sheet.x0.min(spine.x0) && metal.x1 >= sheet.x1.max(spine.x1) && metal.y0 <= sheet.y0 && metal.y1 >= sheet.y1));
+        // Each plate's Metal5 lies over its side's spine and gate bars and ends at the lane on the axis.
+        let lane = plates_and_lane(&drawing);
+        for ((plate, bars), spine) in lane.plates.iter().zip([&gate_p, &gate_n]).zip([spine_p, spine_n]) {
+            assert!(plate.x0 <= spine.x0 && plate.x1 >= spine.x1, "{plate:?} {spine:?}");
+            assert!(bars.iter().all(|bar| bar.y0 >= plate.y0 && bar.y1 <= plate.y1), "{plate:?}");
+        }
+        assert_eq!((lane.plates[0].x1, lane.plates[1].x0), (lane.x0, lane.x1));
+        assert!(metal(&drawing, technology::METAL5).iter().all(|rect| rect.x1 <= lane.x0 || rect.x0 >= lane.x1));
+    }
+
+    #[test]
+    fn a_plate_that_cannot_end_at_the_lane_still_covers_its_spine() {
+        // 32 fingers a row put each spine's outer edge 9.84 um from the axis, beyond the 3.7 um of a 2.5 um C_S's
+        // Metal5 from the lane; 4 fingers a row put its inner edge 1.5 um from the axis, inside the lane.
+        for (fingers, rows, series_cap_um, tag) in [(64, 2, 2.5, "narrow"), (16, 4, 30.0, "inside")] {
+            let drawing = drawn(&VaractorPair { fingers, rows, series_cap_um, ..pair() }, tag);
+            let lane = plates_and_lane(&drawing);
+            let spines = ["GP", "GN"].map(|node| {
+                let bars = leads(&drawing, node, technology::LEF_METAL1, Flow::Collected);
+                *drawing.on(technology::METAL1).filter(|rect| rect.height() > rect.width() && bars.iter().all(|bar| touches(rect, bar))).max_by_key(|rect| rect.height()).unwrap()
+            });
+            let ([plate_p, plate_n], [spine_p, spine_n]) = (lane.plates, spines);
+            if tag == "narrow" {
+                assert_eq!(plate_p.width(), technology::dbu(3.7));
+                assert_eq!((plate_p.x0, plate_n.x1), (spine_p.x0, spine_n.x1), "{tag}");
+                assert!(plate_p.x1 < lane.x0 && plate_n.x0 > lane.x1, "{tag}");
+            } else {
+                assert!(spine_p.x1 > lane.x0, "{tag}: {spine_p:?}");
+                assert_eq!((plate_p.x1, plate_n.x0), (spine_p.x1, spine_n.x0), "{tag}");
+            }
         }
     }
 
@@ -593,21 +650,12 @@ bias_length_um = 20.0
         let within = |via: &Rect, metal: &Rect| via.x0 - metal.x0 >= endcap && metal.x1 - via.x1 >= endcap && via.y0 - metal.y0 >= endcap && metal.y1 - via.y1 >= endcap;
         let cuts = [(technology::VIA1, technology::METAL1, technology::METAL2), (technology::VIA2, technology::METAL2, technology::METAL3), (technology::VIA3, technology::METAL3, technology::METAL4), (technology::VIA4, technology::METAL4, technology::METAL5)];
         // The device cells' metal counts too: the resistor's ends take Via1.
-        let metal = |layer| {
-            let devices = drawing.polygons.iter().filter(move |(on, _)| *on == layer).map(|(_, points)| Rect {
-                x0: points.iter().map(|point| point.0).min().unwrap(),
-                y0: points.iter().map(|point| point.1).min().unwrap(),
-                x1: points.iter().map(|point| point.0).max().unwrap(),
-                y1: points.iter().map(|point| point.1).max().unwrap(),
-            });
-            drawing.on(layer).copied().chain(devices).collect::<Vec<Rect>>()
-        };
         for (cut, below, above) in cuts {
             let vias: Vec<Rect> = drawing.on(cut).copied().collect();
             assert!(!vias.is_empty(), "{cut:?}");
             for via in vias {
-                assert!(metal(below).iter().any(|metal| within(&via, metal)), "{cut:?} {via:?} below");
-                assert!(metal(above).iter().any(|metal| within(&via, metal)), "{cut:?} {via:?} above");
+                assert!(metal(&drawing, below).iter().any(|metal| within(&via, metal)), "{cut:?} {via:?} below");
+                assert!(metal(&drawing, above).iter().any(|metal| within(&via, metal)), "{cut:?} {via:?} above");
             }
         }
     }

@@ -28,7 +28,7 @@ const LIMITER_COLUMNS_UM: [(f64, f64); 2] = [(-7.45, -5.95), (-3.0, -1.2)]; // b
 const PLATE_INSET_UM: f64 = 5.2;         // the plates' top edges: the bank's outline 2 um under the L_B reach
 const BASE_LEAD_END_UM: f64 = -51.0;
 const BASE_LEAD_BOTTOM_UM: f64 = -2.0;   // clears the plate's TopMetal1 under the base reach
-const EMITTER_LEAD_X_UM: f64 = -47.5;
+const EMITTER_LEAD_X_UM: f64 = -44.5;     // the climb lands two TopVia2 wide on the plate
 const BASE_EMITTER_X_UM: f64 = -35.5;     // its top plate 2 um clear of the emitter stack
 const LANE_WIDTH_UM: f64 = 3.0;
 const LANE_SPACE_UM: f64 = 1.64;          // TM1.b
@@ -649,8 +649,10 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
 
     // BANK
     // On the axis under the core pair, each half's plate under its emitter stack. The bank's own metal that carries
-    // the tank current goes into the lead table: each gate side as its half's g1 net, the tune bars as VTUNE.
+    // the tank current goes into the lead table: each gate side as its half's g1 net, the tune bars as VTUNE. Each
+    // gate net is labelled on its first gate bar.
     let bank = block.put(&bank_cell, Placement { at: bank_at, orientation: Orientation::R0 });
+    let mut labelled: Vec<&str> = Vec::new();
     for inner in &bank.inner_leads {
         let net = match inner.node.as_str() {
             "GP" => "g1p",
@@ -663,8 +665,9 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
             Flow::Collected => Origin::Cell,
             Flow::Across => Origin::Pad,
         };
-        if level == M5 {
+        if net != "VTUNE" && !labelled.contains(&net) {
             block.label(net, level, inner.rect);
+            labelled.push(net);
         }
         block.others.push((Lead { net: net.to_string(), metal: level, rect: inner.rect, line: None }, origin));
     }
@@ -701,8 +704,9 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
         let core_e = own(&core, "E")?;
         let core_e_p = side.rect(core_e);
         // Each piece goes into the lead table once: the columns above the stack (a column shorter than it is wide
-        // is crossed), the stack, and the landing less what lies on the stack or on the plate itself. The plate
-        // ends short of the axis, so the current of the inner columns runs along the landing to reach it.
+        // is crossed), the stack, and the landing less what lies on the stack or on the plate itself. A plate that
+        // ended short of the stack's inner end would leave the inner columns' current running along the landing,
+        // so that part goes in along x.
         for x in COLUMNS_UM {
             let column = Rect { y0: e1_stack.y0, y1: core_e_p.y1, ..rect(x, 0.0, x + 2.0, 1.0) };
             half.metal(M4, column);
