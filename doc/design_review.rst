@@ -462,17 +462,17 @@ form of the partial inductance (X4).
    * - L6
      - high
      - The lead check sums b1 per net, but b1 holds two paths: the limiter columns (about 17 pH, limiter current only) and the base landing, stack and core strip (about 7 pH, in series with the core's base). The every-lead forecast put all of b1 in the base, where 18.8 pH alone raises the buffer's Vbc to 0.348 V at tt and 0.432 V at fast_cold. The b1 limit (25 pH) was set from the limiter path alone.
-     - The forecast now splits the two (``--add base`` and ``--add limiter``). A limit a path rather than a net is not built: the lead table has no path column.
+     - The forecast now splits the two (``--add base=7.0p`` and ``--add limiter=16.9p``). A limit a path rather than a net is not built: the lead table has no path column.
      - ``--tran base=18.8p`` and the split forecast in the layout notes; open.
    * - X1
      - high
      - Every lead at once (the first forecast, all of b1 in the base) missed both Vbc rows, though each lead held its own limit: the limits were set one path at a time.
-     - The forecast with b1 split (L6) and every drawn lead holds both Vbc rows at three corners. A run with every lead at its limit at once is not done, and the limits are not yet one budget.
+     - The forecast with b1 split (L6) and every drawn lead holds every row that the transient holds at three corners (buffer Vbc 0.290 V at fast_cold, centre 34.00 GHz at slow_hot). A run with every lead at its limit at once is not done, and the limits are not yet one budget.
      - The every-lead forecast in the layout notes; open in ``vco:spec:*``.
    * - X2
      - high
      - The extracted netlist sees only counted leads; uncounted ones move the port power by about 1 dB and the Vbc by tens of mV, so signoff can pass a row that the silicon misses or fail one that it meets.
-     - Left to the extraction work, which can fold each uncounted lead into the lead= of the line beside it (base into L_B, emitter into L_E, the C_D foot into L_O). The counted-leads forecast puts slow_hot's port power at -6.02 dBm, at the limit, so the extraction retunes C_D.
+     - Left to the extraction work, which can fold each uncounted lead into the lead= of the line beside it (base into L_B, emitter into L_E, the C_D foot into L_O). The counted-leads forecast puts slow_hot's port power at -6.04 dBm, and the first extracted netlist at -8.44 dBm, so the extraction work retunes the output.
      - ``vco:pex`` and ``vco:spec:*``.
    * - X3
      - high
@@ -482,7 +482,7 @@ form of the partial inductance (X4).
    * - X4
      - high
      - The lead check's bar formula gave nothing for a piece no longer than it is wide, so every pad and the bank's grouped gate bars read 0 pH (a 17.9 um by 29 um sheet is about 4.1 pH).
-     - The check and the lead table use the partial inductance of a uniform current sheet in closed form, valid for any aspect ratio. With it, the emitter path reads 6.8 pH and the gate side 2.0 pH, both over their limits and listed in ``tests/misses``; the old two-bank layout would also have read about 3 pH on e1.
+     - The check and the lead table use the partial inductance of a uniform current sheet in closed form, valid for any aspect ratio. With it the bank as it stood read 6.8 pH on the emitter path (the plate ended 15.4 um from the axis, so the inner columns' current ran 11.9 um along the landing) and 2.0 pH on the gate side, both over their limits; the old two-bank layout would also have read about 3 pH on e1. Each C_S plate now reaches over its spine, ring and gate resistor to a 3.3 um lane on the axis, so the emitter stack lands on the plate and the sheet to the spine is gone: e1 1.97 and 1.76 pH, g1 1.45 and 1.26 pH, under 2.5 and 1.8 pH.
      - Python tests against Grover's bar and a numerical sum of the sheet's integral, and refusal of empty or garbled pieces; Rust test of the lead table's value; ``make check-vco-leads``.
    * - X5
      - medium

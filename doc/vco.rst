@@ -277,6 +277,42 @@ be at least 85 um to leave room for the leads. The patch therefore draws that lo
 inside the limit. The three misses stand in ``signoff/pending``, and the hand sizing's predictions follow in
 the section "Hand sizing".
 
+Post-layout figures
+-------------------
+
+``make pex`` writes the extracted netlist ``build/pex/vco.spice``: the schematic's devices (the layout's, by
+signoff's LVS, with every varactor finger checked on the kit's unsimplified LVS netlist), each line's counted lead
+from the lead table, and klayout-pex's wiring capacitance on the schematic's nets, 1678 fF in 198 capacitors.
+signoff's pex item accepts it (1678 fF against half of Magic's 2109 fF), and ``signoff run signoff/vco.toml``
+simulates every row on it. The first run, at d667519, before any retune:
+
+=====================================  ==============================  ==============================  ===============
+row                                    schematic (tt / slow / fast)    extracted (tt / slow / fast)    limit
+=====================================  ==============================  ==============================  ===============
+startup_margin (least of both ends)    4.31 / 3.41 / 5.15              2.35 / 1.99 / 2.61              at least 1.2
+tuning_range                           15.53 / 16.14 / 14.39 %         10.69 / 10.89 / 10.04 %         at least 12 %
+centre_frequency                       38.36 GHz                       29.66 GHz                       34 to 42 GHz
+output_power (least of 8)              -4.01 / -4.76 / -3.93 dBm       -7.89 / -8.44 / -8.01 dBm       at least -6 dBm
+supply_current                         18.2 / 18.5 / 17.6 mA           18.3 / 18.6 / 17.9 mA           at most 30 mA
+varactor_oxide                         1.25 / 1.14 / 1.34 V            1.23 / 1.13 / 1.31 V            at most 1.65 V
+core_vbc (own)                         0.260 / 0.148 / 0.250 V         0.258 / 0.148 / 0.249 V         at most 0.3 V
+buffer_vbc (own)                       0.242 / 0.170 / 0.274 V         0.119 / 0.078 / 0.130 V         at most 0.3 V
+common_mode_margin                     0                               0                               at most 1
+hbt_vce, varactor_oxide_off            1.19 / 1.18 / 1.26 V, 1.50 V    no value                        1.4 V, 1.65 V
+=====================================  ==============================  ==============================  ===============
+
+The centre falls 22.7 %, the tuning range to 10.0 to 10.9 % and the port power by about 3.7 dB, so centre,
+tuning and power miss at every corner they are held at. The counted leads alone take the centre to 35.4 GHz
+(the forecast in the layout notes); the rest is wiring capacitance on the tank's nets. The extraction puts 73 fF
+on each gate node (37 fF to GND, 23 fF to VTUNE), 64 fF on each base and 61 fF on each tank node. At the gate node
+it is fixed capacitance beside the varactor's 270 to 510 fF, so the tuning range shrinks as well; whether L_B and
+the varactor alone can bring both back is the retune study that the extraction issue holds. The op bench gives no
+value on the extracted netlist, because signoff renames the probe of each HBT's thermal node (``xdut.xq1p.t``) to
+a flat name that a netlist of kit subcircuits does not have; that voids the run, so hbt_vce and
+varactor_oxide_off are not measured post-layout. The retune, the op bench's split and the other post-layout work
+(the settling runs, the faults on the extracted netlist, the mc bench) are the extraction issue's and stand in
+``vco:spec:*``.
+
 Hand sizing
 -----------
 

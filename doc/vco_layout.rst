@@ -2,7 +2,7 @@ VCO layout
 ==========
 
 The top cell is drawn by ``spirelay build designs/vco38.toml`` from the same description as the schematic,
-through the primitives' own writers: the hbt pairs, the varactor banks with C_S and their gate resistor, the MIM
+through the primitives' own writers: the hbt pairs, the differential varactor bank with each half's C_S and gate resistor, the MIM
 caps, the tail mirror, the PMOS mirror, the rppd resistors and the TFMSL loops. The code is
 ``spirelay/src/vco/layout.rs``; the layout section of the description (``[vco.layout]``) holds the spacings and the
 lead limits, so another centre frequency rebuilds the block from its own line and varactor numbers. The build
@@ -24,8 +24,9 @@ Metal4 columns a side take the core collector through the limiter to the buffer 
 columns a side take the base to the limiter's strips.
 
 - One differential varactor bank sits on the axis under the core pair, its array of both halves' fingers on
-  the axis, C_S of the P half on its left and C_S of the N half on its right. Each half's emitter stack, which
-  collects the core emitter strip through four Metal4 columns, lands on its plate's top edge on TopMetal1.
+  the axis, C_S of the P half on its left and C_S of the N half on its right, each reaching over half of the
+  array. Each half's emitter stack, which collects the core emitter strip through four Metal4 columns, lands on
+  its plate across the stack's whole width.
 - C_BE sits left of the core, its bottom plate 2 um from the emitter stack and its top plate under the L_B reach.
 - L_B (left and right) has its leads toward the axis: A lands on the base, B runs on TopMetal2 to the axis as
   vb1f, where the two halves' currents meet.
@@ -63,7 +64,7 @@ DRC and LVS was 655.5 um by 535.1 um.
 Varactor bank
 -------------
 
-Both halves' varactors are in one cell, ``vco_bank`` (the varactor_pair primitive, ``doc/primitives.rst``), 115.9
+Both halves' varactors are in one cell, ``vco_bank`` (the varactor_pair primitive, ``doc/primitives.rst``), 90.5
 um by 43.7 um. It holds 256 single-finger sg13_lv_nmos a side in 8 rows of 32, C_S of each half (42.4 um) and
 each half's gate-bias rppd. The rows come in pairs about one Metal1 tune bar:
 
@@ -72,21 +73,21 @@ each half's gate-bias rppd. The rows come in pairs about one Metal1 tune bar:
 - P finger k sits over N finger k, so every source and drain strip of the P row meets the tune bar at the same
   x as the matching N strip;
 - the P gate bars reach the P gate spine at the left end and the N gate bars the N gate spine at the right end.
-  Each spine carries Metal2 to Metal4 with a via stack at every gate bar, and a Metal5 sheet feeds it from its
-  own C_S along its whole length;
+  Each spine carries Metal2 to Metal5 with a via stack at every gate bar, and its own C_S lies over it, so the
+  plate's Metal5 bottom plate, which is the gate node, meets the spine's Metal5 along its whole length;
 - every other pair is turned over, so that across each row space a gate bar faces a bar of its own side (P faces
   P, N faces N). With all pairs in one order, the P and N bars faced each other over 17.9 um, about 7.5 fF between
   g1p and g1n. Two facing bars are 0.34 um apart, so their via arrays are pushed apart and kept as separate arrays
   (V1.b1).
 
-In the differential mode the tank current of each half comes down its plate and sheet, spreads along the gate
+In the differential mode the tank current of each half comes down through its plate into its spine, spreads along the gate
 bars and crosses each tune bar along its 0.6 um side from the P strips into the N strips, so it never runs along
 VTUNE metal. The tune bars take the tune voltage through Via1 from one 1.2 um Metal2 strap on the axis, which
 carries DC only in the differential mode and goes on down the axis to the VTUNE pin. The common mode does run
 along the strap to the pin, as it ran to the old banks' tune spines.
 
-The array is kept no taller than C_S (8 rows of 32 a side), because the Metal5 sheet feeds a spine only as far as
-the plate reaches; 16 shorter rows a side would feed the lowest rows along the spine, a run that no row of the lead
+The array is kept no taller than C_S (8 rows of 32 a side), because the plate feeds a spine only as far as it
+reaches; 16 shorter rows a side would feed the lowest rows along the spine, a run that no row of the lead
 table would count, and the build refuses such a bank. The ring around the fingers is the bank's only ptap tie, and
 the farthest finger lies 10.44 um from it, within the 20 um of LU.b.
 
@@ -109,8 +110,17 @@ plate drops to the emitter lines' plane at its outer end. A column of slits runs
 columns of capacitors (Slt.c). The benches drive VTUNE from an ideal source, so the schematic figures do not
 change.
 
-Each gate resistor lies outside the ring between its plate and the ring, so that the ring stays tight around
-the fingers for LU.b. VVAR joins both resistors on Metal3 under the ring and has its pin on the axis. The ring's
+Each C_S plate reaches over its own ring, gate spine and gate resistor and over the near half of the array, up
+to a Metal5 lane of 3.3 um that the bank leaves free on the axis for vb1f's spine and its 2 um stack to TopMetal2
+(TM1.b between that stack and the top plates, whose TopMetal1 ends 2.66 um from the axis). The kit's MIM rules do
+not restrict what lies under a MIM. The emitter stack therefore lands on its plate, and the current crosses only
+2.9 um of TopMetal1 from the stack to the plate's top edge. Before this the plates ended 15.4 um from the axis,
+beside the array, and the inner emitter columns' current ran 11.9 um along the landing to reach them: 6.8 pH on
+e1 by the sheet form. Each plate now lies over the other side's gate bars and the tune bars too, which the
+extraction counts (about 23 fF from each gate node to VTUNE and 2.7 fF between the gate nodes). The gate
+resistors stay outside the ring, under the plates, so that the ring stays tight around the fingers for LU.b.
+L_E sits 3 um nearer the axis than before, so that its climb keeps two TopVia2 on the plate's outer corner.
+VVAR joins both resistors on Metal3 under the ring and has its pin on the axis. The ring's
 lower side is the bank's SUB pin, which the ground spine up the axis meets. The axis spines cross the bank on
 metals it leaves free there: vb2 on Metal4 and vb1f on Metal5. vvar (Metal3) and VTUNE (Metal2) end at the
 bank's pins under the ring.
@@ -129,6 +139,7 @@ layout            Magic, whole    without the lines  share
 ================  ==============  =================  =======
 first floorplan   2283 fF         2085 fF            91.3 %
 finished          2019 fF         1842 fF            91.2 %
+d667519           2170 fF         1817 fF            83.7 %
 ================  ==============  =================  =======
 
 On the first floorplan both sums came from Magic with the same script, run before the make target existed.
@@ -136,8 +147,10 @@ signoff's own count, read from probe runs whose extracted netlist held no capaci
 lines' plate capacitance is only about 200 fF of the whole. The rest is the bias routing, the pairs' and the
 mirrors' wiring, the channels and the straps, which the project's extraction holds too. So the count does not
 stop the VCO's pex. A probe netlist with a longer lead= on L_B and 1200 fF of capacitors passed signoff's pex
-item on the first floorplan, so signoff accepts that form for the leads. The VCO's pex item stays open until the
-extraction issue writes ``build/pex/vco.spice`` (``vco:pex`` in ``signoff/pending``).
+item on the first floorplan, so signoff accepts that form for the leads. The row d667519 is the layout with the
+port lines and the differential bank, whose larger metal raises both sums. ``make pex`` now writes the project's
+netlist with 1678 fF of klayout-pex's capacitors, 77 % of Magic's whole count there, and signoff's pex item passes
+it (the VCO notes, Post-layout figures).
 
 Leads
 -----
@@ -153,8 +166,7 @@ the box, the width and the length, and what carries the piece:
   side.
 - ``cell``: a cell's own metal that collects its current along its length: the longest stretch of a pair's
   Metal3 strip that one tap of the block feeds, and in the bank every gate bar (GP as g1p, GN as g1n).
-- ``pad`` inside the bank: each tune bar (VTUNE), whose current crosses it, and each Metal5 sheet from C_S to its
-  gate spine (g1p, g1n).
+- ``pad`` inside the bank: each tune bar (VTUNE), whose current crosses it.
 - ``bias``: all of VTUNE's block metal, from the bank's tune strap down the axis to its pin, which carries the tune
   voltage and no differential tank current. It is recorded so that the whole net is accounted for, and it is
   left out of the sum.
@@ -162,15 +174,15 @@ the box, the width and the length, and what carries the piece:
 =====================  ============================  ==============  ======================================
 bank piece             size                          inductance      as the check counts it
 =====================  ============================  ==============  ======================================
-tune bar, 8            16.48 um by 0.6 um, Metal1    none            crossed along 0.6 um
-gate bar, 8 a side     17.875 um by 0.26 um, Metal1  15.98 pH each   collected; the eight are parallel
-                                                                     within 10 um, so one bar 17.9 um long
-                                                                     and about 29 um wide, none
-Metal5 sheet, 1 a side 33.1 um by 5.7 um             none            crossed along 5.7 um
+tune bar, 8            16.48 um by 0.6 um, Metal1    0.02 pH each    crossed along 0.6 um, 0.16 pH in all
+gate bar, 8 a side     17.875 um by 0.26 um, Metal1  16.0 pH each    collected; the eight are parallel
+                                                                     within 10 um, so one sheet 17.9 um
+                                                                     long at a third: 1.45 pH (P), 1.26 pH (N)
 =====================  ============================  ==============  ======================================
 
-Taken one by one, a third of each gate bar's 15.98 pH with eight in parallel is 0.67 pH a side. That estimate
-leaves out the bars' mutual inductance, which adds to it, and stays under g1's 1.8 pH.
+The P and N sides group differently, because every other pair is turned over. Taken one by one, a third of each
+gate bar's 16.0 pH with eight in parallel is 0.67 pH a side; the sheet form, which holds the bars as one wide
+conductor, reads about twice that.
 
 signoff's pex refuses L elements, and a lead written as a subcircuit would be a device that the schematic lacks.
 So only the carried pieces reach the simulation. The rest is held to a limit per net by ``checks/vco_leads.py``
@@ -204,22 +216,25 @@ The same script with ``--inductance 13.5p`` gives -7.38 % and -6.98 % on the var
 =====  ======  ===========================================  ======================================
 net    limit   finished layout (``make check-vco-leads``)    reason for the limit
 =====  ======  ===========================================  ======================================
-b1     25 pH   16.7 pH (P), 18.8 pH (N)                     the limiter's clamp, about 0.01 V of core Vbc
-e1     2.5 pH  0.7 pH                                       1 % of frequency on the emitter path
-c1     10 pH   9.7 pH                                       the saturation rows (below)
-c3     20 pH   3.7 pH                                       no frequency shift
+b1     25 pH   21.2 pH (P), 23.9 pH (N)                     the limiter's clamp, about 0.01 V of core Vbc
+e1     2.5 pH  2.0 pH (P), 1.8 pH (N)                       1 % of frequency on the emitter path
+c1     10 pH   9.9 pH                                       the saturation rows (below)
+c3     20 pH   5.4 pH                                       no frequency shift
 o1/o2  20 pH   0                                            output branch
-d1/d2  20 pH   3.9 pH                                       the buffer's Vbc at fast_cold (below)
+d1/d2  20 pH   4.5 pH                                       the buffer's Vbc at fast_cold (below)
 OUT    20 pH   0                                            the same path, after the port line
-g1     1.8 pH  0                                            1 % of frequency on the varactor branch
-VTUNE  3.6 pH  0 (26.95 pH with two banks)                  1.8 pH a side, as g1
+g1     1.8 pH  1.5 pH (P), 1.3 pH (N)                       1 % of frequency on the varactor branch
+VTUNE  3.6 pH  0.16 pH (26.95 pH with two banks)            1.8 pH a side, as g1
 =====  ======  ===========================================  ======================================
 
 VTUNE is one net of both halves, so its limit (``shared_lead_limits_ph`` in the description) holds both halves'
 tune sides together. With two banks it missed: each bank's tank current ran 39 um along its tune spine (a third
 of that counted, since the rows fed it along its length) and 5.6 um of Metal2 to the axis, 13.5 pH a side,
 26.95 pH in all. 13.5 pH on the varactor branch lowers the zero by 7.4 % at Vtune 0 (the run above). With the
-differential bank the current crosses the tune bars and the figure is 0.
+differential bank the current crosses the tune bars, 0.16 pH in all.
+
+The table's figures are from ``make check-vco-leads`` at d667519 with the sheet form; with the old bar formula
+the same layout read less on every net that has pads (b1, e1, c3, d), because it counted each pad as nothing.
 
 The c1 limit was first 20 pH, set from the frequency alone (0.5 %). The L_M runs of the VCO notes showed that an
 inductance between the core collector and the buffer emitter raises both saturation figures, so the path was run
@@ -276,56 +291,63 @@ The carried leads are long, because five loops a side meet at one cluster of pai
 line        lead counted for lead= (schematic: 40 um)
 ==========  ===========================================
 L_B         116.6 um
-L_E         121.5 um
-L_C1        219.1 um
-L_C2        225.7 um
+L_E         100.71 um
+L_C1        219.11 um
+L_C2        225.69 um
 L_C3        311.05 um
+L_O1, L_O2  211.6 um
 ==========  ===========================================
 
 With these leads in the schematic and no other parasitic,
-``python3 benches/vco_lead_sensitivity.py --counted layout/vco_leads.csv`` gives:
+``python3 benches/vco_lead_sensitivity.py --counted layout/vco_leads.csv`` (on the lead table of d667519) gives:
 
-==========  =========================  ====================  =====================
-corner      centre, GHz                tuning range, %       least port power, dBm
-==========  =========================  ====================  =====================
-tt          38.36 to 35.24             15.54 to 15.59        -3.93 to -4.75
-slow_hot    37.21 to 34.18             16.14 to 16.09        -4.67 to -5.47
-fast_cold   39.63 to 36.38             14.39 to 14.50        -3.85 to -4.70
-==========  =========================  ====================  =====================
+==========  =========================  ====================  =====================  ===================
+corner      centre, GHz                tuning range, %       least port power, dBm  buffer Vbc, V
+==========  =========================  ====================  =====================  ===================
+tt          38.36 to 35.41             15.53 to 15.89        -4.01 to -5.28         0.242 to 0.216
+slow_hot    37.21 to 34.37             16.14 to 16.35        -4.76 to -6.04         0.170 to 0.152
+fast_cold   39.63 to 36.52             14.39 to 14.69        -3.93 to -5.22         0.274 to 0.246
+==========  =========================  ====================  =====================  ===================
 
-This run was made on the lead table of commit 52d9ca1. The later changes inside the banks leave the lines'
-counted leads as they were (``make check-vco-leads`` prints the same lengths). It holds no uncounted lead, so
-the VTUNE miss above comes on top: about 7 % more.
+The counted leads lower the centre by 7.7 % and the port power by 1.3 dB; at slow_hot the power falls just under
+the -6 dBm row. The output lines carry the longest counted leads (L_C2 226 um and L_C3 311 um against the
+schematic's 40 um), and the port lines, 435 um long with their leads, lose about 0.2 dB by their R' of 6.35
+ohm/mm into 52 ohm (closed form, ``spirelay line --width 14``); the run does not split the 1.3 dB between them. With L_C1 outermost, as in
+the first floorplan, its 383 um lead alone cost 1.1 dB at slow_hot (a scratch run of the same tran bench), which is
+why L_C1 sits nearest the collector tap.
 
 With every lead of the layout in the schematic, the counted leads on the lines and each path's uncounted figure
 from ``make check-vco-leads`` as a series inductor, ``python3 benches/vco_lead_sensitivity.py --counted
-layout/vco_leads.csv --add varactor=13.5p --add port=128.6p --add base=18.8p --add collector=9.7p --add
-buffer_collector=3.7p --add emitter=0.7p`` gives:
+layout/vco_leads.csv --add port=4.5p --add base=7.0p --add limiter=16.9p --add collector=9.9p --add
+buffer_collector=5.4p --add emitter=2.0p --add varactor=1.5p`` gives:
 
-==========  ==============  ==============  ==============  ============  ============  ================================
-corner      centre, GHz     tuning, %       port power,     varactor      buffer Vbc,   rows newly missed
-                                            dBm             oxide, V      V
-==========  ==============  ==============  ==============  ============  ============  ================================
-tt          38.36 to 32.73  15.54 to 15.12  -3.93 to -1.18  1.25 to 1.33  0.24 to 0.44  centre_frequency, buffer_vbc
-slow_hot    37.21 to 31.93  16.14 to 16.33  -4.67 to -1.88  1.14 to 1.21  0.17 to 0.29  centre_frequency
-fast_cold   39.63 to 33.63  14.39 to 12.97  -3.85 to -1.21  1.34 to 1.43  0.27 to 0.50  centre_frequency, core_vbc,
-                                                                                        buffer_vbc
-==========  ==============  ==============  ==============  ============  ============  ================================
+==========  ==============  ==============  ==============  ============  ============  ============
+corner      centre, GHz     tuning, %       port power,     varactor      core Vbc,     buffer Vbc,
+                                            dBm             oxide, V      V             V
+==========  ==============  ==============  ==============  ============  ============  ============
+tt          38.36 to 35.01  15.53 to 16.21  -4.01 to -4.45  1.25 to 1.28  0.260 to      0.242 to
+                                                                          0.264         0.258
+slow_hot    37.21 to 34.00  16.14 to 16.77  -4.76 to -5.27  1.14 to 1.16  0.148 to      0.170 to
+                                                                          0.158         0.180
+fast_cold   39.63 to 36.03  14.39 to 14.97  -3.93 to -4.41  1.34 to 1.38  0.250 to      0.274 to
+                                                                          0.272         0.290
+==========  ==============  ==============  ==============  ============  ============  ============
 
-So the block as drawn, with nothing but its leads added, would miss the centre frequency at every corner (under
-34 GHz) and the Vbc rows. Wiring capacitance and coupling are not in this run, and the capacitance lowers the
-frequency further. It is a scratch forecast on the schematic, not a sign-off: the rows are signed on the extracted
-netlist (``vco:spec:*``).
-
-With the counted leads alone the centre falls by about 8 %, mostly from L_B and L_E. The extraction issue retunes it with L_B and the
-varactor, as the plan says. The output power falls by about 0.8 dB at slow_hot. With L_C1 outermost, as in the
-first floorplan, its 383 um lead alone cost 1.1 dB there, from a scratch run of the same tran bench. So L_C1 now
-sits nearest the collector tap, and its supply end meets the other half's on the axis.
+b1's 23.9 pH is split by path: 16.9 pH of the limiter's Metal5 columns and strips before the diodes
+(``--add limiter``) and 7.0 pH of the base landing, its stack and the core's base strip in series with the base
+(``--add base``). The varactor path takes g1's 1.45 pH and half of VTUNE's 0.16 pH. Every row that the transient
+holds is met at three corners in this run, the centre at 34.00 GHz at slow_hot just inside 34 GHz and the buffer's
+Vbc at fast_cold 10 mV under its limit. The two forecasts before this work, on the two single-sided banks, put the
+centre at 31.9 to 33.6 GHz and the buffer's Vbc at up to 0.50 V, with the VTUNE lead on the varactor branch and
+all of b1 in the base. It is a scratch forecast on the schematic, not a sign-off: the wiring capacitance is left
+out here, and with it the extracted netlist puts the centre at 29.66 GHz (the VCO notes, Post-layout figures).
 
 Checks
 ------
 
 - DRC: clean in the kit's KLayout deck (``signoff run signoff/vco.toml``).
+- pex: the project's netlist (``make pex``) matches the schematic and holds 1678 fF of wiring, over half of Magic's
+  count.
 - LVS: 163 devices and 7 ports match the schematic ``build/spice/vco.spice`` (141 before the port lines and the
   VTUNE bypass; each half's 256 fingers count as one device after merging). signoff extracts the block with the
   kit's KLayout deck for its inductor2.
@@ -365,11 +387,12 @@ just past and within, the bias rows removed, and missing or garbled GDS, tables,
 What signoff gave
 -----------------
 
-``signoff run signoff/vco.toml`` ends in SIGNOFF OPEN. DRC, LVS, LEF, the committed views and both layout faults
-pass. pex and every spec row are open until the extracted netlist exists. The spec rows run on the extracted
-netlist, and Magic can't extract the lines. ``signoff run signoff/vco_schematic.toml`` holds every row on the
-schematic at three corners, with the schematic faults, as before the layout. Its rows' layout items are listed in
-``signoff/pending``.
+``signoff run signoff/vco.toml`` at d667519 ends in SIGNOFF OPEN. DRC, LVS (163 devices), LEF, pex, the
+committed views and both layout faults pass. The spec rows run on the project's extracted netlist; centre,
+tuning and power miss before any retune, and the op bench gives no value there (``vco:spec:*`` in
+``signoff/pending``, figures in the VCO notes). ``signoff run signoff/vco_schematic.toml`` holds every binding
+and own row on the schematic at three corners, with the schematic faults, as before. Its rows' layout items are
+listed in ``signoff/pending``.
 
 Not modelled
 ------------
