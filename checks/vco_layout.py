@@ -8,6 +8,7 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from rppd_bias import GATPOLY, NSD, NWELL, POLYRES  # noqa: E402
+from vco_leads import read_listed  # noqa: E402
 from tfmsl import (ACTIV, CONT, IND_MARKER, METAL1, PLANE_MARGIN, PSD, TOP_METAL2, InputError,  # noqa: E402
                    Report, guard_ring, labels, read_cell, shapes, slit_problems, strips)
 
@@ -72,15 +73,6 @@ def read_leads(path):
             carried.setdefault(row["carried_by"], []).append(row)
     return lines, carried
 
-
-# Listed misses: one a line, `#` starts a comment; only `carried LINE` lines concern this check.
-def read_listed(path):
-    entries = set()
-    for text in path.read_text().splitlines():
-        entry = " ".join(text.split("#", 1)[0].split())
-        if entry:
-            entries.add(entry)
-    return entries
 
 
 def box_region(layout, box):

@@ -405,7 +405,7 @@ Not modelled
 - The output lanes lengthen L_C2 and L_C3 unequally (226 and 311 um of lead), so OUT1 and OUT2 differ. The
   amplitude_imbalance row (stretch) has no mc bench yet.
 - The outer part of each C_S plate's Metal5 lies over the base line's plane, about 390 um2 a side, a capacitance
-  from the gate node to ground of about 4 fF by hand (design review X8).
+  from the gate node to ground of about 4 fF by a plate calculation (design review X8), which the extraction now holds.
 - The bypass plates of VTUNE sit 4.4 um from the inner strips of the L_E loops, and the bias columns of vb2, vvar,
   VTUNE and vb1f run under their grounded bottom plates.
 - The lead check takes each piece's partial self-inductance with no mutual term, so antiparallel pieces (a plate

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "extract"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import kpex_wiring  # noqa: E402
+from kpex_wiring import InputError, read_text  # noqa: E402
 import vco_lead_sensitivity as leads_table  # noqa: E402
 
 EPSILON_0_AF_PER_UM = 8.8541878128
@@ -17,16 +18,6 @@ LINE_MODEL = "inductor2"
 # The plain wire may read this factor above or below the hand calculation, so that a factor of 2 either way fails.
 WIRE_FACTOR = 1.4
 KIT_ITF = "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf"
-
-
-class InputError(Exception):
-    pass
-
-
-def read_text(path):
-    if not path.is_file():
-        raise InputError(f"missing {path}")
-    return path.read_text(encoding="utf-8", errors="replace")
 
 
 # STACK
