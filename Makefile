@@ -11,7 +11,7 @@ BENCH_CELL := tfmsl_w5_a160
 # The longest loop of the sweep, where the 5-section ladder resonates lowest
 LONGEST_LOOP := tfmsl_w5_a200
 DESIGN := designs/vco38.toml
-VCO_BENCHES := zin op tran
+VCO_BENCHES := zin op tran heat
 
 .PHONY: all build views size bench field solver kpex pex test-pex check-layout check-vco-layout check-vco-leads check-capacitance vco-capacitance test-rust test-checks test-field test-benches test signoff signoff-vco pending clean
 

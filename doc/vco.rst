@@ -79,8 +79,9 @@ bench  what it does                                                         figu
 =====  ===================================================================  =============================
 zin    AC drive of both bases, differential then common mode, with a lone   startup_ratio, f_zero_ghz,
        L_B whose far end is grounded; Z1 = 1/(Y_node - Y2)                  cm_ratio, r1_ohm, r2_ohm
-op     operating point; then VCC off with the tune port at 2.0 V            vce_max_v, junction_rise_k,
-                                                                            vox_off_v
+op     operating point; then VCC off with the tune port at 2.0 V            vce_max_v, vox_off_v
+heat   operating point at Vtune 0, the self-heating rise of every npn13G2   junction_rise_k
+       (schematic only: its probes lie inside the kit's devices)
 tran   2 ns at a fixed 0.5 ps step from the circuit's own operating         f_lo_ghz, f_hi_ghz,
        point, one 1 mA pulse into one tank, at Vtune 0 and 2.0 V            tuning_pct, pout_dbm, h2_dbc,
                                                                             h3_dbc, idd_ma, vox_max_v,
@@ -151,7 +152,7 @@ corner, so it can't start. Both harmonic rows miss.
 The tran bench prints figures that no row holds. The start-up peak of the core Vbc (vbc_startup_v) is 0.40,
 0.27 and 0.43 V, reached while the limiter is still catching the growing swing, and the drift between the
 halves of the window is 0.14, 0.05 and 0.26 %. The self-heating rise at the operating point is 10.7, 12.2 and
-9.6 K (op bench, junction_rise_k), which puts slow_hot junctions near 137 C, past the 125 C to which the HBT
+9.6 K (heat bench, junction_rise_k; op printed it before the extraction), which puts slow_hot junctions near 137 C, past the 125 C to which the HBT
 model is stated.
 
 Peak Vce
