@@ -11,7 +11,7 @@ BENCH_CELL := tfmsl_w5_a160
 # The longest loop of the sweep, where the 5-section ladder resonates lowest
 LONGEST_LOOP := tfmsl_w5_a200
 DESIGN := designs/vco38.toml
-VCO_BENCHES := zin op tran heat
+VCO_BENCHES := zin op tran heat mc
 
 .PHONY: all build views size bench field solver kpex pex test-pex check-layout check-vco-layout check-vco-leads check-capacitance vco-capacitance test-rust test-checks test-field test-benches test signoff signoff-vco pending clean
 
@@ -157,7 +157,7 @@ test-pex:
 
 # The measurement scripts of the VCO benches, on generated and planted inputs
 test-benches:
-	python3 -m unittest -v tests/test_vco_zin_post.py tests/test_vco_tran_post.py tests/test_vco_zero.py tests/test_vco_lead_sensitivity.py tests/test_vco_matching_line.py
+	python3 -m unittest -v tests/test_vco_zin_post.py tests/test_vco_tran_post.py tests/test_vco_mc_post.py tests/test_vco_zero.py tests/test_vco_lead_sensitivity.py tests/test_vco_matching_line.py
 
 test-field: $(SOLVER_PYTHON)
 	$(SOLVER_PYTHON) -m unittest -v tests/test_tfmsl_field.py

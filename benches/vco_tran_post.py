@@ -204,6 +204,23 @@ def select(values, choose):
     return key, values[key]
 
 
+# LIVENESS
+
+def steady_window(label, time, difference):
+    """The frequency window of a started record, or None with the reason why the record is dead."""
+    late_time, late_difference = second_half(time, difference)
+    amplitude = 0.5 * (late_difference.max() - late_difference.min())
+    if amplitude < DEAD_AMPLITUDE_V:
+        return None, f"differential amplitude {amplitude * 1e3:.3g} mV, below {DEAD_AMPLITUDE_V * 1e3:g} mV"
+
+    # A swing this large with too few periods is a deck too short for its frequency, not a dead oscillator.
+    try:
+        return measure_frequency(late_time, late_difference), ""
+    except ShortWindow as error:
+        raise ShortWindow(f"{label} swings {amplitude * 1e3:.3g} mV, but the second half of its record "
+                          f"is too short for the window: {error}") from None
+
+
 # TUNE END
 
 @dataclass
@@ -229,18 +246,8 @@ def measure_tune_end(name, table):
     result.record_peak = {column: float(np.max(table[column])) for column in STRESS}
 
     # Liveness
-    late_time, late_difference, late_idd = second_half(time, table["out1p"] - table["out1n"], table["idd"])
-    amplitude = 0.5 * (late_difference.max() - late_difference.min())
-    window = None
-    if amplitude < DEAD_AMPLITUDE_V:
-        result.dead = f"differential amplitude {amplitude * 1e3:.3g} mV, below {DEAD_AMPLITUDE_V * 1e3:g} mV"
-    else:
-        # A swing this large with too few periods is a deck too short for its frequency, not a dead end.
-        try:
-            window = measure_frequency(late_time, late_difference)
-        except ShortWindow as error:
-            raise ShortWindow(f"tune end {name} swings {amplitude * 1e3:.3g} mV, but the second half of its record "
-                              f"is too short for the window: {error}") from None
+    window, result.dead = steady_window(f"tune end {name}", time, table["out1p"] - table["out1n"])
+    late_time, late_idd = second_half(time, table["idd"])
 
     # Saturation
     start, stop = (window.start, window.stop) if window else (late_time[0], late_time[-1])

@@ -76,7 +76,7 @@ The crates come from the Rust package registry: gds21 0.2, lef21 3.0.0-pre.2 (wi
 | `spirelay bench primitives/tfmsl.toml CELL --out FILE` | the ladder bench for one cell |
 | `spirelay build designs/vco38.toml --out build` | the VCO's schematic `build/spice/vco.spice`, its layout `build/gds/vco.gds` with its LEF, lead table and cell outlines, and the block without its lines for Magic |
 | `spirelay size designs/vco38.toml [--against DIR [--listed FILE]]` | the VCO's hand sizing from `models/devices.toml` at three corners, and six of its figures at tt against a signoff run; a `hand FIGURE` line of the listed file is a known miss |
-| `spirelay bench designs/vco38.toml BENCH --out FILE` | one VCO bench: zin, op or tran |
+| `spirelay bench designs/vco38.toml BENCH --out FILE` | one VCO bench: zin, op, tran, heat or mc |
 | `spirelay run DECK --include FILE ... --folder DIR --expect NAME ...` | runs a plain ngspice deck with the given models and cells, one thread, and reads its figures |
 | `spirelay judge FIGURES --limits FILE --bench NAME` | holds the figures to the limits file and to own expectations |
 | `spirelay ladder primitives/tfmsl.toml CELL --figures FILE` | the ladder error by chain matrices, compared with a bench run, and the first spurious resonance of ten and five sections (`--svg` plots the error, `--resonance` the shorted input impedance) |
