@@ -111,8 +111,34 @@ power of -200 dBm and a tuning range of 0 % instead of stopping the run, and its
 second half. A tune end that swings but holds fewer than 20 whole periods in the second half has a record too
 short for the window, and the script fails.
 
-Both scripts are product code with tests (``make test-benches``): a tone on an FFT bin and one half a bin
-off within 0.1 % and 0.1 dB, a window shorter than a period, harmonics of known level, unequal port powers
+The mc bench runs one 2 ns transient at Vtune 0 for each mismatch sample, with the step and kick of tran, and
+writes the four port waveforms. Vtune 0 is the lower frequency, where the window fits the record most tightly.
+With the same seeds its ports also spread further apart than at 2.0 V (worst 1.03 against 0.81 dB in a scratch run
+of 40 samples). A shorter record would leave the extracted netlist's low end, near 28 GHz, too few periods in the
+second half.
+
+``benches/vco_mc_post.py`` measures each sample with the tran script's window and spectrum. It prints the greatest
+difference in port power over all four ports (imbalance_db), the frequency (f_mc_ghz), the least port power
+(pout_mc_dbm) and each port's power. We hold all four ports rather than the P and N of each branch, because the
+two branches feed separate loads. In practice the two ports of one side agree within 0.01 dB, so the figure is the
+imbalance between the halves. A dead sample prints an imbalance of 200 dB and a power of -200 dBm.
+
+``signoff sim signoff/vco_schematic.toml mc --schematic --samples 40`` (signoff 1.6c, kit mismatch libraries,
+seeds 1 to 40, at 1c9573f) gave the following at tt:
+
+- imbalance_db from 0.01 to 1.03 dB, mean 0.32 dB; sample 8 misses the 1 dB stretch row;
+- frequency from 34.99 to 35.87 GHz;
+- least port power from -4.18 to 0.06 dBm.
+
+The run took 2 min 6 s on three cores.
+
+The kit's HBT mismatch model varies each npn13G2's emitter area by 10 % (one sigma). In a scratch run of the same
+seeds at Vtune 2.0 V one sample's least port power fell to -6.29 dBm, under the output_power row, which runs
+without samples; mismatch is held by the stretch row alone.
+
+The zin and tran scripts are product code with tests (``make test-benches``), and so is the mc script (equal
+ports, ports just over and under 1 dB apart in both orders, a dead sample, missing or garbled files). The tests of
+the first two hold a tone on an FFT bin and one half a bin off within 0.1 % and 0.1 dB, a window shorter than a period, harmonics of known level, unequal port powers
 and harmonics in both orders, the pole's jump, a positive-R1 zero below a negative one, two common-mode
 zeros in both orders, ratios just past 1.2 on each side, and missing, garbled or out-of-order files, which
 must fail.
@@ -285,7 +311,8 @@ Post-layout figures
 signoff's LVS, with every varactor finger checked on the kit's unsimplified LVS netlist), each line's counted lead
 from the lead table, and klayout-pex's wiring capacitance on the schematic's nets, 1678 fF in 198 capacitors.
 signoff's pex item accepts it (1678 fF against half of Magic's 2109 fF), and ``signoff run signoff/vco.toml``
-simulates every row on it. The first run, at d667519, before any retune:
+simulates every row on it. The first runs, at d667519 and (hbt_vce, varactor_oxide_off, mc) at 868b923, before any
+retune:
 
 =====================================  ==============================  ==============================  ===============
 row                                    schematic (tt / slow / fast)    extracted (tt / slow / fast)    limit
@@ -299,7 +326,10 @@ varactor_oxide                         1.25 / 1.14 / 1.34 V            1.23 / 1.
 core_vbc (own)                         0.260 / 0.148 / 0.250 V         0.258 / 0.148 / 0.249 V         at most 0.3 V
 buffer_vbc (own)                       0.242 / 0.170 / 0.274 V         0.119 / 0.078 / 0.130 V         at most 0.3 V
 common_mode_margin                     0                               0                               at most 1
-hbt_vce, varactor_oxide_off            1.19 / 1.18 / 1.26 V, 1.50 V    no value                        1.4 V, 1.65 V
+hbt_vce                                1.19 / 1.18 / 1.26 V            1.19 / 1.18 / 1.26 V            at most 1.4 V
+varactor_oxide_off (own)               1.49 / 1.50 / 1.49 V            1.49 / 1.50 / 1.49 V            at most 1.65 V
+amplitude_imbalance (stretch, 40       0.01 to 1.03 dB, mean 0.32      0.50 to 1.71 dB, mean 0.85      at most 1 dB
+samples at tt, Vtune 0)
 =====================================  ==============================  ==============================  ===============
 
 The centre falls 22.7 %, the tuning range to 10.0 to 10.9 % and the port power by about 3.7 dB, so centre,
@@ -307,12 +337,17 @@ tuning and power miss at every corner they are held at. The counted leads alone 
 (the forecast in the layout notes); the rest is wiring capacitance on the tank's nets. The extraction puts 73 fF
 on each gate node (37 fF to GND, 23 fF to VTUNE), 64 fF on each base and 61 fF on each tank node. At the gate node
 it is fixed capacitance beside the varactor's 270 to 510 fF, so the tuning range shrinks as well; whether L_B and
-the varactor alone can bring both back is the retune study that the extraction issue holds. The op bench gives no
+the varactor alone can bring both back is the retune study that the extraction issue holds. The op bench first gave no
 value on the extracted netlist, because signoff renames the probe of each HBT's thermal node (``xdut.xq1p.t``) to
-a flat name that a netlist of kit subcircuits does not have; that voids the run, so hbt_vce and
-varactor_oxide_off are not measured post-layout. The retune, the op bench's split and the other post-layout work
-(the settling runs, the faults on the extracted netlist, the mc bench) are the extraction issue's and stand in
-``vco:spec:*``.
+a flat name that a netlist of kit subcircuits does not have, which voided the run. Those probes now sit in the
+heat bench, which the schematic configuration alone runs (own row junction_rise, at most 25 K: 10.7 K at tt and
+12.2 K at slow_hot), and op measures hbt_vce and varactor_oxide_off post-layout too.
+
+Over the 40 mismatch samples the extracted netlist runs from 27.78 to 28.50 GHz at Vtune 0 with the least port
+power from -8.47 to -3.82 dBm, and its imbalance never falls under 0.50 dB: L_C2 and L_C3 carry unequal counted
+leads (226 and 311 um), so the two branches differ before any mismatch, where the schematic's are alike. The
+retune and the other post-layout work (the settling runs, the faults on the extracted netlist) are the extraction
+issue's and stand in ``vco:spec:*``.
 
 Hand sizing
 -----------
@@ -386,10 +421,12 @@ falls under the device table, and the sizing says so instead of guessing. L_B at
 Open items
 ----------
 
-- H2 and H3 (stretch rows) are -4.9 to -24.8 dBc against -30 dBc; no harmonic filter is designed beyond the
-  buffer collector shunt.
-- Both saturation rows hold on the schematic with 31 to 41 mV to spare, before mismatch, layout and the
-  corner crossings; a scratch run at the crossings found them failing at low supply (``crossings:vco``).
-- The noise and mc benches, the layout and the extraction follow the order of work in the plan.
+- Post-layout, the centre, the tuning range and the port power miss before any retune (Post-layout figures).
+- H2 and H3 (stretch rows) are -5.0 to -24.1 dBc on the schematic and -0.7 to -21.1 dBc post-layout against
+  -30 dBc; no harmonic filter is designed beyond the buffer collector shunt.
+- Both saturation rows hold on the schematic with 26 to 40 mV to spare and post-layout with more; a scratch run
+  at the corner crossings found them failing at low supply (``crossings:vco``).
+- L_M stays a wire (Matching line).
+- The noise bench and the Verilog-A views follow the order of work in the plan.
 
 Each stands in ``signoff/pending``.
