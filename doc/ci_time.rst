@@ -45,4 +45,14 @@ not timed on two cores.
 
 One tran run alone (``signoff sim signoff/vco_schematic.toml tran --corner slow_hot --schematic``, two cores, timed before the layout) took
 13.6 s; each covers two tune ends of 2 ns at a 0.5 ps step. On all eight cores of the same machine the whole of ``make test``
-took 218 s at 9de3e37, before the layout. No extracted transient exists yet (design review R12).
+took 218 s at 9de3e37, before the layout.
+
+Since then the extraction work added ``make kpex`` (the klayout-pex venv, about 20 s), ``make pex`` (klayout-pex
+on one core, the kit's unsimplified LVS, the finger check and the netlist writer: 113 s held to two cores, with
+nothing to rebuild), the spec rows of ``signoff/vco.toml`` on the extracted netlist and the mc bench's 40 samples
+in both configurations. A whole ``.ci/run`` on a clean clone of 4f38d88 with an empty HOME, held to two cores
+(``taskset -c 6,7``, while other runs used the machine's other cores), took 1299 s, ``make test`` 1245 s. In
+that run signoff timed its own groups: the schematic configuration's spec 230 s and faults 108 s, the layout
+configuration's spec on the extracted netlist 222 s, faults 67 s, DRC 21 s, LVS 13 s and pex 13 s. The steps
+were not timed one by one on two cores again. On eight cores ``make test`` took 604 s at 6fc1e20.
+

@@ -261,6 +261,16 @@ entered with it: U2 with the layout, U1 and U3 with the extraction.
      - failing case
      - fix
      - covered by
+   * - U1
+     - high
+     - The kit's LVS netlist is simplified by default, which combines parallel devices: each half's 256 varactor fingers would become one sg13_lv_nmos of w = 256 um with one gate resistance, and the bank's Q would fall; with rfmode off there is no gate resistance at all.
+     - The extracted netlist keeps the schematic's devices and form (each half's fingers as XVP and XVN, m=256, rfmode=1), and ``checks/vco_fingers.py`` counts the fingers on each gate net in the kit deck's unsimplified netlist against the schematic: 256 of W=1u L=0.13u on g1p and on g1n. The same check on a simplified run fails, reporting one merged device a gate.
+     - ``make pex`` (fingers/g1p, fingers/g1n); ``tests/test_vco_fingers.py`` (two parallel fingers stay two and pass, the two merged into one of twice the width fail, a finger merged by m=2 fails, a missing or extra finger, a wrong size or terminal, missing or garbled netlists fail).
+   * - U3
+     - medium
+     - 40 mismatch samples, faults, settling runs and the extracted transients could take CI past 60 minutes on 2 cores.
+     - The mc bench is one 2 ns transient at Vtune 0 a sample (8.8 s of CPU), in both configurations. With it, the extraction (about 2 minutes on one core) and every post-layout row, ``.ci/run`` on a clean clone of 4f38d88 held to two cores (``taskset -c 6,7``) took 1299 s in all, make test 1245 s. The settling runs and the faults on the extracted netlist are not built yet.
+     - The CI time table; ``vco:spec:*``.
    * - U2
      - high
      - A 50 um lead is about 20 pH, 4.4 ohm at 34.6 GHz, against a C_S and varactor branch of about 16 ohm, raising its capacitance about 39 % at Vtune 0. signoff's pex refuses L elements, and a lead as a subcircuit of its own is a device the schematic lacks; only a lead beside a line rides on its lead= parameter.
@@ -514,4 +524,14 @@ form of the partial inductance (X4).
      - Where the bank's ptap ties are, and whether middle rows keep LU.b, was not stated; the reason for the form was not given.
      - The ring around the fingers is the only tie, 10.44 um from the farthest finger at most (a Rust test); the layout notes give the reason for the differential form against a single-sided bank with a bypass on its tune spine.
      - Rust test ``the_vco_bank_keeps_its_middle_rows_within_lu_b``; the layout notes (Varactor bank).
+   * - L7
+     - medium
+     - Found by the retune study: the description accepts an L_B loop of 75 um side or less (at 10 or 14 um strip), but the layout code then draws L_C2's lane with a box of negative width, the lead table gets NaN rows, and both own layout checks refuse it; only the checks catch it, not the build.
+     - None yet; the build should refuse such a floorplan with a message. The description keeps its 100 um loop.
+     - ``make check-vco-leads`` and ``make check-vco-layout`` refuse the table (by the retune study's runs); no test of the build yet.
+   * - L8
+     - medium
+     - Found by the mc runs: in a scratch run of the 40 mismatch seeds at Vtune 2.0 V on the schematic, one sample's least port power fell to -6.29 dBm, while the output_power row runs without samples.
+     - None; the specification holds mismatch by the stretch amplitude row alone. Named in the VCO notes.
+     - The mc bench (``signoff run`` of both configurations, 40 samples at Vtune 0).
 

@@ -349,6 +349,38 @@ leads (226 and 311 um), so the two branches differ before any mismatch, where th
 retune and the other post-layout work (the settling runs, the faults on the extracted netlist) are the extraction
 issue's and stand in ``vco:spec:*``.
 
+Retune study
+~~~~~~~~~~~~
+
+The work item asks for a retune by L_B and the varactor alone when the centre moves off 38 GHz by more than
+2 %. Six candidates were run on their own extractions (``make build pex``, then ``signoff sim signoff/vco.toml
+tran`` at three corners, on the description of d688102 with ``base`` and ``fingers`` edited in a scratch work
+tree); none is in the description.
+
+======  ===================  =======  =============  =========================  ============================
+        L_B strip / side     fingers  centre at tt   tuning tt / slow / fast    least port power tt / slow /
+                                                                                fast
+======  ===================  =======  =============  =========================  ============================
+first   20 / 100 um          256      29.66 GHz      10.69 / 10.90 / 10.04 %    -7.89 / -8.44 / -8.01 dBm
+1       20 / 85 um           256      31.68 GHz      9.66 / 10.03 / 8.97 %      -7.63 / -8.00 / -7.79 dBm
+2       20 / 85 um           128      35.04 GHz      11.05 / 10.05 / 11.55 %    -10.23 / -11.55 / -9.93 dBm
+3       10 / 45 um           128      38.24 GHz      10.37 / 10.07 / 10.07 %    -9.24 / -10.07 / -9.39 dBm
+4       10 / 45 um           192      36.13 GHz      9.75 / 9.98 / 9.17 %       -8.10 / -8.53 / -8.30 dBm
+5       14 / 61 um           128      36.65 GHz      10.66 / 10.17 / 10.50 %    -9.67 / -10.66 / -9.78 dBm
+6       20 / 85 um           96       36.55 GHz      10.56 / 8.64 / 10.72 %     -11.07 / -14.49 / -9.12 dBm
+======  ===================  =======  =============  =========================  ============================
+
+No candidate reaches 12 % at every corner. In scratch sweeps at tt the tuning peaks near 128 to 192 fingers at
+about 11.3 %, and a shorter L_B raises the centre but lowers the tuning; L_B's 116.6 um of counted lead stays
+whatever its side. Fewer fingers cost port power (2.1 to 3.6 dB from 256 to 128). Candidate 6 misses core_vbc at
+fast_cold (0.379 V). Candidates 3 to 5 are not valid layouts: at a loop side of 75 um and under the layout code
+writes lead rows with NaN inductance on L_C2's lane, and both own layout checks refuse the lead table (design
+review L7). With the wiring capacitance taken out of the netlist net by net (scratch runs, netlists not kept),
+the gate nodes' 144 fF give back 2.1 points at tt and the tank nodes' 114 fF 1.5 points, but even with the gate
+wiring gone and C_S at 60 um slow_hot reaches only 11.85 %, and its port power collapses. So the tuning row
+needs less wiring on the gate and tank nodes and a larger C_S, a change to the bank's floorplan and the plate, not
+to the two numbers of the description. The description keeps L_B at 100 um and 256 fingers until then.
+
 Hand sizing
 -----------
 
