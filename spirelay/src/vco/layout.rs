@@ -777,7 +777,7 @@ pub fn draw(vco: &Vco, floorplan: &Floorplan, devices: &Path) -> Result<Layout, 
         half.lead("vb1f", TM2, vb1f_strap, Some(&line_b));
 
         // EMITTER LINE
-        // Under the bank, leads up, A on the right climbing over the varactors to the plate's lower edge.
+        // Under its plate, leads up, A on the right climbing to the plate's lower edge.
         let probe = half.line(&emitter, "LE", (&e1, "tail"), &emitter_turn, emitter_at);
         let line_e = half.line_name("LE");
         let climb = Rect { y0: probe.a.y1, y1: plate.y0 + um(2.5), ..probe.a };
