@@ -353,6 +353,11 @@ and hand calculation. Where a row names a run, it was done here afterwards.
      - The 20 um L_B doubles its plate capacitance in Magic's count; L_E is about 0.35 rad, under the plan's 0.6 to 0.9; tuning at fast_cold is 0.4 points over 14 %.
      - Capacitance sums on the first floorplan; the L_E rule is printed by the sizing (0.35 rad) and left as found.
      - Layout in ``doc/vco_layout.rst``; ``spirelay size``.
+   * - V11
+     - medium
+     - The documents hid VTUNE's resistive DC load and called the extracted netlist's crossings unrun, where hbt_vce fails slow, hot and at 2.625 V.
+     - The port table gives the load; the crossings row and the VCO notes state the failures.
+     - ``crossings:vco``.
 
 Review of the VCO layout
 ------------------------

@@ -36,7 +36,11 @@ port        function                                                    bench
 ==========  ==========================================================  ===========================
 VCC         supply, 2.5 V +-5 %                                         {vdd}
 GND         ground and substrate                                        0
-VTUNE       tune voltage, 0 to 2.0 V                                    {vtune} or 0 and 2.0 V
+VTUNE       tune voltage, 0 to 2.0 V. DC load: the Vvar divider's rppd  {vtune} or 0 and 2.0 V
+            (1 um by 9.6 um) to Vvar; the pin sinks or sources some
+            tenths of a mA over 0 to 2.0 V and draws current with VCC
+            off. The tune ends are held at the pin, so drive it from a
+            source that holds them at that load.
 OUT1P/N     first output branch, AC-coupled                             50 ohm to ground
 OUT2P/N     second output branch, AC-coupled                            50 ohm to ground
 ==========  ==========================================================  ===========================
@@ -457,7 +461,10 @@ Open items
 - H2 and H3 (stretch rows) are -5.0 to -24.1 dBc on the schematic and -0.7 to -21.1 dBc post-layout against
   -30 dBc; no harmonic filter is designed beyond the buffer collector shunt.
 - Both saturation rows hold on the schematic with 26 to 40 mV to spare and post-layout with more; a scratch run
-  at the corner crossings found them failing at low supply (``crossings:vco``).
+  of the schematic at the corner crossings found them failing at low supply (``crossings:vco``).
+- On the extracted netlist, hbt_vce fails at slow transistors, 125 C and 2.625 V (both core HBTs, both tune
+  ends), and output power and tuning range fall further below their limits at slow and cold with 2.375 V than
+  at the three corners (``crossings:vco``).
 - L_M stays a wire (Matching line).
 - The noise bench and the Verilog-A views follow the order of work in the plan.
 
