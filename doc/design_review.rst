@@ -355,8 +355,8 @@ and hand calculation. Where a row names a run, it was done here afterwards.
      - Layout in ``doc/vco_layout.rst``; ``spirelay size``.
    * - V11
      - medium
-     - The documents hid VTUNE's resistive DC load and called the extracted netlist's crossings unrun, where hbt_vce fails slow, hot and at 2.625 V.
-     - The port table gives the load; the crossings row and the VCO notes state the failures.
+     - The documents hid VTUNE's resistive DC load and did not say that the extracted netlist fails hbt_vce slow, hot and at 2.625 V.
+     - The port table gives the load; the notes state the failures.
      - ``crossings:vco``.
 
 Review of the VCO layout
